@@ -80,3 +80,38 @@ First review
      - low
      - M1 is drawn in its own row between dummy fingers, and M2 is interdigitated with its mirror reference M2R, with a dummy finger at each end.
      - signoff lvs on lna_stage1, and the layout test that reads the rows.
+
+Second review
+-------------
+
+Four cases were raised by reading the plan. None of the parts they concern is built yet, so each was worked by the shortest calculation that shows it: ideal transfer functions in complex arithmetic, ideal-element ngspice decks, and the kit's corner libraries for the passive spread and for gm at fixed current. Rejection below is the specification's figure, which includes the change of gain at f1. Each case holds for the plan, and each stands in signoff/pending until the part is built and the covering test runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The pole at X follows only the band bits. With three sections at f1 and the lag pole at 2.1 f1 set for band centre, the best code at the top of a 1.9:1 band leaves kA(3f1) = 0.77 and 14.6 dB of rejection, and 15.0 dB at the bottom. The kit's RC spread alone detunes X at band centre to 18.8 dB at ss and 18.3 dB at ff. With X on the common code the same edges reach 36.7 dB.
+     - high
+     - Every time constant that sets A1's phase at 3f1, the pole at X included, is switched by the common code. The band bits switch only resistors that scale all of them together.
+     - Not built yet: a notch sizing test at each band's edges and centre at the RC factors of ss and ff (0.806 and 1.219), and the cal bench at band edges.
+   * - S2
+     - RC at ss is 1.22 times typical and at ff 0.81 times (rppd 0.9 and 1.1 with its temperature terms, cap_cmim 0.9 and 1.1). A 1.78:1 band then needs 2.69:1 of code, and 32 steps of 2% span 1.848:1, not 1.9:1. At f1 = 560 MHz and ss the code runs out at 15.0 dB of rejection, and 1 GHz at ss gives 14.8 dB.
+     - high
+     - The band count and code step are sized so that each band's code range covers its f1 range times the RC spread with two codes to spare at each end, and notch sizing refuses a plan that does not. Calibration may try the neighbouring band.
+     - Not built yet: a notch sizing test on the code at every band edge at ss and ff with a range one code short that must fail, and the cal bench at 560 MHz at ss.
+   * - S3
+     - A beta-multiplier reference without its start-up branch lands in the zero-current state in a plain .op (1 pA in an ideal deck). The start-up rule then compares the dead run with a dead operating point and prints settled = 1, and the idd row, a maximum only, passes too.
+     - high
+     - settled = 1 also requires the operating-point reference current above half the sized value held in the design database.
+     - Not built yet: the startup bench on a copy without the start-up branch, with a plain .op and with the zero state forced, both expecting 0, and the ideal deck at 0.49 and 0.51 of the sized value.
+   * - S4
+     - A1's extra inversion gives k a factor gm_X R_X. At fixed current the kit's curves move gm 1.07 to 1.17 times at ff and 0.86 to 0.96 at ss, and rppd 0.90 and 1.11 times, so k moves by 4 to 6%. Rejection with 5 degrees of phase error stays at 22.0 to 23.8 dB, but the move takes the whole 5% amplitude budget meant for the match of M5 to the A1 output device.
+     - medium
+     - The gain at X is a ratio of like parts: gm_X comes from a constant-gm branch set by the same rppd unit as R_X. Notch sizing refuses a network whose k moves by more than 2% over the corners.
+     - Not built yet: verify's A1 gain at 3f1 at ss and ff within 3%.

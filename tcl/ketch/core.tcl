@@ -4,11 +4,13 @@ namespace eval ketch::core {
 
     variable defaults {
         -rs 50 -band {300e6 3e9} -vdd 1.2 -ibudget 8e-3 -gain 15
-        -i1 3.0e-3 -a0 12 -ro3 150 -gamma 1.3
+        -i1 3.0e-3 -a0 12 -ro3 150 -a1 3 -gamma 1.3
         -cin_max 0.6e-12 -cpad 80e-15 -cwire 20e-15 -cf_max 60e-15
-        -margin 0.05 -wf 2.0 -ln {0.13 0.26} -lp 0.26 -gmid_p 6 -gmid_next 12
-        -gmid_range {6 24 0.5} -typical mos_tt -slow mos_ss -vdd_slow 1.14
-        -res_typical res_typ -temp 27 -rf_width 1.0
+        -margin 0.05 -wf 2.0 -ln {0.13 0.26} -lp {0.13 0.26}
+        -gmid_n {6 20 0.5} -gmid_p {4 12 0.5} -gmid_next 12 -reuse {0 1}
+        -cc_ratio 8 -rb 10e3 -rb_width 0.5 -rf_width 1.0
+        -typical mos_tt -slow mos_ss -vdd_slow 1.14
+        -res_typical res_typ -cap_typical cap_typ -temp 27
         -nmos sg13_lv_nmos -pmos sg13_lv_pmos
     }
 }
@@ -39,13 +41,14 @@ proc ketch::core::rin {rf ro3 a0} {
     expr {double($rf + $ro3) / (1.0 + $a0)}
 }
 
-# input-referred stage-1 drain noise over a source rs shunted by rf and cin
-proc ketch::core::noise_factor {rs rf gamma gm1 gm2 cin freq} {
+# input-referred stage-1 drain noise over a source rs shunted by rf and cin;
+# gm_noise carries the channel noise, gm_signal is the input's transconductance
+proc ketch::core::noise_factor {rs rf gamma gm_signal gm_noise cin freq {rb Inf}} {
     variable pi
     set shunt [expr {1.0 + double($rs) / $rf}]
     set reactive [expr {2.0 * $pi * $freq * $cin * $rs}]
-    expr {1.0 + double($rs) / $rf
-          + $gamma * ($gm1 + $gm2) / ($gm1 * $gm1 * $rs) * ($shunt * $shunt + $reactive * $reactive)}
+    expr {1.0 + double($rs) / $rf + double($rs) / $rb
+          + $gamma * $gm_noise / ($gm_signal * $gm_signal * $rs) * ($shunt * $shunt + $reactive * $reactive)}
 }
 
 # gm1 that meets a noise factor at low frequency, stage 1 alone
@@ -134,124 +137,162 @@ proc ketch::core::options {arguments} {
 proc ketch::core::size {args} {
     set o [options $args]
     dict with o {}
-    set rs ${-rs}
-    set i1 ${-i1}
-    set wf ${-wf}
-    set fhigh [lindex ${-band} 1]
-    set flow [lindex ${-band} 0]
-
-    set rf [rf_match $rs ${-a0} ${-ro3}]
-    set corners [list ${-typical} ${-vdd} ${-slow} ${-vdd_slow}]
+    set rf [rf_match ${-rs} ${-a0} ${-ro3}]
 
     # stage-2 gate sets the dc level of n1
-    foreach {corner vdd} $corners {
+    foreach {corner vdd} [list ${-typical} ${-vdd} ${-slow} ${-vdd_slow}] {
         set vn1($corner) [dict get [ketch::table lookup ${-nmos} $corner -L 0.13 -vds 0.6 -gmid ${-gmid_next}] vgs]
     }
-
-    # mirror source M2 from its gm/id at typical, in units of two fingers
-    set corner ${-typical}
-    set point [ketch::table lookup ${-pmos} $corner -L ${-lp} -vds [expr {${-vdd} - $vn1($corner)}] -gmid ${-gmid_p}]
-    set ng2 [fingers [expr {$i1 / [dict get $point id_w]}] $wf]
-    set w2 [expr {$ng2 * $wf}]
-    set ratio [expr {$ng2 / 2}]
-    if {$ratio < 2} {
-        error "M2 needs at least two units of two fingers, got $ng2 fingers"
+    set inputs [candidates $o n [array get vn1]]
+    set sources [candidates $o p [array get vn1]]
+    if {![llength $inputs] || ![llength $sources]} {
+        error "ketch::lna core: no stage-1 point inside the tables ([llength $inputs] for M1, [llength $sources] for M2)"
     }
 
-    lassign ${-gmid_range} first last step
-    set best {}
-    set tried 0
-    set refusals {}
-    foreach length ${-ln} {
-        for {set gmid $first} {$gmid <= $last + 1e-9} {set gmid [expr {$gmid + $step}]} {
-            if {[catch {ketch::table lookup ${-nmos} ${-typical} -L $length -vds $vn1(${-typical}) -gmid $gmid} point]} {
-                continue
-            }
-            set ng1 [fingers [expr {$i1 / [dict get $point id_w]}] $wf]
-            set w1 [expr {$ng1 * $wf}]
-            incr tried
-            if {[catch {evaluate $o $rf $length $w1 $w2 [array get vn1]} candidate]} {
-                lappend refusals "L $length gm/ID $gmid: $candidate"
-                continue
-            }
-            dict set candidate ng1 $ng1
-            dict set candidate gmid_chosen $gmid
-            set fault [dict get $candidate fault]
-            if {$fault ne ""} {
-                lappend refusals "L $length gm/ID $gmid: $fault"
-                continue
-            }
-            if {$best eq "" || [dict get $candidate objective] < [dict get $best objective]} {
-                set best $candidate
+    set candidates {}
+    foreach reuse ${-reuse} {
+        foreach m1 $inputs {
+            foreach m2 $sources {
+                lappend candidates [combine $o $rf $reuse $m1 $m2]
             }
         }
     }
-    if {$best eq ""} {
-        if {$tried == 0} {
-            error "ketch::lna core: no stage-1 point inside the tables"
-        }
-        error "ketch::lna core: no stage-1 size meets the limits; last refusals:\n[join [lrange $refusals end-4 end] \n]"
-    }
-
-    set rfl [rf_length $rf ${-rf_width} ${-res_typical} ${-temp}]
-    set ng1 [dict get $best ng1]
-    set l1 [dict get $best l1]
-    set cell [dict create \
-        ports {in n1 n3 pb vdd vss} \
-        devices [dict create \
-            M1 [dict create model ${-nmos} d n1 g in s vss b vss w [expr {$ng1 * $wf}] l $l1 ng $ng1] \
-            M2 [dict create model ${-pmos} d n1 g pb s vdd b vdd w $w2 l ${-lp} ng $ng2] \
-            M2R [dict create model ${-pmos} d pb g pb s vdd b vdd w [expr {2 * $wf}] l ${-lp} ng 2] \
-            RF [dict create model rppd p in n n3 w ${-rf_width} l $rfl b 0]] \
-        rows {{M1} {M2 M2R}}]
+    set best [pick $candidates]
 
     dict set best rf $rf
-    dict set best rf_length $rfl
-    dict set best ratio $ratio
-    dict set best iref [expr {$i1 / $ratio}]
+    dict set best rf_length [rppd_length $rf ${-rf_width} ${-res_typical} ${-temp}]
     dict set best rin [rin $rf ${-ro3} ${-a0}]
+    dict set best ratio [expr {[dict get $best ng2] / 2}]
+    dict set best iref [expr {${-i1} / [dict get $best ratio]}]
+    if {[dict get $best reuse]} {
+        dict set best cc_side [cmim_side [dict get $best cc] ${-cap_typical}]
+        dict set best rb_length [rppd_length ${-rb} ${-rb_width} ${-res_typical} ${-temp}]
+    }
+
     ketch::db set core options $o
     ketch::db set core predict $best
-    ketch::db set cells lna_stage1 $cell
+    ketch::db set cells lna_stage1 [cell $o $best]
     ketch::db save
     report $best
     return $best
 }
 
-# figures of one stage-1 size at typical and slow
-proc ketch::core::evaluate {o rf l1 w1 w2 levels} {
+# the least noise among the sizes that meet every limit
+proc ketch::core::pick {candidates} {
+    set best {}
+    set refusals [dict create]
+    foreach candidate $candidates {
+        set fault [dict get $candidate fault]
+        if {$fault ne ""} {
+            set limit [expr {[dict exists $candidate limit] ? [dict get $candidate limit] : "limits"}]
+            dict lappend refusals $limit $fault
+        } elseif {$best eq "" || [dict get $candidate objective] < [dict get $best objective]} {
+            set best $candidate
+        }
+    }
+    if {$best eq ""} {
+        if {![llength $candidates]} {
+            error "ketch::lna core: no stage-1 size to choose from"
+        }
+        set reasons {}
+        dict for {limit faults} $refusals {
+            lappend reasons "[llength $faults] sizes fail the $limit, such as [lindex $faults 0]"
+        }
+        error "ketch::lna core: no stage-1 size meets the limits:\n[join $reasons \n]"
+    }
+    return $best
+}
+
+# one device's sizes over its gm/ID and L grid, drawn at typical and followed to slow at the same current density
+proc ketch::core::candidates {o type levels} {
     dict with o {}
     array set vn1 $levels
-    set rs ${-rs}
-    set i1 ${-i1}
-    set figures [dict create l1 $l1 w1 $w1 w2 $w2 fault ""]
+    if {$type eq "n"} {
+        set device ${-nmos}
+        set lengths ${-ln}
+        lassign ${-gmid_n} first last step
+    } else {
+        set device ${-pmos}
+        set lengths ${-lp}
+        lassign ${-gmid_p} first last step
+    }
+    set corners [list ${-typical} ${-vdd} ${-slow} ${-vdd_slow}]
+    set found {}
+    foreach length $lengths {
+        for {set gmid $first} {$gmid <= $last + 1e-9} {set gmid [expr {$gmid + $step}]} {
+            set vds [expr {$type eq "n" ? $vn1(${-typical}) : ${-vdd} - $vn1(${-typical})}]
+            if {[catch {ketch::table lookup $device ${-typical} -L $length -vds $vds -gmid $gmid} point]} {
+                continue
+            }
+            set ng [fingers [expr {${-i1} / [dict get $point id_w]}] ${-wf}]
+            set w [expr {$ng * ${-wf}}]
+            set entry [dict create l $length ng $ng w $w]
+            foreach {corner vdd} $corners {
+                set vds [expr {$type eq "n" ? $vn1($corner) : $vdd - $vn1($corner)}]
+                if {[catch {at_density $device $corner $length $vds [expr {${-i1} / $w}]} point]} {
+                    set entry {}
+                    break
+                }
+                set figure [dict get $point gmid]
+                dict set entry $corner [dict create vdd $vdd vds $vds vgs [dict get $point vgs] gmid $figure \
+                    gm [expr {$figure * ${-i1}}] gds [expr {[dict get $point gds_w] * $w}] \
+                    cgg [expr {[dict get $point cgg_w] * $w}] cgd [expr {[dict get $point cgd_w] * $w}] \
+                    ft [dict get $point ft] margin [expr {$vds - [vdsat $figure]}]]
+            }
+            if {$entry ne ""} {
+                lappend found $entry
+            }
+        }
+    }
+    return $found
+}
+
+# stage-1 figures of an input device, a source and the choice of current reuse
+proc ketch::core::combine {o rf reuse m1 m2} {
+    dict with o {}
+    set figures [dict create reuse $reuse l1 [dict get $m1 l] ng1 [dict get $m1 ng] w1 [dict get $m1 w] \
+        l2 [dict get $m2 l] ng2 [dict get $m2 ng] w2 [dict get $m2 w] cc 0 fault ""]
+    set name [format "M1 %.0f um L %.2f, M2 %.0f um L %.2f, reuse %d" \
+        [dict get $m1 w] [dict get $m1 l] [dict get $m2 w] [dict get $m2 l] $reuse]
+
+    # coupling capacitor from the source's gate load at typical
+    set gate [dict get $m2 ${-typical}]
+    set cg2 [expr {[dict get $gate cgg] + [dict get $gate cgd] * ${-a1}}]
+    set cc [expr {$reuse ? ${-cc_ratio} * $cg2 : 0.0}]
+    dict set figures cc $cc
+    set rb [expr {$reuse ? ${-rb} : Inf}]
+
     foreach {corner vdd} [list ${-typical} ${-vdd} ${-slow} ${-vdd_slow}] {
-        set p1 [at_density ${-nmos} $corner $l1 $vn1($corner) [expr {$i1 / $w1}]]
-        set p2 [at_density ${-pmos} $corner ${-lp} [expr {$vdd - $vn1($corner)}] [expr {$i1 / $w2}]]
-        set gm1 [expr {[dict get $p1 gmid] * $i1}]
-        set gm2 [expr {[dict get $p2 gmid] * $i1}]
-        set gds [expr {([dict get $p1 gds_w] * $w1) + ([dict get $p2 gds_w] * $w2)}]
-        set gain [expr {$gm1 / $gds}]
-        set cgg [expr {[dict get $p1 cgg_w] * $w1}]
-        set cgd [expr {[dict get $p1 cgd_w] * $w1}]
-        set cin [cin $cgg $cgd $gain ${-cpad} ${-cwire} ${-cf_max}]
-        set margin1 [expr {$vn1($corner) - [vdsat [dict get $p1 gmid]]}]
-        set margin2 [expr {$vdd - $vn1($corner) - [vdsat [dict get $p2 gmid]]}]
+        set p1 [dict get $m1 $corner]
+        set p2 [dict get $m2 $corner]
+        set cg2 [expr {[dict get $p2 cgg] + [dict get $p2 cgd] * ${-a1}}]
+        set share [expr {$reuse ? $cc / ($cc + $cg2) : 0.0}]
+        set gm1 [dict get $p1 gm]
+        set gm2 [dict get $p2 gm]
+        set signal [expr {$gm1 + $share * $gm2}]
+        set cin [expr {[cin [dict get $p1 cgg] [dict get $p1 cgd] ${-a1} ${-cpad} ${-cwire} ${-cf_max}] + $share * $cg2}]
         set nf {}
         foreach freq [list [lindex ${-band} 0] 1e9 [lindex ${-band} 1]] {
-            lappend nf $freq [db2 [noise_factor $rs $rf ${-gamma} $gm1 $gm2 $cin $freq]]
+            lappend nf $freq [db2 [noise_factor ${-rs} $rf ${-gamma} $signal [expr {$gm1 + $gm2}] $cin $freq $rb]]
         }
-        dict set figures $corner [dict create vdd $vdd vn1 $vn1($corner) vgs1 [dict get $p1 vgs] vgs2 [dict get $p2 vgs] \
-            gmid1 [dict get $p1 gmid] gm1 $gm1 gm2 $gm2 ft1 [dict get $p1 ft] gain1 $gain cgg1 $cgg cgd1 $cgd cin $cin \
-            margin_m1 $margin1 margin_m2 $margin2 nf_db $nf]
+        dict set figures $corner [dict create vdd $vdd vn1 [dict get $p1 vds] vgs1 [dict get $p1 vgs] vgs2 [dict get $p2 vgs] \
+            gmid1 [dict get $p1 gmid] gmid2 [dict get $p2 gmid] gm1 $gm1 gm2 $gm2 gm_signal $signal ft1 [dict get $p1 ft] \
+            gain_unloaded [expr {$signal / ([dict get $p1 gds] + [dict get $p2 gds])}] share $share \
+            cgg1 [dict get $p1 cgg] cin $cin margin_m1 [dict get $p1 margin] margin_m2 [dict get $p2 margin] nf_db $nf]
+
+        if {[dict get $figures fault] ne ""} {
+            continue
+        }
         if {$cin > ${-cin_max}} {
-            dict set figures fault [format "input capacitance %.0f fF at %s is over %.0f fF" \
-                [expr {$cin * 1e15}] $corner [expr {${-cin_max} * 1e15}]]
+            dict set figures limit "input capacitance"
+            dict set figures fault [format "%s: input capacitance %.0f fF at %s is over %.0f fF" \
+                $name [expr {$cin * 1e15}] $corner [expr {${-cin_max} * 1e15}]]
         }
-        foreach {device margin} [list M1 $margin1 M2 $margin2] {
+        foreach device {M1 M2} margin [list [dict get $p1 margin] [dict get $p2 margin]] {
             if {$margin < ${-margin} && [dict get $figures fault] eq ""} {
-                dict set figures fault [format "%s saturation margin %.0f mV at %s is under %.0f mV" \
-                    $device [expr {$margin * 1e3}] $corner [expr {${-margin} * 1e3}]]
+                dict set figures limit "saturation margin"
+                dict set figures fault [format "%s: %s saturation margin %.0f mV at %s is under %.0f mV" \
+                    $name $device [expr {$margin * 1e3}] $corner [expr {${-margin} * 1e3}]]
             }
         }
     }
@@ -259,42 +300,76 @@ proc ketch::core::evaluate {o rf l1 w1 w2 levels} {
     return $figures
 }
 
-proc ketch::core::rf_length {rf width corner temp} {
+proc ketch::core::cell {o figures} {
+    dict with o {}
+    set wf ${-wf}
+    set devices [dict create \
+        M1 [dict create model ${-nmos} d n1 g in s vss b vss w [dict get $figures w1] l [dict get $figures l1] ng [dict get $figures ng1]] \
+        M2 [dict create model ${-pmos} d n1 g pb s vdd b vdd w [dict get $figures w2] l [dict get $figures l2] ng [dict get $figures ng2]] \
+        M2R [dict create model ${-pmos} d pb g pb s vdd b vdd w [expr {2 * $wf}] l [dict get $figures l2] ng 2] \
+        RF [dict create model rppd p in n n3 w ${-rf_width} l [dict get $figures rf_length] b 0]]
+    set cell [dict create ports {in n1 n3 pb vdd vss} devices $devices rows {{M1} {M2 M2R}}]
+    if {[dict get $figures reuse]} {
+        set side [dict get $figures cc_side]
+        dict set cell devices M2 g g2
+        dict set cell devices CC [dict create model cap_cmim p in n g2 w $side l $side]
+        dict set cell devices RB [dict create model rppd p pb n g2 w ${-rb_width} l [dict get $figures rb_length] b 0]
+        dict set cell nets {g2}
+    }
+    return $cell
+}
+
+proc ketch::core::rppd_length {value width corner temp} {
     set sheet [ketch::table rppd $corner -temp $temp]
-    set rsh [dict get $sheet rsh]
-    set rend [dict get $sheet rend]
-    set length [expr {($rf - 2.0 * $rend / $width) * $width / $rsh}]
+    set length [expr {($value - 2.0 * [dict get $sheet rend] / $width) * ($width + [dict get $sheet dw]) / [dict get $sheet rsh]}]
     if {$length < 0.5} {
-        error "RF of $rf ohm needs an rppd of length $length um, under 0.5 um at width $width um"
+        error [format "an rppd of %.0f ohm at width %g um would be %.3f um long, under 0.5 um" $value $width $length]
     }
     expr {round($length * 200.0) / 200.0}
+}
+
+# square plate: ca s^2 + 4 cp s = c
+proc ketch::core::cmim_side {value corner} {
+    set plate [ketch::table cmim $corner]
+    set ca [dict get $plate ca]
+    set cp [dict get $plate cp]
+    set side [expr {(-4.0 * $cp + sqrt(16.0 * $cp * $cp + 4.0 * $ca * $value)) / (2.0 * $ca)}]
+    expr {ceil($side * 100.0) / 100.0}
 }
 
 proc ketch::core::report {figures} {
     set o [ketch::db get core options]
     set typical [dict get $o -typical]
     set slow [dict get $o -slow]
-    ketch::say [format "%-28s %12s %12s" "stage 1 and RF" $typical $slow]
+    ketch::say [format "%-30s %12s %12s" "stage 1 and RF" $typical $slow]
     foreach {label key scale unit} {
-        "gm1" gm1 1e3 mS
+        "gm of M1" gm1 1e3 mS
+        "gm of M2" gm2 1e3 mS
+        "input transconductance" gm_signal 1e3 mS
         "gm/ID of M1" gmid1 1 1/V
-        "gain of stage 1" gain1 1 V/V
+        "gm/ID of M2" gmid2 1 1/V
         "fT of M1" ft1 1e-9 GHz
+        "stage-1 gain, unloaded" gain_unloaded 1 V/V
         "input capacitance" cin 1e15 fF
-        "VGS of M1" vgs1 1 V
+        "VGS of M1 (input level)" vgs1 1 V
         "level of n1" vn1 1 V
-        "saturation margin M1" margin_m1 1e3 mV
-        "saturation margin M2" margin_m2 1e3 mV
+        "saturation margin of M1" margin_m1 1e3 mV
+        "saturation margin of M2" margin_m2 1e3 mV
     } {
-        ketch::say [format "%-28s %12.4g %12.4g  %s" $label \
+        ketch::say [format "%-30s %12.4g %12.4g  %s" $label \
             [expr {[dict get $figures $typical $key] * $scale}] [expr {[dict get $figures $slow $key] * $scale}] $unit]
     }
     foreach {freq nf} [dict get $figures $typical nf_db] {freq2 nf2} [dict get $figures $slow nf_db] {
-        ketch::say [format "%-28s %12.3f %12.3f  dB" "NF at [format %g [expr {$freq / 1e9}]] GHz" $nf $nf2]
+        ketch::say [format "%-30s %12.3f %12.3f  dB" "NF at [format %g [expr {$freq / 1e9}]] GHz" $nf $nf2]
     }
-    ketch::say [format "%-28s %12.1f  ohm" RF [dict get $figures rf]]
-    ketch::say [format "%-28s %12.1f  ohm" "input resistance" [dict get $figures rin]]
-    ketch::say [format "%-28s %12.4g  um" "M1 width, L [dict get $figures l1]" [dict get $figures w1]]
-    ketch::say [format "%-28s %12.4g  um" "M2 width" [dict get $figures w2]]
-    ketch::say [format "%-28s %12.4g  mA" "mirror reference" [expr {[dict get $figures iref] * 1e3}]]
+    ketch::say [format "%-30s %12.1f  ohm" RF [dict get $figures rf]]
+    ketch::say [format "%-30s %12.1f  ohm" "input resistance" [dict get $figures rin]]
+    ketch::say [format "%-30s %12.4g  um, L %g, %d fingers" "M1 width" [dict get $figures w1] [dict get $figures l1] [dict get $figures ng1]]
+    ketch::say [format "%-30s %12.4g  um, L %g, %d fingers" "M2 width" [dict get $figures w2] [dict get $figures l2] [dict get $figures ng2]]
+    ketch::say [format "%-30s %12.4g  mA" "mirror reference" [expr {[dict get $figures iref] * 1e3}]]
+    if {[dict get $figures reuse]} {
+        ketch::say [format "%-30s %12.4g  pF" "coupling capacitor" [expr {[dict get $figures cc] * 1e12}]]
+    } else {
+        ketch::say [format "%-30s %12s" "current reuse" no]
+    }
 }

@@ -1,0 +1,673 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root tcl]
+package require ketch
+
+set cases [file join $root tests cases]
+set work [ketch::build runs test-emit]
+file delete -force $work
+file mkdir $work
+
+proc readfile {file} {
+    set channel [open $file r]
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc writefile {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc loadcase {name} {
+    ketch::db reset
+    ketch::db load [file join $::cases $name]
+}
+
+proc emitted {name args} {
+    set dir [file join $::work $name]
+    file delete -force $dir
+    ketch::emit -dir $dir {*}$args
+    return $dir
+}
+
+# instance lines of one .subckt: ports, and per instance its words
+proc subckt {file name} {
+    set lines {}
+    foreach line [split [readfile $file] \n] {
+        if {[string match +* $line]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set ports {}
+    set instances {}
+    set inside 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+            set ports [lrange $words 2 end]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [llength $words] && ![string match {\**} $line]} {
+            dict set instances [lindex $words 0] [lrange $words 1 end]
+        }
+    }
+    list $ports $instances
+}
+
+proc micron {text} {
+    if {[regexp {^([0-9.]+)u$} $text -> value]} {
+        return $value
+    }
+    if {[regexp {^([0-9.]+)e-6$} $text -> value]} {
+        return $value
+    }
+    error "size '$text' in neither u nor e-6"
+}
+
+# nets, model and sizes of one instance, sizes in um
+proc device {words count} {
+    set parameters {}
+    foreach word [lrange $words $count+1 end] {
+        lassign [split $word =] key value
+        if {$key in {w l}} {
+            set value [micron $value]
+        }
+        dict set parameters $key $value
+    }
+    list [lrange $words 0 $count-1] [lindex $words $count] $parameters
+}
+
+proc sameparameters {got want} {
+    if {[lsort [dict keys $got]] ne [lsort [dict keys $want]]} {
+        return 0
+    }
+    dict for {key value} $want {
+        if {abs([dict get $got $key] - $value) > 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# stage-1 netlist
+
+test emit-1.1 {stage 1: ports in the database order} -setup {
+    loadcase emit/stage1.dict
+} -body {
+    set dir [emitted stage1]
+    lindex [subckt [file join $dir lna_stage1.spice] lna_stage1] 0
+} -result {in n1 n3 pb vdd vss}
+
+test emit-1.2 {stage 1: each device with its nets, model and sizes from the case file} -setup {
+    loadcase emit/stage1.dict
+} -body {
+    set dir [emitted stage1]
+    lassign [subckt [file join $dir lna_stage1.spice] lna_stage1] ports instances
+    set devices [dict get [readfile [file join $cases emit stage1.dict]] cells lna_stage1 devices]
+    set wrong {}
+    if {[llength [dict keys $instances]] != [dict size $devices]} {
+        lappend wrong "instances [dict keys $instances]"
+    }
+    dict for {name spec} $devices {
+        set model [dict get $spec model]
+        if {$model eq "rppd"} {
+            set nets [list [dict get $spec p] [dict get $spec n] vss]
+            set parameters [dict create w [dict get $spec w] l [dict get $spec l] b [dict get $spec b] m 1]
+        } elseif {$model eq "cap_cmim"} {
+            set nets [list [dict get $spec p] [dict get $spec n]]
+            set parameters [dict create w [dict get $spec w] l [dict get $spec l] m 1]
+        } else {
+            set nets [list [dict get $spec d] [dict get $spec g] [dict get $spec s] [dict get $spec b]]
+            set parameters [dict create w [dict get $spec w] l [dict get $spec l] ng [dict get $spec ng] m 1]
+        }
+        if {![dict exists $instances X$name]} {
+            lappend wrong "X$name missing"
+            continue
+        }
+        lassign [device [dict get $instances X$name] [llength $nets]] gotnets gotmodel gotparameters
+        if {$gotnets ne $nets || $gotmodel ne $model || ![sameparameters $gotparameters $parameters]} {
+            lappend wrong "X$name: [dict get $instances X$name]"
+        }
+    }
+    list [expr {[dict size $devices] >= 4}] $wrong
+} -result {1 {}}
+
+test emit-1.3 {stage 1: no ideal element, only kit subcircuits} -setup {
+    loadcase emit/stage1.dict
+} -body {
+    set dir [emitted stage1]
+    lassign [subckt [file join $dir lna_stage1.spice] lna_stage1] ports instances
+    set odd {}
+    foreach name [dict keys $instances] {
+        if {![string match X* $name]} {
+            lappend odd $name
+        }
+    }
+    set odd
+} -result {}
+
+test emit-1.4 {two runs give the same .sch and .sym bytes} -setup {
+    loadcase emit/stage1.dict
+} -body {
+    set first [emitted twice-a]
+    set second [emitted twice-b]
+    set texts {}
+    foreach file {lna_stage1.sch lna_stage1.sym} {
+        dict set texts $file [readfile [file join $second $file]]
+    }
+    ketch::emit -dir $second
+    set same {}
+    foreach file {lna_stage1.sch lna_stage1.sym} {
+        lappend same [expr {[readfile [file join $first $file]] eq [dict get $texts $file]}] \
+            [expr {[readfile [file join $second $file]] eq [dict get $texts $file]}]
+    }
+    set same
+} -result {1 1 1 1}
+
+test emit-1.5 {.sch and .sym: version first, then the generating command, no absolute path} -setup {
+    loadcase emit/stage1.dict
+} -body {
+    set dir [emitted stage1]
+    set result {}
+    foreach file {lna_stage1.sch lna_stage1.sym} {
+        set text [readfile [file join $dir $file]]
+        set lines [split $text \n]
+        lappend result [string match "v \{xschem version=* file_version=1.2" [lindex $lines 0]] \
+            [string match {*ketch::emit*} [lindex $lines 1]] \
+            [expr {[string first $::root $text] < 0 && [string first /opt $text] < 0}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test emit-1.6 {default folder is the build's xschem folder} -setup {
+    loadcase emit/stage1.dict
+    set ::env(KETCH_BUILD) [file join $work default]
+    file delete -force $::env(KETCH_BUILD)
+} -body {
+    ketch::emit
+    file exists [file join $work default xschem lna_stage1.spice]
+} -cleanup {
+    unset ::env(KETCH_BUILD)
+} -result 1
+
+# an operating point in its own run folder; the value printed for probe, or none
+proc operatingpoint {name lines probe} {
+    set run [file join $::work $name]
+    file delete -force $run
+    file mkdir $run
+    file copy [ketch::kitdir libs.tech ngspice .spiceinit] $run
+    set deck [concat [list "* $name netlist check"] $lines \
+        [list .control "set num_threads=1" "set rndseed=1" op "print $probe" .endc .end ""]]
+    writefile [file join $run op.cir] [join $deck \n]
+    set here [pwd]
+    cd $run
+    set failed [catch {exec ngspice -b op.cir < /dev/null >& op.log}]
+    cd $here
+    set log [readfile [file join $run op.log]]
+    if {$failed || [regexp -nocase -line {^\s*error} $log]
+            || ![regexp -line "^[string map {( \\( ) \\)} $probe] = (\\S+)\$" $log -> value]} {
+        return none
+    }
+    return $value
+}
+
+test emit-1.7 {the netlist runs an operating point in ngspice with the kit models} -setup {
+    loadcase emit/stage1.dict
+} -body {
+    set dir [emitted stage1]
+    set value [operatingpoint op-stage1 [list \
+        ".lib cornerMOSlv.lib mos_tt" \
+        ".lib cornerRES.lib res_typ" \
+        ".lib cornerCAP.lib cap_typ" \
+        ".include [file join $dir lna_stage1.spice]" \
+        "xdut in n1 n3 pb vdd vss lna_stage1" \
+        "vdd vdd 0 1.2" \
+        "vss vss 0 0" \
+        "vin in 0 0.6" \
+        "ib pb 0 100u"] v(n1)]
+    expr {[string is double -strict $value] && $value > 0 && $value < 1.2}
+} -result 1
+
+test emit-1.8 {a deck with an error gives no value} -body {
+    operatingpoint op-broken [list "xdut in n1 nocell"] v(n1)
+} -result none
+
+# other cells
+
+test emit-2.1 {several cells: ports in each database order, directions on the pins} -setup {
+    loadcase emit/mix.dict
+} -body {
+    set dir [emitted mix]
+    set sch [readfile [file join $dir emit_mix.sch]]
+    set sym [readfile [file join $dir emit_mix.sym]]
+    list [lindex [subckt [file join $dir emit_mix.spice] emit_mix] 0] \
+        [lindex [subckt [file join $dir emit_pair.spice] emit_pair] 0] \
+        [regexp {devices/ipin.sym[^\n]*lab=a\}} $sch] \
+        [regexp {devices/opin.sym[^\n]*lab=b\}} $sch] \
+        [regexp {devices/iopin.sym[^\n]*lab=vss\}} $sch] \
+        [regexp {name=a dir=in\}} $sym] \
+        [regexp {name=b dir=out\}} $sym]
+} -result {{a b vss} {vdd out in vss} 1 1 1 1 1}
+
+test emit-2.2 {internal net, resistor body on vss, MIM} -setup {
+    loadcase emit/mix.dict
+} -body {
+    set dir [emitted mix]
+    lassign [subckt [file join $dir emit_mix.spice] emit_mix] ports instances
+    lassign [device [dict get $instances XR1] 3] rnets rmodel rparameters
+    lassign [device [dict get $instances XC1] 2] cnets cmodel cparameters
+    list $rnets $rmodel [sameparameters $rparameters {w 0.5 l 2.0 b 2 m 1}] \
+        $cnets $cmodel [sameparameters $cparameters {w 5.0 l 5.0 m 1}]
+} -result {{a mid vss} rppd 1 {mid b} cap_cmim 1}
+
+test emit-2.3 {-cells picks cells} -setup {
+    loadcase emit/mix.dict
+} -body {
+    set dir [emitted pick -cells emit_pair]
+    list [file exists [file join $dir emit_pair.spice]] [file exists [file join $dir emit_mix.sch]]
+} -result {1 0}
+
+test emit-2.4 {-xschem writes a top page with each cell's symbol, pins in port order} -setup {
+    loadcase emit/mix.dict
+} -body {
+    set dir [file join $work top]
+    file delete -force $dir
+    ketch::emit -dir $dir -xschem [file join $dir top.sch]
+    ketch::emit::xschem [file join $dir top.log] -n -s -o $dir -N top.spice [file join $dir top.sch]
+    set lines [split [readfile [file join $dir top.spice]] \n]
+    list [lsearch -inline -glob $lines {x1 *}] [lsearch -inline -glob $lines {x2 *}]
+} -result {{x1 emit_mix_a emit_mix_b emit_mix_vss emit_mix} {x2 emit_pair_vdd emit_pair_out emit_pair_in emit_pair_vss emit_pair}}
+
+test emit-2.5 {-xschem with a plain name writes into the folder} -setup {
+    loadcase emit/mix.dict
+} -body {
+    set dir [emitted topname -xschem top.sch]
+    file exists [file join $dir top.sch]
+} -result 1
+
+test emit-2.6 {-xschem in another folder fails before writing} -setup {
+    loadcase emit/mix.dict
+} -body {
+    set dir [file join $work topelsewhere]
+    file delete -force $dir
+    list [catch {ketch::emit -dir $dir -xschem [file join $work top.sch]} message] $message \
+        [glob -nocomplain -directory $dir *.sch]
+} -match glob -result {1 {ketch::emit: the top page * must be in *, beside the cell symbols} {}}
+
+test emit-2.7 {resistor with bends and MIM run an operating point in ngspice} -setup {
+    loadcase emit/mix.dict
+} -body {
+    set dir [emitted mix]
+    set value [operatingpoint op-mix [list \
+        ".lib cornerMOSlv.lib mos_tt" \
+        ".lib cornerRES.lib res_typ" \
+        ".lib cornerCAP.lib cap_typ" \
+        ".include [file join $dir emit_mix.spice]" \
+        "xdut a b vss emit_mix" \
+        "vss vss 0 0" \
+        "va a 0 0.6" \
+        "rload b 0 100k"] v(a)]
+    expr {[string is double -strict $value] && abs($value - 0.6) < 1e-6}
+} -result 1
+
+# bad databases
+
+test emit-3.1 {a database without cells} -setup {
+    loadcase emit/nocells.dict
+} -body {
+    emitted none
+} -returnCodes error -result {design database has no cells}
+
+test emit-3.2 {an unknown model names the device and the model} -setup {
+    loadcase emit/badmodel.dict
+} -body {
+    emitted none
+} -returnCodes error -match glob -result {*device M1 has unknown model 'sg13_lv_nfet'*}
+
+test emit-3.3 {a net neither port nor internal net} -setup {
+    loadcase emit/badnet.dict
+} -body {
+    emitted none
+} -returnCodes error -match glob -result {*device M2R terminal g is on net 'bias'*}
+
+test emit-3.4 {a garbled device} -setup {
+    loadcase emit/garbled.dict
+} -body {
+    emitted none
+} -returnCodes error -match glob -result {*device M2 is not a dict*}
+
+test emit-3.5 {a missing database} -setup {
+    ketch::db reset
+    set ::env(KETCH_BUILD) [file join $work nodatabase]
+    file delete -force $::env(KETCH_BUILD)
+} -body {
+    ketch::emit -dir [file join $work none]
+} -cleanup {
+    unset ::env(KETCH_BUILD)
+} -returnCodes error -match glob -result {no design database at *}
+
+test emit-3.6 {cells that are no dict} -setup {
+    ketch::db reset
+    ketch::db set cells {lna_stage1 {ports} x}
+} -body {
+    emitted none
+} -returnCodes error -result {design database: cells is not a dict}
+
+test emit-3.7 {a cell that the database lacks} -setup {
+    loadcase emit/stage1.dict
+} -body {
+    emitted none -cells {lna_stage1 lna_stage2}
+} -returnCodes error -result {design database has no cell lna_stage2}
+
+test emit-3.8 {nothing is written when one cell is bad} -setup {
+    loadcase emit/mix.dict
+    ketch::db set cells emit_pair devices MP model nokit_pmos
+} -body {
+    set dir [file join $work halfbad]
+    file delete -force $dir
+    catch {ketch::emit -dir $dir}
+    glob -nocomplain -directory $dir *
+} -result {}
+
+test emit-3.9 {a port that no device uses} -setup {
+    loadcase emit/stage1.dict
+    ketch::db set cells lna_stage1 ports {in n1 n3 pb vdd vss spare}
+} -body {
+    emitted none
+} -returnCodes error -match glob -result {*port spare connects to no device}
+
+test emit-3.10 {a port listed twice} -setup {
+    loadcase emit/stage1.dict
+    ketch::db set cells lna_stage1 ports {in n1 n3 pb vdd vss in}
+} -body {
+    emitted none
+} -returnCodes error -match glob -result {*port in is listed twice}
+
+test emit-3.11 {a missing size} -setup {
+    loadcase emit/stage1.dict
+    ketch::db unset cells lna_stage1 devices M2 l
+} -body {
+    emitted none
+} -returnCodes error -match glob -result {*device M2 (sg13_lv_pmos) has no l}
+
+test emit-3.12 {a resistor body on vss in a cell without vss} -setup {
+    loadcase emit/mix.dict
+    ketch::db set cells emit_pair ports {vdd out in vsub}
+    ketch::db set cells emit_pair devices MN {model sg13_lv_nmos d out g in s vsub b vsub w 2.0 l 0.13 ng 2}
+    ketch::db set cells emit_pair devices RB {model rppd p in n out w 1.0 l 1.0 b 0}
+} -body {
+    emitted none -cells emit_pair
+} -returnCodes error -match glob -result {*device RB terminal body is on net 'vss'*}
+
+test emit-3.13 {a resistor body named in the database} -setup {
+    loadcase emit/mix.dict
+    ketch::db set cells emit_pair devices RB {model rppd p in n out body vdd w 1.0 l 1.0 b 0}
+} -body {
+    set dir [emitted body -cells emit_pair]
+    lassign [subckt [file join $dir emit_pair.spice] emit_pair] ports instances
+    lrange [dict get $instances XRB] 0 2
+} -result {in out vdd}
+ketch::db reset
+
+# limits, one step either side
+
+proc checked {path value} {
+    set cell [dict get [readcell] lna_stage1]
+    dict set cell {*}$path $value
+    ketch::emit::check lna_stage1 $cell
+    return ok
+}
+
+proc readcell {} {
+    dict get [readfile [file join $::cases emit stage1.dict]] cells
+}
+
+test emit-4.1 {ng 1 passes} -body {
+    checked {devices M1 ng} 1
+} -result ok
+
+test emit-4.2 {ng 0 fails} -body {
+    checked {devices M1 ng} 0
+} -returnCodes error -match glob -result {*M1 ng '0' is not a whole number of at least 1}
+
+test emit-4.3 {ng 2.5 fails} -body {
+    checked {devices M1 ng} 2.5
+} -returnCodes error -match glob -result {*M1 ng '2.5'*}
+
+test emit-4.4 {bends 0 passes, -1 fails} -body {
+    list [checked {devices RF b} 0] [catch {checked {devices RF b} -1} message] $message
+} -match glob -result {ok 1 {*RF b '-1' is not a whole number of at least 0}}
+
+test emit-4.5 {m 1 passes} -body {
+    checked {devices M2 m} 1
+} -result ok
+
+test emit-4.6 {m 2 fails} -body {
+    checked {devices M2 m} 2
+} -returnCodes error -match glob -result {*M2 has m=2; repeat the device instead}
+
+test emit-4.7 {w above zero passes, zero fails} -body {
+    list [checked {devices M1 w} 0.000001] [catch {checked {devices M1 w} 0} message] $message
+} -match glob -result {ok 1 {*M1 w '0' is not a size above zero in um}}
+
+test emit-4.8 {w on a 1 pm step passes, finer fails} -body {
+    list [checked {devices M1 w} 1.000001] [catch {checked {devices M1 w} 1.0000001} message] $message
+} -match glob -result {ok 1 {*M1 w 1.0000001 is finer than 1 pm}}
+
+test emit-4.9 {a size that is no number fails} -body {
+    checked {devices M1 l} 0.13u
+} -returnCodes error -match glob -result {*M1 l '0.13u' is not a size*}
+
+test emit-4.10 {a missing terminal fails} -body {
+    set cell [dict get [readcell] lna_stage1]
+    dict unset cell devices M1 b
+    ketch::emit::check lna_stage1 $cell
+} -returnCodes error -match glob -result {*device M1 (sg13_lv_nmos) has no terminal b}
+
+test emit-4.11 {an unknown direction fails} -body {
+    checked {directions} {n1 output}
+} -returnCodes error -match glob -result {*port n1 has direction 'output'*}
+
+# netlist check against the database
+
+proc netlistcase {name old new} {
+    set cell [ketch::emit::check lna_stage1 [dict get [readcell] lna_stage1]]
+    set text [readfile [file join $::work stage1 lna_stage1.spice]]
+    if {[string first $old $text] < 0} {
+        error "netlist holds no '$old'"
+    }
+    set file [file join $::work netlists $name.spice]
+    file mkdir [file dirname $file]
+    writefile $file [string map [list $old $new] $text]
+    ketch::emit::compare $cell $file
+}
+
+test emit-5.1 {the emitted netlist matches} -setup {
+    loadcase emit/stage1.dict
+    emitted stage1
+} -body {
+    expr {[netlistcase same XM1 XM1] == [dict size [dict get [readcell] lna_stage1 devices]]}
+} -result 1
+
+test emit-5.2 {ports out of order} -body {
+    netlistcase order ".subckt lna_stage1 in n1" ".subckt lna_stage1 n1 in"
+} -returnCodes error -match glob -result {*ports are 'n1 in n3 pb vdd vss', not 'in n1 n3 pb vdd vss'}
+
+test emit-5.3 {an ideal resistor} -body {
+    netlistcase ideal XRF "R1 in n3 1k\nXRF"
+} -returnCodes error -match glob -result {*not a kit device: R1 in n3 1k}
+
+test emit-5.4 {a missing device} -body {
+    netlistcase missing "XM2R pb pb" "*XM2R pb pb"
+} -returnCodes error -match glob -result {*device M2R is missing}
+
+test emit-5.5 {a size that differs} -body {
+    netlistcase size "w=64.0u" "w=64.5u"
+} -returnCodes error -match glob -result {*M2 w=64.5u, not 64.0u}
+
+test emit-5.6 {m other than 1} -body {
+    netlistcase multiplier "ng=2 m=1" "ng=2 m=2"
+} -returnCodes error -match glob -result {*M2R m=2, not 1}
+
+test emit-5.7 {a swapped net} -body {
+    netlistcase nets "XM1 n1 in" "XM1 in n1"
+} -returnCodes error -match glob -result {*M1 nets are 'in n1 vss vss', not 'n1 in vss vss'}
+
+test emit-5.8 {a garbled word} -body {
+    netlistcase garbled "ng=24" "ng=24 \{x"
+} -returnCodes error -match glob -result {*unparsed word*}
+
+test emit-5.9 {no .subckt} -body {
+    netlistcase nosubckt ".subckt lna_stage1" "**.subckt lna_stage1"
+} -returnCodes error -match glob -result {*line outside the subcircuit*}
+
+test emit-5.10 {an unknown instance} -body {
+    netlistcase extra XM1 "XM9 n1 in vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1\nXM1"
+} -returnCodes error -match glob -result {*instance XM9 is not in the database}
+
+test emit-5.11 {an empty netlist} -body {
+    set cell [ketch::emit::check lna_stage1 [dict get [readcell] lna_stage1]]
+    set file [file join $::work netlists empty.spice]
+    writefile $file ""
+    ketch::emit::compare $cell $file
+} -returnCodes error -match glob -result {*has no complete .subckt lna_stage1}
+
+# options
+
+test emit-6.1 {an empty bench list is accepted} -setup {
+    loadcase emit/stage1.dict
+} -body {
+    dict keys [ketch::emit -dir [file join $work bench] -bench {}]
+} -result lna_stage1
+
+test emit-6.2 {a bench names itself as not written yet} -setup {
+    loadcase emit/stage1.dict
+} -body {
+    ketch::emit -dir [file join $work bench] -bench {ac}
+} -returnCodes error -result {ketch::emit: bench ac has no writer yet; only cells are emitted}
+
+test emit-6.3 {an unknown option} -body {
+    ketch::emit -out x
+} -returnCodes error -match glob -result {ketch::emit: unknown option -out*}
+
+# xschem
+
+test emit-7.1 {package require ketch in xschem batch mode prints the version} -body {
+    set home [file join $work xschemhome]
+    file delete -force $home
+    file mkdir [file join $home .xschem]
+    set saved $::env(HOME)
+    set ::env(HOME) $home
+    try {
+        set command "lappend auto_path [list [file join $root tcl]]; puts \"ketch \[package require ketch\]\""
+        set output [exec xschem -q -x -r --command $command < /dev/null 2>@1]
+    } finally {
+        set ::env(HOME) $saved
+    }
+    regexp -line {^ketch (\S+)$} $output -> version
+    set version
+} -result $ketch::version
+
+test emit-7.2 {package require ketch through the batch helper} -body {
+    set log [file join $work helper.log]
+    ketch::emit::xschem $log --command {puts "ketch [package require ketch]"}
+    regexp -line -inline {^ketch \S+$} [readfile $log]
+} -result [list "ketch $ketch::version"]
+
+proc child {path script} {
+    set file [file join $::work child.tcl]
+    writefile $file "lappend auto_path [list [file join $::root tcl]]\npackage require ketch\n$script\n"
+    set saved $::env(PATH)
+    set ::env(PATH) $path
+    try {
+        set code [catch {exec [info nameofexecutable] $file 2>@1} output options]
+    } finally {
+        set ::env(PATH) $saved
+    }
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    } else {
+        set status 0
+    }
+    list $status [string trim $output]
+}
+
+proc pathwithout {program} {
+    set kept {}
+    foreach dir [split $::env(PATH) :] {
+        if {![file executable [file join $dir $program]]} {
+            lappend kept $dir
+        }
+    }
+    join $kept :
+}
+
+proc fake {name body} {
+    set dir [file join $::work fake$name]
+    file delete -force $dir
+    file mkdir $dir
+    writefile [file join $dir xschem] "#!/bin/sh\n$body\n"
+    file attributes [file join $dir xschem] -permissions 0755
+    return $dir
+}
+
+set emitscript {
+    ketch::db load [lindex $argv 0]
+    if {[catch {ketch::emit -dir [lindex $argv 1]} message]} {
+        puts $message
+        exit 3
+    }
+}
+
+proc emitchild {path dir {fresh 1}} {
+    if {$fresh} {
+        file delete -force $dir
+    }
+    child $path [string map [list {[lindex $argv 0]} [list [file join $::cases emit stage1.dict]] \
+        {[lindex $argv 1]} [list $dir]] $::emitscript]
+}
+
+test emit-7.3 {without xschem on PATH, emit fails and says so} -body {
+    set dir [file join $work noxschem]
+    lassign [emitchild [pathwithout xschem] $dir] status output
+    list $status [string match {emit: netlist of cell lna_stage1: xschem not found on PATH*} $output] \
+        [file exists [file join $dir lna_stage1.spice]]
+} -result {3 1 0}
+
+test emit-7.4 {an xschem that exits 1 fails emit, naming the cell and the log} -body {
+    set dir [file join $work xschemfails]
+    lassign [emitchild [fake exit "exit 1"]:[pathwithout xschem] $dir] status output
+    list $status [string match "emit: netlist of cell lna_stage1: xschem failed (exit 1), log *lna_stage1.xschem.log" $output]
+} -result {3 1}
+
+test emit-7.5 {an xschem that writes no netlist fails emit} -body {
+    set dir [file join $work xschemsilent]
+    lassign [emitchild [fake silent "exit 0"]:[pathwithout xschem] $dir] status output
+    list $status [string match "emit: xschem wrote no netlist for cell lna_stage1, log *" $output]
+} -result {3 1}
+
+test emit-7.6 {a stale netlist does not pass for a new one} -body {
+    set dir [file join $work xschemstale]
+    set first [emitchild $::env(PATH) $dir]
+    lassign [emitchild [fake stale "exit 0"]:[pathwithout xschem] $dir 0] status output
+    list $first [file exists [file join $dir lna_stage1.sch]] $status [string match "emit: xschem wrote no netlist*" $output]
+} -match glob -result {{0 {emit: lna_stage1 -> *}} 1 3 1}
+
+test emit-7.7 {an xschem that misses a symbol fails emit though it exits 0} -body {
+    set dir [file join $work xschemnosymbol]
+    lassign [emitchild [fake nosymbol "echo 'l_s_d(): Symbol not found: sg13g2_pr/sg13_lv_nmos.sym'"]:[pathwithout xschem] $dir] status output
+    list $status [string match "emit: netlist of cell lna_stage1: xschem found no symbol sg13g2_pr/sg13_lv_nmos.sym, log *" $output]
+} -result {3 1}
+
+cleanupTests

@@ -1,0 +1,425 @@
+package require tcltest
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require ketch
+
+set cases [file join $root tests cases table]
+set scratch [ketch::build runs test-table]
+file mkdir $scratch
+
+proc run {name deck {outputs {}}} {
+    lindex [ketch::spice::batch test-table [list [list $name $deck $outputs]] -jobs 1] 0
+}
+
+# wrdata of an operating point: names on the first line, values on the second
+proc opvalues {file} {
+    set f [open $file r]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    set values [dict create]
+    foreach name [lrange [lindex $lines 0] 1 end] value [lrange [lindex $lines 1] 1 end] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc namevalues {file} {
+    set f [open $file r]
+    set values [dict create]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    close $f
+    return $values
+}
+
+proc sources {device vgs vds {ac ""}} {
+    if {$device eq "sg13_lv_pmos"} {
+        return "vg 0 g dc $vgs $ac\nvd 0 d $vds\n"
+    }
+    return "vg g 0 dc $vgs $ac\nvd d 0 $vds\n"
+}
+
+proc ratio {a b} {
+    expr {abs($a / double($b) - 1.0)}
+}
+
+proc readfile {file} {
+    set f [open $file r]
+    fconfigure $f -translation binary
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# runner
+
+test spice-models {whole paths of the corner libraries} -body {
+    set lines [split [ketch::spice::models {mos_tt res_wcs cap_bcs}] \n]
+    set dir [ketch::kitdir libs.tech ngspice models]
+    list [llength $lines] \
+        [expr {[lindex $lines 0] eq ".lib [file join $dir cornerMOSlv.lib] mos_tt"}] \
+        [expr {[lindex $lines 1] eq ".lib [file join $dir cornerRES.lib] res_wcs"}] \
+        [expr {[lindex $lines 2] eq ".lib [file join $dir cornerCAP.lib] cap_bcs"}]
+} -result {3 1 1 1}
+
+test spice-models-unknown {a corner the library lacks} -body {
+    ketch::spice::models {mos_tt mos_xx}
+} -returnCodes error -match glob -result {unknown corner mos_xx*}
+
+test spice-models-kind {a corner of no known library} -body {
+    ketch::spice::models nokit_tt
+} -returnCodes error -match glob -result {unknown corner nokit_tt*}
+
+test spice-errorline {error lines and figures named error} -body {
+    list [ketch::spice::errorline "Circuit: x\nError on line 5 or its substitute:\n"] \
+        [ketch::spice::errorline "Error: unknown subckt: x1 a 0 foo"] \
+        [ketch::spice::errorline "error = 0.1\nerror_db = -20"] \
+        [ketch::spice::errorline "Warning: gmin stepping failed"]
+} -result {{Error on line 5 or its substitute:} {Error: unknown subckt: x1 a 0 foo} {} {}}
+
+test spice-batch-good {a run leaves deck, spiceinit, log and output} -body {
+    set deck "* good\n.option threads=1\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nwrdata good.out i(v1)\n.endc\n.end\n"
+    set dir [run good $deck good.out]
+    list [expr {$dir eq [file join $scratch good]}] \
+        [file exists $dir/good.sp] [file exists $dir/.spiceinit] [file exists $dir/good.log] \
+        [file exists $dir/good.out]
+} -output "test-table: good done*" -match glob -result {1 1 1 1 1}
+
+test spice-batch-errorline {an error line in the log fails the run} -body {
+    run bad "* bad\n.option threads=1\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = nosuchvec\n.endc\n.end\n"
+} -returnCodes error -match glob -result "ngspice run bad reported 'Error: RHS \"nosuchvec\" invalid': deck */test-table/bad/bad.sp, log */test-table/bad/bad.log"
+
+test spice-batch-exit-line {a non-zero exit names the error line too} -body {
+    run broken "* broken\n.option threads=1\nv1 a 0 1\nx1 a 0 nosuchcell\n.op\n.end\n"
+} -returnCodes error -match glob -result "ngspice run broken failed (exit 1, 'Error: unknown subckt*'): deck */broken.sp, log */broken.log"
+
+test spice-batch-exit {a non-zero exit fails the run} -body {
+    run quit "* quit\n.option threads=1\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit 3\n.endc\n.end\n"
+} -returnCodes error -match glob -result {ngspice run quit failed (exit 3)*quit.log}
+
+test spice-batch-output {a missing output fails the run} -body {
+    run quiet "* quiet\n.option threads=1\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n" quiet.out
+} -returnCodes error -match glob -result {ngspice run quiet left no quiet.out*quiet.log}
+
+test spice-batch-threads {a deck without one thread is refused} -body {
+    run threads "* threads\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n"
+} -returnCodes error -result {deck threads sets neither .option threads=1 nor num_threads=1}
+
+test spice-batch-jobs {-jobs must be positive} -body {
+    ketch::spice::batch test-table {} -jobs 0
+} -returnCodes error -match glob -result {*-jobs must be a positive integer*}
+
+test spice-batch-noengine {no ngspice on PATH} -setup {
+    set path $::env(PATH)
+    set ::env(PATH) [file join $scratch nobin]
+    array unset ::auto_execs
+} -body {
+    run none "* none\n.option threads=1\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n"
+} -cleanup {
+    set ::env(PATH) $path
+    array unset ::auto_execs
+} -returnCodes error -result {ngspice not found on PATH}
+
+test spice-batch-first {one failure among parallel runs stops the batch} -body {
+    set good "* good\n.option threads=1\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n"
+    set bad "* bad\n.option threads=1\nv1 a 0 1\nx1 a 0 nosuchcell\n.op\n.end\n"
+    ketch::spice::batch test-table [list [list one $good] [list two $bad] [list three $good]] -jobs 2
+} -returnCodes error -match glob -output * -result {ngspice run two failed (exit 1, 'Error: unknown subckt*}
+
+# simulation output
+
+proc writeout {name text} {
+    set file [file join $::scratch $name]
+    set f [open $file w]
+    puts -nonewline $f $text
+    close $f
+    return $file
+}
+
+test table-readdata-good {output with the vectors asked for} -body {
+    set file [writeout good.out " v-sweep a b\n 0.0e+00 1.0e-01 2.0e+00\n 1.0e-02 1.5e-01 2.5e+00\n"]
+    ketch::table::readdata $file {a b} 2
+} -result {{0.0e+00 1.0e-01 2.0e+00} {1.0e-02 1.5e-01 2.5e+00}}
+
+foreach {name text pattern} {
+    names  " v-sweep a c\n 0 1 2\n 1 1 2\n"   {*names.out: columns are not the vectors asked for}
+    short  " v-sweep a b\n 0 1 2\n"            {*short.out: 1 rows where 2 were expected}
+    values " v-sweep a b\n 0 1 2\n 1 1\n"     {*values.out line 3: 2 values where 3 were expected}
+    nan    " v-sweep a b\n 0 1 2\n 1 nan 2\n" {*nan.out line 3: 'nan' is not a number}
+} {
+    test table-readdata-$name "garbled simulation output: $name" -body {
+        ketch::table::readdata [writeout $name.out [subst $text]] {a b} 2
+    } -returnCodes error -match glob -result $pattern
+}
+
+test table-readdata-missing {no simulation output} -body {
+    ketch::table::readdata [file join $scratch none.out] {a b} 2
+} -returnCodes error -match glob -result {simulation output */none.out is missing}
+
+# tables against a second simulation
+
+foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    test table-op-$device "$device table against an operating point" -body {
+        set point [ketch::table lookup $device mos_tt -L 0.13 -vds 0.6 -gmid 12]
+        set vgs [format %.6f [dict get $point vgs]]
+        set quantities {}
+        foreach quantity {ids gm fug} {
+            lappend quantities "@n.xm.n$device\[$quantity\]"
+        }
+        set deck "* op $device\n[ketch::spice::models mos_tt]\n.option threads=1\n.temp 27\n"
+        append deck [sources $device $vgs 0.6]
+        append deck "xm d g 0 0 $device w=8u l=0.13u ng=4\n"
+        append deck ".control\nop\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+        append deck "wrdata op.out [join $quantities]\n.endc\n.end\n"
+        set dir [run op.$device $deck op.out]
+        set values [opvalues $dir/op.out]
+        set ids [expr {abs([dict get $values [lindex $quantities 0]])}]
+        set gm [expr {abs([dict get $values [lindex $quantities 1]])}]
+        set fug [dict get $values [lindex $quantities 2]]
+        list [expr {[ratio [dict get $point id_w] [expr {$ids / 8.0}]] < 0.02}] \
+            [expr {[ratio [dict get $point gmid] [expr {$gm / $ids}]] < 0.02}] \
+            [expr {[ratio [dict get $point ft] $fug] < 0.10}]
+    } -output "*done*" -match glob -result {1 1 1}
+}
+
+# near fT the drain current also carries the gate-drain feedthrough, so
+# |id/ig| reaches 1 at ft / sqrt(1 - (cgd/cgg)^2), 11% above ft at L = 0.13 um
+test table-ft-ac {table fT against an AC current-gain run} -body {
+    set device sg13_lv_nmos
+    set point [ketch::table lookup $device mos_tt -L 0.13 -vds 0.6 -gmid 12]
+    set vgs [format %.6f [dict get $point vgs]]
+    set deck "* ac $device\n[ketch::spice::models mos_tt]\n.option threads=1\n.temp 27\n"
+    append deck [sources $device $vgs 0.6 "ac 1"]
+    append deck "xm d g 0 0 $device w=8u l=0.13u ng=4\n"
+    append deck ".control\nac dec 100 1e8 1e12\nlet h21 = mag(i(vd) / i(vg))\n"
+    append deck "meas ac unity when h21=1\nlet slope = h21\[100\] * 1e9\n"
+    append deck "echo \"unity = \$&unity\" > ft.txt\necho \"slope = \$&slope\" >> ft.txt\n.endc\n.end\n"
+    set dir [run ac.$device $deck ft.txt]
+    set values [namevalues $dir/ft.txt]
+    set ft [dict get $point ft]
+    set share [expr {[dict get $point cgd_w] / [dict get $point cgg_w]}]
+    list [expr {[ratio $ft [dict get $values slope]] < 0.10}] \
+        [expr {[ratio [expr {$ft / sqrt(1.0 - $share * $share)}] [dict get $values unity]] < 0.10}] \
+        [expr {[dict get $values unity] < 1.5 * $ft}]
+} -output "*done*" -match glob -result {1 1 1}
+
+# lookup in hand-made tables
+
+set good [file join $cases good]
+
+test table-lookup-vgs {gm/ID inverted between two VGS rows} -body {
+    set point [ketch::table lookup sg13_lv_nmos mos_tt -L 0.1 -vds 0.2 -gmid 19.5 -dir $good]
+    list [format %.6g [dict get $point vgs]] [format %.6g [dict get $point id_w]]
+} -result {0.325 1.25e-06}
+
+test table-lookup-vds {VDS between two columns, rising and falling columns} -body {
+    set point [ketch::table lookup sg13_lv_nmos mos_tt -L 0.1 -vds 0.3 -gmid 17 -dir $good]
+    set result {}
+    foreach key {vgs id_w cgd_w gm_gds gmid} {
+        lappend result [format %.6g [dict get $point $key]]
+    }
+    set result
+} -result {0.45 3.125e-06 3.5e-16 12.5 17}
+
+test table-lookup-L {L between two columns, rising and falling columns} -body {
+    set point [ketch::table lookup sg13_lv_nmos mos_tt -L 0.15 -vds 0.2 -gmid 17 -dir $good]
+    set result {}
+    foreach key {id_w gm_gds ft cgd_w} {
+        lappend result [format %.6g [dict get $point $key]]
+    }
+    set result
+} -result {2.1875e-06 15 3.25e+10 5e-16}
+
+test table-lookup-both {L and VDS both between columns} -body {
+    set point [ketch::table lookup sg13_lv_nmos mos_tt -L 0.25 -vds 0.5 -gmid 17 -dir $good]
+    list [format %.7g [dict get $point id_w]] [format %.6g [dict get $point gm_gds]]
+} -result {2.734375e-06 43.75}
+
+test table-lookup-edges {exact edges of the table are inside} -body {
+    set a [ketch::table lookup sg13_lv_nmos mos_tt -L 0.1 -vds 0.2 -gmid 20 -dir $good]
+    set b [ketch::table lookup sg13_lv_nmos mos_tt -L 0.3 -vds 0.6 -gmid 14 -dir $good]
+    list [format %.6g [dict get $a vgs]] [format %.6g [dict get $b vgs]]
+} -result {0.3 0.6}
+
+test table-lookup-peak {the falling branch after the gm/ID peak} -body {
+    set point [ketch::table lookup sg13_lv_nmos mos_tt -L 0.13 -vds 0.6 -gmid 19 -dir [file join $cases peak]]
+    list [format %.6g [dict get $point vgs]] [format %.6g [dict get $point ft]]
+} -result {0.425 2.25e+10}
+
+foreach {name option value pattern} {
+    vds-low   -vds  0.1999 {*VDS = 0.1999 V is outside the table (0.2 to 0.6 V)}
+    vds-high  -vds  0.6001 {*VDS = 0.6001 V is outside the table (0.2 to 0.6 V)}
+    L-low     -L    0.0999 {*L = 0.0999 um is outside the table (0.1 to 0.3 um)}
+    L-high    -L    0.3001 {*L = 0.3001 um is outside the table (0.1 to 0.3 um)}
+    gmid-high -gmid 20.01  {*gm/ID = 20.01 is above the weak-inversion maximum (20 at VGS = 0.3 V*}
+    gmid-low  -gmid 13.99  {*gm/ID = 13.99 is below the least in the table (14 at VGS = 0.6 V*}
+} {
+    test table-lookup-$name "just past the table: $option $value" -body {
+        set point [dict create -L 0.2 -vds 0.4 -gmid 17]
+        dict set point $option $value
+        ketch::table lookup sg13_lv_nmos mos_tt {*}$point -dir $good
+    } -returnCodes error -match glob -result "sg13_lv_nmos mos_tt: $pattern"
+}
+
+test table-lookup-real-edges {just past the committed nmos table} -body {
+    set messages {}
+    foreach {option value} {-L 0.129 -L 0.521 -vds 0.0499 -vds 1.2001 -gmid 40 -gmid 1} {
+        set point [dict create -L 0.13 -vds 0.6 -gmid 12]
+        dict set point $option $value
+        catch {ketch::table lookup sg13_lv_nmos mos_tt {*}$point} message
+        lappend messages [string match "*= $value *" $message]
+    }
+    set messages
+} -result {1 1 1 1 1 1}
+
+# broken tables
+
+foreach {name pattern} {
+    columns    {*columns/sg13_lv_nmos.mos_tt.tsv line 14: 9 columns where 10 were expected}
+    nan        {*nan/sg13_lv_nmos.mos_tt.tsv line 18: 'nan' is not a number}
+    missingrow {*missingrow/sg13_lv_nmos.mos_tt.tsv line 14: VGS 0.5 where 0.4 was expected*}
+    truncated  {*truncated/sg13_lv_nmos.mos_tt.tsv line 22: L = 0.3, VDS = 0.6 ends after 2 of 4 VGS rows (truncated)}
+    headeronly {*headeronly/sg13_lv_nmos.mos_tt.tsv: header without rows (truncated)}
+    cutline    {*cutline/sg13_lv_nmos.mos_tt.tsv: last line is cut off*}
+} {
+    test table-load-$name "a broken table: $name" -body {
+        ketch::table load sg13_lv_nmos mos_tt -dir [file join $cases $name]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test table-load-missing {a missing table} -body {
+    ketch::table load sg13_lv_nmos mos_ss -dir $good
+} -returnCodes error -match glob -result {no table for sg13_lv_nmos at mos_ss: */good/sg13_lv_nmos.mos_ss.tsv is missing}
+
+test table-load-device {an unknown device} -body {
+    ketch::table load sg13_hv_nmos mos_tt -dir $good
+} -returnCodes error -match glob -result {unknown device sg13_hv_nmos*}
+
+test table-lookup-device {an unknown device in a lookup} -body {
+    ketch::table lookup nfet mos_tt -L 0.13 -vds 0.6 -gmid 12
+} -returnCodes error -match glob -result {unknown device nfet*}
+
+test table-build-device {an unknown device in a build} -body {
+    ketch::table build -dev sg13_hv_nmos -L 0.13 -vds 0.6
+} -returnCodes error -match glob -result {unknown device sg13_hv_nmos*}
+
+test table-build-kit {a kit that is not on the machine} -body {
+    ketch::table build -dev sg13_lv_nmos -L 0.13 -vds 0.6 -kit nokit
+} -returnCodes error -result {unknown kit nokit: ketch supports ihp-sg13g2 only}
+
+test table-load-kit {a kit that is not on the machine, when loading} -body {
+    ketch::table load sg13_lv_nmos mos_tt -kit nokit
+} -returnCodes error -result {unknown kit nokit: ketch supports ihp-sg13g2 only}
+
+test table-build-corner {a corner with no temperature of its own} -body {
+    ketch::table build -dev sg13_lv_nmos -L 0.13 -vds 0.6 -corners mos_sf
+} -returnCodes error -result {corner mos_sf has no temperature in the specification: give -temp}
+
+# builds
+
+test table-build-small {a one-corner build holds the extra VDS columns and repeats exactly} -setup {
+    set ::env(KETCH_BUILD) [file join $scratch build]
+    set dir [file join $scratch small]
+    file delete -force $dir
+} -body {
+    set file [ketch::table build -dev sg13_lv_nmos -L 0.13 -vds 0.6 -corners mos_tt -dir $dir -jobs 1]
+    set first [readfile $file]
+    ketch::table build -dev sg13_lv_nmos -L 0.13 -vds 0.6 -corners mos_tt -dir $dir -jobs 1
+    set table [ketch::table load sg13_lv_nmos mos_tt -dir $dir]
+    list [expr {$first eq [readfile $file]}] [dict get $table drains] [dict get $table lengths] \
+        [string match "# generator: ketch::table build -dev sg13_lv_nmos -L 0.13 -vds 0.6 -wf 2 *" $first]
+} -cleanup {
+    unset ::env(KETCH_BUILD)
+} -output "*done*" -match glob -result {1 {0.05 0.1 0.2 0.6 1.2} 0.13 1}
+
+test table-build-failed {a failed build leaves the existing table as it was} -setup {
+    set plant [file join $scratch plant]
+    file delete -force $plant
+    file mkdir [file join $plant tcl] [file join $plant tables]
+    file copy [ketch::path tcl ketch] [file join $plant tcl ketch]
+
+    # the copy's deck sweeps a source that does not exist
+    set code [readfile [file join $plant tcl ketch table.tcl]]
+    set broken [string map {{.dc vg } {.dc vnosuch }} $code]
+    set f [open [file join $plant tcl ketch table.tcl] w]
+    puts -nonewline $f $broken
+    close $f
+
+    set table [file join $plant tables sg13_lv_nmos.mos_tt.tsv]
+    file copy [file join $good sg13_lv_nmos.mos_tt.tsv] $table
+    set before [readfile $table]
+    set f [open [file join $plant build.tcl] w]
+    puts $f [list lappend auto_path [file join $plant tcl]]
+    puts $f {package require ketch}
+    puts $f [list set dir [file join $plant tables]]
+    puts $f {
+        if {[catch {ketch::table build -dev sg13_lv_nmos -L 0.13 -vds 0.6 -corners mos_tt -dir $dir -jobs 1} message]} {
+            puts "failed: $message"
+        } else {
+            puts "built"
+        }
+    }
+    close $f
+    set ::env(KETCH_BUILD) [file join $plant build]
+} -body {
+    set output [exec [info nameofexecutable] [file join $plant build.tcl]]
+    list [expr {$code ne $broken}] \
+        [string match "failed: ngspice run sg13_lv_nmos.mos_tt failed (exit 1, 'Fatal error: *vnosuch*'): deck *, log *" $output] \
+        [expr {[readfile $table] eq $before}] \
+        [glob -nocomplain -directory [file join $plant tables] *.tmp]
+} -cleanup {
+    unset ::env(KETCH_BUILD)
+} -result {1 1 1 {}}
+
+# passives
+
+test table-rppd-sheet {rppd sheet resistance at res_typ and 27 C} -body {
+    set figures [ketch::table rppd res_typ -temp 27]
+    expr {[ratio [dict get $figures rsh] 260.0] < 0.05}
+} -result 1
+
+foreach {corner temp w l} {res_typ 27 2 7 res_wcs 85 0.8 15} {
+    test table-rppd-$corner "a resistor from the table against ngspice at $corner, $temp C" -body {
+        set figures [ketch::table rppd $corner -temp $temp -w $w -l $l]
+        set deck "* rppd\n[ketch::spice::models $corner]\n.option threads=1\n.temp $temp\n"
+        append deck "v1 p 0 0.1\nxr p 0 0 rppd w=${w}u l=${l}u\n"
+        append deck ".control\nop\nlet r = 0.1 / -i(v1)\necho \"r = \$&r\" > r.txt\n.endc\n.end\n"
+        set dir [run rppd.$corner $deck r.txt]
+        expr {[ratio [dict get $figures r] [dict get [namevalues $dir/r.txt] r]] < 0.02}
+    } -output "*done*" -match glob -result 1
+}
+
+test table-cmim {a capacitor from the table against ngspice} -body {
+    set figures [ketch::table cmim cap_wcs -w 20 -l 15]
+    set deck "* cmim\n[ketch::spice::models cap_wcs]\n.option threads=1\n"
+    append deck "v1 p 0 dc 0 ac 1\nxc p 0 cap_cmim w=20u l=15u\n"
+    append deck ".control\nac lin 1 1e6 1e6\nlet c = real(imag(-i(v1)) / (2 * pi * 1e6))\n"
+    append deck "echo \"c = \$&c\" > c.txt\n.endc\n.end\n"
+    set dir [run cmim $deck c.txt]
+    expr {[ratio [dict get $figures c] [dict get [namevalues $dir/c.txt] c]] < 0.02}
+} -output "*done*" -match glob -result 1
+
+test table-rppd-temp {temperature between rows, rising and falling columns} -body {
+    set a [ketch::table rppd res_typ -temp 56 -dir $good]
+    set b [ketch::table rppd res_typ -temp -6.5 -dir $good -w 2 -l 10]
+    list [format %.6g [dict get $a rsh]] [format %.6g [dict get $a rend]] \
+        [format %.6g [dict get $b rsh]] [format %.6g [dict get $b rend]] [format %.6g [dict get $b r]]
+} -result {270 32.5 255 37.5 1306.16}
+
+foreach {name temp} {high 85.01 low -40.01} {
+    test table-rppd-$name "temperature just past the table: $temp" -body {
+        ketch::table rppd res_typ -temp $temp -dir $good
+    } -returnCodes error -result "rppd res_typ: temperature = $temp C is outside the table (-40 to 85 C)"
+}
+
+test table-rppd-notemp {rppd needs a temperature} -body {
+    ketch::table rppd res_typ
+} -returnCodes error -result {ketch::table rppd: -temp is needed}
+
+cleanupTests
