@@ -325,7 +325,7 @@ proc ketch::core::rppd_length {value width corner temp} {
     if {$length < 0.5} {
         error [format "an rppd of %.0f ohm at width %g um would be %.3f um long, under 0.5 um" $value $width $length]
     }
-    expr {round($length * 200.0) / 200.0}
+    expr {round($length * 100.0) / 100.0}
 }
 
 # square plate: ca s^2 + 4 cp s = c

@@ -1,0 +1,248 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root tcl]
+package require ketch
+
+set cases [file join $root tests cases]
+set work [file normalize [ketch::build runs test-layout]]
+file delete -force $work
+file mkdir $work
+set magicrc [ketch::kitdir libs.tech magic ihp-sg13g2.magicrc]
+
+proc readfile {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc writefile {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Magic in batch on a script, with KETCH_* set as given; returns {exit status, output}
+proc magic {script args} {
+    set saved [array get ::env KETCH_*]
+    foreach {name value} $args {
+        set ::env($name) $value
+    }
+    try {
+        set failed [catch {exec magic -dnull -noconsole -rcfile $::magicrc $script < /dev/null 2>@1} output options]
+    } finally {
+        foreach {name value} $args {
+            unset -nocomplain ::env($name)
+        }
+        array set ::env $saved
+    }
+    set status 0
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    list $status $output
+}
+
+# layout/lna.tcl on a database, drawn into its own build folder
+proc draw {name database} {
+    set build [file join $::work $name]
+    file delete -force $build
+    magic [file join $::root layout lna.tcl] KETCH_DB $database KETCH_BUILD $build
+}
+
+# {index text layer} of each port label in a .mag file
+proc ports {file} {
+    set found {}
+    set label {}
+    foreach line [split [readfile $file] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            rlabel - flabel {
+                set label [list [lindex $words 1] [lindex $words end]]
+            }
+            port {
+                lappend found [list [lindex $words 1] [lindex $label 1] [lindex $label 0]]
+            }
+        }
+    }
+    lsort -integer -index 0 $found
+}
+
+# rectangles of one layer in a .mag file, in um
+proc rects {file layer} {
+    set scale 1.0
+    set inside 0
+    set found {}
+    foreach line [split [readfile $file] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {double($numerator) / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend found [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale * 0.01}}]
+        }
+    }
+    return $found
+}
+
+test layout-1.1 {package require ketch works in Magic batch mode} -setup {
+    set script [file join $work require.tcl]
+    writefile $script [join [list \
+        [list lappend auto_path [file join $root tcl]] \
+        {if {[catch {package require ketch} version]} {puts "require failed: $version"; exit 1}} \
+        {puts "ketch $version [info commands ::ketch::layout] [ketch::layout::inmagic] [info exists ::sg13g2::ruleset]"} \
+        {quit -noprompt}] \n]
+} -body {
+    lassign [magic $script] status output
+    list $status [regexp -inline -line {^ketch .*$} $output]
+} -result {0 {{ketch 0.1 ::ketch::layout 1 1}}}
+
+test layout-2.1 {stage1.dict draws lna_stage1 with its ports labelled on metal in the database's order} -body {
+    lassign [draw stage1 [file join $cases stage1.dict]] status output
+    set file [file join $work stage1 mag lna_stage1.mag]
+    list $status [regexp -line {^ketch layout done$} $output] [ports $file]
+} -result {0 1 {{1 in metal2} {2 n1 metal3} {3 n3 metal2} {4 pb metal2} {5 vdd metal1} {6 vss metal1}}}
+
+test layout-2.2 {every subcell that lna_stage1 uses is written beside it} -body {
+    set dir [file join $work stage1 mag]
+    set missing {}
+    set used {}
+    foreach {- cell} [regexp -all -inline -line {^use (\S+) } [readfile [file join $dir lna_stage1.mag]]] {
+        lappend used $cell
+        if {![file exists [file join $dir $cell.mag]]} {
+            lappend missing $cell
+        }
+    }
+    list [lsort -unique $used] $missing
+} -result {{lna_stage1_CC lna_stage1_M1 lna_stage1_M2_M2R lna_stage1_RB lna_stage1_RF lna_stage1_via_m2_m5 lna_stage1_via_m2_m6} {}}
+
+test layout-2.3 {the rows hold every finger of the database and a dummy at each end} -body {
+    set dir [file join $work stage1 mag]
+    list [llength [rects [file join $dir lna_stage1_M1.mag] nmos]] [llength [rects [file join $dir lna_stage1_M2_M2R.mag] pmos]]
+} -result {54 36}
+
+test layout-2.4 {the rppd bodies follow the database, each length on the 10 nm step of Magic's generator} -body {
+    set dir [file join $work stage1 mag]
+    lmap cell {RF RB} {
+        lassign [lindex [rects [file join $dir lna_stage1_$cell.mag] ppolyres] 0] x1 y1 x2 y2
+        format "%.3f %.3f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+    }
+} -result {{1.000 1.680} {0.500 19.420}}
+
+test layout-3.1 {new sizes draw without edits: more fingers, longer resistors, a smaller capacitor} -body {
+    lassign [draw wide [file join $cases layout wide.dict]] status output
+    set dir [file join $work wide mag]
+    lassign [lindex [rects [file join $dir lna_stage1_RF.mag] ppolyres] 0] x1 y1 x2 y2
+    lassign [lindex [rects [file join $dir lna_stage1_CC.mag] mimcap] 0] c1 - c2 -
+    list $status [llength [rects [file join $dir lna_stage1_M1.mag] nmos]] \
+        [llength [rects [file join $dir lna_stage1_M2_M2R.mag] pmos]] \
+        [format %.3f [expr {$y2 - $y1}]] [format %.2f [expr {$c2 - $c1}]] [lmap port [ports [file join $dir lna_stage1.mag]] {lindex $port 1}]
+} -result {0 62 44 3.300 20.00 {in n1 n3 pb vdd vss}}
+
+test layout-3.2 {the stage without current reuse draws, with pb on the mirror's arm} -body {
+    lassign [draw plain [file join $cases layout plain.dict]] status output
+    list $status [ports [file join $work plain mag lna_stage1.mag]]
+} -result {0 {{1 in metal2} {2 n1 metal3} {3 n3 metal2} {4 pb metal2} {5 vdd metal1} {6 vss metal1}}}
+
+test layout-4.1 {a device model that the layout does not draw fails with a clear error} -body {
+    lassign [draw badmodel [file join $cases layout badmodel.dict]] status output
+    list $status [regexp -inline -line {^ketch layout error: .*$} $output] [file exists [file join $work badmodel mag lna_stage1.mag]]
+} -result {1 {{ketch layout error: ketch::layout: device M1 has model sg13_hv_nmos, which the layout does not draw (it draws sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim)}} 0}
+
+test layout-4.2 {an odd finger count fails, since a row takes units of two fingers} -body {
+    lassign [draw oddng [file join $cases layout oddng.dict]] status output
+    list $status [regexp -inline -line {^ketch layout error: .*$} $output]
+} -result {1 {{ketch layout error: ketch::layout: device M1 has ng 51; a row takes units of two fingers, so ng must be even}}}
+
+test layout-4.3 {a garbled database fails} -body {
+    set file [file join $cases layout garbled.dict]
+    lassign [draw garbled $file] status output
+    list $status [regexp -inline -line {^ketch layout error: .*$} $output]
+} -result [list 1 [list "ketch layout error: design database [file join $cases layout garbled.dict] is not a dict"]]
+
+test layout-4.4 {a missing database fails} -body {
+    set file [file join $work nosuch.dict]
+    lassign [draw missing $file] status output
+    list $status [regexp -inline -line {^ketch layout error: .*$} $output]
+} -result [list 1 [list "ketch layout error: no design database at [file join $work nosuch.dict] (run the earlier steps first)"]]
+
+test layout-4.5 {fingers just under 0.5 um fail, since the drain vias need them; 0.5 um fingers draw} -body {
+    lassign [draw narrow [file join $cases layout narrow.dict]] status output
+    lassign [draw finest [file join $cases layout finest.dict]] finest -
+    list $status [regexp -inline -line {^ketch layout error: .*$} $output] $finest
+} -result {1 {{ketch layout error: ketch::layout: fingers of lna_stage1_M1 are 0.49 um wide; the drain vias and their metal need 0.5 um}} 0}
+
+test layout-4.6 {a length that the generator would draw more than 0.5% off fails, one just inside passes} -setup {
+    ketch::db reset
+    ketch::db load [file join $cases stage1.dict]
+} -body {
+    set results {}
+    foreach l {1.005 0.995 0.135} {
+        ketch::db set cells lna_stage1 devices RF l $l
+        lappend results [catch {ketch::layout::passive RF [ketch::db get cells lna_stage1 devices RF] resistor} message] $message
+    }
+    set results
+} -result {0 {name RF kind resistor model rppd w 1.0 l 1.005 p in n n3} 1 {ketch::layout: device RF has l 0.995 um, which Magic's generator draws as 1 um} 1 {ketch::layout: device RF has l 0.135 um, which Magic's generator draws as 0.14 um}}
+
+test layout-5.1 {from tclsh, ketch::layout runs Magic and returns the cell it wrote} -setup {
+    set saved [array get env KETCH_*]
+    set env(KETCH_BUILD) [file join $work tclsh]
+    ketch::db reset
+    ketch::db load [file join $cases stage1.dict]
+} -body {
+    set files [ketch::layout lna_stage1]
+    list $files [file exists [lindex $files 0]]
+} -cleanup {
+    unset -nocomplain env(KETCH_BUILD)
+    array set env $saved
+} -result [list [list [file join $work tclsh mag lna_stage1.mag]] 1]
+
+test layout-5.2 {from tclsh, Magic's error on the database comes back as the error of ketch::layout} -setup {
+    set saved [array get env KETCH_*]
+    set env(KETCH_BUILD) [file join $work tclshbad]
+    ketch::db reset
+    ketch::db load [file join $cases layout badmodel.dict]
+} -body {
+    catch {ketch::layout lna_stage1} message
+    regsub { \(log [^)]*\)$} $message {} message
+    set message
+} -cleanup {
+    unset -nocomplain env(KETCH_BUILD)
+    array set env $saved
+} -result {ketch::layout: device M1 has model sg13_hv_nmos, which the layout does not draw (it draws sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim)}
+
+test layout-5.3 {a cell that the database lacks fails before Magic runs} -setup {
+    ketch::db reset
+    ketch::db load [file join $cases stage1.dict]
+} -body {
+    catch {ketch::layout nocell} message
+    set message
+} -result {design database has no cells/nocell}
+
+test layout-5.4 {Magic not on PATH makes ketch::layout fail with a clear error} -setup {
+    set savedpath $env(PATH)
+    set saved [array get env MAGIC]
+    set savedbuild [array get env KETCH_BUILD]
+    unset -nocomplain env(MAGIC)
+    set env(KETCH_BUILD) [file join $work nomagic]
+    set empty [file join $work emptybin]
+    file mkdir $empty
+    set env(PATH) $empty
+    ketch::db reset
+    ketch::db load [file join $cases stage1.dict]
+} -body {
+    catch {ketch::layout lna_stage1} message
+    set message
+} -cleanup {
+    set env(PATH) $savedpath
+    unset env(KETCH_BUILD)
+    array set env $saved
+    array set env $savedbuild
+} -result "ketch::layout: magic is not on PATH ([file join $work emptybin]); the layout is drawn in Magic"
+
+cleanupTests
