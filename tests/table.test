@@ -344,7 +344,7 @@ test table-build-failed {a failed build leaves the existing table as it was} -se
     file mkdir [file join $plant tcl] [file join $plant tables]
     file copy [ketch::path tcl ketch] [file join $plant tcl ketch]
 
-    # the copy's deck sweeps a source that does not exist
+    # deliberate test bug, planted in the copy only: its deck sweeps a source that does not exist
     set code [readfile [file join $plant tcl ketch table.tcl]]
     set broken [string map {{.dc vg } {.dc vnosuch }} $code]
     set f [open [file join $plant tcl ketch table.tcl] w]

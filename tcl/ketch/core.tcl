@@ -121,17 +121,7 @@ proc ketch::core::fingers {width wf} {
 
 proc ketch::core::options {arguments} {
     variable defaults
-    set options $defaults
-    if {[llength $arguments] % 2} {
-        error "ketch::lna core: options come in pairs"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            error "ketch::lna core: unknown option $key"
-        }
-        dict set options $key $value
-    }
-    return $options
+    ketch::options "ketch::lna core" $defaults $arguments
 }
 
 proc ketch::core::size {args} {

@@ -15,18 +15,8 @@ namespace eval ketch::emit {
 }
 
 proc ketch::emit {args} {
-    set options [dict create -dir "" -cells "" -xschem "" -bench {}]
-    set given {}
-    if {[llength $args] % 2} {
-        error "usage: ketch::emit ?-dir DIR? ?-cells LIST? ?-xschem TOPFILE? ?-bench LIST?"
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "ketch::emit: unknown option $key (use -dir, -cells, -xschem or -bench)"
-        }
-        dict set options $key $value
-        lappend given $key
-    }
+    set options [ketch::options ketch::emit {-dir "" -cells "" -xschem "" -bench {}} $args]
+    set given [lmap {key value} $args {set key}]
     foreach bench [dict get $options -bench] {
         error "ketch::emit: bench $bench has no writer yet; only cells are emitted"
     }

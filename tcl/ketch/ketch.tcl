@@ -62,6 +62,29 @@ proc ketch::nproc {} {
     return $n
 }
 
+# options as a dict over their defaults; flags take no value
+proc ketch::options {command defaults arguments {flags {}}} {
+    set result $defaults
+    foreach flag $flags {
+        dict set result $flag 0
+    }
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        if {$option in $flags} {
+            dict set result $option 1
+        } elseif {[dict exists $defaults $option]} {
+            if {![llength $arguments]} {
+                error "$command: $option needs a value"
+            }
+            set arguments [lassign $arguments value]
+            dict set result $option $value
+        } else {
+            error "$command: unknown option $option"
+        }
+    }
+    return $result
+}
+
 # design database
 
 proc ketch::dbfile {} {

@@ -44,27 +44,8 @@ proc ketch::table::kind {device} {
     error "unknown device $device: tables exist for [join [concat $mos $passives] {, }]"
 }
 
-# options as a dict; flags take no value
 proc ketch::table::options {command defaults arguments {flags {}}} {
-    set result $defaults
-    foreach flag $flags {
-        dict set result $flag 0
-    }
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments option]
-        if {$option in $flags} {
-            dict set result $option 1
-        } elseif {[dict exists $defaults $option]} {
-            if {![llength $arguments]} {
-                error "ketch::table $command: $option needs a value"
-            }
-            set arguments [lassign $arguments value]
-            dict set result $option $value
-        } else {
-            error "ketch::table $command: unknown option $option"
-        }
-    }
-    return $result
+    ketch::options "ketch::table $command" $defaults $arguments $flags
 }
 
 proc ketch::table::kitversion {files} {
@@ -235,6 +216,10 @@ proc ketch::table::buildmos {settings dir jobs} {
         dict set texts $name $text
     }
 
+    writeall $dir $texts
+}
+
+proc ketch::table::writeall {dir texts} {
     set written {}
     dict for {name text} $texts {
         lappend written [writetable [file join $dir $name.tsv] $text]
@@ -549,11 +534,7 @@ proc ketch::table::buildpassives {dir jobs} {
         }
     }
 
-    set written {}
-    dict for {name text} $texts {
-        lappend written [writetable [file join $dir $name.tsv] $text]
-    }
-    return $written
+    writeall $dir $texts
 }
 
 # load
@@ -844,6 +825,22 @@ proc ketch::table::attemp {device corner table temp} {
     return $figures
 }
 
+# a drawn size given with -w and -l, both positive
+proc ketch::table::drawn {command settings widthname lengthname} {
+    upvar 1 $widthname w $lengthname l
+    set w [dict get $settings -w]
+    set l [dict get $settings -l]
+    if {$w eq "" && $l eq ""} {
+        return 0
+    }
+    number -w $w
+    number -l $l
+    if {$w <= 0 || $l <= 0} {
+        error "ketch::table $command: w and l must be positive"
+    }
+    return 1
+}
+
 proc ketch::table::rppd {corner args} {
     set settings [options rppd {-temp "" -w "" -l "" -dir ""} $args]
     set temp [dict get $settings -temp]
@@ -853,14 +850,7 @@ proc ketch::table::rppd {corner args} {
     number -temp $temp
     set table [load rppd $corner -dir [dict get $settings -dir]]
     set figures [attemp rppd $corner $table $temp]
-    set w [dict get $settings -w]
-    set l [dict get $settings -l]
-    if {$w ne "" || $l ne ""} {
-        number -w $w
-        number -l $l
-        if {$w <= 0 || $l <= 0} {
-            error "ketch::table rppd: w and l must be positive"
-        }
+    if {[drawn rppd $settings w l]} {
         dict with figures {
             set r [expr {$rsh * $l / ($w + $dw) + 2.0 * $rend / $w}]
         }
@@ -874,14 +864,7 @@ proc ketch::table::cmim {corner args} {
     set temp [number -temp [dict get $settings -temp]]
     set table [load cap_cmim $corner -dir [dict get $settings -dir]]
     set figures [attemp cap_cmim $corner $table $temp]
-    set w [dict get $settings -w]
-    set l [dict get $settings -l]
-    if {$w ne "" || $l ne ""} {
-        number -w $w
-        number -l $l
-        if {$w <= 0 || $l <= 0} {
-            error "ketch::table cmim: w and l must be positive"
-        }
+    if {[drawn cmim $settings w l]} {
         dict with figures {
             set c [expr {$ca * $w * $l + 2.0 * $cp * ($w + $l)}]
         }

@@ -1,0 +1,38 @@
+# Run times
+
+Each figure below is wall time from one run on this project's development machine (8 cores), with the command pinned to two cores by `taskset -c 0,1` unless a row says otherwise, so that it stands for the CI machine. `nproc` then reports 2, which is also the number of ngspice jobs that ketch starts.
+
+## Build and tests
+
+| part | command | cores | seconds |
+|---|---|---|---|
+| whole build from an empty build folder | `make build` | 2 | 13.4 |
+| tables, nmos and pmos at three corners, rppd and cap_cmim | `tclsh design/tables.tcl` | 2 | 7.4 to 9.1 |
+| tables, the same | `tclsh design/tables.tcl` | 8 | 1.9 to 2.2 |
+| stage-1 sizing and schematic | `tclsh design/lna.tcl` | 2 | 3.8 |
+| stage-1 layout in Magic | `make layout` (sizing included) | 2 | 4.5 |
+| tests | `make test` | 2 | 23.5 |
+| whole CI on a clean clone with an empty HOME | `bash .ci/run` | 8 | 39.4 |
+
+## Sign-off
+
+| part | command | cores | seconds |
+|---|---|---|---|
+| drc, lvs and pex on lna_stage1 | `signoff run signoff/lna.toml --only drc,lvs,pex` | 2 | 16.9 |
+| of which drc, as signoff reports it | | 2 | 17 |
+| of which lvs | | 2 | 1 |
+| of which pex | | 2 | 1 |
+| whole run | `signoff run signoff/lna.toml` | 2 | 18.5 |
+
+The checks run side by side, so the parts add up to more than the whole.
+
+## Table build against one process a point
+
+`tclsh design/runtime_tables.tcl JOBS` builds the nmos table at mos_tt (2,541 bias points in one .dc sweep a corner) and then runs 40 points of the same sweep, drawn with a fixed seed, as one ngspice process each. It scales the second time to the whole table.
+
+| jobs | table build, s | one process a point, s a point | whole table that way, s | ratio |
+|---|---|---|---|---|
+| 2 | 1.36 | 0.110 | 281 | 206 |
+| 1 | 1.14 | 0.180 | 458 | 402 |
+
+Most of a single-point run is ngspice starting and loading the PSP models, which the sweep pays once a corner.
