@@ -29,42 +29,42 @@ First review
      - Three CR sections with corners at f1 lead by 55 degrees at 3f1 and a pole at 18 f1 takes back 9.5, so the residue is about 0.72 and rejection about 4.6 dB.
      - high
      - The A1 network is chosen by a study against the main path's complex transfer, with 5% and 5 degrees at 3f1 as its target, first proved on an ideal-element bench.
-     - Not built yet: the notch sizing work (ketch:notch in signoff/pending).
+     - Not built yet: the ideal-element network bench and the notch prediction test, with the A1 path (ketch:notch in signoff/pending).
    * - R4
      - A1 at 0.6 mA gives at most 13.9 mS against the 18.8 mS that the main path drives into 200 fF at 3 GHz, so rejection is capped near 9 to 12 dB.
      - high
      - A1 taps N2 beside M5 and its output device is sized from the cancellation current, with a 1.6 mA budget.
-     - Not built yet: the rejection row at f1 = 1 GHz and verify's A1 gain at 3f1.
+     - Not built yet: the rejection row at f1 = 1 GHz and verify's A1 gain at 3f1, with the A1 path (cell:lna_a1 in signoff/pending).
    * - R5
      - A constant-gm bias rises 1.3 to 1.4 times from tt to mos_ff with res_bcs at 85 C, which takes a 7.8 mA design to 10.3 to 11 mA.
      - high
      - The hot corner is locked for the idd and startup rows, the tt budget is 7.5 mA and the bias mixes rising and falling currents.
-     - Not built yet: the idd row at all four corners, with the whole core.
+     - Not built yet: the idd row at all four corners, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
    * - R6
      - Doubling RF cannot fail the gain row, and a larger RF raises the loop gain so that S11 may pass at mid-band.
      - high
      - The patch acts on the database after sizing; the gain entry is a listed miss; the S11 entry names its failing frequency; verify's input-resistance check gets an entry.
-     - Not built yet: fault entries rf_doubled_s11, rf_doubled_gain and rf_doubled_rin.
+     - Not built yet: fault entries rf_doubled_s11 and rf_doubled_gain in the work "Core drawn whole and signed off after extraction", and rf_doubled_rin with ketch::verify.
    * - R7
      - A start-up rule that compares with the run's own final value prints settled = 1 for a bias that stays at zero current.
      - high
      - The bench compares with its operating-point current and requires the bias reference above half its operating value.
-     - Not built yet: the startup bench and its test on a copy without the start-up branch.
+     - Not built yet: the startup bench and its test on a copy without the start-up branch, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
    * - R8
      - With the LSB unit halved, recalibration keeps the error within 0.75 LSB, so the rejection row may still pass.
      - medium
      - The entry stays as a listed miss where it passes, and verify's 25% check of the one-LSB phasor step gets its own entry.
-     - Not built yet: fault entries lsb_halved and lsb_halved_step.
+     - Not built yet: fault entries lsb_halved and lsb_halved_step, with the A1 banks and ketch::verify.
    * - R9
      - The designer's emit line named only ac, noise, sp and tran, so op, cal and startup had no bench.
      - medium
      - Emit writes every bench that signoff/lna.toml names.
-     - Not built yet: the test that each named deck exists after ``make build``, with the benches.
+     - Not built yet: the test that each named deck exists after ``make build``, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
    * - R10
      - 5.4 pF of MIM decoupling on a stage-1 header dropped gm at 0.3 GHz from 90 to 48 mS and gain from 15 to 9.6 dB.
      - high
      - Stage 1 has no header, and the remaining headers use thin-oxide MOS capacitors with MIM above.
-     - Not built yet: the gain and nf rows at 0.3 GHz.
+     - Not built yet: the gain and nf rows at 0.3 GHz, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
    * - R11
      - 40 samples at 3 f1 with 32 codes took 24 minutes on two cores, and the whole CI run about 81.
      - high
@@ -74,7 +74,7 @@ First review
      - A 50 ohm port to ground at an input that sits near 0.55 V draws 11 mA and collapses the bias.
      - medium
      - Every bench reaches the input through an ideal DC block.
-     - Not built yet: the sp bench's operating point printed beside S11.
+     - Not built yet: the sp bench's operating point printed beside S11, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
    * - R13
      - M1 and M2 are of opposite types and cannot share an interdigitated row.
      - low
