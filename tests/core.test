@@ -161,7 +161,7 @@ test core-op-1 {M1's current, gm and gate capacitance at the predicted bias} -bo
     append deck "xm1 n1 in 0 0 sg13_lv_nmos w=[dict get $m1 w]u l=[dict get $m1 l]u ng=[dict get $m1 ng]\n"
     append deck "vin in 0 [dict get $point vgs1]\nvn1 n1 0 [dict get $point vn1]\n.op\n.control\nrun\n"
     append deck "print -i(vn1) @n.xm1.nsg13_lv_nmos\[gm\] @n.xm1.nsg13_lv_nmos\[cgg\] @n.xm1.nsg13_lv_nmos\[cgsol\] @n.xm1.nsg13_lv_nmos\[cgdol\] > op.txt\n.endc\n.end\n"
-    set folder [lindex [ketch::spice::batch test-core [list [list op $deck]] -jobs 1] 0]
+    set folder [lindex [ketch::spice::batch test-core [list [list op $deck op.txt]] -jobs 1] 0]
     set text [read [set f [open [file join $folder op.txt]]]][close $f]
     foreach name {current gm cgg cgsol cgdol} pattern {{-i\(vn1\)} {\[gm\]} {\[cgg\]} {\[cgsol\]} {\[cgdol\]}} {
         regexp -line -- "${pattern}\\s*=\\s*(\\S+)" $text -> value($name)
