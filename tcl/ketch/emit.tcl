@@ -487,13 +487,14 @@ proc ketch::emit::xschem {log args} {
     set home [ketch::build runs emit home[pid]]
     file delete -force $home
     file mkdir [file join $home .xschem]
-    set saved $::env(HOME)
+    set saved [array get ::env HOME]
     set ::env(HOME) $home
     file mkdir [file dirname $log]
     try {
         set failed [catch {exec {*}$program -q -x -r --rcfile $rc --tcl $preamble {*}$args < /dev/null >& $log} message options]
     } finally {
-        set ::env(HOME) $saved
+        unset ::env(HOME)
+        array set ::env $saved
         file delete -force $home
     }
     if {$failed} {

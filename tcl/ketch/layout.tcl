@@ -832,12 +832,7 @@ proc ketch::layout::resistors {planname} {
         if {[dict get $part kind] ne "resistor"} {
             continue
         }
-        set resistor [dict get $part name]
-        set p [dict get $part p]
-        set n [dict get $part n]
-        if {$p eq $n} {
-            error "ketch::layout: resistor $resistor of $name has both ends on $p"
-        }
+        lassign [terminalsof $name $part "resistor" "ends"] resistor p n
         foreach net [list $p $n] {
             if {[dict exists $plan rails $net] || [dict exists $plan drains $net]} {
                 error "ketch::layout: resistor $resistor of $name ends on $net; the layout joins resistors to gate arms and ports only"
@@ -894,6 +889,16 @@ proc ketch::layout::resistors {planname} {
     }
 }
 
+# a two-terminal part's name and nets, which must differ
+proc ketch::layout::terminalsof {cell part kind ends} {
+    set p [dict get $part p]
+    set n [dict get $part n]
+    if {$p eq $n} {
+        error "ketch::layout: $kind [dict get $part name] of $cell has both $ends on $p"
+    }
+    list [dict get $part name] $p $n
+}
+
 proc ketch::layout::addend {planname net rect} {
     upvar 1 $planname plan
     set ends [dict get $plan ends]
@@ -912,12 +917,7 @@ proc ketch::layout::capacitors {planname} {
         if {[dict get $part kind] ne "cap"} {
             continue
         }
-        set cap [dict get $part name]
-        set p [dict get $part p]
-        set n [dict get $part n]
-        if {$p eq $n} {
-            error "ketch::layout: capacitor $cap of $name has both plates on $p"
-        }
+        lassign [terminalsof $name $part "capacitor" "plates"] cap p n
         foreach net [list $p $n] {
             if {![dict exists $arms $net]} {
                 error "ketch::layout: capacitor $cap of $name ends on $net, which is no gate arm; the layout joins capacitors to gate arms only"
