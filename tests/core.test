@@ -121,7 +121,7 @@ test core-pick-3 {nothing left is an error that gives the reasons} -body {
 } -returnCodes error -match glob -result {*no stage-1 size meets the limits*M1 saturation margin 10 mV*}
 
 # sizing on the committed tables, in a build folder of its own
-set env(KETCH_BUILD) [file join [ketch::path] build runs test-core]
+set env(KETCH_BUILD) [ketch::rundir test-core]
 file delete -force $env(KETCH_BUILD)
 
 test core-size-1 {sizing at ss and 1.14 V refuses stacks without the margin asked} -body {

@@ -7,7 +7,7 @@ lappend auto_path [file join $root tcl]
 package require ketch
 
 set cases [file join $root tests cases]
-set work [ketch::build runs test-emit]
+set work [ketch::rundir test-emit]
 file delete -force $work
 file mkdir $work
 

@@ -7,7 +7,7 @@ lappend auto_path [file join $root tcl]
 package require ketch
 
 set cases [file join $root tests cases]
-set work [file normalize [ketch::build runs test-layout]]
+set work [file normalize [ketch::rundir test-layout]]
 file delete -force $work
 file mkdir $work
 set magicrc [ketch::kitdir libs.tech magic ihp-sg13g2.magicrc]

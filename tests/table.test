@@ -7,7 +7,7 @@ lappend auto_path [file join $root tcl]
 package require ketch
 
 set cases [file join $root tests cases table]
-set scratch [ketch::build runs test-table]
+set scratch [ketch::rundir test-table]
 file mkdir $scratch
 
 proc run {name deck {outputs {}}} {
@@ -93,7 +93,7 @@ test spice-batch-good {a run leaves deck, spiceinit, log and output} -body {
 
 test spice-batch-errorline {an error line in the log fails the run} -body {
     run bad "* bad\n.option threads=1\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = nosuchvec\n.endc\n.end\n"
-} -returnCodes error -match glob -result "ngspice run bad reported 'Error: RHS \"nosuchvec\" invalid': deck */test-table/bad/bad.sp, log */test-table/bad/bad.log"
+} -returnCodes error -match glob -result "ngspice run bad reported 'Error: RHS \"nosuchvec\" invalid': deck */test-table-[pid]/bad/bad.sp, log */test-table-[pid]/bad/bad.log"
 
 test spice-batch-exit-line {a non-zero exit names the error line too} -body {
     run broken "* broken\n.option threads=1\nv1 a 0 1\nx1 a 0 nosuchcell\n.op\n.end\n"
@@ -131,6 +131,48 @@ test spice-batch-first {one failure among parallel runs stops the batch} -body {
     set bad "* bad\n.option threads=1\nv1 a 0 1\nx1 a 0 nosuchcell\n.op\n.end\n"
     ketch::spice::batch test-table [list [list one $good] [list two $bad] [list three $good]] -jobs 2
 } -returnCodes error -match glob -output * -result {ngspice run two failed (exit 1, 'Error: unknown subckt*}
+
+# two processes in one build folder, each with the same step and run names
+test spice-batch-private {two batches at once each read their own runs} -setup {
+    set shared [file join $scratch shared]
+    file delete -force $shared
+    set script [file join $scratch race.tcl]
+    set f [open $script w]
+    puts $f [list lappend auto_path [file join $root tcl]]
+    puts $f {
+        package require ketch
+        set volts [lindex $argv 0]
+        set runs {}
+        foreach name {a b c d e f} {
+            set deck "* race\n.option threads=1\nv1 p 0 $volts\nr1 p 0 1k\n.control\nop\nwrdata v.out v(p)\n.endc\n.end\n"
+            lappend runs [list $name $deck v.out]
+        }
+        set seen {}
+        foreach folder [ketch::spice::batch race $runs -jobs 3] {
+            set channel [open [file join $folder v.out]]
+            lappend seen [format %g [lindex [split [string trim [read $channel]] \n] end end]]
+            close $channel
+        }
+        puts "seen [lsort -unique $seen]"
+    }
+    close $f
+} -body {
+    set saved [array get ::env KETCH_BUILD]
+    set ::env(KETCH_BUILD) $shared
+    set pipes {}
+    foreach volts {0.25 0.75} {
+        lappend pipes [open |[list [info nameofexecutable] $script $volts 2>@1] r]
+    }
+    unset ::env(KETCH_BUILD)
+    array set ::env $saved
+    set results {}
+    foreach pipe $pipes {
+        set text [read $pipe]
+        set status [catch {close $pipe}]
+        lappend results $status [regexp -inline -line {^seen .*$} $text]
+    }
+    list $results [llength [glob -nocomplain -directory [file join $shared runs] -types d race-*]]
+} -result {{0 {{seen 0.25}} 0 {{seen 0.75}}} 2}
 
 # simulation output
 

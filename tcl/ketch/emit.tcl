@@ -484,7 +484,7 @@ proc ketch::emit::xschem {log args} {
         }
     }
 
-    set home [ketch::build runs emit home[pid]]
+    set home [ketch::rundir emit home]
     file delete -force $home
     file mkdir [file join $home .xschem]
     set saved [array get ::env HOME]

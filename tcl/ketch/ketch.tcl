@@ -28,6 +28,19 @@ proc ketch::build {args} {
     path build {*}$args
 }
 
+# a run folder of this process alone, so that two runs at once never share one;
+# folders that a finished process left under the same step are removed first
+proc ketch::rundir {step args} {
+    set top [build runs]
+    foreach old [glob -nocomplain -types d -directory $top $step-*] {
+        set owner [string range [file tail $old] [string length $step-] end]
+        if {[string is integer -strict $owner] && $owner != [pid] && ![file exists /proc/$owner]} {
+            file delete -force $old
+        }
+    }
+    file join $top $step-[pid] {*}$args
+}
+
 proc ketch::kitdir {args} {
     variable kit
     set dir [file join $::env(PDK_ROOT) $kit]

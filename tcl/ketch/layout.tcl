@@ -95,7 +95,7 @@ proc ketch::layout::run {args} {
         ketch::db get cells $name
     }
 
-    set work [ketch::build runs layout]
+    set work [ketch::rundir layout]
     file mkdir $work
     set database [ketch::db save [file join $work lna.dict]]
     set log [file join $work magic.log]

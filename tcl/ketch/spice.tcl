@@ -104,7 +104,7 @@ proc ketch::spice::batch {step runs args} {
         if {![onethread $deck]} {
             error "deck $name sets neither .option threads=1 nor num_threads=1"
         }
-        set dir [ketch::build runs $step $name]
+        set dir [ketch::rundir $step $name]
         file delete -force $dir
         file mkdir $dir
         set f [open [file join $dir $name.sp] w]
