@@ -51,7 +51,104 @@ test core-fingers-1 {widths round up to units of two fingers} -body {
 
 test core-options-1 {an unknown option is refused} -body {
     ketch::lna core -bogus 1
-} -returnCodes error -result {ketch::lna core: unknown option -bogus}
+} -returnCodes error -match glob -result {ketch::lna core: unknown option -bogus (known: -a0, -a1, -band, *, -vdd_slow, -wf)}
+
+# options: each bound from both sides, on the checks alone
+foreach {name arguments pattern} {
+    rs-zero       {-rs 0}                 {ketch::lna core: -rs must be above zero, not 0 ohm}
+    rs-empty      {-rs {}}                {ketch::lna core: -rs must be a number (ohm), not ''}
+    rs-word       {-rs fifty}             {ketch::lna core: -rs must be a number (ohm), not 'fifty'}
+    vdd-zero      {-vdd 0}                {ketch::lna core: -vdd must be above zero, not 0 V}
+    ibudget-zero  {-ibudget 0}            {ketch::lna core: -ibudget must be above zero, not 0 A}
+    gain-negative {-gain -15}             {ketch::lna core: -gain must be above zero, not -15 dB}
+    gain-zero     {-gain 0}               {ketch::lna core: -gain must be above zero, not 0 dB}
+    ro3-negative  {-ro3 -1e-9}            {ketch::lna core: -ro3 must not be negative, not -1e-9 ohm}
+    margin-word   {-margin 50mV}          {ketch::lna core: -margin must be a number (V), not '50mV'}
+    band-inverted {-band {3e9 300e6}}     {ketch::lna core: -band lower edge 3e9 Hz is not below the upper edge 300e6 Hz}
+    band-equal    {-band {1e9 1e9}}       {ketch::lna core: -band lower edge 1e9 Hz is not below the upper edge 1e9 Hz}
+    band-one      {-band 3e9}             {ketch::lna core: -band takes two frequencies, the lower and the upper edge, not '3e9'}
+    band-negative {-band {-3e8 3e9}}      {ketch::lna core: -band must be above zero, not -3e8 Hz}
+    ln-empty      {-ln {}}                {ketch::lna core: -ln needs at least one length}
+    ln-word       {-lp {0.13 long}}       {ketch::lna core: -lp must be a number (um), not 'long'}
+    gmid-order    {-gmid_n {20 6 0.5}}    {ketch::lna core: -gmid_n first 20 is above last 6}
+    gmid-step     {-gmid_p {4 12 0}}      {ketch::lna core: -gmid_p must be above zero, not 0 1/V}
+    gmid-short    {-gmid_p {4 12}}        {ketch::lna core: -gmid_p takes first, last and step, not '4 12'}
+    reuse-twice   {-reuse {1 1}}          {ketch::lna core: -reuse takes 0, 1 or both, each once, not '1 1'}
+    reuse-other   {-reuse 2}              {ketch::lna core: -reuse takes 0, 1 or both, not '2'}
+    reuse-none    {-reuse {}}             {ketch::lna core: -reuse takes 0, 1 or both, each once, not ''}
+    corner-other  {-slow res_wcs}         {ketch::lna core: -slow must name a MOS corner (mos_tt, mos_ss, mos_ff), not 'res_wcs'}
+    device-swap   {-nmos sg13_lv_pmos}    {ketch::lna core: -nmos must be one of sg13_lv_nmos, not 'sg13_lv_pmos'}
+    kit-other     {-pmos nokit_pmos}      {ketch::lna core: -pmos must be one of sg13_lv_pmos, not 'nokit_pmos'}
+} {
+    test core-options-$name "a refused option value: $arguments" -body {
+        ketch::core::options $arguments
+    } -returnCodes error -result $pattern
+}
+
+test core-options-inside {values just inside each bound pass the checks} -body {
+    set passed {}
+    foreach arguments {
+        {-rs 1e-9} {-ro3 0} {-margin 0} {-gain 1e-9} {-band {1e9 1.000001e9}}
+        {-gmid_n {6 6 0.5}} {-reuse 1} {-reuse {1 0}} {-a1 0} {-cpad 0}
+    } {
+        lappend passed [expr {![catch {ketch::core::options $arguments}]}]
+    }
+    set passed
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test core-options-table {every option has a default, a unit, a kind and a meaning} -body {
+    set faults {}
+    foreach {option default unit kind meaning} $ketch::core::table {
+        if {$unit eq "" || $meaning eq "" || ![string match -* $option]} {
+            lappend faults $option
+        }
+    }
+    list $faults [expr {[llength $ketch::core::table] / 5}] [dict size $ketch::core::defaults]
+} -result {{} 34 34}
+
+test core-band-1 {noise frequencies: band edges with 1 GHz only where it lies inside} -body {
+    list [ketch::core::frequencies {300e6 3e9}] [ketch::core::frequencies {1.5e9 3e9}] \
+        [ketch::core::frequencies {300e6 1e9}]
+} -result {{300e6 1e9 3e9} {1.5e9 3e9} {300e6 1e9}}
+
+test core-budget-1 {the summed current just under and just over -ibudget} -body {
+    set figures [dict create iref 0.2e-3]
+    list [ketch::core::budget [ketch::core::options {-i1 3e-3 -ibudget 3.2001e-3}] $figures] \
+        [catch {ketch::core::budget [ketch::core::options {-i1 3e-3 -ibudget 3.1999e-3}] $figures} message] $message
+} -match glob -result {0.0032 1 {ketch::lna core: the sized current 3.2 mA (stage 1 3 mA, mirror reference 0.2 mA) is over the budget of 3.2 mA (-ibudget)}}
+
+test core-budget-2 {stage 1 alone over -ibudget is refused before sizing} -body {
+    ketch::core::against [ketch::core::options {-i1 3e-3 -ibudget 2.999e-3}]
+} -returnCodes error -result {ketch::lna core: stage-1 current 3 mA alone is over the budget of 2.999 mA (-ibudget)}
+
+# options against the committed tables
+foreach {name arguments pattern} {
+    ln-high   {-ln {0.13 2}}  {ketch::lna core: -ln 2 um is outside the sg13_lv_nmos table at mos_tt (0.13 to 0.52 um)}
+    ln-above  {-ln 0.521}     {ketch::lna core: -ln 0.521 um is outside the sg13_lv_nmos table at mos_tt (0.13 to 0.52 um)}
+    lp-below  {-lp 0.129}     {ketch::lna core: -lp 0.129 um is outside the sg13_lv_pmos table at mos_tt (0.13 to 0.52 um)}
+    wf        {-wf 1}         {ketch::lna core: -wf 1 um differs from the 2 um fingers that the sg13_lv_nmos table at mos_tt is drawn with}
+} {
+    test core-tables-$name "an option the tables cannot serve: $arguments" -body {
+        ketch::core::against [ketch::core::options $arguments]
+    } -returnCodes error -result $pattern
+}
+
+test core-tables-edges {the table's own first and last L pass} -body {
+    ketch::core::against [ketch::core::options {-ln {0.13 0.52} -lp {0.52 0.13}}]
+} -result {}
+
+test core-levels-1 {the supply must leave M2 a VDS inside the table, just past and just inside} -body {
+    set level [dict get [ketch::table lookup sg13_lv_nmos mos_tt -L 0.13 -vds 0.6 -gmid 12] vgs]
+    set low [expr {$level + 0.0499}]
+    set high [expr {$level + 0.0501}]
+    list [catch {ketch::core::levels [ketch::core::options [list -vdd $low]]} message] \
+        [string match "ketch::lna core: -vdd * V puts M2's VDS at 0.050 V at mos_tt (n1 sits at * V), outside the sg13_lv_pmos table (0.05 to 1.2 V)" $message] \
+        [catch {ketch::core::levels [ketch::core::options [list -vdd $high]]}]
+} -result {1 1 0}
+
+test core-levels-2 {a supply too high for the table is named with the slow option} -body {
+    ketch::core::levels [ketch::core::options {-vdd_slow 1.9}]
+} -returnCodes error -match glob -result {ketch::lna core: -vdd_slow 1.9 V puts M2's VDS at * V at mos_ss (n1 sits at * V), outside the sg13_lv_pmos table (0.05 to 1.2 V)}
 
 test core-options-2 {an unknown part is refused} -body {
     ketch::lna shell
@@ -131,8 +228,14 @@ test core-size-1 {sizing at ss and 1.14 V refuses stacks without the margin aske
 
 test core-size-2 {the chosen size meets its limits at both corners} -body {
     ketch::db reset
-    set figures [ketch::lna core]
+    set figures [ketch::lna core -gain 16.5]
     set faults {}
+    if {[ketch::db get core predict gain_target_db] != 16.5} {
+        lappend faults "gain target"
+    }
+    if {[dict get $figures objective] != [dict get $figures mos_ss nf_db 3e9]} {
+        lappend faults "objective"
+    }
     foreach corner {mos_tt mos_ss} {
         if {[dict get $figures $corner cin] > 0.6e-12} {
             lappend faults "cin $corner"
@@ -145,6 +248,32 @@ test core-size-2 {the chosen size meets its limits at both corners} -body {
     }
     list $faults [file exists [ketch::dbfile]] [ketch::db exists cells lna_stage1 devices M1]
 } -result {{} 1 1}
+
+test core-size-4 {-ibudget under the sized current stops the sizing and names both figures} -body {
+    ketch::db reset
+    ketch::lna core -ibudget 3.18e-3
+} -returnCodes error -match glob -result {ketch::lna core: the sized current 3.188 mA (stage 1 3 mA, mirror reference 0.1875 mA) is over the budget of 3.18 mA (-ibudget)}
+
+test core-size-5 {a refusal leaves the saved database as it was} -body {
+    set file [ketch::dbfile]
+    file mkdir [file dirname $file]
+    set f [open $file w]
+    puts $f {core {options {-rs 50}}}
+    close $f
+    set before [file mtime $file][read [set f [open $file]]][close $f]
+    ketch::db reset
+    ketch::db set marker 1
+    foreach arguments {
+        {-ibudget 0} {-gain -15} {-band {3e9 300e6}} {-ln {0.13 2}} {-rs {}} {-rs fifty} {-vdd 0} {-vdd 2}
+        {-ibudget 3.18e-3}
+    } {
+        if {![catch {ketch::lna core {*}$arguments}]} {
+            lappend before "accepted $arguments"
+        }
+    }
+    set after [file mtime $file][read [set f [open $file]]][close $f]
+    list [expr {$before eq $after}] [ketch::db all]
+} -result {1 {marker 1}}
 
 test core-size-3 {a missing table stops the sizing and names it} -body {
     ketch::db reset

@@ -2,17 +2,48 @@ namespace eval ketch::core {
     variable kT [expr {1.380649e-23 * 300.0}]
     variable pi 3.141592653589793
 
-    variable defaults {
-        -rs 50 -band {300e6 3e9} -vdd 1.2 -ibudget 8e-3 -gain 15
-        -i1 3.0e-3 -a0 12 -ro3 150 -a1 3 -gamma 1.3
-        -cin_max 0.6e-12 -cpad 80e-15 -cwire 20e-15 -cf_max 60e-15
-        -margin 0.05 -wf 2.0 -ln {0.13 0.26} -lp {0.13 0.26}
-        -gmid_n {6 20 0.5} -gmid_p {4 12 0.5} -gmid_next 12 -reuse {0 1}
-        -cc_ratio 8 -rb 10e3 -rb_width 0.5 -rf_width 1.0
-        -typical mos_tt -slow mos_ss -vdd_slow 1.14
-        -res_typical res_typ -cap_typical cap_typ -temp 27
-        -nmos sg13_lv_nmos -pmos sg13_lv_pmos
+    # option, default, unit, kind of value, meaning
+    variable table {
+        -rs          50            ohm  positive     "source resistance"
+        -band        {300e6 3e9}   Hz   band         "lower and upper edge of the band"
+        -vdd         1.2           V    positive     "supply at the typical corner"
+        -ibudget     8e-3          A    positive     "bound on the summed current of what is sized"
+        -gain        15            dB   positive     "gain target to the output, which M5 is sized against"
+        -i1          3.0e-3        A    positive     "stage-1 current"
+        -a0          12            V/V  positive     "loop gain at low frequency"
+        -ro3         150           ohm  nonnegative  "output resistance of stage 3"
+        -a1          3             V/V  nonnegative  "stage-1 gain taken as the Miller factor"
+        -gamma       1.3           -    positive     "channel noise factor"
+        -cin_max     0.6e-12       F    positive     "input capacitance limit"
+        -cpad        80e-15        F    nonnegative  "pad side of the input"
+        -cwire       20e-15        F    nonnegative  "input wiring"
+        -cf_max      60e-15        F    nonnegative  "CF bank at its largest code"
+        -margin      0.05          V    nonnegative  "saturation margin at the slow corner"
+        -wf          2.0           um   positive     "finger width, as the tables are drawn"
+        -ln          {0.13 0.26}   um   lengths      "nmos lengths to try"
+        -lp          {0.13 0.26}   um   lengths      "pmos lengths to try"
+        -gmid_n      {6 20 0.5}    1/V  steps        "nmos gm/ID first, last and step"
+        -gmid_p      {4 12 0.5}    1/V  steps        "pmos gm/ID first, last and step"
+        -gmid_next   12            1/V  positive     "gm/ID of the stage-2 input, which sets the level of n1"
+        -reuse       {0 1}         -    choices      "current reuse to try: 0 without, 1 with"
+        -cc_ratio    8             -    positive     "coupling capacitor over the gate load of M2"
+        -rb          10e3          ohm  positive     "bias resistor to the gate of M2"
+        -rb_width    0.5           um   positive     "width of RB"
+        -rf_width    1.0           um   positive     "width of RF"
+        -typical     mos_tt        -    corner       "typical MOS corner"
+        -slow        mos_ss        -    corner       "slow MOS corner"
+        -vdd_slow    1.14          V    positive     "supply at the slow corner"
+        -res_typical res_typ       -    name         "typical rppd corner"
+        -cap_typical cap_typ       -    name         "typical cap_cmim corner"
+        -temp        27            C    number       "temperature of the typical corner"
+        -nmos        sg13_lv_nmos  -    device       "input device"
+        -pmos        sg13_lv_pmos  -    device       "current source device"
     }
+    variable defaults [dict create]
+    foreach {option value unit kind meaning} $table {
+        dict set defaults $option $value
+    }
+    unset option value unit kind meaning
 }
 
 proc ketch::lna {what args} {
@@ -121,20 +152,168 @@ proc ketch::core::fingers {width wf} {
 
 proc ketch::core::options {arguments} {
     variable defaults
-    ketch::options "ketch::lna core" $defaults $arguments
+    variable table
+    set o [ketch::options "ketch::lna core" $defaults $arguments]
+    foreach {option default unit kind meaning} $table {
+        check $option [dict get $o $option] $unit $kind
+    }
+    return $o
+}
+
+# one option's value against its kind
+proc ketch::core::check {option value unit kind} {
+    set what "ketch::lna core: $option"
+    set named [expr {$unit eq "-" ? "" : " ($unit)"}]
+    set suffix [expr {$unit eq "-" ? "" : " $unit"}]
+    switch -- $kind {
+        number - positive - nonnegative {
+            if {![ketch::table::isnumber $value]} {
+                error "$what must be a number$named, not '$value'"
+            }
+            if {$kind eq "positive" && $value <= 0} {
+                error "$what must be above zero, not $value$suffix"
+            }
+            if {$kind eq "nonnegative" && $value < 0} {
+                error "$what must not be negative, not $value$suffix"
+            }
+        }
+        band {
+            if {[llength $value] != 2} {
+                error "$what takes two frequencies, the lower and the upper edge, not '$value'"
+            }
+            foreach edge $value {
+                check $option $edge $unit positive
+            }
+            lassign $value low high
+            if {$low >= $high} {
+                error "$what lower edge $low$suffix is not below the upper edge $high$suffix"
+            }
+        }
+        lengths {
+            if {![llength $value]} {
+                error "$what needs at least one length"
+            }
+            foreach length $value {
+                check $option $length $unit positive
+            }
+        }
+        steps {
+            if {[llength $value] != 3} {
+                error "$what takes first, last and step, not '$value'"
+            }
+            foreach number $value {
+                check $option $number $unit positive
+            }
+            lassign $value first last
+            if {$first > $last} {
+                error "$what first $first is above last $last"
+            }
+        }
+        choices {
+            if {![llength $value] || [llength [lsort -unique $value]] != [llength $value]} {
+                error "$what takes 0, 1 or both, each once, not '$value'"
+            }
+            foreach choice $value {
+                if {$choice ni {0 1}} {
+                    error "$what takes 0, 1 or both, not '$value'"
+                }
+            }
+        }
+        corner {
+            if {![string match mos_* $value]} {
+                error "$what must name a MOS corner (mos_tt, mos_ss, mos_ff), not '$value'"
+            }
+        }
+        device {
+            set type [string range $option 1 end]
+            set known [lsearch -all -inline $ketch::table::mos *_$type]
+            if {$value ni $known} {
+                error "$what must be one of [join $known {, }], not '$value'"
+            }
+        }
+        name {
+            if {![regexp {^[a-z]+_[a-z]+$} $value]} {
+                error "$what must name a corner, not '$value'"
+            }
+        }
+    }
+}
+
+# what the options ask of the tables, before any sizing
+proc ketch::core::against {o} {
+    dict with o {}
+    foreach {type device lengths} [list n ${-nmos} ${-ln} p ${-pmos} ${-lp}] {
+        foreach corner [list ${-typical} ${-slow}] {
+            set table [ketch::table load $device $corner]
+            set have [dict get $table lengths]
+            set low [lindex $have 0]
+            set high [lindex $have end]
+            foreach length $lengths {
+                if {$length < $low - 1e-9 || $length > $high + 1e-9} {
+                    error "ketch::lna core: -l$type $length um is outside the $device table at $corner ($low to $high um)"
+                }
+            }
+            set wf [dict get $table meta wf]
+            if {abs(${-wf} - $wf) > 1e-9} {
+                error "ketch::lna core: -wf ${-wf} um differs from the $wf um fingers that the $device table at $corner is drawn with"
+            }
+        }
+    }
+    if {${-i1} > ${-ibudget}} {
+        error [format "ketch::lna core: stage-1 current %.4g mA alone is over the budget of %.4g mA (-ibudget)" \
+            [expr {${-i1} * 1e3}] [expr {${-ibudget} * 1e3}]]
+    }
+}
+
+# the level of n1 at each corner, with room for M2 below the supply
+proc ketch::core::levels {o} {
+    dict with o {}
+    set levels {}
+    foreach {corner vdd option} [list ${-typical} ${-vdd} -vdd ${-slow} ${-vdd_slow} -vdd_slow] {
+        set level [dict get [ketch::table lookup ${-nmos} $corner -L 0.13 -vds 0.6 -gmid ${-gmid_next}] vgs]
+        set drains [dict get [ketch::table load ${-pmos} $corner] drains]
+        set room [expr {$vdd - $level}]
+        if {$room < [lindex $drains 0] || $room > [lindex $drains end]} {
+            error [format "ketch::lna core: %s %g V puts M2's VDS at %.3f V at %s (n1 sits at %.3f V), outside the %s table (%g to %g V)" \
+                $option $vdd $room $corner $level ${-pmos} [lindex $drains 0] [lindex $drains end]]
+        }
+        dict set levels $corner $level
+    }
+    return $levels
+}
+
+# the summed current of what is sized, against -ibudget
+proc ketch::core::budget {o figures} {
+    set i1 [dict get $o -i1]
+    set iref [dict get $figures iref]
+    set total [expr {$i1 + $iref}]
+    set limit [dict get $o -ibudget]
+    if {$total > $limit} {
+        error [format "ketch::lna core: the sized current %.4g mA (stage 1 %.4g mA, mirror reference %.4g mA) is over the budget of %.4g mA (-ibudget)" \
+            [expr {$total * 1e3}] [expr {$i1 * 1e3}] [expr {$iref * 1e3}] [expr {$limit * 1e3}]]
+    }
+    return $total
+}
+
+# noise is predicted at the band edges and at 1 GHz where it lies inside
+proc ketch::core::frequencies {band} {
+    lassign $band low high
+    if {$low < 1e9 && $high > 1e9} {
+        return [list $low 1e9 $high]
+    }
+    list $low $high
 }
 
 proc ketch::core::size {args} {
     set o [options $args]
+    against $o
     dict with o {}
     set rf [rf_match ${-rs} ${-a0} ${-ro3}]
 
     # stage-2 gate sets the dc level of n1
-    foreach {corner vdd} [list ${-typical} ${-vdd} ${-slow} ${-vdd_slow}] {
-        set vn1($corner) [dict get [ketch::table lookup ${-nmos} $corner -L 0.13 -vds 0.6 -gmid ${-gmid_next}] vgs]
-    }
-    set inputs [candidates $o n [array get vn1]]
-    set sources [candidates $o p [array get vn1]]
+    set levels [levels $o]
+    set inputs [candidates $o n $levels]
+    set sources [candidates $o p $levels]
     if {![llength $inputs] || ![llength $sources]} {
         error "ketch::lna core: no stage-1 point inside the tables ([llength $inputs] for M1, [llength $sources] for M2)"
     }
@@ -154,6 +333,8 @@ proc ketch::core::size {args} {
     dict set best rin [rin $rf ${-ro3} ${-a0}]
     dict set best ratio [expr {[dict get $best ng2] / 2}]
     dict set best iref [expr {${-i1} / [dict get $best ratio]}]
+    dict set best idd [budget $o $best]
+    dict set best gain_target_db ${-gain}
     if {[dict get $best reuse]} {
         dict set best cc_side [cmim_side [dict get $best cc] ${-cap_typical}]
         dict set best rb_length [rppd_length ${-rb} ${-rb_width} ${-res_typical} ${-temp}]
@@ -262,7 +443,7 @@ proc ketch::core::combine {o rf reuse m1 m2} {
         set signal [expr {$gm1 + $share * $gm2}]
         set cin [expr {[cin [dict get $p1 cgg] [dict get $p1 cgd] ${-a1} ${-cpad} ${-cwire} ${-cf_max}] + $share * $cg2}]
         set nf {}
-        foreach freq [list [lindex ${-band} 0] 1e9 [lindex ${-band} 1]] {
+        foreach freq [frequencies ${-band}] {
             lappend nf $freq [db2 [noise_factor ${-rs} $rf ${-gamma} $signal [expr {$gm1 + $gm2}] $cin $freq $rb]]
         }
         dict set figures $corner [dict create vdd $vdd vn1 [dict get $p1 vds] vgs1 [dict get $p1 vgs] vgs2 [dict get $p2 vgs] \
@@ -286,7 +467,7 @@ proc ketch::core::combine {o rf reuse m1 m2} {
             }
         }
     }
-    dict set figures objective [lindex [dict get $figures ${-slow} nf_db] end]
+    dict set figures objective [dict get $figures ${-slow} nf_db [lindex ${-band} 1]]
     return $figures
 }
 
@@ -357,6 +538,9 @@ proc ketch::core::report {figures} {
     ketch::say [format "%-30s %12.4g  um, L %g, %d fingers" "M1 width" [dict get $figures w1] [dict get $figures l1] [dict get $figures ng1]]
     ketch::say [format "%-30s %12.4g  um, L %g, %d fingers" "M2 width" [dict get $figures w2] [dict get $figures l2] [dict get $figures ng2]]
     ketch::say [format "%-30s %12.4g  mA" "mirror reference" [expr {[dict get $figures iref] * 1e3}]]
+    ketch::say [format "%-30s %12.4g  mA, budget %.4g mA" "current of what is sized" \
+        [expr {[dict get $figures idd] * 1e3}] [expr {[dict get $o -ibudget] * 1e3}]]
+    ketch::say [format "%-30s %12.4g  dB, for M5 in the whole core" "gain target" [dict get $figures gain_target_db]]
     if {[dict get $figures reuse]} {
         ketch::say [format "%-30s %12.4g  pF" "coupling capacitor" [expr {[dict get $figures cc] * 1e12}]]
     } else {

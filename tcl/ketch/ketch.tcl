@@ -92,7 +92,7 @@ proc ketch::options {command defaults arguments {flags {}}} {
             set arguments [lassign $arguments value]
             dict set result $option $value
         } else {
-            error "$command: unknown option $option"
+            error "$command: unknown option $option (known: [join [lsort [concat [dict keys $defaults] $flags]] {, }])"
         }
     }
     return $result
