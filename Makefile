@@ -3,9 +3,14 @@ export PDK_ROOT ?= /opt/pdk
 
 TCLSH ?= tclsh
 MAGIC ?= magic
+KLAYOUT ?= klayout
+XSCHEM ?= xschem
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+KLAYOUT_TECH = $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech
+CELL ?= lna_stage1
 
-.PHONY: all build tables size layout views test signoff clean
+.PHONY: all build tables size layout views test signoff clean xschem magic klayout
 
 all: build
 
@@ -33,3 +38,13 @@ signoff:
 
 clean:
 	rm -rf build
+
+# viewers, on what `make build` left
+xschem:
+	cd build/xschem && $(XSCHEM) --rcfile $(XSCHEMRC) $(CELL).sch
+
+magic:
+	cd build/mag && $(MAGIC) -rcfile $(MAGICRC) $(CELL)
+
+klayout:
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout $(KLAYOUT) -nn $(KLAYOUT_TECH)/sg13g2.lyt -l $(KLAYOUT_TECH)/sg13g2.lyp build/gds/$(CELL).gds

@@ -18,7 +18,9 @@ if {[catch {
     }
 } message]} {
     puts "ketch layout error: $message"
-    puts stderr $::errorInfo
+    if {[info exists env(KETCH_TRACE)] && $env(KETCH_TRACE) ni {"" 0}} {
+        puts stderr $::errorInfo
+    }
     flush stdout
     exit 1
 }

@@ -3,6 +3,16 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
 
+# one line, and no test file started, where a tool or the kit is missing
+lappend auto_path [file join $root tcl]
+if {[catch {
+    package require ketch
+    ketch::ready {ngspice xschem magic patch} {tcltest md5}
+} message]} {
+    puts "make test cannot run: $message"
+    exit 1
+}
+
 set files [lsort [glob -nocomplain -directory $here *.test]]
 if {[llength $argv]} {
     set files [lmap name $argv {file join $here $name.test}]

@@ -60,6 +60,43 @@ proc ketch::checkkit {name} {
     return $name
 }
 
+# tools, Tcl packages and kit files that a step needs, checked once before it starts
+proc ketch::ready {tools {packages {}}} {
+    variable kit
+    foreach tool $tools {
+        unset -nocomplain ::auto_execs($tool)
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not on PATH"
+        }
+    }
+    foreach name $packages {
+        if {[catch {package require $name}]} {
+            error "Tcl package $name is not installed (tcllib)"
+        }
+    }
+    kitdir
+    foreach file {
+        libs.tech/ngspice/.spiceinit libs.tech/ngspice/models/cornerMOSlv.lib
+        libs.tech/xschem/xschemrc libs.tech/magic/ihp-sg13g2.magicrc
+    } {
+        if {![file readable [kitdir $file]]} {
+            error "kit $kit under PDK_ROOT ($::env(PDK_ROOT)) has no $file"
+        }
+    }
+}
+
+# a design script's body: an error prints its message alone, and its traceback
+# only where KETCH_TRACE is set
+proc ketch::main {name body} {
+    if {[catch {uplevel #0 $body} message options]} {
+        puts stderr "$name: $message"
+        if {[info exists ::env(KETCH_TRACE)] && $::env(KETCH_TRACE) ni {"" 0}} {
+            puts stderr [dict get $options -errorinfo]
+        }
+        exit 1
+    }
+}
+
 proc ketch::say {text} {
     puts stdout $text
     flush stdout

@@ -1,0 +1,95 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require ketch
+
+set work [ketch::rundir test-scripts]
+file delete -force $work
+file mkdir $work
+
+# a script in its own tclsh with the environment changed as given; returns {status lines}
+proc script {file arguments args} {
+    lappend args KETCH_BUILD [file join $::work build]
+    set saved {}
+    foreach {name value} $args {
+        lappend saved $name [array get ::env $name]
+        set ::env($name) $value
+    }
+    try {
+        set status [catch {exec [info nameofexecutable] [file join $::root $file] {*}$arguments 2>@1} output]
+    } finally {
+        foreach {name old} $saved {
+            unset -nocomplain ::env($name)
+            array set ::env $old
+        }
+    }
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $status [split $output \n]
+}
+
+# a PATH folder that holds every tool but the one left out
+proc toolsbut {tool} {
+    set dir [file join $::work no$tool]
+    file delete -force $dir
+    file mkdir $dir
+    foreach name {ngspice xschem magic patch} {
+        if {$name ne $tool} {
+            file link -symbolic [file join $dir $name] [auto_execok $name]
+        }
+    }
+    return $dir
+}
+
+set emptykit [file join $work emptykit]
+file mkdir $emptykit
+set partkit [file join $work partkit]
+file mkdir [file join $partkit ihp-sg13g2 libs.tech ngspice]
+close [open [file join $partkit ihp-sg13g2 libs.tech ngspice .spiceinit] w]
+
+# the test runner; the argument names no test file, so a runner that passed its checks would not start this file again
+test scripts-1.1 {the runner with no kit under PDK_ROOT prints one line and fails} -body {
+    script tests/all.tcl none PDK_ROOT $emptykit
+} -result [list 1 [list "make test cannot run: kit ihp-sg13g2 not found under PDK_ROOT ($emptykit)"]]
+
+test scripts-1.2 {the runner with a kit that lacks its model library} -body {
+    script tests/all.tcl none PDK_ROOT $partkit
+} -result [list 1 [list "make test cannot run: kit ihp-sg13g2 under PDK_ROOT ($partkit) has no libs.tech/ngspice/models/cornerMOSlv.lib"]]
+
+foreach tool {ngspice xschem magic patch} {
+    test scripts-1.3-$tool "the runner without $tool prints one line and fails" -body {
+        script tests/all.tcl none PATH [toolsbut $tool]
+    } -result [list 1 [list "make test cannot run: $tool is not on PATH"]]
+}
+
+test scripts-1.4 {the runner's last line has the form that README quotes} -body {
+    lassign [script tests/all.tcl cases/runner/one] status lines
+    set f [open [file join $::root README.md]]
+    set readme [read $f]
+    close $f
+    regexp {the last line reads `([^`]*)`} $readme -> quoted
+    set form [string map {N {[0-9]+}} $quoted]
+    list $status [lindex $lines end] [regexp "^$form\$" [lindex $lines end]]
+} -result {0 {1 passed, 0 failed, 0 skipped} 1}
+
+# design scripts
+test scripts-2.1 {the sizing script without a kit prints the message alone} -body {
+    script design/lna.tcl {} PDK_ROOT $emptykit
+} -result [list 1 [list "design/lna.tcl: kit ihp-sg13g2 not found under PDK_ROOT ($emptykit)"]]
+
+test scripts-2.2 {the traceback follows where KETCH_TRACE is set} -body {
+    lassign [script design/lna.tcl {} PDK_ROOT $emptykit KETCH_TRACE 1] status lines
+    list $status [lindex $lines 0] [expr {[llength $lines] > 2}] [string match "*while executing*" [join $lines \n]]
+} -result [list 1 "design/lna.tcl: kit ihp-sg13g2 not found under PDK_ROOT ($emptykit)" 1 1]
+
+test scripts-2.3 {the table script without ngspice} -body {
+    script design/tables.tcl {} PATH [toolsbut ngspice]
+} -result {1 {{design/tables.tcl: ngspice is not on PATH}}}
+
+test scripts-2.4 {the sizing script without xschem writes no database} -body {
+    set result [script design/lna.tcl {} PATH [toolsbut xschem]]
+    lappend result [file exists [file join $work build design lna.dict]]
+} -result {1 {{design/lna.tcl: xschem is not on PATH}} 0}
+
+cleanupTests

@@ -16,11 +16,33 @@ ketch::emit
 | command | does |
 |---|---|
 | `make` | the main job: tables, sizing, schematics and netlists, layout (`make build`) |
-| `make test` | the tests; the last line reads `N passed, N failed` |
+| `make test` | the tests; the last line reads `N passed, N failed, N skipped` |
 | `make views` | copies the rebuilt tables and schematics over the committed ones |
 | `make signoff` | `signoff run signoff/lna.toml` |
+| `make xschem` | opens the emitted schematic of `CELL` (default lna_stage1) in xschem |
+| `make magic` | opens the layout of `CELL` in Magic |
+| `make klayout` | opens the GDS of `CELL` in KLayout with the kit's layer colours |
+| `make clean` | removes build/ |
 
 Only a last line of `SIGNOFF PASS` from `signoff` means the design is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints.
+
+Every make target sets `PDK=ihp-sg13g2`, because the kit's xschemrc and .spiceinit fail without it. The viewer targets need a display and open what `make` left in build/, for example `make magic CELL=lna_stage1`.
+
+`make test` first checks that ngspice, xschem, magic, patch, tcllib and the kit's files are there, and stops with one line naming what is missing. The design scripts print an error's message alone; set `KETCH_TRACE=1` to get the Tcl traceback as well. `KETCH_JOBS` sets how many ngspice runs go at once (default `nproc`), and `KETCH_BUILD` moves the build folder.
+
+## Outputs
+
+The sizing reads the committed tables in tables/, so that a design does not move when the simulator is rebuilt. `make` also rebuilds the tables into build/tables, and `signoff` compares them byte for byte with the committed ones, as it does the schematics.
+
+| path | holds |
+|---|---|
+| build/tables/ | the rebuilt gm/ID and passive tables |
+| build/design/lna.dict | the design database, a Tcl dict saved after each command |
+| build/xschem/ | schematics, symbols and netlists (CELL.sch, CELL.sym, CELL.spice) |
+| build/mag/ | Magic cells, the ones that `signoff` reads |
+| build/gds/ | GDS of each drawn cell, for inspection |
+| build/runs/ | one folder for each step and process, with every ngspice deck, its .spiceinit and log |
+| build/signoff/lna/ | the reports of the last `signoff run` |
 
 ## State
 
