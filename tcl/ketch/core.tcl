@@ -178,12 +178,7 @@ proc ketch::core::check {option value unit kind} {
             }
         }
         band {
-            if {[llength $value] != 2} {
-                error "$what takes two frequencies, the lower and the upper edge, not '$value'"
-            }
-            foreach edge $value {
-                check $option $edge $unit positive
-            }
+            positives $option $value $unit 2 "two frequencies, the lower and the upper edge"
             lassign $value low high
             if {$low >= $high} {
                 error "$what lower edge $low$suffix is not below the upper edge $high$suffix"
@@ -198,12 +193,7 @@ proc ketch::core::check {option value unit kind} {
             }
         }
         steps {
-            if {[llength $value] != 3} {
-                error "$what takes first, last and step, not '$value'"
-            }
-            foreach number $value {
-                check $option $number $unit positive
-            }
+            positives $option $value $unit 3 "first, last and step"
             lassign $value first last
             if {$first > $last} {
                 error "$what first $first is above last $last"
@@ -236,6 +226,15 @@ proc ketch::core::check {option value unit kind} {
                 error "$what must name a corner, not '$value'"
             }
         }
+    }
+}
+
+proc ketch::core::positives {option value unit count description} {
+    if {[llength $value] != $count} {
+        error "ketch::lna core: $option takes $description, not '$value'"
+    }
+    foreach number $value {
+        check $option $number $unit positive
     }
 }
 
