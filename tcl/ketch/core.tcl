@@ -299,12 +299,19 @@ proc ketch::core::cell {o figures} {
         M2R [dict create model ${-pmos} d pb g pb s vdd b vdd w [expr {2 * $wf}] l [dict get $figures l2] ng 2] \
         RF [dict create model rppd p in n n3 w ${-rf_width} l [dict get $figures rf_length] b 0]]
     set cell [dict create ports {in n1 n3 pb vdd vss} devices $devices rows {{M1} {M2 M2R}}]
+
+    # schematic spots (column row, or column row turn flip) and the nets drawn as wires
+    dict set cell place {vdd {2 0} pb {0 1} M2 {2 2} M2R {3 2} n1 {4 2.5} in {0 3} M1 {2 3} RF {0 4} n3 {4 4} vss {2 5}}
+    dict set cell wires {in n1 n3 {pb M2R}}
     if {[dict get $figures reuse]} {
         set side [dict get $figures cc_side]
         dict set cell devices M2 g g2
         dict set cell devices CC [dict create model cap_cmim p in n g2 w $side l $side]
         dict set cell devices RB [dict create model rppd p pb n g2 w ${-rb_width} l [dict get $figures rb_length] b 0]
         dict set cell nets {g2}
+        dict set cell place CC {1 2 2 1}
+        dict set cell place RB {1 1}
+        dict lappend cell wires g2
     }
     return $cell
 }

@@ -259,7 +259,54 @@ proc ketch::emit::check {name cell} {
             error "cell $name: port $port connects to no device"
         }
     }
-    dict create name $name ports $ports directions $directions devices $checked
+
+    # placement hint: a column and row for every device and port, optionally a turn and a flip
+    set place {}
+    if {[dict exists $cell place]} {
+        set hint [dict get $cell place]
+        if {[catch {dict size $hint}]} {
+            error "cell $name: place is not a dict"
+        }
+        dict for {item spot} $hint {
+            if {$item ni $ports && ![dict exists $checked $item]} {
+                error "cell $name: place names $item, which is neither a device nor a port"
+            }
+            if {[llength $spot] ni {2 4}} {
+                error "cell $name: place of $item is '$spot' (column row, or column row turn flip)"
+            }
+            lassign $spot column row turn flip
+            if {![string is double -strict $column] || ![string is double -strict $row]} {
+                error "cell $name: place of $item is '$spot', not numbers"
+            }
+            if {[llength $spot] == 4 && ($turn ni {0 1 2 3} || $flip ni {0 1})} {
+                error "cell $name: place of $item turns by '$turn' (0 to 3) and flips by '$flip' (0 or 1)"
+            }
+        }
+        foreach item [concat [dict keys $checked] $ports] {
+            if {![dict exists $hint $item]} {
+                error "cell $name: place has no spot for $item"
+            }
+            dict set place $item [dict get $hint $item]
+        }
+    }
+
+    # nets drawn as wires, each alone or with the devices and port that its wire joins
+    set wired {}
+    if {[dict exists $cell wires]} {
+        foreach entry [dict get $cell wires] {
+            set net [lindex $entry 0]
+            if {$net ni $nets} {
+                error "cell $name: wires names '$net', which is neither a port nor a net of the cell"
+            }
+            foreach item [lrange $entry 1 end] {
+                if {$item ne $net && (![dict exists $checked $item] || $net ni [dict values [dict get $checked $item connections]])} {
+                    error "cell $name: wires joins $item to $net, which $item does not touch"
+                }
+            }
+            dict set wired $net [lrange $entry 1 end]
+        }
+    }
+    dict create name $name ports $ports nets $nets directions $directions devices $checked place $place wires $wired
 }
 
 # files
@@ -283,32 +330,6 @@ proc ketch::emit::coordinate {value} {
         return [expr {round($value)}]
     }
     return $value
-}
-
-# pin centres of a kit symbol, from its B 5 boxes
-proc ketch::emit::pins {symbol} {
-    variable pinscache
-    if {[info exists pinscache($symbol)]} {
-        return $pinscache($symbol)
-    }
-    set file [ketch::kitdir libs.tech xschem sg13g2_pr $symbol]
-    if {![file readable $file]} {
-        error "kit symbol $file not found"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    set pins {}
-    foreach line [split $text \n] {
-        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}$} $line -> x1 y1 x2 y2 attributes]
-                && [regexp {(?:^|\s)name=(\S+)} $attributes -> pin]} {
-            dict set pins $pin [list [coordinate [expr {($x1 + $x2) / 2.0}]] [coordinate [expr {($y1 + $y2) / 2.0}]]]
-        }
-    }
-    if {![dict size $pins]} {
-        error "kit symbol $file has no pins"
-    }
-    set pinscache($symbol) $pins
 }
 
 # the pins on the left and right sides of a cell symbol, inouts filling the shorter side
@@ -394,47 +415,909 @@ proc ketch::emit::stub {x y pin net} {
     list "N $x1 $y1 $x2 $y2 {lab=$net}" $x2 $y2 $orientation
 }
 
-proc ketch::emit::schematic {cell} {
-    variable models
-    variable pinsymbols
-    set wires {}
-    set instances {}
+# drawing
 
-    set i 0
-    foreach port [dict get $cell ports] {
-        incr i
-        set symbol [dict get $pinsymbols [dict get $cell directions $port]]
-        lappend instances "C {devices/$symbol.sym} -300 [expr {40 * ($i - 1)}] 0 0 {name=p$i lab=$port}"
+namespace eval ketch::emit {
+    # schematic grid, the room between columns and between rows, and the clearance of a wire from text
+    variable grid 10
+    variable gaps {40 50}
+    variable clearance 3
+
+    # room for a label beside a pin that faces left or right
+    variable reach 40
+
+    # xschem's own pin and label symbols: pins, body box and texts (string x y turn flip scale)
+    variable stock {
+        devices/lab_pin.sym {pins {p {0 0}} body {} texts {{@lab -7.5 -8.125 0 1 0.33}}}
+        devices/iopin.sym {pins {p {0 0}} body {0 -5 17.5 5} texts {{@lab 19.8438 -9.375 0 0 0.33}}}
+        devices/ipin.sym {pins {p {0 0}} body {-17.5 -5 0 5} texts {{@lab -18.75 -8.75 0 1 0.33}}}
+        devices/opin.sym {pins {p {0 0}} body {0 -5 17.5 5} texts {{@lab 20 -8.75 0 0 0.33}}}
     }
 
-    set label 0
-    set x 0
+    # moves on the grid: right, down, left, up
+    variable moves {{1 0} {0 1} {-1 0} {0 -1}}
+}
+
+# pins, body box and texts of a symbol; kit symbols are read from the kit
+proc ketch::emit::shape {symbol} {
+    variable stock
+    variable shapes
+    if {[dict exists $stock $symbol]} {
+        return [dict get $stock $symbol]
+    }
+    if {[info exists shapes($symbol)]} {
+        return $shapes($symbol)
+    }
+    set file [ketch::kitdir libs.tech xschem {*}[file split $symbol]]
+    if {![file readable $file]} {
+        error "kit symbol $file not found"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+
+    set pins {}
+    set body {}
+    set texts {}
+    set record ""
+    foreach line [split $text \n] {
+        append record $line \n
+        if {![info complete $record]} {
+            continue
+        }
+        set words $record
+        set record ""
+        if {[catch {llength $words}] || ![llength $words]} {
+            continue
+        }
+        switch -- [lindex $words 0] {
+            L {
+                set body [cover $body [lrange $words 2 5]]
+            }
+            B {
+                lassign [lrange $words 1 6] layer x1 y1 x2 y2 attributes
+                if {$layer == 5 && [regexp {(?:^|\s)name=(\S+)} $attributes -> pin]} {
+                    dict set pins $pin [list [coordinate [expr {($x1 + $x2) / 2.0}]] [coordinate [expr {($y1 + $y2) / 2.0}]]]
+                } else {
+                    set body [cover $body [list $x1 $y1 $x2 $y2]]
+                }
+            }
+            P {
+                foreach {x y} [lrange $words 3 [expr {2 + 2 * [lindex $words 2]}]] {
+                    set body [cover $body [list $x $y $x $y]]
+                }
+            }
+            A {
+                lassign [lrange $words 2 6] x y radius start sweep
+                set angles [list $start [expr {$start + $sweep}]]
+                for {set quarter -360} {$quarter <= 720} {incr quarter 90} {
+                    if {$quarter > min($start, $start + $sweep) && $quarter < max($start, $start + $sweep)} {
+                        lappend angles $quarter
+                    }
+                }
+                foreach angle $angles {
+                    set radians [expr {$angle * acos(-1) / 180.0}]
+                    set px [expr {$x + $radius * cos($radians)}]
+                    set py [expr {$y - $radius * sin($radians)}]
+                    set body [cover $body [list $px $py $px $py]]
+                }
+            }
+            T {
+                lappend texts [list [lindex $words 1] {*}[lrange $words 2 5] [lindex $words 6]]
+            }
+        }
+    }
+    if {![dict size $pins]} {
+        error "kit symbol $file has no pins"
+    }
+    set shapes($symbol) [dict create pins $pins body $body texts $texts]
+}
+
+# the union of two boxes, either of which may be empty
+proc ketch::emit::cover {box other} {
+    if {![llength $box]} {
+        lassign $other x1 y1 x2 y2
+        return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+    }
+    if {![llength $other]} {
+        return $box
+    }
+    lassign $box a1 b1 a2 b2
+    lassign $other x1 y1 x2 y2
+    list [expr {min($a1, $x1, $x2)}] [expr {min($b1, $y1, $y2)}] [expr {max($a2, $x1, $x2)}] [expr {max($b2, $y1, $y2)}]
+}
+
+proc ketch::emit::overlap {box other {margin 0}} {
+    lassign $box a1 b1 a2 b2
+    lassign $other x1 y1 x2 y2
+    expr {$a1 < $x2 + $margin && $x1 - $margin < $a2 && $b1 < $y2 + $margin && $y1 - $margin < $b2}
+}
+
+# xschem's turn of a point: the flip mirrors x, then each turn is a quarter clockwise on screen
+proc ketch::emit::turn {x y rot flip} {
+    if {$flip} {
+        set x [expr {-$x}]
+    }
+    switch -- $rot {
+        0 {list $x $y}
+        1 {list [expr {-$y}] $x}
+        2 {list [expr {-$x}] [expr {-$y}]}
+        3 {list $y [expr {-$x}]}
+    }
+}
+
+proc ketch::emit::turnbox {box x y rot flip} {
+    lassign $box x1 y1 x2 y2
+    lassign [turn $x1 $y1 $rot $flip] a1 b1
+    lassign [turn $x2 $y2 $rot $flip] a2 b2
+    list [expr {$x + min($a1, $a2)}] [expr {$y + min($b1, $b2)}] [expr {$x + max($a1, $a2)}] [expr {$y + max($b1, $b2)}]
+}
+
+# width and height of a text as xschem draws it with cairo, rounded up
+proc ketch::emit::textsize {text scale} {
+    set width 0.0
+    set lines 0
+    foreach line [split $text \n] {
+        set length 0.0
+        foreach char [split $line ""] {
+            if {[string first $char mwMW@%] >= 0} {
+                set unit 50
+            } elseif {[string is upper $char]} {
+                set unit 44
+            } else {
+                set unit 38
+            }
+            set length [expr {$length + $unit * $scale}]
+        }
+        set width [expr {max($width, $length)}]
+        incr lines
+    }
+    list $width [expr {61.0 * $scale * $lines}]
+}
+
+# a symbol text with the instance's attributes put in, as xschem shows it
+proc ketch::emit::showtext {text symbol attributes} {
+    set evaluate [regexp {^tcleval\((.*)\)$} $text -> text]
+    set shown ""
+    while {[regexp -indices {@([A-Za-z_][A-Za-z0-9_]*)} $text whole key]} {
+        append shown [string range $text 0 [lindex $whole 0]-1]
+        set key [string range $text {*}$key]
+        if {$key eq "symname"} {
+            append shown [file rootname [file tail $symbol]]
+        } elseif {[dict exists $attributes $key]} {
+            append shown [dict get $attributes $key]
+        }
+        set text [string range $text [lindex $whole 1]+1 end]
+    }
+    append shown $text
+    if {$evaluate && [regexp {^(.*)\[ev \\\{(.*)\\\}\](.*)$} $shown -> before formula after]
+            && ![catch {expr $formula} value]} {
+        set shown $before[format %.4g $value]$after
+    }
+    return $shown
+}
+
+# pins, body box and text boxes of a symbol placed at x y
+proc ketch::emit::geometry {symbol x y rot flip attributes} {
+    set shape [shape $symbol]
+    set pins {}
+    dict for {pin point} [dict get $shape pins] {
+        lassign [turn {*}$point $rot $flip] px py
+        dict set pins $pin [list [coordinate [expr {$x + $px}]] [coordinate [expr {$y + $py}]]]
+    }
+    set body {}
+    if {[llength [dict get $shape body]]} {
+        set body [turnbox [dict get $shape body] $x $y $rot $flip]
+    }
+    set texts {}
+    foreach entry [dict get $shape texts] {
+        lassign $entry text tx ty trot tflip scale
+        set shown [showtext $text $symbol $attributes]
+        if {$shown eq ""} {
+            continue
+        }
+        lassign [textsize $shown $scale] width height
+        lassign [turn $tx $ty $rot $flip] ax ay
+        set textrot [expr {($trot + (($flip && ($trot & 1)) ? $rot + 2 : $rot)) & 3}]
+        set textflip [expr {$flip ^ $tflip}]
+        lappend texts [list $shown [turnbox [list 0 0 $width $height] [expr {$x + $ax}] [expr {$y + $ay}] $textrot $textflip]]
+    }
+    dict create pins $pins body $body texts $texts
+}
+
+# attribute text of an instance line as a dict
+proc ketch::emit::attributes {text} {
+    set result {}
+    foreach {whole key value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)=(\S*)} $text] {
+        dict set result $key $value
+    }
+    return $result
+}
+
+# the resistance that the kit symbol shows; xschem 3.4.7 has no expr_eng, so the
+# symbol's own expression is worked out here and put in as value
+proc ketch::emit::resistance {w l b} {
+    set ohms [expr {70.0e-6 / $w + 260.0 * (($b + 1) * $l + (1.081 * ($w + 6.0e-9) + 0.18e-6) * $b) / ($w + 6.0e-9)}]
+    foreach {scale suffix} {1e6 M 1e3 k 1 ""} {
+        if {$ohms >= $scale} {
+            return [format %.4g [expr {$ohms / $scale}]]$suffix
+        }
+    }
+    format %.4g $ohms
+}
+
+# instances of the devices and ports, each with its symbol, attributes, nets and spot
+proc ketch::emit::items {cell} {
+    variable models
+    variable pinsymbols
+    set items {}
+    set place [dict get $cell place]
+    set column 1
     dict for {device spec} [dict get $cell devices] {
         set model [dict get $spec model]
         set kind [dict get $models $model]
-        set pins [pins [dict get $kind symbol]]
         set connections [dict get $spec connections]
-
-        set attributes "name=$device"
+        set attributes [dict create name $device]
         dict for {key value} [dict get $spec sizes] {
-            append attributes " $key=$value"
+            dict set attributes $key $value
         }
-        append attributes " m=1 model=$model spiceprefix=X"
+        dict set attributes m 1
+        dict set attributes model $model
+        dict set attributes spiceprefix X
         if {[dict exists $connections body]} {
-            append attributes " body=[dict get $connections body]"
+            dict set attributes body [dict get $connections body]
         }
-        lappend instances "C {sg13g2_pr/[dict get $kind symbol]} $x 0 0 0 {$attributes}"
-
+        if {$model eq "rppd"} {
+            set sizes [dict get $spec sizes]
+            dict set attributes value [resistance [dict get $sizes w] [dict get $sizes l] [dict get $sizes b]]
+        }
+        set nets {}
         foreach {terminal pin} [dict get $kind pins] {
-            if {![dict exists $pins $pin]} {
-                error "kit symbol [dict get $kind symbol] has no pin $pin"
-            }
-            set net [dict get $connections $terminal]
-            lassign [stub $x 0 [dict get $pins $pin] $net] wire x2 y2 orientation
-            lappend wires $wire
-            lappend instances "C {devices/lab_pin.sym} $x2 $y2 $orientation {name=l[incr label] sig_type=std_logic lab=$net}"
+            dict set nets $pin [dict get $connections $terminal]
         }
-        incr x 200
+        set spot [expr {[dict exists $place $device] ? [dict get $place $device] : [list $column 0]}]
+        if {[llength $spot] == 2} {
+            lappend spot 0 0
+        }
+        incr column
+        dict set items $device [dict create symbol sg13g2_pr/[dict get $kind symbol] attributes $attributes \
+            nets $nets spot $spot port 0]
+    }
+
+    # ports face away from the devices unless the hint turns them
+    set columns [lmap device [dict keys [dict get $cell devices]] {lindex [dict get $items $device spot] 0}]
+    set middle [expr {([tcl::mathfunc::min {*}$columns] + [tcl::mathfunc::max {*}$columns]) / 2.0}]
+    set row 0
+    set i 0
+    foreach port [dict get $cell ports] {
+        if {[dict exists $items $port]} {
+            error "cell [dict get $cell name]: port $port has the name of a device"
+        }
+        set direction [dict get $cell directions $port]
+        set symbol devices/[dict get $pinsymbols $direction].sym
+        set spot [expr {[dict exists $place $port] ? [dict get $place $port] : [list 0 $row]}]
+        incr row
+        if {[llength $spot] == 2} {
+            set left [expr {[lindex $spot 0] < $middle}]
+            set flip [expr {$direction eq "in" ? !$left : $left}]
+            lappend spot 0 $flip
+        }
+        dict set items $port [dict create symbol $symbol attributes [dict create name p[incr i] lab $port] \
+            nets [dict create p $port] spot $spot port 1]
+    }
+    return $items
+}
+
+# axes of the columns or rows: each sized by the items on it, fractional spots between
+proc ketch::emit::axes {extents gap} {
+    set sizes {}
+    foreach {index low high} $extents {
+        if {$index != round($index)} {
+            continue
+        }
+        set index [expr {round($index)}]
+        if {![dict exists $sizes $index]} {
+            dict set sizes $index [list 0 0]
+        }
+        lassign [dict get $sizes $index] before after
+        dict set sizes $index [list [expr {max($before, $low)}] [expr {max($after, $high)}]]
+    }
+    set axes {}
+    set last {}
+    foreach index [lsort -integer [dict keys $sizes]] {
+        lassign [dict get $sizes $index] before after
+        if {$last eq ""} {
+            set axis 0.0
+        } else {
+            set axis [expr {[dict get $axes $last] + [lindex [dict get $sizes $last] 1] + $gap + $before}]
+        }
+        dict set axes $index $axis
+        set last $index
+    }
+    return $axes
+}
+
+proc ketch::emit::axis {axes value} {
+    if {[dict exists $axes $value]} {
+        return [dict get $axes $value]
+    }
+    set below {}
+    set above {}
+    foreach index [dict keys $axes] {
+        if {$index < $value && ($below eq "" || $index > $below)} {
+            set below $index
+        }
+        if {$index > $value && ($above eq "" || $index < $above)} {
+            set above $index
+        }
+    }
+    if {$below eq "" || $above eq ""} {
+        error "spot $value lies outside the columns and rows that devices fill"
+    }
+    set share [expr {double($value - $below) / ($above - $below)}]
+    expr {[dict get $axes $below] + $share * ([dict get $axes $above] - [dict get $axes $below])}
+}
+
+# origin of every item: bodies centred on their column and row, ports by their pin
+proc ketch::emit::arrange {items} {
+    variable gaps
+    variable grid
+    variable reach
+    set xs {}
+    set ys {}
+    set centres {}
+    dict for {name item} $items {
+        lassign [dict get $item spot] column row rot flip
+        set shape [geometry [dict get $item symbol] 0 0 $rot $flip [dict get $item attributes]]
+        set box [dict get $shape body]
+        foreach {pin point} [dict get $shape pins] {
+            set box [cover $box [concat $point $point]]
+        }
+        if {[dict get $item port]} {
+            set centre [lindex [dict values [dict get $shape pins]] 0]
+        } else {
+            set centre [list [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}] [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]]
+        }
+        foreach entry [dict get $shape texts] {
+            set box [cover $box [lindex $entry 1]]
+        }
+
+        # room beside a pin on the left or right for its label
+        if {![dict get $item port]} {
+            foreach {pin point} [dict get $shape pins] {
+                lassign $point px py
+                switch -- [heading $point [dict get $shape body]] {
+                    0 {set box [cover $box [list $px $py [expr {$px + $reach}] $py]]}
+                    2 {set box [cover $box [list [expr {$px - $reach}] $py $px $py]]}
+                }
+            }
+        }
+        lassign $centre cx cy
+        lassign $box x1 y1 x2 y2
+        lappend xs $column [expr {$cx - $x1}] [expr {$x2 - $cx}]
+        lappend ys $row [expr {$cy - $y1}] [expr {$y2 - $cy}]
+        dict set centres $name $centre
+    }
+    set columns [axes $xs [lindex $gaps 0]]
+    set rows [axes $ys [lindex $gaps 1]]
+    dict for {name item} $items {
+        lassign [dict get $item spot] column row
+        lassign [dict get $centres $name] cx cy
+        set x [expr {$grid * round(([axis $columns $column] - $cx) / $grid)}]
+        set y [expr {$grid * round(([axis $rows $row] - $cy) / $grid)}]
+        dict set items $name origin [list $x $y]
+    }
+    return $items
+}
+
+# the routing board: obstacles, owners of grid points and edges, pins by net
+
+proc ketch::emit::node {x y} {
+    variable grid
+    return "[expr {round($x / $grid)}],[expr {round($y / $grid)}]"
+}
+
+proc ketch::emit::step {node direction} {
+    variable moves
+    lassign [split $node ,] i j
+    lassign [lindex $moves $direction] di dj
+    return "[expr {$i + $di}],[expr {$j + $dj}]"
+}
+
+proc ketch::emit::edge {node direction} {
+    lassign [split $node ,] i j
+    switch -- $direction {
+        0 {return "$i,$j,h"}
+        1 {return "$i,$j,v"}
+        2 {return "[expr {$i - 1}],$j,h"}
+        3 {return "$i,[expr {$j - 1}],v"}
+    }
+}
+
+# grid points in the closed box and edges through its inside are blocked
+proc ketch::emit::obstruct {box margin} {
+    variable grid
+    variable board
+    lassign $box x1 y1 x2 y2
+    set x1 [expr {double($x1 - $margin)}]
+    set y1 [expr {double($y1 - $margin)}]
+    set x2 [expr {double($x2 + $margin)}]
+    set y2 [expr {double($y2 + $margin)}]
+    set i1 [expr {int(ceil($x1 / $grid))}]
+    set i2 [expr {int(floor($x2 / $grid))}]
+    set j1 [expr {int(ceil($y1 / $grid))}]
+    set j2 [expr {int(floor($y2 / $grid))}]
+    for {set i $i1} {$i <= $i2} {incr i} {
+        for {set j $j1} {$j <= $j2} {incr j} {
+            dict set board blocked $i,$j 1
+        }
+    }
+    for {set j $j1} {$j <= $j2} {incr j} {
+        if {$j * $grid > $y1 && $j * $grid < $y2} {
+            for {set i [expr {int(floor($x1 / $grid))}]} {$i < $x2 / $grid} {incr i} {
+                dict set board edges $i,$j,h 1
+            }
+        }
+    }
+    for {set i $i1} {$i <= $i2} {incr i} {
+        if {$i * $grid > $x1 && $i * $grid < $x2} {
+            for {set j [expr {int(floor($y1 / $grid))}]} {$j < $y2 / $grid} {incr j} {
+                dict set board edges $i,$j,v 1
+            }
+        }
+    }
+}
+
+proc ketch::emit::free {net node} {
+    variable board
+    if {[dict exists $board pins $node]} {
+        return [expr {[dict get $board pins $node] eq $net}]
+    }
+    if {[dict exists $board owners $node] && [dict get $board owners $node] ne $net} {
+        return 0
+    }
+    expr {![dict exists $board blocked $node]}
+}
+
+proc ketch::emit::passable {net node direction} {
+    variable board
+    set key [edge $node $direction]
+    if {[dict exists $board edges $key]} {
+        return 0
+    }
+    expr {![dict exists $board wired $key] || [dict get $board wired $key] eq $net}
+}
+
+proc ketch::emit::inside {node} {
+    variable board
+    lassign [split $node ,] i j
+    lassign [dict get $board bounds] i1 j1 i2 j2
+    expr {$i >= $i1 && $i <= $i2 && $j >= $j1 && $j <= $j2}
+}
+
+# a path of grid points, from a node and a heading, into the net's tree
+proc ketch::emit::route {net start heading tree} {
+    variable board
+    set bend 8
+    set queue [dict create 0 [list $start,$heading]]
+    set cost($start,$heading) 0
+    set reached ""
+    while {[dict size $queue]} {
+        set low [tcl::mathfunc::min {*}[dict keys $queue]]
+        set states [dict get $queue $low]
+        dict unset queue $low
+        foreach state $states {
+            if {$cost($state) != $low} {
+                continue
+            }
+            lassign [split $state ,] i j heading
+            set here $i,$j
+            if {$here ne $start && [dict exists $tree $here]} {
+                set reached $state
+                break
+            }
+            foreach direction {0 1 2 3} {
+                if {$heading ne "" && $direction == ($heading + 2) % 4} {
+                    continue
+                }
+                set next [step $here $direction]
+                if {![inside $next] || ![free $net $next] || ![passable $net $here $direction]} {
+                    continue
+                }
+                set extra [expr {$heading eq "" || $direction == $heading ? 1 : 1 + $bend}]
+                if {[dict exists $tree $next] && [dict exists $board outward $next]
+                        && [dict get $board pins $next] eq $net
+                        && $direction != ([dict get $board outward $next] + 2) % 4} {
+                    incr extra $bend
+                }
+                set total [expr {$low + $extra}]
+                set key $next,$direction
+                if {![info exists cost($key)] || $total < $cost($key)} {
+                    set cost($key) $total
+                    set from($key) $state
+                    dict lappend queue $total $key
+                }
+            }
+        }
+        if {$reached ne ""} {
+            break
+        }
+    }
+    if {$reached eq ""} {
+        return {}
+    }
+    set path {}
+    set state $reached
+    while {1} {
+        lassign [split $state ,] i j heading
+        set path [linsert $path 0 [list $i,$j $heading]]
+        if {![info exists from($state)]} {
+            break
+        }
+        set state $from($state)
+    }
+    return $path
+}
+
+# a path's points and edges become the net's
+proc ketch::emit::claim {net path} {
+    variable board
+    set last ""
+    foreach entry $path {
+        lassign $entry here heading
+        dict set board owners $here $net
+        dict set board tree $net $here 1
+        if {$last ne ""} {
+            dict set board wired [edge $last $heading] $net
+            dict set board runs $net [edge $last $heading] 1
+        }
+        set last $here
+    }
+}
+
+# a box is free of obstacles, pins and wires
+proc ketch::emit::room {box} {
+    variable board
+    variable clearance
+    variable grid
+    foreach other [dict get $board rects] {
+        if {[overlap $box $other $clearance]} {
+            return 0
+        }
+    }
+    lassign $box x1 y1 x2 y2
+    for {set i [expr {int(ceil(($x1 - $clearance) / $grid))}]} {$i <= ($x2 + $clearance) / $grid} {incr i} {
+        for {set j [expr {int(ceil(($y1 - $clearance) / $grid))}]} {$j <= ($y2 + $clearance) / $grid} {incr j} {
+            if {[dict exists $board pins $i,$j] || [dict exists $board owners $i,$j]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+proc ketch::emit::labelat {net node flip} {
+    variable grid
+    lassign [split $node ,] i j
+    set x [expr {$i * $grid}]
+    set y [expr {$j * $grid}]
+    set shape [geometry devices/lab_pin.sym $x $y 0 $flip [dict create lab $net]]
+    list $x $y [lindex [dict get $shape texts] 0 1]
+}
+
+proc ketch::emit::addlabel {net node flip box} {
+    variable board
+    variable clearance
+    lassign [split $node ,] i j
+    dict lappend board labels [list $net $node $flip]
+    dict set board pins $node $net
+    dict lappend board rects $box
+    obstruct $box $clearance
+}
+
+# a short wire out of a pin with a label at its end, where the label finds room
+proc ketch::emit::tag {net node outward} {
+    variable board
+    foreach direction [list $outward [expr {($outward + 1) % 4}] [expr {($outward + 3) % 4}]] {
+        set flips [expr {$direction == 0 ? {1} : $direction == 2 ? {0} : {1 0}}]
+        set path [list [list $node ""]]
+        set here $node
+        for {set length 1} {$length <= 5} {incr length} {
+            set next [step $here $direction]
+            if {![inside $next] || ![free $net $next] || ![passable $net $here $direction]
+                    || [dict exists $board pins $next] || [dict exists $board owners $next]} {
+                break
+            }
+            lappend path [list $next $direction]
+            set here $next
+            if {$length < 2} {
+                continue
+            }
+            foreach flip $flips {
+                lassign [labelat $net $here $flip] x y box
+                if {[room $box]} {
+                    claim $net $path
+                    addlabel $net $here $flip $box
+                    return 1
+                }
+            }
+        }
+    }
+
+    # no room: the label sits on the pin, and the drawing is crowded there
+    lassign [labelat $net $node [expr {$outward == 2 ? 0 : 1}]] x y box
+    addlabel $net $node [expr {$outward == 2 ? 0 : 1}] $box
+    dict lappend board crowded $net
+    return 0
+}
+
+# a label on a wire of a net that has no port, where its text finds room
+proc ketch::emit::netname {net} {
+    variable board
+    set nodes [lsort -command {apply {{a b} {
+        lassign [split $a ,] ai aj
+        lassign [split $b ,] bi bj
+        expr {$aj != $bj ? $aj - $bj : $ai - $bi}
+    }}} [dict keys [dict get $board tree $net]]]
+    foreach node $nodes {
+        if {[dict exists $board pins $node]} {
+            continue
+        }
+        foreach flip {1 0} {
+            lassign [labelat $net $node $flip] x y box
+            if {[room $box]} {
+                addlabel $net $node $flip $box
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# straight wires of a net, broken at pins, labels, bends and junctions
+proc ketch::emit::segments {net} {
+    variable board
+    variable grid
+    if {![dict exists $board runs $net]} {
+        return {}
+    }
+    set degree {}
+    set rows {}
+    set columns {}
+    foreach key [dict keys [dict get $board runs $net]] {
+        lassign [split $key ,] i j kind
+        if {$kind eq "h"} {
+            dict lappend rows $j $i
+            set ends [list $i,$j [expr {$i + 1}],$j]
+        } else {
+            dict lappend columns $i $j
+            set ends [list $i,$j $i,[expr {$j + 1}]]
+        }
+        foreach end $ends {
+            dict incr degree $end
+        }
+    }
+    set breaks {}
+    dict for {node count} $degree {
+        if {$count != 2 || [dict exists $board pins $node]} {
+            dict set breaks $node 1
+        }
+    }
+
+    set wires {}
+    foreach j [lsort -integer [dict keys $rows]] {
+        set start ""
+        set last ""
+        foreach i [lsort -integer [dict get $rows $j]] {
+            if {$start ne "" && ($i != $last || [dict exists $breaks $i,$j])} {
+                lappend wires [list [expr {$start * $grid}] [expr {$j * $grid}] [expr {$last * $grid}] [expr {$j * $grid}]]
+                set start ""
+            }
+            if {$start eq ""} {
+                set start $i
+            }
+            set last [expr {$i + 1}]
+        }
+        lappend wires [list [expr {$start * $grid}] [expr {$j * $grid}] [expr {$last * $grid}] [expr {$j * $grid}]]
+    }
+    foreach i [lsort -integer [dict keys $columns]] {
+        set start ""
+        set last ""
+        foreach j [lsort -integer [dict get $columns $i]] {
+            if {$start ne "" && ($j != $last || [dict exists $breaks $i,$j])} {
+                lappend wires [list [expr {$i * $grid}] [expr {$start * $grid}] [expr {$i * $grid}] [expr {$last * $grid}]]
+                set start ""
+            }
+            if {$start eq ""} {
+                set start $j
+            }
+            set last [expr {$j + 1}]
+        }
+        lappend wires [list [expr {$i * $grid}] [expr {$start * $grid}] [expr {$i * $grid}] [expr {$last * $grid}]]
+    }
+    return $wires
+}
+
+proc ketch::emit::heading {pin body} {
+    lassign $pin px py
+    lassign $body x1 y1 x2 y2
+    set dx [expr {$px - ($x1 + $x2) / 2.0}]
+    set dy [expr {$py - ($y1 + $y2) / 2.0}]
+    if {abs($dx) >= abs($dy)} {
+        return [expr {$dx > 0 ? 0 : 2}]
+    }
+    expr {$dy > 0 ? 1 : 3}
+}
+
+proc ketch::emit::schematic {cell} {
+    variable board
+    variable clearance
+    variable grid
+    set items [arrange [items $cell]]
+    set board [dict create blocked {} edges {} owners {} wired {} pins {} outward {} rects {} \
+        tree {} runs {} labels {} crowded {}]
+
+    # bodies and texts are obstacles, pins belong to their nets
+    set terminals {}
+    set loose {}
+    set extent {}
+    set instances {}
+    dict for {name item} $items {
+        lassign [dict get $item origin] x y
+        lassign [dict get $item spot] column row rot flip
+        set attributes [dict get $item attributes]
+        set shape [geometry [dict get $item symbol] $x $y $rot $flip $attributes]
+        dict set items $name shape $shape
+        set body [dict get $shape body]
+        if {[llength $body]} {
+            dict lappend board rects $body
+            obstruct $body 0
+            set extent [cover $extent $body]
+        }
+        foreach entry [dict get $shape texts] {
+            set box [lindex $entry 1]
+            dict lappend board rects $box
+            obstruct $box $clearance
+            set extent [cover $extent $box]
+        }
+        dict for {pin net} [dict get $item nets] {
+            set point [dict get $shape pins $pin]
+            set here [node {*}$point]
+            dict set board pins $here $net
+            dict set board outward $here [heading $point $body]
+            set extent [cover $extent [concat $point $point]]
+            if {[dict exists $cell wires $net]} {
+                set joined [dict get $cell wires $net]
+                if {![llength $joined] || $name in $joined} {
+                    dict lappend terminals $net [list $here $name $pin]
+                } elseif {![dict get $item port]} {
+                    dict lappend loose $net [list $here $name $pin]
+                }
+            } elseif {![dict get $item port]} {
+                dict lappend loose $net [list $here $name $pin]
+            }
+        }
+        set text ""
+        dict for {key value} $attributes {
+            append text " $key=$value"
+        }
+        lappend instances "C {[dict get $item symbol]} $x $y $rot $flip {[string range $text 1 end]}"
+    }
+    lassign $extent x1 y1 x2 y2
+    dict set board bounds [list [expr {int(floor($x1 / $grid)) - 8}] [expr {int(floor($y1 / $grid)) - 8}] \
+        [expr {int(ceil($x2 / $grid)) + 8}] [expr {int(ceil($y2 / $grid)) + 8}]]
+
+    # a bulk on the source net is drawn joined to the source along the symbol's lead
+    dict for {name item} $items {
+        set nets [dict get $item nets]
+        if {![dict exists $nets B] || ![dict exists $nets S] || [dict get $nets B] ne [dict get $nets S]} {
+            continue
+        }
+        set net [dict get $nets B]
+        set bulk [node {*}[dict get $item shape pins B]]
+        set source [node {*}[dict get $item shape pins S]]
+        lassign [split $bulk ,] bi bj
+        lassign [split $source ,] si sj
+        if {$bi != $si && $bj != $sj} {
+            continue
+        }
+        set direction [expr {$bi == $si ? ($sj > $bj ? 1 : 3) : ($si > $bi ? 0 : 2)}]
+        set path [list [list $bulk ""]]
+        set here $bulk
+        while {$here ne $source} {
+            set here [step $here $direction]
+            lappend path [list $here $direction]
+        }
+        claim $net $path
+        dict unset board tree $net
+        foreach group {terminals loose} {
+            if {[dict exists [set $group] $net]} {
+                dict set $group $net [lsearch -all -inline -not -index 0 [dict get [set $group] $net] $bulk]
+            }
+        }
+    }
+
+    # wired nets grow from their port, nearest pin first
+    foreach net [dict keys [dict get $cell wires]] {
+        if {![dict exists $terminals $net]} {
+            continue
+        }
+        set waiting [dict get $terminals $net]
+        set first [lsearch -index 1 $waiting [lsearch -inline [dict get $cell ports] $net]]
+        if {$first < 0} {
+            set first 0
+        }
+        set seed [lindex $waiting $first 0]
+        set waiting [lreplace $waiting $first $first]
+        dict set board tree $net $seed 1
+        dict set board owners $seed $net
+        while {[llength $waiting]} {
+            set best ""
+            set index 0
+            foreach terminal $waiting {
+                lassign [split [lindex $terminal 0] ,] i j
+                foreach node [dict keys [dict get $board tree $net]] {
+                    lassign [split $node ,] ti tj
+                    set distance [expr {abs($i - $ti) + abs($j - $tj)}]
+                    if {$best eq "" || $distance < [lindex $best 0]} {
+                        set best [list $distance $index]
+                    }
+                }
+                incr index
+            }
+            set index [lindex $best 1]
+            set terminal [lindex $waiting $index]
+            set waiting [lreplace $waiting $index $index]
+            set here [lindex $terminal 0]
+            if {[dict exists $board tree $net $here]} {
+                continue
+            }
+            set path [route $net $here [dict get $board outward $here] [dict get $board tree $net]]
+            if {![llength $path]} {
+                dict lappend loose $net $terminal
+                continue
+            }
+            claim $net $path
+        }
+    }
+
+    # the other nets, and wired pins that found no way, by labels
+    dict for {net group} $loose {
+        foreach terminal $group {
+            set here [lindex $terminal 0]
+            tag $net $here [dict get $board outward $here]
+        }
+    }
+
+    # a wire that reaches no port of its net takes a label with the net's name
+    foreach net [dict keys [dict get $cell wires]] {
+        if {![dict exists $board tree $net]} {
+            continue
+        }
+        set named 0
+        if {$net in [dict get $cell ports]} {
+            set named [dict exists $board tree $net [node {*}[dict get $items $net shape pins p]]]
+        }
+        if {!$named && ![netname $net]} {
+            set here [lindex [dict get $terminals $net] 0 0]
+            tag $net $here [dict get $board outward $here]
+        }
+    }
+
+    set wires {}
+    foreach net [dict get $cell nets] {
+        foreach segment [segments $net] {
+            lappend wires "N $segment {lab=$net}"
+        }
+    }
+    set count 0
+    foreach entry [dict get $board labels] {
+        lassign $entry net here flip
+        lassign [split $here ,] i j
+        lappend instances "C {devices/lab_pin.sym} [expr {$i * $grid}] [expr {$j * $grid}] 0 $flip {name=l[incr count] sig_type=std_logic lab=$net}"
+    }
+    foreach net [lsort -unique [dict get $board crowded]] {
+        ketch::say "emit: [dict get $cell name]: no room for a label of $net"
     }
     return "[header]K {}\nV {}\nS {}\nE {}\n[join $wires \n]\n[join $instances \n]\n"
 }
