@@ -73,10 +73,16 @@ proc ketch::emit {args} {
         dict set checked $name [emit::check $name [dict get $all $name]]
     }
 
+    # every drawing is made before any file is written
+    set drawings {}
+    dict for {name cell} $checked {
+        dict set drawings $name [emit::schematic $cell]
+    }
+
     set netlists {}
     dict for {name cell} $checked {
         emit::write [file join $dir $name.sym] [emit::symbol $cell]
-        emit::write [file join $dir $name.sch] [emit::schematic $cell]
+        emit::write [file join $dir $name.sch] [dict get $drawings $name]
         dict set netlists $name [emit::netlist $dir $cell]
         ketch::say "emit: $name -> [dict get $netlists $name]"
     }
@@ -459,6 +465,7 @@ proc ketch::emit::shape {symbol} {
     set pins {}
     set body {}
     set texts {}
+    set defaults {}
     set record ""
     foreach line [split $text \n] {
         append record $line \n
@@ -505,12 +512,37 @@ proc ketch::emit::shape {symbol} {
             T {
                 lappend texts [list [lindex $words 1] {*}[lrange $words 2 5] [lindex $words 6]]
             }
+            K {
+                set defaults [template [lindex $words 1]]
+            }
         }
     }
     if {![dict size $pins]} {
         error "kit symbol $file has no pins"
     }
-    set shapes($symbol) [dict create pins $pins body $body texts $texts]
+    set shapes($symbol) [dict create pins $pins body $body texts $texts defaults $defaults]
+}
+
+# attribute defaults of a symbol, one a line in its template, quotes taken off
+proc ketch::emit::template {properties} {
+    set defaults {}
+    set start [string first {template="} $properties]
+    if {$start < 0} {
+        return $defaults
+    }
+    foreach line [split [string range $properties [expr {$start + 10}] end] \n] {
+        set last [expr {$line eq "\"" || ([string index $line end] eq "\"" && [string index $line end-1] ne "\\")}]
+        if {$last} {
+            set line [string range $line 0 end-1]
+        }
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} $line -> key value]} {
+            dict set defaults $key [string map [list \\ "" \" ""] $value]
+        }
+        if {$last} {
+            break
+        }
+    }
+    return $defaults
 }
 
 # the union of two boxes, either of which may be empty
@@ -612,7 +644,11 @@ proc ketch::emit::geometry {symbol x y rot flip attributes} {
     set texts {}
     foreach entry [dict get $shape texts] {
         lassign $entry text tx ty trot tflip scale
-        set shown [showtext $text $symbol $attributes]
+        set values $attributes
+        if {[dict exists $shape defaults]} {
+            set values [dict merge [dict get $shape defaults] $attributes]
+        }
+        set shown [showtext $text $symbol $values]
         if {$shown eq ""} {
             continue
         }
@@ -625,14 +661,6 @@ proc ketch::emit::geometry {symbol x y rot flip attributes} {
     dict create pins $pins body $body texts $texts
 }
 
-# attribute text of an instance line as a dict
-proc ketch::emit::attributes {text} {
-    set result {}
-    foreach {whole key value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)=(\S*)} $text] {
-        dict set result $key $value
-    }
-    return $result
-}
 
 # the resistance that the kit symbol shows; xschem 3.4.7 has no expr_eng, so the
 # symbol's own expression is worked out here and put in as value
@@ -1008,7 +1036,6 @@ proc ketch::emit::labelat {net node flip} {
 proc ketch::emit::addlabel {net node flip box} {
     variable board
     variable clearance
-    lassign [split $node ,] i j
     dict lappend board labels [list $net $node $flip]
     dict set board pins $node $net
     dict lappend board rects $box
@@ -1160,6 +1187,7 @@ proc ketch::emit::schematic {cell} {
     # bodies and texts are obstacles, pins belong to their nets
     set terminals {}
     set loose {}
+    set bodies {}
     set extent {}
     set instances {}
     dict for {name item} $items {
@@ -1170,6 +1198,12 @@ proc ketch::emit::schematic {cell} {
         dict set items $name shape $shape
         set body [dict get $shape body]
         if {[llength $body]} {
+            dict for {other box} $bodies {
+                if {[overlap $body $box]} {
+                    error "cell [dict get $cell name]: $other and $name overlap at their spots"
+                }
+            }
+            dict set bodies $name $body
             dict lappend board rects $body
             obstruct $body 0
             set extent [cover $extent $body]
@@ -1183,6 +1217,9 @@ proc ketch::emit::schematic {cell} {
         dict for {pin net} [dict get $item nets] {
             set point [dict get $shape pins $pin]
             set here [node {*}$point]
+            if {[dict exists $board pins $here] && [dict get $board pins $here] ne $net} {
+                error "cell [dict get $cell name]: pin $pin of $name meets a pin on [dict get $board pins $here] at $point"
+            }
             dict set board pins $here $net
             dict set board outward $here [heading $point $body]
             set extent [cover $extent [concat $point $point]]
