@@ -670,4 +670,374 @@ test emit-7.7 {an xschem that misses a symbol fails emit though it exits 0} -bod
     list $status [string match "emit: netlist of cell lna_stage1: xschem found no symbol sg13g2_pr/sg13_lv_nmos.sym, log *" $output]
 } -result {3 1}
 
+# drawing
+
+proc attributes {text} {
+    set result {}
+    foreach {whole key value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)=(\S*)} $text] {
+        dict set result $key $value
+    }
+    return $result
+}
+
+# instances with their pins, body and text boxes, and the wires, read back from a .sch
+proc drawing {file} {
+    set instances {}
+    set wires {}
+    foreach line [split [readfile $file] \n] {
+        switch -- [string index $line 0] {
+            C {
+                if {[catch {lassign $line kind symbol x y rot flip text}] || ![string is double -strict $x]
+                        || ![string is double -strict $y] || $rot ni {0 1 2 3} || $flip ni {0 1}} {
+                    error "$file: unparsed instance line: $line"
+                }
+                set attributes [attributes $text]
+                if {![dict exists $attributes name]} {
+                    error "$file: instance without a name: $line"
+                }
+                set geometry [ketch::emit::geometry $symbol $x $y $rot $flip $attributes]
+                dict set instances [dict get $attributes name] [dict merge $geometry [dict create attributes $attributes]]
+            }
+            N {
+                if {[catch {lrange $line 1 4} wire] || [llength $wire] != 4} {
+                    error "$file: unparsed wire line: $line"
+                }
+                foreach value $wire {
+                    if {![string is double -strict $value]} {
+                        error "$file: unparsed wire line: $line"
+                    }
+                }
+                lappend wires $wire
+            }
+        }
+    }
+    if {![dict size $instances]} {
+        error "$file holds no instance"
+    }
+    list $instances $wires
+}
+
+# texts on texts or bodies of other instances, and bodies on bodies
+proc crowding {file} {
+    lassign [drawing $file] instances wires
+    set clashes {}
+    set names [dict keys $instances]
+    foreach a $names {
+        foreach b $names {
+            if {$a eq $b} {
+                continue
+            }
+            set body [dict get $instances $b body]
+            foreach entry [dict get $instances $a texts] {
+                lassign $entry text box
+                if {[llength $body] && [ketch::emit::overlap $box $body]} {
+                    lappend clashes "$a '$text' on the body of $b"
+                }
+                if {[string compare $a $b] < 0} {
+                    foreach other [dict get $instances $b texts] {
+                        if {[ketch::emit::overlap $box [lindex $other 1]]} {
+                            lappend clashes "$a '$text' on $b '[lindex $other 0]'"
+                        }
+                    }
+                }
+            }
+            if {[string compare $a $b] < 0 && [llength $body] && [llength [dict get $instances $a body]]
+                    && [ketch::emit::overlap $body [dict get $instances $a body]]} {
+                lappend clashes "the body of $a on the body of $b"
+            }
+        }
+    }
+    lsort -unique $clashes
+}
+
+# wires through a text, or through the inside of a body
+proc crossings {file} {
+    lassign [drawing $file] instances wires
+    set found {}
+    foreach wire $wires {
+        lassign $wire x1 y1 x2 y2
+        set line [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+        dict for {name instance} $instances {
+            foreach entry [dict get $instance texts] {
+                if {[ketch::emit::overlap $line [lindex $entry 1]]} {
+                    lappend found "wire $wire through $name '[lindex $entry 0]'"
+                }
+            }
+            set body [dict get $instance body]
+            if {[llength $body]} {
+                lassign $body a1 b1 a2 b2
+                lassign $line c1 d1 c2 d2
+                if {$c1 < $a2 && $c2 > $a1 && $d1 < $b2 && $d2 > $b1
+                        || ($c1 == $c2 && $c1 > $a1 && $c1 < $a2 && $d1 < $b2 && $d2 > $b1)
+                        || ($d1 == $d2 && $d1 > $b1 && $d1 < $b2 && $c1 < $a2 && $c2 > $a1)} {
+                    lappend found "wire $wire through the body of $name"
+                }
+            }
+        }
+    }
+    lsort -unique $found
+}
+
+proc root {name} {
+    upvar parents parents
+    while {$parents($name) ne $name} {
+        set name $parents($name)
+    }
+    return $name
+}
+
+proc join2 {a b} {
+    upvar parents parents
+    set parents([root $a]) [root $b]
+}
+
+proc onwire {x y wire} {
+    lassign $wire x1 y1 x2 y2
+    expr {$x >= min($x1, $x2) && $x <= max($x1, $x2) && $y >= min($y1, $y2) && $y <= max($y1, $y2)
+          && ($x1 == $x2 || $y1 == $y2)}
+}
+
+# groups of pins ("M1 G", or "port in") that wires alone join, labels left out
+proc joined {file groups} {
+    lassign [drawing $file] instances wires
+    array set parents {}
+    foreach wire $wires {
+        lassign $wire x1 y1 x2 y2
+        foreach point [list "$x1 $y1" "$x2 $y2"] {
+            if {![info exists parents($point)]} {
+                set parents($point) $point
+            }
+        }
+        join2 "$x1 $y1" "$x2 $y2"
+    }
+    foreach wire $wires {
+        foreach point [array names parents] {
+            if {[onwire {*}$point $wire]} {
+                join2 $point "[lindex $wire 0] [lindex $wire 1]"
+            }
+        }
+    }
+    set result {}
+    foreach group $groups {
+        set roots {}
+        foreach member $group {
+            lassign $member name pin
+            if {$name eq "port"} {
+                set found ""
+                dict for {instance entry} $instances {
+                    if {[dict exists $entry attributes lab] && [dict get $entry attributes lab] eq $pin
+                            && [string match p* $instance]} {
+                        set found $instance
+                    }
+                }
+                set name $found
+                set pin p
+            }
+            if {![dict exists $instances $name pins $pin]} {
+                lappend roots "no $member"
+                continue
+            }
+            lassign [dict get $instances $name pins $pin] x y
+            set touched ""
+            foreach wire $wires {
+                if {[onwire $x $y $wire]} {
+                    set touched [root "[lindex $wire 0] [lindex $wire 1]"]
+                    break
+                }
+            }
+            lappend roots [expr {$touched eq "" ? "$member unwired" : $touched}]
+        }
+        lappend result [expr {[llength [lsort -unique $roots]] == 1 && ![string match *unwired* $roots]
+                              && ![string match "no *" $roots] ? 1 : $roots}]
+    }
+    return $result
+}
+
+set signalpath {{{port in} {M1 G} {RF P} {CC c0}} {{M1 D} {M2 D} {port n1}} {{RF M} {port n3}} {{M2R G} {M2R D}}}
+
+# a stage-1 cell as ketch::core::cell makes it, from the sizes of the committed view
+proc corecell {reuse} {
+    set options [ketch::core::options {}]
+    set figures [dict create w1 104.0 l1 0.13 ng1 52 w2 64.0 l2 0.13 ng2 32 rf_length 1.67 reuse $reuse \
+        cc_side 29.41 rb_length 19.42]
+    ketch::db reset
+    ketch::db set cells lna_stage1 [ketch::core::cell $options $figures]
+}
+
+set view [file join $root xschem lna_stage1.sch]
+
+test emit-8.1 {committed stage-1 view: no text on another text or on a body, no body on a body} -body {
+    crowding $view
+} -result {}
+
+test emit-8.2 {committed stage-1 view: no wire through a text or a body} -body {
+    crossings $view
+} -result {}
+
+test emit-8.3 {committed stage-1 view: wires join in to M1, RF and CC, the drains to n1, RF to n3, M2R's gate to its drain} -body {
+    joined $view $signalpath
+} -result {1 1 1 1}
+
+test emit-8.4 {a cell from ketch::core::cell with current reuse: wired signal path, nothing crowded} -setup {
+    corecell 1
+} -body {
+    set dir [emitted core-reuse]
+    set file [file join $dir lna_stage1.sch]
+    list [joined $file $signalpath] [crowding $file] [crossings $file]
+} -result {{1 1 1 1} {} {}}
+
+test emit-8.5 {a cell from ketch::core::cell without current reuse: wired signal path, nothing crowded} -setup {
+    corecell 0
+} -body {
+    set dir [emitted core-plain]
+    set file [file join $dir lna_stage1.sch]
+    list [joined $file {{{port in} {M1 G} {RF P}} {{M1 D} {M2 D} {port n1}} {{RF M} {port n3}}}] \
+        [crowding $file] [crossings $file]
+} -result {{1 1 1} {} {}}
+
+test emit-8.6 {cells without placement hints emit in rows, with nothing crowded} -body {
+    set result {}
+    foreach {case cells} {stage1 lna_stage1 mix {emit_mix emit_pair}} {
+        loadcase emit/$case.dict
+        set dir [emitted hintless-$case]
+        foreach cell $cells {
+            set file [file join $dir $cell.sch]
+            lappend result [file exists [file join $dir $cell.spice]] [crowding $file] [crossings $file]
+        }
+    }
+    set result
+} -result {1 {} {} 1 {} {} 1 {} {}}
+
+test emit-8.7 {the placed cell gives the same bytes twice} -setup {
+    corecell 1
+} -body {
+    set first [readfile [file join [emitted twice-core-a] lna_stage1.sch]]
+    set second [readfile [file join [emitted twice-core-b] lna_stage1.sch]]
+    expr {$first eq $second}
+} -result 1
+
+test emit-8.8 {a view with a label moved onto a device text is found crowded} -body {
+    set text [readfile $view]
+    if {![regexp -line {^C \{sg13g2_pr/sg13_lv_nmos.sym\} (\S+) (\S+) .*name=M1 } $text -> x y]} {
+        error "no M1 in $view"
+    }
+    set file [file join $work crowded.sch]
+    writefile $file "$text\nC {devices/lab_pin.sym} [expr {$x + 40}] [expr {$y - 20}] 0 1 {name=l99 sig_type=std_logic lab=vss}\n"
+    crowding $file
+} -match glob -result {*{M1 'w=104.0u' on l99 'vss'}*}
+
+test emit-8.9 {a wire through a body is found} -body {
+    set text [readfile $view]
+    regexp -line {^C \{sg13g2_pr/sg13_lv_nmos.sym\} (\S+) (\S+) .*name=M1 } $text -> x y
+    set file [file join $work crossed.sch]
+    writefile $file "$text\nN [expr {$x - 40}] $y [expr {$x + 10}] $y {lab=in}\n"
+    lsearch -all -inline [crossings $file] "*body of M1"
+} -match glob -result {{wire * through the body of M1}}
+
+test emit-8.10 {a label alone does not join a pin to the path} -body {
+    set text [readfile $view]
+    set file [file join $work unwired.sch]
+    writefile $file [join [lsearch -all -inline -not -regexp [split $text \n] {^N .*lab=n3\}}] \n]
+    joined $file {{{RF M} {port n3}}}
+} -match glob -result {{*unwired*}}
+
+test emit-8.11 {a missing view, or a garbled line, cannot be checked} -body {
+    set file [file join $work garbled.sch]
+    writefile $file "C {sg13g2_pr/sg13_lv_nmos.sym} x 0 0 0 {name=M1}\n"
+    list [catch {crowding [file join $work none.sch]}] [catch {crowding $file} message] $message
+} -match glob -result {1 1 {*unparsed instance line*}}
+
+# xschem's own boxes hold the pin squares and the empty voltage texts of its stock
+# symbols as well, which the model leaves out, so 6 units are allowed on each side
+test emit-8.12 {the text model holds every instance box that xschem computes for the committed view} -body {
+    set script [file join $work boxes.tcl]
+    writefile $script {
+        for {set i 0} {$i < [xschem get instances]} {incr i} {
+            set name [xschem getprop instance $i name]
+            puts "box $name [lrange [lindex [split [xschem instance_bbox $name] \n] 0] 1 4]"
+        }
+    }
+    set log [file join $work boxes.log]
+    ketch::emit::xschem $log --command [list source $script] $view
+    lassign [drawing $view] instances
+    set counted 0
+    set outside {}
+    foreach line [split [readfile $log] \n] {
+        if {![regexp {^box (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> name x1 y1 x2 y2]} {
+            continue
+        }
+        incr counted
+        set entry [dict get $instances $name]
+        set box [dict get $entry body]
+        dict for {pin point} [dict get $entry pins] {
+            set box [ketch::emit::cover $box [concat $point $point]]
+        }
+        foreach text [dict get $entry texts] {
+            set box [ketch::emit::cover $box [lindex $text 1]]
+        }
+        lassign $box a1 b1 a2 b2
+        if {$x1 < $a1 - 6 || $y1 < $b1 - 6 || $x2 > $a2 + 6 || $y2 > $b2 + 6} {
+            lappend outside "$name xschem {$x1 $y1 $x2 $y2} model {$box}"
+        }
+    }
+    list [expr {$counted == [dict size $instances]}] $outside
+} -result {1 {}}
+
+# placement hint
+
+test emit-9.1 {a spot for every device and port is required} -body {
+    set cell [dict get [readcell] lna_stage1]
+    dict set cell place {M1 {1 1} M2 {1 0} M2R {2 0} in {0 1} n1 {3 1} n3 {3 2} pb {0 0} vdd {1 -1} vss {1 2}}
+    ketch::emit::check lna_stage1 $cell
+} -returnCodes error -match glob -result {*place has no spot for RF}
+
+test emit-9.2 {a spot for something that is neither device nor port} -body {
+    set cell [dict get [readcell] lna_stage1]
+    dict set cell place {M9 {1 1}}
+    ketch::emit::check lna_stage1 $cell
+} -returnCodes error -match glob -result {*place names M9, which is neither a device nor a port}
+
+test emit-9.3 {a turn of 4 or a flip of 2 fails, 3 and 1 pass} -body {
+    set cell [dict get [readcell] lna_stage1]
+    dict set cell place {M1 {1 1} M2 {1 0} M2R {2 0} RF {0 2 3 1} in {0 1} n1 {3 1} n3 {3 2} pb {0 0} vdd {1 -1} vss {1 2}}
+    set passed [dict size [dict get [ketch::emit::check lna_stage1 $cell] place]]
+    dict set cell place RF {0 2 4 0}
+    lappend passed [catch {ketch::emit::check lna_stage1 $cell} message] $message
+    dict set cell place RF {0 2 0 2}
+    lappend passed [catch {ketch::emit::check lna_stage1 $cell} message] $message
+} -match glob -result {10 1 {*RF turns by '4'*} 1 {*flips by '2'*}}
+
+test emit-9.4 {a spot that is no pair of numbers} -body {
+    set cell [dict get [readcell] lna_stage1]
+    dict set cell place M1 {left 1}
+    ketch::emit::check lna_stage1 $cell
+} -returnCodes error -match glob -result {*place of M1 is 'left 1', not numbers}
+
+test emit-9.5 {wires on an unknown net, or joining a device the net misses} -body {
+    set cell [dict get [readcell] lna_stage1]
+    dict set cell wires {in bias}
+    lappend result [catch {ketch::emit::check lna_stage1 $cell} message] $message
+    dict set cell wires {{n1 M2R}}
+    lappend result [catch {ketch::emit::check lna_stage1 $cell} message] $message
+} -match glob -result {1 {*wires names 'bias'*} 1 {*wires joins M2R to n1, which M2R does not touch}}
+
+test emit-9.6 {two devices on one spot are refused before a file is written} -setup {
+    loadcase emit/stage1.dict
+    ketch::db set cells lna_stage1 place {M1 {1 1} M2 {1 1} M2R {2 0} RF {3 1} in {0 1} n1 {4 1} n3 {4 2} pb {0 0} vdd {1 -1} vss {1 2}}
+} -body {
+    set dir [file join $work stacked]
+    file delete -force $dir
+    list [catch {ketch::emit -dir $dir} message] $message [glob -nocomplain -directory $dir *]
+} -result {1 {cell lna_stage1: M1 and M2 overlap at their spots} {}}
+
+test emit-9.7 {a wire that joins only some pins of a net leaves the rest to labels, and the netlist still matches} -setup {
+    corecell 1
+    ketch::db set cells lna_stage1 wires {{in M1 RF} n1 n3 {pb M2R} g2}
+} -body {
+    set dir [emitted partial]
+    set file [file join $dir lna_stage1.sch]
+    lassign [joined $file {{{M1 G} {RF P}} {{CC c0} {M1 G}}}] together apart
+    list $together [expr {$apart ne "1"}] [crowding $file] [crossings $file]
+} -result {1 1 {} {}}
+
 cleanupTests
