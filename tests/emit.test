@@ -778,7 +778,7 @@ proc crossings {file} {
     lsort -unique $found
 }
 
-proc root {name} {
+proc representative {name} {
     upvar parents parents
     while {$parents($name) ne $name} {
         set name $parents($name)
@@ -786,9 +786,9 @@ proc root {name} {
     return $name
 }
 
-proc join2 {a b} {
+proc unite {a b} {
     upvar parents parents
-    set parents([root $a]) [root $b]
+    set parents([representative $a]) [representative $b]
 }
 
 proc onwire {x y wire} {
@@ -808,12 +808,12 @@ proc joined {file groups} {
                 set parents($point) $point
             }
         }
-        join2 "$x1 $y1" "$x2 $y2"
+        unite "$x1 $y1" "$x2 $y2"
     }
     foreach wire $wires {
         foreach point [array names parents] {
             if {[onwire {*}$point $wire]} {
-                join2 $point "[lindex $wire 0] [lindex $wire 1]"
+                unite $point "[lindex $wire 0] [lindex $wire 1]"
             }
         }
     }
@@ -841,7 +841,7 @@ proc joined {file groups} {
             set touched ""
             foreach wire $wires {
                 if {[onwire $x $y $wire]} {
-                    set touched [root "[lindex $wire 0] [lindex $wire 1]"]
+                    set touched [representative "[lindex $wire 0] [lindex $wire 1]"]
                     break
                 }
             }
