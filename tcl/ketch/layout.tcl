@@ -35,6 +35,24 @@ namespace eval ketch::layout {
         column 1.0
         tab 0.6
         platein 1.0
+        bus 2.8
+        businset 0.5
+        busohm 0.5
+        ring 0.6
+        ringgap 0.3
+        headcuts {4 3}
+        headgap 0.3
+        stackcuts {8 4}
+    }
+
+    # ohms per square at the typical corner, as the kit's Magic extraction rules give them
+    variable sheets {
+        metal1 0.110
+        metal2 0.088
+        metal3 0.088
+        metal4 0.088
+        metal5 0.088
+        metal6 0.018
     }
 }
 
@@ -401,13 +419,31 @@ proc ketch::layout::drawcap {name part} {
         top [extent m6,mimcc] bottom [extent m5] outline [extent m5,mimcap,m6,mimcc]]]
 }
 
-# a via stack from metal2 up to the given metal, one cut a level
-proc ketch::layout::drawstack {name top} {
+# a via stack between two metals, with nx by ny cuts on each level (a list gives one a level)
+proc ketch::layout::drawstack {name bottom top {nx 1} {ny 1}} {
     newcell $name
-    ::sg13g2::via_draw [dict merge [::sg13g2::via_defaults] [dict create metalbot metal2 metaltop $top nxcuts 1 nycuts 1]]
+    ::sg13g2::via_draw [dict merge [::sg13g2::via_defaults] [dict create metalbot $bottom metaltop $top nxcuts $nx nycuts $ny]]
     save $name
-    set layers [dict get {metal5 m5,via4 metal6 m6,via5} $top]
-    return [dict create cell $name head [extent $layers] outline [extent m2,via2,m3,via3,m4,$layers]]
+    set metals {metal1 m1 metal2 m2 metal3 m3 metal4 m4 metal5 m5 metal6 m6}
+    set first [lsearch [dict keys $metals] $bottom]
+    set last [lsearch [dict keys $metals] $top]
+    set layers {}
+    for {set level $first} {$level <= $last} {incr level} {
+        lappend layers [lindex [dict values $metals] $level]
+        if {$level < $last} {
+            lappend layers via[expr {$level + 1}]
+        }
+    }
+    return [dict create cell $name head [extent [lindex $layers end],[lindex $layers end-1]] \
+        foot [extent [lindex $layers 0]] outline [extent [join $layers ,]]]
+}
+
+# ends of the feedback resistor RF and so the nets drawn as RF wiring
+proc ketch::layout::rfnets {devices} {
+    if {![dict exists $devices RF]} {
+        return {}
+    }
+    list [dict get $devices RF p] [dict get $devices RF n]
 }
 
 # contact i of a row, and the centre of finger j
@@ -419,26 +455,91 @@ proc ketch::layout::fingerx {row j} {
     expr {[dict get $row x0] + ($j + 0.5) * [dict get $row pitch]}
 }
 
-# arm levels of a row: the first gate net next to the gate contacts
+# arm levels of a row: the first gate net next to the gate contacts;
+# an RF net is drawn as a bus, the others as arms, with the arm gap between
 proc ketch::layout::levels {row y} {
-    set arm [size arm]
-    set pitch [size armpitch]
+    set space [expr {[size armpitch] - [size arm]}]
     set gap [size padgap]
     lassign [dict get $row pads] py1 py2
     set result {}
-    set level 0
+    set offset 0.0
     foreach net [dict get $row gatenets] {
+        set width [armwidth $row $net]
         if {[dict get $row gateside] eq "above"} {
-            set y1 [expr {$py2 + $y + $gap + $level * $pitch}]
-            set y2 [expr {$y1 + $arm}]
+            set y1 [expr {$py2 + $y + $gap + $offset}]
+            set y2 [expr {$y1 + $width}]
         } else {
-            set y2 [expr {$py1 + $y - $gap - $level * $pitch}]
-            set y1 [expr {$y2 - $arm}]
+            set y2 [expr {$py1 + $y - $gap - $offset}]
+            set y1 [expr {$y2 - $width}]
         }
         dict set result $net [list $y1 $y2]
-        incr level
+        set offset [expr {$offset + $width + $space}]
     }
     return $result
+}
+
+proc ketch::layout::armwidth {row net} {
+    if {[dict exists $row rfnets] && $net in [dict get $row rfnets]} {
+        return [size bus]
+    }
+    size arm
+}
+
+# a substrate tap ring round an nmos row that takes an RF net on its gates, enclosing the
+# row, its rail and its arms; its metal1 joins the rail at both ends and along one side
+proc ketch::layout::guardring {row part} {
+    variable models
+    if {[dict get $row model] ne "sg13_lv_nmos" || ![dict exists $row rfnets]} {
+        return $part
+    }
+    set guarded 0
+    foreach net [dict get $row gatenets] {
+        if {$net in [dict get $row rfnets]} {
+            set guarded 1
+        }
+    }
+    if {!$guarded} {
+        return $part
+    }
+    set band [size ring]
+    set gap [size ringgap]
+    lassign [dict get $part rail] rx1 ry1 rx2 ry2
+    set ys {}
+    foreach rect [dict values [dict get $part arms]] {
+        lappend ys [lindex $rect 1] [lindex $rect 3]
+    }
+    set x1 [expr {$rx1 - $gap - $band}]
+    set x2 [expr {$rx2 + $gap + $band}]
+    if {[dict get $row gateside] eq "above"} {
+        set y1 [expr {$ry1 - $band}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $gap + $band}]
+    } else {
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $gap - $band}]
+        set y2 [expr {$ry2 + $band}]
+    }
+    set sides [list \
+        [list $x1 $y1 $x2 [expr {$y1 + $band}]] \
+        [list $x1 [expr {$y2 - $band}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + $band}] $y2] \
+        [list [expr {$x2 - $band}] $y1 $x2 $y2]]
+    set inset [size tapinset]
+    foreach side $sides {
+        lassign $side sx1 sy1 sx2 sy2
+        fill ptap {*}$side
+        fill m1 {*}$side
+    }
+    # contacts after every side is painted, so that no corner is left without them
+    foreach side $sides {
+        lassign $side sx1 sy1 sx2 sy2
+        fill ptapc [expr {$sx1 + $inset}] [expr {$sy1 + $inset}] [expr {$sx2 - $inset}] [expr {$sy2 - $inset}]
+    }
+    fill m1 [expr {$x1 + $band}] $ry1 $rx1 $ry2
+    fill m1 $rx2 $ry1 [expr {$x2 - $band}] $ry2
+
+    lassign [dict get $part outline] ox1 oy1 ox2 oy2
+    dict set part ring [list $x1 $y1 $x2 $y2]
+    dict set part outline [list [expr {min($ox1, $x1)}] [expr {min($oy1, $y1)}] [expr {max($ox2, $x2)}] [expr {max($oy2, $y2)}]]
+    return $part
 }
 
 # rail, taps, well, sources, dummies, gate segments and drain runs of one placed row
@@ -639,7 +740,7 @@ proc ketch::layout::cell {name dir} {
             }
             lappend placed $device
         }
-        lappend rows [row $name $names $devices]
+        lappend rows [dict merge [row $name $names $devices] [dict create rfnets [rfnets $devices]]]
     }
     if {[llength $rows] < 1 || [llength $rows] > 2} {
         error "ketch::layout: $name has [llength $rows] rows; the layout stacks one or two"
@@ -663,7 +764,7 @@ proc ketch::layout::cell {name dir} {
     foreach part $passives {
         lappend cells ${name}_[dict get $part name]
     }
-    lappend cells ${name}_via_m2_m5 ${name}_via_m2_m6
+    lappend cells ${name}_via_m2_m5 ${name}_via_m2_m6 ${name}_via_m4_m6 ${name}_via_m1_m2
 
     set here [pwd]
     cd $dir
@@ -671,7 +772,7 @@ proc ketch::layout::cell {name dir} {
         foreach cellname $cells {
             file delete -force $cellname.mag
         }
-        set plan [dict create name $name ports [dict get $cell ports]]
+        set plan [dict create name $name ports [dict get $cell ports] rfnets [rfnets $devices]]
         drawparts plan $rows $passives
         newcell $name
         stackrows plan
@@ -704,16 +805,28 @@ proc ketch::layout::drawparts {planname rows passives} {
     }
     set parts {}
     set stacks {}
+    set rfnets [dict get $plan rfnets]
     foreach part $passives {
         set cellname ${name}_[dict get $part name]
         if {[dict get $part kind] eq "resistor"} {
             lappend parts [drawresistor $cellname $part]
-        } else {
-            lappend parts [drawcap $cellname $part]
-            if {![dict size $stacks]} {
-                dict set stacks metal6 [drawstack ${name}_via_m2_m6 metal6]
-                dict set stacks metal5 [drawstack ${name}_via_m2_m5 metal5]
+            if {([dict get $part p] in $rfnets || [dict get $part n] in $rfnets) && ![dict exists $stacks head]} {
+                lassign [size headcuts] nx ny
+                dict set stacks head [drawstack ${name}_via_m1_m2 metal1 metal2 $nx $ny]
             }
+            continue
+        }
+        lappend parts [drawcap $cellname $part]
+        if {[dict get $part p] in $rfnets} {
+            if {![dict exists $stacks bus]} {
+                set cuts [size stackcuts]
+                dict set stacks bus [drawstack ${name}_via_m4_m6 metal4 metal6 $cuts $cuts]
+            }
+        } elseif {![dict exists $stacks metal6]} {
+            dict set stacks metal6 [drawstack ${name}_via_m2_m6 metal2 metal6]
+        }
+        if {![dict exists $stacks metal5]} {
+            dict set stacks metal5 [drawstack ${name}_via_m2_m5 metal2 metal5]
         }
     }
     dict set plan rows $drawn
@@ -729,15 +842,14 @@ proc ketch::layout::stackrows {planname} {
     set routed {}
     set row [lindex $drawn 0]
     place [dict get $row cell] 0 0
-    lappend routed [route $row 0]
+    lappend routed [guardring $row [route $row 0]]
     if {[llength $drawn] == 2} {
-        set below [lindex [dict values [dict get [lindex $routed 0] arms]] end]
+        lassign [dict get [lindex $routed 0] outline] - - - below
         set row [lindex $drawn 1]
-        set levels [llength [dict get $row gatenets]]
-        set outer [expr {[lindex [dict get $row pads] 0] - [size padgap] - ($levels - 1) * [size armpitch] - [size arm]}]
-        set y [snap [expr {[lindex $below 1] + [size armpitch] - $outer}]]
+        set outer [tcl::mathfunc::min {*}[lmap span [dict values [levels $row 0]] {lindex $span 0}]]
+        set y [snap [expr {$below + [size armpitch] - [size arm] - $outer}]]
         place [dict get $row cell] 0 $y
-        lappend routed [route $row $y]
+        lappend routed [guardring $row [route $row $y]]
     }
 
     set arms {}
@@ -862,6 +974,15 @@ proc ketch::layout::resistors {planname} {
         place [dict get $part cell] $x $y
         set head [shift $head $x $y]
         set tail [shift $tail $x $y]
+        set extra {}
+        if {$near in [dict get $plan rfnets]} {
+            set head [headvias plan $head [expr {$downward ? 1 : -1}]]
+            lappend extra $head
+        }
+        if {$far in [dict get $plan rfnets]} {
+            set tail [headvias plan $tail [expr {$downward ? -1 : 1}]]
+            lappend extra $tail
+        }
         if {$armed} {
             dict set plan reach $near [expr {min([dict get $plan reach $near], $hx + $x)}]
         } else {
@@ -884,9 +1005,35 @@ proc ketch::layout::resistors {planname} {
         } else {
             addend plan $far $tail
         }
-        dict set plan left [expr {$x + $ox1}]
-        dict set plan outline [union [dict get $plan outline] [shift [dict get $part outline] $x $y]]
+        set outline [shift [dict get $part outline] $x $y]
+        foreach rect $extra {
+            set outline [union $outline $rect]
+        }
+        dict set plan left [lindex $outline 0]
+        dict set plan outline [union [dict get $plan outline] $outline]
     }
+}
+
+# a via array beside a resistor head, on the side away from the body, so that the head
+# reaches metal2 through more cuts than its own two; returns the metal2 of head and array
+proc ketch::layout::headvias {planname head direction} {
+    upvar 1 $planname plan
+    set via [dict get $plan stacks head]
+    lassign [dict get $via foot] vx1 vy1 vx2 vy2
+    lassign $head hx1 hy1 hx2 hy2
+    set x [snap [expr {($hx1 + $hx2) / 2.0 - ($vx1 + $vx2) / 2.0}]]
+    # the cuts stay clear of the head's own, and metal bridges the gap
+    if {$direction > 0} {
+        set y [snap [expr {$hy2 + [size headgap] - $vy1}]]
+        set bridge [list $hx1 [expr {$hy2 - [size overlap]}] $hx2 [expr {$y + $vy1 + [size overlap]}]]
+    } else {
+        set y [snap [expr {$hy1 - [size headgap] - $vy2}]]
+        set bridge [list $hx1 [expr {$y + $vy2 - [size overlap]}] $hx2 [expr {$hy1 + [size overlap]}]]
+    }
+    place [dict get $via cell] $x $y
+    fill m1 {*}$bridge
+    fill m2 {*}$bridge
+    union $head [shift [dict get $via head] $x $y]
 }
 
 # a two-terminal part's name and nets, which must differ
@@ -923,9 +1070,10 @@ proc ketch::layout::capacitors {planname} {
                 error "ketch::layout: capacitor $cap of $name ends on $net, which is no gate arm; the layout joins capacitors to gate arms only"
             }
         }
+        set top [expr {$p in [dict get $plan rfnets] ? "bus" : "metal6"}]
         set ys {}
         set tabs {}
-        foreach net [list $p $n] stack {metal6 metal5} {
+        foreach net [list $p $n] stack [list $top metal5] {
             lassign [centre [dict get $arms $net]] - ay
             set ay [snap $ay]
             lappend ys $ay
@@ -944,7 +1092,7 @@ proc ketch::layout::capacitors {planname} {
         set x [snap [expr {[dict get $plan left] - [size column] - $ox2}]]
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
-        lassign [dict get $stacks metal6 head] - hy1 - hy2
+        lassign [dict get $stacks $top head] - hy1 - hy2
         set margin [expr {($hy2 - $hy1) / 2.0 + [size tab]}]
         set y [snap [expr {[lindex [dict get $plan outline] 1] - $oy1}]]
         if {$low < $y + $ty1 + $margin || $high > $y + $ty2 - $margin} {
@@ -975,6 +1123,9 @@ proc ketch::layout::extendarms {planname} {
         lset rect 0 [expr {min([lindex $rect 0], [dict get $plan reach $net])}]
         dict set arms $net $rect
         fill m2 {*}$rect
+        if {$net in [dict get $plan rfnets]} {
+            bus plan $net $rect
+        }
     }
     dict set plan arms $arms
     dict for {net heads} [dict get $plan ends] {
@@ -985,6 +1136,52 @@ proc ketch::layout::extendarms {planname} {
     }
 }
 
+# metal3 and metal4 over an RF bus, held back from the side that faces the drains of its
+# row, because a drain there (n1) has the stage gain and would multiply the coupling
+proc ketch::layout::bus {planname net rect} {
+    upvar 1 $planname plan
+    lassign $rect x1 y1 x2 y2
+    set inset [size businset]
+    if {[dict get $plan armrows $net] == 0} {
+        set strap [list $x1 [expr {$y1 + $inset}] $x2 $y2]
+    } else {
+        set strap [list $x1 $y1 $x2 [expr {$y2 - $inset}]]
+    }
+    lassign $strap sx1 sy1 sx2 sy2
+    set inner [size viainset]
+    foreach layer {m3 m4} cut {via2 via3} {
+        fill $layer {*}$strap
+        fill $cut [expr {$sx1 + $inner}] [expr {$sy1 + $inner}] [expr {$sx2 - $inner}] [expr {$sy2 - $inner}]
+    }
+
+    set length [expr {$x2 - $x1}]
+    set strips [list metal2 [expr {$y2 - $y1}] metal3 [expr {$sy2 - $sy1}] metal4 [expr {$sy2 - $sy1}]]
+    set ohms [busresistance $length $strips]
+    if {$ohms > [size busohm]} {
+        error "ketch::layout: the $net bus of [dict get $plan name] is [format %.2f $length] um long and has [format %.3f $ohms] ohm end to end, over [size busohm] ohm; a wider bus (size bus, now [size bus] um) is needed"
+    }
+    dict set plan buses $net [dict create rect $rect length $length strips $strips ohms $ohms]
+}
+
+# end-to-end resistance of parallel strips of one length, from the sheet resistances
+proc ketch::layout::busresistance {length strips} {
+    variable sheets
+    set siemens 0.0
+    foreach {layer width} $strips {
+        if {![dict exists $sheets $layer]} {
+            error "ketch::layout: no sheet resistance for $layer"
+        }
+        if {$width <= 0} {
+            error "ketch::layout: a $layer strip of width $width"
+        }
+        set siemens [expr {$siemens + $width / double([dict get $sheets $layer])}]
+    }
+    if {$siemens == 0} {
+        error "ketch::layout: a bus with no strips"
+    }
+    expr {$length / $siemens}
+}
+
 # port labels on metal, in the database's order
 proc ketch::layout::labels {planname} {
     upvar 1 $planname plan
@@ -993,6 +1190,9 @@ proc ketch::layout::labels {planname} {
         incr index
         if {[dict exists $plan rails $port]} {
             portlabel $port $index metal1 [dict get $plan rails $port]
+        } elseif {[dict exists $plan buses $port]} {
+            lassign [dict get $plan buses $port rect] x1 y1 x2 y2
+            portlabel $port $index metal2 [list $x1 $y1 [expr {$x1 + $y2 - $y1}] $y2]
         } elseif {[dict exists $plan arms $port]} {
             portlabel $port $index metal2 [dict get $plan arms $port]
         } elseif {[dict exists $plan drains $port]} {
