@@ -39,7 +39,7 @@ namespace eval ketch::layout {
         businset 0.5
         busohm 0.5
         ring 0.6
-        ringgap 0.3
+        ringgap 0.8
         headcuts {4 3}
         headgap 0.3
         stackcuts {8 4}
