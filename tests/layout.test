@@ -119,7 +119,7 @@ test layout-2.2 {every subcell that lna_stage1 uses is written beside it} -body 
         }
     }
     list [lsort -unique $used] $missing
-} -result {{lna_stage1_CC lna_stage1_M1 lna_stage1_M2_M2R lna_stage1_RB lna_stage1_RF lna_stage1_via_m2_m5 lna_stage1_via_m2_m6} {}}
+} -result {{lna_stage1_CC lna_stage1_M1 lna_stage1_M2_M2R lna_stage1_RB lna_stage1_RF lna_stage1_via_m1_m2 lna_stage1_via_m2_m5 lna_stage1_via_m4_m6} {}}
 
 test layout-2.3 {the rows hold every finger of the database and a dummy at each end} -body {
     set dir [file join $work stage1 mag]

@@ -161,7 +161,7 @@ proc ketch::db {op args} {
     }
 }
 
-foreach part {spice table core emit layout} {
+foreach part {spice table core emit layout pex} {
     set file [file join $ketch::home $part.tcl]
     if {[file exists $file]} {
         source $file

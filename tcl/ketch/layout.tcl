@@ -35,7 +35,7 @@ namespace eval ketch::layout {
         column 1.0
         tab 0.6
         platein 1.0
-        bus 2.8
+        bus 1.0
         businset 0.5
         busohm 0.5
         ring 0.6
@@ -480,7 +480,7 @@ proc ketch::layout::levels {row y} {
 
 proc ketch::layout::armwidth {row net} {
     if {[dict exists $row rfnets] && $net in [dict get $row rfnets]} {
-        return [size bus]
+        return [dict get $row buswidth]
     }
     size arm
 }
@@ -772,15 +772,35 @@ proc ketch::layout::cell {name dir} {
         foreach cellname $cells {
             file delete -force $cellname.mag
         }
-        set plan [dict create name $name ports [dict get $cell ports] rfnets [rfnets $devices]]
-        drawparts plan $rows $passives
-        newcell $name
-        stackrows plan
-        drainstraps plan
-        resistors plan
-        capacitors plan
-        extendarms plan
-        labels plan
+        set base [dict create name $name ports [dict get $cell ports] rfnets [rfnets $devices]]
+        drawparts base $rows $passives
+
+        # a trial cell gives each bus its length, which sets its width in the cell itself;
+        # nothing placed across the rows depends on that width
+        set width [size bus]
+        foreach pass {trial final} {
+            set plan [dict merge $base [dict create pass $pass]]
+            dict set plan rows [lmap row [dict get $base rows] {dict merge $row [dict create buswidth $width]}]
+            newcell [expr {$pass eq "trial" ? "${name}_trial" : $name}]
+            stackrows plan
+            drainstraps plan
+            resistors plan
+            capacitors plan
+            extendarms plan
+            labels plan
+            if {![dict exists $plan buses]} {
+                dict set plan buses {}
+            }
+            if {$pass eq "trial"} {
+                foreach bus [dict values [dict get $plan buses]] {
+                    set width [expr {max($width, [buswidth [dict get $bus length]])}]
+                }
+            }
+        }
+        cellname delete ${name}_trial
+        foreach {net bus} [dict get $plan buses] {
+            puts "ketch layout: bus $net of $name, [format %.2f [dict get $bus length]] um long and [format %.2f $width] um wide, [format %.3f [dict get $bus ohms]] ohm end to end"
+        }
         select top cell
         save $name
         set gds [file join [file dirname $dir] gds]
@@ -1155,12 +1175,30 @@ proc ketch::layout::bus {planname net rect} {
     }
 
     set length [expr {$x2 - $x1}]
-    set strips [list metal2 [expr {$y2 - $y1}] metal3 [expr {$sy2 - $sy1}] metal4 [expr {$sy2 - $sy1}]]
-    set ohms [busresistance $length $strips]
-    if {$ohms > [size busohm]} {
-        error "ketch::layout: the $net bus of [dict get $plan name] is [format %.2f $length] um long and has [format %.3f $ohms] ohm end to end, over [size busohm] ohm; a wider bus (size bus, now [size bus] um) is needed"
+    set ohms [busresistance $length [strips [expr {$y2 - $y1}]]]
+    if {[dict get $plan pass] ne "trial" && $ohms > [size busohm]} {
+        error "ketch::layout: the $net bus of [dict get $plan name] is [format %.2f $length] um long and [format %.2f [expr {$y2 - $y1}]] um wide, with [format %.3f $ohms] ohm end to end, over [size busohm] ohm"
     }
-    dict set plan buses $net [dict create rect $rect length $length strips $strips ohms $ohms]
+    dict set plan buses $net [dict create rect $rect length $length ohms $ohms]
+}
+
+# the strips of a bus of the given width: metal2 whole, metal3 and metal4 held back
+proc ketch::layout::strips {width} {
+    set held [expr {$width - [size businset]}]
+    list metal2 $width metal3 $held metal4 $held
+}
+
+# the least bus width, on a 0.05 um step, that keeps a bus of this length within busohm
+proc ketch::layout::buswidth {length} {
+    variable sheets
+    set held 0.0
+    set siemens 0.0
+    foreach {layer width} [strips 0.0] {
+        set siemens [expr {$siemens + 1.0 / [dict get $sheets $layer]}]
+        set held [expr {$held - $width / [dict get $sheets $layer]}]
+    }
+    set width [expr {($length / [size busohm] + $held) / $siemens}]
+    snap [expr {max([size bus], ceil($width / 0.05 - 1e-9) * 0.05)}]
 }
 
 # end-to-end resistance of parallel strips of one length, from the sheet resistances
