@@ -90,6 +90,68 @@ proc rects {file layer} {
     return $found
 }
 
+# {layer x1 y1 x2 y2} of a net's label in a .mag file, in um
+proc label {file net} {
+    set scale 1.0
+    foreach line [split [readfile $file] \n] {
+        regexp {^magscale (\d+) (\d+)} $line -> numerator denominator
+        if {[info exists numerator]} {
+            set scale [expr {double($numerator) / $denominator}]
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] in {rlabel flabel} && [lindex $words end] eq $net} {
+            return [list [lindex $words 1] {*}[lmap value [lrange $words 2 5] {expr {$value * $scale * 0.01}}]]
+        }
+    }
+    error "no label $net in $file"
+}
+
+# x positions, every 0.1 um from x1 to x2, where the rects fail to cover y1 to y2
+proc gaps {rects x1 x2 y1 y2} {
+    set missed {}
+    for {set x [expr {$x1 + 0.0025}]} {$x < $x2} {set x [expr {$x + 0.1}]} {
+        set spans {}
+        foreach rect $rects {
+            lassign $rect rx1 ry1 rx2 ry2
+            if {$rx1 < $x && $x < $rx2} {
+                lappend spans [list $ry1 $ry2]
+            }
+        }
+        set reach $y1
+        foreach span [lsort -real -index 0 $spans] {
+            lassign $span sy1 sy2
+            if {$sy1 <= $reach + 1e-6} {
+                set reach [expr {max($reach, $sy2)}]
+            }
+        }
+        if {$reach < $y2 - 1e-6} {
+            lappend missed [format %.2f $x]
+        }
+    }
+    return $missed
+}
+
+proc layers {file names} {
+    set found {}
+    foreach name $names {
+        lappend found {*}[rects $file $name]
+    }
+    return $found
+}
+
+proc bbox {rects} {
+    if {![llength $rects]} {
+        error "no rectangles"
+    }
+    set box {Inf Inf -Inf -Inf}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        lassign $box bx1 by1 bx2 by2
+        set box [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
+    }
+    return $box
+}
+
 test layout-1.1 {package require ketch works in Magic batch mode} -setup {
     set script [file join $work require.tcl]
     writefile $script [join [list \
@@ -244,5 +306,86 @@ test layout-5.4 {Magic not on PATH makes ketch::layout fail with a clear error} 
     array set env $saved
     array set env $savedbuild
 } -result "ketch::layout: magic is not on PATH ([file join $work emptybin]); the layout is drawn in Magic"
+
+test layout-6.1 {the input bus runs from the in label past the last finger of M1 as wide as its length asks, metal3 and metal4 held 0.5 um off the row} -body {
+    set file [file join $work stage1 mag lna_stage1.mag]
+    lassign [label $file in] layer x1 y1 x2 y2
+    lassign [label $file vss] - - - end -
+    lassign [bbox [rects [file join $work stage1 mag lna_stage1_M1.mag] nmos]] - - far -
+
+    # metal2 W wide, metal3 and metal4 W - 0.5 wide, all at 0.088 ohm/sq, at most 0.5 ohm from
+    # the label to the end of the rail: W >= (L / 0.5 + 2 x 0.5 / 0.088) / (3 / 0.088)
+    set length [expr {$end - $x1}]
+    set needed [expr {($length / 0.5 + 2 * 0.5 / 0.088) / (3 / 0.088)}]
+    set top [expr {$y1 + $needed}]
+    list $layer [expr {$y2 - $y1 >= $needed}] [expr {$far < $end}] \
+        [llength [gaps [layers $file {metal2 via1 via2}] $x1 $end $y1 $top]] \
+        [llength [gaps [layers $file {metal3 via2 via3}] $x1 $end [expr {$y1 + 0.5}] $top]] \
+        [llength [gaps [layers $file {metal4 via3}] $x1 $end [expr {$y1 + 0.5}] $top]]
+} -result {metal2 1 1 0 0 0}
+
+test layout-6.2 {bus resistance by hand at one point; the width the layout picks meets 0.5 ohm and 0.05 um less does not} -body {
+    # 39.19 um of metal2 2.65 um wide and of metal3 and metal4 2.15 um wide, 0.088 ohm/sq each:
+    # 39.19 / (2.65 / 0.088 + 2 x 2.15 / 0.088) = 39.19 / 78.977 = 0.4962 ohm
+    list [format %.4f [ketch::layout::busresistance 39.19 {metal2 2.65 metal3 2.15 metal4 2.15}]] \
+        [ketch::layout::buswidth 39.19] \
+        [format %.4f [ketch::layout::busresistance 39.19 [ketch::layout::strips 2.60]]]
+} -result {0.4962 2.65 0.5072}
+
+test layout-6.3 {bus resistance fails on a layer without a sheet resistance and on a strip of no width} -body {
+    list [catch {ketch::layout::busresistance 10 {metal2 1.0 metal9 1.0}} one] $one \
+        [catch {ketch::layout::busresistance 10 {metal2 0}} two] $two
+} -result {1 {ketch::layout: no sheet resistance for metal9} 1 {ketch::layout: a metal2 strip of width 0}}
+
+test layout-6.4 {both ends of RF reach metal2 through a via array beside the head; n3 is labelled on its array and the in end lies on the bus} -body {
+    set dir [file join $work stage1 mag]
+    set file [file join $dir lna_stage1.mag]
+    lassign [lindex [rects [file join $dir lna_stage1_via_m1_m2.mag] via1] 0] vx1 vy1 vx2 vy2
+    set ends {}
+    set cell ""
+    foreach line [split [readfile $file] \n] {
+        regexp {^use (\S+)} $line -> cell
+        if {$cell eq "lna_stage1_via_m1_m2" && [regexp {^transform 1 0 (-?\d+) 0 1 (-?\d+)$} $line -> x y]} {
+            lappend ends [list [expr {$vx1 + $x * 0.005}] [expr {$vy1 + $y * 0.005}] [expr {$vx2 + $x * 0.005}] [expr {$vy2 + $y * 0.005}]]
+        }
+    }
+    set on {}
+    foreach net {n3 in} {
+        lassign [label $file $net] - lx1 ly1 lx2 ly2
+        if {$net eq "in"} {
+            set lx2 [lindex [label $file vss] 3]
+        }
+        set count 0
+        foreach cut $ends {
+            lassign $cut cx1 cy1 cx2 cy2
+            if {$cx1 >= $lx1 && $cx2 <= $lx2 && $cy1 < $ly2 && $cy2 > $ly1} {
+                incr count
+            }
+        }
+        lappend on $count
+    }
+    list [llength $ends] [format %.2f [expr {($vx2 - $vx1) * ($vy2 - $vy1)}]] $on
+} -result {2 1.67 {1 1}}
+
+test layout-7.1 {a ptap ring encloses M1, closed on four sides, its metal1 joined to the vss rail} -body {
+    set file [file join $work stage1 mag lna_stage1.mag]
+    set taps [layers $file {ptapdiff ptapdiffcont}]
+    lassign [bbox $taps] x1 y1 x2 y2
+    set sides {}
+    foreach {ya yb} [list $y1 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}] $y2] {
+        lappend sides [gaps $taps $x1 $x2 $ya $yb]
+    }
+    set turned [lmap rect $taps {lassign $rect a b c d; list $b $a $d $c}]
+    foreach {xa xb} [list $x1 [expr {$x1 + 0.1}] [expr {$x2 - 0.1}] $x2] {
+        lappend sides [gaps $turned $y1 $y2 $xa $xb]
+    }
+    lassign [bbox [rects [file join $work stage1 mag lna_stage1_M1.mag] nmos]] mx1 my1 mx2 my2
+    set enclosed [expr {$mx1 > $x1 + 0.6 && $my1 > $y1 + 0.6 && $mx2 < $x2 - 0.6 && $my2 < $y2 - 0.6}]
+    lassign [label $file vss] layer rx1 ry1 rx2 ry2
+    set metal [lmap rect [layers $file {metal1 ptapdiffcont psubdiffcont via1}] {lassign $rect a b c d; list $b $a $d $c}]
+    set middle [expr {($rx1 + $rx2) / 2.0}]
+    set strap [gaps $metal $y1 [expr {$ry1 + 0.1}] $middle [expr {$middle + 0.1}]]
+    list $sides $enclosed $layer $strap
+} -result {{{} {} {} {}} 1 metal1 {}}
 
 cleanupTests
