@@ -324,6 +324,15 @@ test layout-6.1 {the input bus runs from the in label past the last finger of M1
         [llength [gaps [layers $file {metal4 via3}] $x1 $end [expr {$y1 + 0.5}] $top]]
 } -result {metal2 1 1 0 0 0}
 
+test layout-6.5 {the longer row of the wide case gets a wider bus, and Magic's log gives its length and resistance} -body {
+    lassign [draw wide [file join $cases layout wide.dict]] status output
+    lassign [label [file join $work stage1 mag lna_stage1.mag] in] - - y1 - y2
+    lassign [label [file join $work wide mag lna_stage1.mag] in] - - w1 - w2
+    regexp -line {^ketch layout: bus in of lna_stage1, (\S+) um long and (\S+) um wide, (\S+) ohm end to end$} $output -> length width ohms
+    list $status [expr {$w2 - $w1 > $y2 - $y1}] [format %.2f [expr {$w2 - $w1}]] $width [expr {$ohms <= 0.5}] \
+        [format %.2f [ketch::layout::buswidth $length]]
+} -result {0 1 2.90 2.90 1 2.90}
+
 test layout-6.2 {bus resistance by hand at one point; the width the layout picks meets 0.5 ohm and 0.05 um less does not} -body {
     # 39.19 um of metal2 2.65 um wide and of metal3 and metal4 2.15 um wide, 0.088 ohm/sq each:
     # 39.19 / (2.65 / 0.088 + 2 x 2.15 / 0.088) = 39.19 / 78.977 = 0.4962 ohm

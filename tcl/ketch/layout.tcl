@@ -1161,6 +1161,12 @@ proc ketch::layout::extendarms {planname} {
 proc ketch::layout::bus {planname net rect} {
     upvar 1 $planname plan
     lassign $rect x1 y1 x2 y2
+
+    # the trial pass only measures
+    if {[dict get $plan pass] eq "trial"} {
+        dict set plan buses $net [dict create rect $rect length [expr {$x2 - $x1}]]
+        return
+    }
     set inset [size businset]
     if {[dict get $plan armrows $net] == 0} {
         set strap [list $x1 [expr {$y1 + $inset}] $x2 $y2]
@@ -1176,7 +1182,7 @@ proc ketch::layout::bus {planname net rect} {
 
     set length [expr {$x2 - $x1}]
     set ohms [busresistance $length [strips [expr {$y2 - $y1}]]]
-    if {[dict get $plan pass] ne "trial" && $ohms > [size busohm]} {
+    if {$ohms > [size busohm]} {
         error "ketch::layout: the $net bus of [dict get $plan name] is [format %.2f $length] um long and [format %.2f [expr {$y2 - $y1}]] um wide, with [format %.3f $ohms] ohm end to end, over [size busohm] ohm"
     }
     dict set plan buses $net [dict create rect $rect length $length ohms $ohms]
