@@ -19,6 +19,7 @@ ketch::emit
 | `make test` | the tests; the last line reads `N passed, N failed` |
 | `make views` | copies the rebuilt tables and schematics over the committed ones |
 | `make signoff` | `signoff run signoff/lna.toml` |
+| `tclsh design/wires.tcl` | wire resistance and input capacitance of lna_stage1 from its extracted netlist (doc/results.md) |
 
 Only a last line of `SIGNOFF PASS` from `signoff` means the design is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints.
 
