@@ -485,20 +485,23 @@ proc ketch::layout::armwidth {row net} {
     size arm
 }
 
-# a substrate tap ring round an nmos row that takes an RF net on its gates, enclosing the
-# row, its rail and its arms; its metal1 joins the rail at both ends and along one side
-proc ketch::layout::guardring {row part} {
-    variable models
+# an nmos row that takes an RF net on its gates gets a substrate tap ring
+proc ketch::layout::guarded {row} {
     if {[dict get $row model] ne "sg13_lv_nmos" || ![dict exists $row rfnets]} {
-        return $part
+        return 0
     }
-    set guarded 0
     foreach net [dict get $row gatenets] {
         if {$net in [dict get $row rfnets]} {
-            set guarded 1
+            return 1
         }
     }
-    if {!$guarded} {
+    return 0
+}
+
+# the tap ring encloses the row, its rail and its arms; its metal1 joins the rail
+# along one side and at both rail ends
+proc ketch::layout::guardring {row part} {
+    if {![guarded $row]} {
         return $part
     }
     set band [size ring]
@@ -524,10 +527,10 @@ proc ketch::layout::guardring {row part} {
         [list [expr {$x2 - $band}] $y1 $x2 $y2]]
     set inset [size tapinset]
     foreach side $sides {
-        lassign $side sx1 sy1 sx2 sy2
         fill ptap {*}$side
         fill m1 {*}$side
     }
+
     # contacts after every side is painted, so that no corner is left without them
     foreach side $sides {
         lassign $side sx1 sy1 sx2 sy2
@@ -867,6 +870,9 @@ proc ketch::layout::stackrows {planname} {
         lassign [dict get [lindex $routed 0] outline] - - - below
         set row [lindex $drawn 1]
         set outer [tcl::mathfunc::min {*}[lmap span [dict values [levels $row 0]] {lindex $span 0}]]
+        if {[guarded $row]} {
+            set outer [expr {$outer - [size ringgap] - [size ring]}]
+        }
         set y [snap [expr {$below + [size armpitch] - [size arm] - $outer}]]
         place [dict get $row cell] 0 $y
         lappend routed [guardring $row [route $row $y]]
