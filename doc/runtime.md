@@ -11,18 +11,18 @@ Each figure below is wall time from one run on this project's development machin
 | tables, the same | `tclsh design/tables.tcl` | 8 | 1.9 to 2.2 |
 | stage-1 sizing and schematic | `tclsh design/lna.tcl` | 2 | 3.8 |
 | stage-1 layout in Magic | `make layout` (sizing included) | 2 | 4.5 |
-| tests | `make test` | 2 | 23.5 |
+| tests | `make test` | 2 | 15.1 |
 | whole CI on a clean clone with an empty HOME | `bash .ci/run` | 8 | 39.4 |
 
 ## Sign-off
 
 | part | command | cores | seconds |
 |---|---|---|---|
-| drc, lvs and pex on lna_stage1 | `signoff run signoff/lna.toml --only drc,lvs,pex` | 2 | 16.9 |
-| of which drc, as signoff reports it | | 2 | 17 |
-| of which lvs | | 2 | 1 |
-| of which pex | | 2 | 1 |
-| whole run | `signoff run signoff/lna.toml` | 2 | 18.5 |
+| drc, lvs and pex on lna_stage1, wire resistance extracted | `signoff run signoff/lna.toml --only drc,lvs,pex` | 2 | 9.7 to 11.0 |
+| of which drc, as signoff reports it | | 2 | 9 to 10 |
+| of which lvs | | 2 | 1 to 4 |
+| of which pex | | 2 | 5 to 6 |
+| whole run | `signoff run signoff/lna.toml` | 2 | 9.7 |
 
 The checks run side by side, so the parts add up to more than the whole.
 
