@@ -374,7 +374,7 @@ test layout-6.4 {both ends of RF reach metal2 through a via array beside the hea
         lappend on $count
     }
     list [llength $ends] [format %.2f [expr {($vx2 - $vx1) * ($vy2 - $vy1)}]] $on
-} -result {2 1.67 {1 1}}
+} -result {2 2.69 {1 1}}
 
 test layout-7.1 {a ptap ring encloses M1, closed on four sides, its metal1 joined to the vss rail} -body {
     set file [file join $work stage1 mag lna_stage1.mag]

@@ -40,7 +40,7 @@ namespace eval ketch::layout {
         busohm 0.5
         ring 0.6
         ringgap 0.8
-        headcuts {4 3}
+        headcuts {4 4}
         headgap 0.3
         stackcuts {8 4}
     }

@@ -1,6 +1,6 @@
 # Stage-1 wiring results
 
-The input net of lna_stage1 (the gates of M1, the head of RF, the top plate of CC and the port in) is drawn as a bus between the two rows. The bus is Metal2 over its whole width with Metal3 and Metal4 above it, held 0.5 um back from the M1 row because the drains there are on n1 and carry the stage gain. Via arrays join the three metals along the whole length. The port label in is a square at the left end of the bus, where the input arrives and where an 8 by 8 via stack from Metal4 to TopMetal1 (4 by 4 TopVia1 cuts) reaches the top plate of CC. Each end of RF reaches Metal2 through its own two Via1 cuts and an array of 4 by 3 cuts beside the head, and the port n3 is labelled on the array at the tail.
+The input net of lna_stage1 (the gates of M1, the head of RF, the top plate of CC and the port in) is drawn as a bus between the two rows. The bus is Metal2 over its whole width with Metal3 and Metal4 above it, held 0.5 um back from the M1 row because the drains there are on n1 and carry the stage gain. Via arrays join the three metals along the whole length. The port label in is a square at the left end of the bus, where the input arrives and where an 8 by 8 via stack from Metal4 to TopMetal1 (4 by 4 TopVia1 cuts) reaches the top plate of CC. Each end of RF reaches Metal2 through its own two Via1 cuts and an array of 4 by 4 cuts beside the head, and the port n3 is labelled on the array at the tail.
 
 The layout sets the bus width from its drawn length L, so that Metal2 of width W and Metal3 and Metal4 of width W - 0.5 um stay within 0.5 ohm end to end at 0.088 ohm per square:
 
@@ -20,9 +20,9 @@ The terminals lie beyond the poly contacts of each device, which are part of the
 |---|---|---|---|---|---|
 | in to the farthest gate of M1 | 18.38 ohm | 15.61 ohm | 15.0 ohm | 3.38 ohm | 0.61 ohm |
 | in to the nearest gate of M1 | 16.25 ohm | 15.38 ohm | 15.0 ohm | 1.25 ohm | 0.38 ohm |
-| in to the RF head | 13.33 ohm | 5.83 ohm | 5.0 ohm | 8.33 ohm | 0.83 ohm |
+| in to the RF head | 13.33 ohm | 5.69 ohm | 5.0 ohm | 8.33 ohm | 0.69 ohm |
 | in to the top plate of CC | 34.60 ohm | 0.65 ohm | none | 34.60 ohm | 0.65 ohm |
-| n3 to the RF tail | 9.53 ohm | 5.69 ohm | 5.0 ohm | 4.53 ohm | 0.69 ohm |
+| n3 to the RF tail | 9.53 ohm | 5.56 ohm | 5.0 ohm | 4.53 ohm | 0.56 ohm |
 
 The figures after the change come from this branch:
 
@@ -66,15 +66,15 @@ The wiring capacitance of in by the net on the other side, from the same runs of
 
 | other net | before | after |
 |---|---|---|
-| vss | 13.38 fF | 21.42 fF |
+| vss | 13.38 fF | 21.52 fF |
 | n1 | 5.71 fF | 7.55 fF |
 | g2 | 2.64 fF | 2.61 fF |
-| pb | 1.53 fF | 0.67 fF |
-| n3 | 0.04 fF | 0.18 fF |
+| pb | 1.53 fF | 0.68 fF |
+| n3 | 0.04 fF | 0.19 fF |
 | vdd and two floating pieces | 0.13 fF | 0.15 fF |
-| total | 23.42 fF | 32.57 fF |
+| total | 23.42 fF | 32.70 fF |
 
-The change adds 9.2 fF to the 590 fF that the stage-1 input sees, most of it to vss from the wider Metal2 and the metal1 over the gate contacts. The 1.8 fF added to n1 lies across M1 from gate to drain and is multiplied by the stage-1 gain, which is 13.7 at 0.3 GHz with n1 unloaded (design review of the architecture, Later rounds, T1), so it stands for about 27 fF of open-loop input capacitance. Most of it comes from the Metal3 and Metal4 strips of the bus, which run 27 um along the Metal3 drain strap of M1 at 1.03 um. A trial build of a 2.8 um bus gave 7.55 fF to n1 with the strips and 6.16 fF without them (same commands). Another trial build with `businset 1.0` in tcl/ketch/layout.tcl and the same commands needed a 3.0 um bus and cut the coupling to n1 by only 0.35 fF, so the strips stay 0.5 um back. signoff's lna_stage1.wiring_fF for the whole cell goes from 91.3 to 102.5 fF.
+The change adds 9.3 fF to the 590 fF that the stage-1 input sees, most of it to vss from the wider Metal2 and the metal1 over the gate contacts. The 1.8 fF added to n1 lies across M1 from gate to drain and is multiplied by the stage-1 gain, which is 13.7 at 0.3 GHz with n1 unloaded (design review of the architecture, Later rounds, T1), so it stands for about 27 fF of open-loop input capacitance. Most of it comes from the Metal3 and Metal4 strips of the bus, which run 27 um along the Metal3 drain strap of M1 at 1.03 um. A trial build of a 2.8 um bus gave 7.55 fF to n1 with the strips and 6.16 fF without them (same commands). Another trial build with `businset 1.0` in tcl/ketch/layout.tcl and the same commands needed a 3.0 um bus and cut the coupling to n1 by only 0.35 fF, so the strips stay 0.5 um back. signoff's lna_stage1.wiring_fF for the whole cell goes from 91.3 to 102.7 fF.
 
 ## Limits of the extraction
 
