@@ -23,6 +23,7 @@ ketch::emit
 | `make magic` | opens the layout of `CELL` in Magic |
 | `make klayout` | opens the GDS of `CELL` in KLayout with the kit's layer colours |
 | `make clean` | removes build/ |
+| `tclsh design/wires.tcl` | wire resistance and input capacitance of lna_stage1 from its extracted netlist (doc/results.md) |
 
 Only a last line of `SIGNOFF PASS` from `signoff` means the design is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints.
 
