@@ -10,7 +10,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 KLAYOUT_TECH = $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech
 CELL ?= lna_stage1
 
-.PHONY: all build tables size layout views test signoff clean xschem magic klayout
+.PHONY: all build tables size layout views test signoff wires clean xschem magic klayout
 
 all: build
 
@@ -35,6 +35,9 @@ test:
 
 signoff:
 	signoff run signoff/lna.toml
+
+wires:
+	$(TCLSH) design/wires.tcl
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ if {[llength $argv]} {
     set file [lindex $argv 0]
 }
 
-if {[catch {
+ketch::main design/wires.tcl {
     set data [ketch::pex::read $file]
     puts "wire resistance in $file, port label to device terminal"
     foreach {path net model} {
@@ -27,7 +27,4 @@ if {[catch {
         set total [expr {$total + $value}]
     }
     puts [format "  %-32s %8.3f fF" total $total]
-} message]} {
-    puts stderr "wires: $message"
-    exit 1
 }

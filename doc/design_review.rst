@@ -115,3 +115,68 @@ Four cases were raised by reading the plan. None of the parts they concern is bu
      - medium
      - The gain at X is a ratio of like parts: gm_X comes from a constant-gm branch set by the same rppd unit as R_X. Notch sizing refuses a network whose k moves by more than 2% over the corners.
      - Not built yet: verify's A1 gain at 3f1 at ss and ff within 3%.
+
+Third review
+------------
+
+The third round followed the first landing of stage 1. It drew on an independent simulation of the landed stage 1 closed first by an ideal stand-in and then by a transistor-level stage 2 and 3, on a comparison of the gm/ID lookup with direct operating points, and on a reading of the changed plan against the requirements. Its fixes are in the architecture (Core sizing, Notch sizing, Start-up, Benches and Budgets).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - Stage 1 with n1 unloaded has a gain of 13.7 at 0.3 GHz, so its open-loop input capacitance is 1.12 pF against the 0.43 pF predicted for the devices with a Miller factor of 3. S11 passed at tt only because the loop's phase lag cancels much of it.
+     - high
+     - The sizing predicts the input admittance from A(jw) with the poles at n1, N2 and N3 and the real stage gains, and limits the predicted S11 (under -11 dB at 0.3, 1 and 3 GHz, tt and ss, every CF code) instead of a capacitance.
+     - Not built yet: a test of the admittance model against a simulated closed loop at one point, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic", and verify's Rin and S11 at 3 GHz (ketch:core and ketch:verify in signoff/pending).
+   * - T2
+     - PMOS diode loads tied to the input level drew 0.17 and 0.21 mA in stage 3 and M5 at ss and 2.37 and 2.96 mA at ff. At ss the simulated core gave S11 of -6.3 dB, gain of 11.0 dB and NF of 4.6 dB, and at ff 9.02 mA for the core alone.
+     - high
+     - Stages 2 and 3 and M5 take mirrored currents from the bias block.
+     - Not built yet: the idd, gain, s11 and nf rows at ss, ff and hot, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
+   * - T3
+     - With the source removed, a charge kick at the input rang at 2.1 to 3.3 GHz with a damping ratio of 0.47 to 0.59, and 0.35 with more loop gain. The 50 ohm rows cannot see it, because the loop gain with 50 ohm is below one.
+     - medium
+     - mu_min of at least 1 over 10 MHz to 20 GHz and an open-input damping ratio of at least 0.3, as rows of the project's own configuration at every corner and CF code.
+     - Not built yet: the second sweep of the sp bench and the stability bench, with the benches of the whole core (ketch:emit in signoff/pending).
+   * - T4
+     - Linear interpolation in L gave fT up to 46% and ID/W up to 24% away from direct operating points between the columns 0.13 and 0.26 um, while on a column every figure agreed within 2%.
+     - medium
+     - LOOKUP_FIX
+     - LOOKUP_TESTS
+   * - T5
+     - The input of lna_stage1 ran 37 um on 0.3 um Metal2, about 120 squares or 12 ohm in series with the 50 ohm source, close to 1 dB of NF, and extraction without wire resistance did not show it.
+     - high
+     - LAYOUT_FIX
+     - LAYOUT_TESTS
+   * - T6
+     - If the band bits switch R_X by 1.78 times a band while gm_X comes from a fixed constant-gm resistor, k = gm_X R_X moves by the same ratio, and the residue near 0.78 leaves about 4 dB of rejection in two of the three bands that the rows test.
+     - high
+     - The band bits switch the constant-gm resistor with identical segments, or R_X stays fixed and the band ratio at X is taken in capacitance. The 2% check on k covers every band.
+     - Not built yet: a notch sizing test of k in every band at tt, ss and ff, with the A1 path (ketch:notch and cell:lna_a1 in signoff/pending).
+   * - T7
+     - At 7.5 mA and 1.2 times that at hot the budget sat exactly at 9 mA without the stage at X (about 0.4 mA at tt and 0.5 mA at hot), which put hot near 9.5 mA.
+     - high
+     - The budget holds the stage at X and totals 7.0 mA at tt. The sizing re-derives it from the devices and fails above 8.7 mA at any corner.
+     - In part: ``ketch::lna core -ibudget`` bounds the summed current of what is sized and names both figures (tests/core.test, core-budget-1, core-budget-2 and core-size-4). Not built yet: the table over every block and corner and the idd row at hot, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
+   * - T8
+     - An ideal DC block starts uncharged and holds the input near 0 V for milliseconds through about 600 ohm, so a correct design printed settled = 0. A constant-gm branch stuck at zero draws under 5% of the total and passed the supply-current test.
+     - medium
+     - The start-up bench uses a 100 pF coupling capacitor, and the operating-point current of every self-biased cell must be above half its sized value.
+     - Not built yet: the start-up test on a copy without the start-up branch and one with the constant-gm branch held off (lna:spec:startup* in signoff/pending).
+   * - T9
+     - S11 runs over 129 settings, not 97, and the mu sweep and the stability bench had no line in the time budget, which took CI past 60 minutes on two cores.
+     - medium
+     - mu and damping run over the eight CF codes with en_a1 low and high, and the budget was redrawn to 60 minutes with 3 minutes of margin.
+     - doc/runtime.md, measured as each bench is built.
+   * - T10
+     - A simulated core on the landed stage 1 with mirrored currents met S11, gain, current and mu at tt, ss and ff but reached NF of 4.77 dB at tt and 6.12 dB at ss (3 GHz). Its current sources had about the gm of the devices they loaded, and a resistor that halved the stage-1 gain doubled the weight of stage 2's noise.
+     - high
+     - The sizing predicts every stage's noise at ss and 3 GHz, current sources included, holds the later stages under 0.5 dB together, keeps stage-1 gain high and raises stage-1 current first.
+     - Not built yet: the nf row at ss on the schematic and after extraction, and verify's NF at ss and 3 GHz (lna:spec:nf* and ketch:verify in signoff/pending).

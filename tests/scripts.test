@@ -92,4 +92,8 @@ test scripts-2.4 {the sizing script without xschem writes no database} -body {
     lappend result [file exists [file join $work build design lna.dict]]
 } -result {1 {{design/lna.tcl: xschem is not on PATH}} 0}
 
+test scripts-2.5 {the wire script on a missing netlist prints one line} -body {
+    script design/wires.tcl [list [file join $work none.spice]]
+} -match glob -result [list 1 [list "design/wires.tcl: *none.spice*"]]
+
 cleanupTests

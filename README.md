@@ -19,11 +19,11 @@ ketch::emit
 | `make test` | the tests; the last line reads `N passed, N failed, N skipped` |
 | `make views` | copies the rebuilt tables and schematics over the committed ones |
 | `make signoff` | `signoff run signoff/lna.toml` |
+| `make wires` | wire resistance and input capacitance of lna_stage1 from the netlist that the last `signoff run` extracted |
 | `make xschem` | opens the emitted schematic of `CELL` (default lna_stage1) in xschem |
 | `make magic` | opens the layout of `CELL` in Magic |
 | `make klayout` | opens the GDS of `CELL` in KLayout with the kit's layer colours |
 | `make clean` | removes build/ |
-| `tclsh design/wires.tcl` | wire resistance and input capacitance of lna_stage1 from its extracted netlist (doc/results.md) |
 
 Only a last line of `SIGNOFF PASS` from `signoff` means the design is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which CI prints.
 

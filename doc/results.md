@@ -24,12 +24,12 @@ The terminals lie beyond the poly contacts of each device, which are part of the
 | in to the top plate of CC | 34.60 ohm | 0.65 ohm | none | 34.60 ohm | 0.65 ohm |
 | n3 to the RF tail | 9.53 ohm | 5.56 ohm | 5.0 ohm | 4.53 ohm | 0.56 ohm |
 
-The figures after the change come from this branch:
+The figures after the change come from these commands on the present layout code:
 
 ```
 make layout
 signoff run signoff/lna.toml --only drc,lvs,pex
-tclsh design/wires.tcl
+make wires
 ```
 
 The figures before the change come from the layout code of commit 9fa3199 with the same sign-off configuration (`parasitics = "rc"` on lna_stage1):
@@ -38,7 +38,7 @@ The figures before the change come from the layout code of commit 9fa3199 with t
 git show 9fa3199:tcl/ketch/layout.tcl > tcl/ketch/layout.tcl
 make layout
 signoff run signoff/lna.toml --only drc,lvs,pex
-tclsh design/wires.tcl
+make wires
 git checkout tcl/ketch/layout.tcl
 ```
 
