@@ -1,0 +1,128 @@
+# table lookups off the L grid against direct operating points at the returned VGS
+set here [file dirname [file dirname [file normalize [info script]]]]
+set settings [dict create -package [file join $here tcl] -tables [file join $here tables] \
+    -lengths {} -corners {mos_tt mos_ss mos_ff}]
+foreach {option value} $argv {
+    if {![dict exists $settings $option]} {
+        error "lookup_accuracy: unknown option $option, not one of [join [dict keys $settings] {, }]"
+    }
+    dict set settings $option $value
+}
+lappend auto_path [dict get $settings -package]
+package require ketch
+
+set gmids {sg13_lv_nmos {6 8 10 12 14 16 18 20} sg13_lv_pmos {4 5 6 7 8 9 10 11 12}}
+set drains {0.3 0.45 0.6 0.75 0.9}
+set temps {mos_tt 27 mos_ss 85 mos_ff -40}
+
+# off-grid lengths: six log-spaced points inside every interval of the table
+proc offgrid {columns} {
+    set lengths {}
+    foreach a [lrange $columns 0 end-1] b [lrange $columns 1 end] {
+        for {set k 1} {$k <= 6} {incr k} {
+            lappend lengths [format %.4g [expr {$a * pow($b / double($a), $k / 7.0)}]]
+        }
+    }
+    return $lengths
+}
+
+proc ratio {a b} {
+    expr {$a / double($b) - 1.0}
+}
+
+set worst [dict create]
+set runs {}
+set points [dict create]
+foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    foreach corner [dict get $settings -corners] {
+        set table [ketch::table load $device $corner -dir [dict get $settings -tables]]
+        set lengths [dict get $settings -lengths]
+        if {![llength $lengths]} {
+            set lengths [offgrid [dict get $table lengths]]
+        }
+        set name $device.$corner
+        set deck "* lookup accuracy $device $corner\n[ketch::spice::models $corner]\n.option threads=1\n"
+        append deck ".temp [dict get $temps $corner]\n"
+        set vectors {}
+        set list {}
+        set refused 0
+        set k 0
+        foreach length $lengths {
+            foreach vds $drains {
+                foreach gmid [dict get $gmids $device] {
+                    if {[catch {ketch::table lookup $device $corner -L $length -vds $vds -gmid $gmid \
+                            -dir [dict get $settings -tables]} point]} {
+                        incr refused
+                        continue
+                    }
+                    set vgs [format %.6f [dict get $point vgs]]
+
+                    # pmos sources are reversed, so every value is a magnitude
+                    if {$device eq "sg13_lv_pmos"} {
+                        append deck "vg$k 0 g$k $vgs\nvd$k 0 d$k $vds\n"
+                    } else {
+                        append deck "vg$k g$k 0 $vgs\nvd$k d$k 0 $vds\n"
+                    }
+                    append deck "xm$k d$k g$k 0 0 $device w=8u l=${length}u ng=4\n"
+                    foreach quantity {ids gm fug} {
+                        lappend vectors "@n.xm$k.n$device\[$quantity\]"
+                    }
+                    lappend list [list $length $vds $gmid $point]
+                    incr k
+                }
+            }
+        }
+        if {!$k} {
+            puts [format "%-13s %-6s every one of %d points refused" $device $corner $refused]
+            continue
+        }
+        append deck ".control\nop\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+        append deck "wrdata $name.out [join $vectors]\n.endc\n.end\n"
+        lappend runs [list $name $deck [list $name.out]]
+        dict set points $name [list $list $refused]
+    }
+}
+
+set folders [ketch::spice::batch accuracy $runs]
+
+set figures {id_w gmid ft}
+set overall [dict create]
+foreach run $runs folder $folders {
+    set name [lindex $run 0]
+    lassign [split $name .] device corner
+    lassign [dict get $points $name] list refused
+    set f [open [file join $folder $name.out] r]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    set values [lrange [lindex $lines 1] 1 end]
+    if {[llength $values] != 3 * [llength $list]} {
+        error "$name: [llength $values] values for [llength $list] points"
+    }
+    set worst [dict create]
+    foreach entry $list {ids gm fug} $values {
+        lassign $entry length vds gmid point
+        set ids [expr {abs($ids)}]
+        set gm [expr {abs($gm)}]
+        set errors [list [ratio [dict get $point id_w] [expr {$ids / 8.0}]] \
+            [ratio [dict get $point gmid] [expr {$gm / $ids}]] [ratio [dict get $point ft] $fug]]
+        foreach figure $figures error $errors {
+            if {![dict exists $worst $figure] || abs($error) > abs([lindex [dict get $worst $figure] 0])} {
+                dict set worst $figure [list $error $length $vds $gmid]
+            }
+            if {![dict exists $overall $figure] || abs($error) > abs([lindex [dict get $overall $figure] 0])} {
+                dict set overall $figure [list $error $device $corner $length $vds $gmid]
+            }
+        }
+    }
+    set line [format "%-13s %-6s %4d points %3d refused" $device $corner [llength $list] $refused]
+    foreach figure $figures {
+        lassign [dict get $worst $figure] error length vds gmid
+        append line [format "  %-4s %+6.1f%% (L %s, VDS %s, gm/ID %s)" $figure [expr {100 * $error}] $length $vds $gmid]
+    }
+    puts $line
+}
+foreach figure [dict keys $overall] {
+    lassign [dict get $overall $figure] error device corner length vds gmid
+    puts [format "worst %-4s %+6.1f%% at %s %s, L %s um, VDS %s V, gm/ID %s" \
+        $figure [expr {100 * $error}] $device $corner $length $vds $gmid]
+}
