@@ -251,6 +251,65 @@ test table-ft-ac {table fT against an AC current-gain run} -body {
         [expr {[dict get $values unity] < 1.5 * $ft}]
 } -output "*done*" -match glob -result {1 1 1}
 
+# lookups between L columns against operating points at the VGS they return,
+# every point of a device and corner as one instance of a single deck
+set offgrid {
+    sg13_lv_nmos {{0.19 0.45 19} {0.34 0.75 8} {0.14 0.6 12}}
+    sg13_lv_pmos {{0.19 0.9 6} {0.29 0.4 11} {0.47 0.6 4.5}}
+}
+
+foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    test table-offgrid-$device "$device between L columns against operating points at mos_tt and mos_ss" -body {
+        set runs {}
+        set lookups {}
+        foreach corner {mos_tt mos_ss} {
+            set temp [dict get [ketch::table load $device $corner] meta temp]
+            set deck "* offgrid $device $corner\n[ketch::spice::models $corner]\n.option threads=1\n.temp $temp\n"
+            set vectors {}
+            set k 0
+            foreach point [dict get $offgrid $device] {
+                lassign $point length vds gmid
+                set found [ketch::table lookup $device $corner -L $length -vds $vds -gmid $gmid]
+                lappend lookups [list $corner $point $found]
+                set vgs [format %.6f [dict get $found vgs]]
+                if {$device eq "sg13_lv_pmos"} {
+                    append deck "vg$k 0 g$k $vgs\nvd$k 0 d$k $vds\n"
+                } else {
+                    append deck "vg$k g$k 0 $vgs\nvd$k d$k 0 $vds\n"
+                }
+                append deck "xm$k d$k g$k 0 0 $device w=8u l=${length}u ng=4\n"
+                foreach quantity {ids gm fug} {
+                    lappend vectors "@n.xm$k.n$device\[$quantity\]"
+                }
+                incr k
+            }
+            append deck ".control\nop\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+            append deck "wrdata op.out [join $vectors]\n.endc\n.end\n"
+            lappend runs [list offgrid.$device.$corner $deck op.out]
+        }
+        set values {}
+        foreach folder [ketch::spice::batch test-table $runs] {
+            lappend values {*}[dict values [opvalues $folder/op.out]]
+        }
+        if {[llength $values] != 3 * [llength $lookups]} {
+            error "[llength $values] operating-point values for [llength $lookups] lookups"
+        }
+        set misses {}
+        foreach entry $lookups {ids gm fug} $values {
+            lassign $entry corner point found
+            set ids [expr {abs($ids)}]
+            set gm [expr {abs($gm)}]
+            foreach figure {id_w gmid ft} direct [list [expr {$ids / 8.0}] [expr {$gm / $ids}] $fug] bound {0.05 0.05 0.10} {
+                set error [ratio [dict get $found $figure] $direct]
+                if {$error > $bound} {
+                    lappend misses [format "%s L %s VDS %s gm/ID %s: %s off by %.1f%%" $corner {*}$point $figure [expr {100 * $error}]]
+                }
+            }
+        }
+        set misses
+    } -output "*done*" -match glob -result {}
+}
+
 # lookup in hand-made tables
 
 set good [file join $cases good]
@@ -269,23 +328,49 @@ test table-lookup-vds {VDS between two columns, rising and falling columns} -bod
     set result
 } -result {0.45 3.125e-06 3.5e-16 12.5 17}
 
+# the columns lie 1.21 apart, so L = 0.11 sits halfway in log L and takes geometric means
 test table-lookup-L {L between two columns, rising and falling columns} -body {
-    set point [ketch::table lookup sg13_lv_nmos mos_tt -L 0.15 -vds 0.2 -gmid 17 -dir $good]
+    set point [ketch::table lookup sg13_lv_nmos mos_tt -L 0.11 -vds 0.2 -gmid 17 -dir $good]
     set result {}
-    foreach key {id_w gm_gds ft cgd_w} {
+    foreach key {vgs id_w gm_gds ft cgd_w} {
         lappend result [format %.6g [dict get $point $key]]
     }
     set result
-} -result {2.1875e-06 15 3.25e+10 5e-16}
+} -result {0.45 1.76777e-06 17.3205 2e+10 5.65685e-16}
 
+# VDS linear in each column (4.375e-06 and 2.1875e-06, 17.5 and 52.5), then
+# t = ln(1.05) / ln(1.21) = 0.255955 of the way from L = 0.1 in log L
 test table-lookup-both {L and VDS both between columns} -body {
-    set point [ketch::table lookup sg13_lv_nmos mos_tt -L 0.25 -vds 0.5 -gmid 17 -dir $good]
+    set point [ketch::table lookup sg13_lv_nmos mos_tt -L 0.105 -vds 0.5 -gmid 17 -dir $good]
     list [format %.7g [dict get $point id_w]] [format %.6g [dict get $point gm_gds]]
-} -result {2.734375e-06 43.75}
+} -result {3.663769e-06 23.1825}
+
+set span [file join $cases span]
+
+# t = ln(1.1) / ln(1.2499) = 0.427278, VGS 0.45 and 0.55 in the two columns
+test table-lookup-logvgs {VGS linear in log L, the other figures as powers of L} -body {
+    set point [ketch::table lookup sg13_lv_nmos mos_tt -L 0.11 -vds 0.6 -gmid 17 -dir $span]
+    set result {}
+    foreach key {vgs id_w gm_gds ft cgg_w} {
+        lappend result [format %.6g [dict get $point $key]]
+    }
+    set result
+} -result {0.492728 2.14661e-06 13.4469 2.97465e+10 1.08102e-15}
+
+test table-lookup-span {columns 1.2499 apart are used, 1.2501 apart are refused} -body {
+    set inside [ketch::table lookup sg13_lv_nmos mos_tt -L 0.1249 -vds 0.6 -gmid 17 -dir $span]
+    set column [ketch::table lookup sg13_lv_nmos mos_tt -L 0.15625 -vds 0.6 -gmid 17 -dir $span]
+    catch {ketch::table lookup sg13_lv_nmos mos_tt -L 0.125 -vds 0.6 -gmid 17 -dir $span} past
+    list [format %.6g [dict get $inside vgs]] [format %.6g [dict get $column vgs]] $past
+} -result {0.549677 0.55 {sg13_lv_nmos mos_tt: L = 0.125 um falls between the columns 0.12499 and 0.15625 um, too far apart to interpolate (ratio 1.2501, at most 1.25)}}
+
+test table-lookup-nonpositive {a figure taken in log that is zero in one column} -body {
+    ketch::table lookup sg13_lv_nmos mos_tt -L 0.105 -vds 0.6 -gmid 19 -dir [file join $cases nonpositive]
+} -returnCodes error -result {sg13_lv_nmos mos_tt: ft is not positive at L = 0.1 or 0.11 um (4e+10, 0), so it has no logarithm}
 
 test table-lookup-edges {exact edges of the table are inside} -body {
     set a [ketch::table lookup sg13_lv_nmos mos_tt -L 0.1 -vds 0.2 -gmid 20 -dir $good]
-    set b [ketch::table lookup sg13_lv_nmos mos_tt -L 0.3 -vds 0.6 -gmid 14 -dir $good]
+    set b [ketch::table lookup sg13_lv_nmos mos_tt -L 0.121 -vds 0.6 -gmid 14 -dir $good]
     list [format %.6g [dict get $a vgs]] [format %.6g [dict get $b vgs]]
 } -result {0.3 0.6}
 
@@ -297,13 +382,13 @@ test table-lookup-peak {the falling branch after the gm/ID peak} -body {
 foreach {name option value pattern} {
     vds-low   -vds  0.1999 {*VDS = 0.1999 V is outside the table (0.2 to 0.6 V)}
     vds-high  -vds  0.6001 {*VDS = 0.6001 V is outside the table (0.2 to 0.6 V)}
-    L-low     -L    0.0999 {*L = 0.0999 um is outside the table (0.1 to 0.3 um)}
-    L-high    -L    0.3001 {*L = 0.3001 um is outside the table (0.1 to 0.3 um)}
+    L-low     -L    0.0999 {*L = 0.0999 um is outside the table (0.1 to 0.121 um)}
+    L-high    -L    0.1211 {*L = 0.1211 um is outside the table (0.1 to 0.121 um)}
     gmid-high -gmid 20.01  {*gm/ID = 20.01 is above the weak-inversion maximum (20 at VGS = 0.3 V*}
     gmid-low  -gmid 13.99  {*gm/ID = 13.99 is below the least in the table (14 at VGS = 0.6 V*}
 } {
     test table-lookup-$name "just past the table: $option $value" -body {
-        set point [dict create -L 0.2 -vds 0.4 -gmid 17]
+        set point [dict create -L 0.11 -vds 0.4 -gmid 17]
         dict set point $option $value
         ketch::table lookup sg13_lv_nmos mos_tt {*}$point -dir $good
     } -returnCodes error -match glob -result "sg13_lv_nmos mos_tt: $pattern"

@@ -11,6 +11,12 @@ namespace eval ketch::table {
     variable extravds {0.05 0.1 0.2 1.2}
     variable sweep {0 1.2 0.01}
     variable fingers 4
+    variable logcolumns {id_w gm_gds ft cgg_w cgd_w gds_w}
+
+    # lookups interpolate only between L columns at most this ratio apart, because columns
+    # 1.3 apart already put ID/W 4.8% off a direct operating point against a 5% bound
+    variable span 1.25
+
     variable cache [dict create]
 
     namespace export build load lookup rppd cmim
@@ -754,6 +760,30 @@ proc ketch::table::invert {block gmid device corner length vds} {
     error "$device $corner: gm/ID = $gmid not found on the falling branch ($where)"
 }
 
+# between L columns VGS is linear in log L, and the other figures follow a power of L
+proc ketch::table::across {device corner length short long first second} {
+    variable columns
+    variable logcolumns
+    variable span
+    if {$long / double($short) > $span * (1 + 1e-9)} {
+        error "$device $corner: L = $length um falls between the columns $short and $long um, too far apart\
+            to interpolate (ratio [rounded [expr {$long / double($short)}]], at most $span)"
+    }
+    set t [expr {log($length / double($short)) / log($long / double($short))}]
+    set row {}
+    foreach name [dict get $columns mos] a $first b $second {
+        if {$name in $logcolumns} {
+            if {$a <= 0 || $b <= 0} {
+                error "$device $corner: $name is not positive at L = $short or $long um ([rounded $a], [rounded $b]), so it has no logarithm"
+            }
+            lappend row [expr {exp((1.0 - $t) * log($a) + $t * log($b))}]
+        } else {
+            lappend row [expr {(1.0 - $t) * $a + $t * $b}]
+        }
+    }
+    return $row
+}
+
 proc ketch::table::lookup {device corner args} {
     variable columns
     set settings [options lookup {-L "" -vds "" -gmid "" -dir ""} $args]
@@ -771,23 +801,29 @@ proc ketch::table::lookup {device corner args} {
     set vds [dict get $settings -vds]
     set gmid [dict get $settings -gmid]
 
-    set sum {}
-    foreach name [dict get $columns mos] {
-        lappend sum 0.0
-    }
-    foreach pickL [bracket [dict get $table lengths] $length L um $device $corner] {
-        lassign $pickL columnL weightL
+    # VDS linear inside each L column, then across the two L columns
+    set rows {}
+    set picks [bracket [dict get $table lengths] $length L um $device $corner]
+    foreach pickL $picks {
+        set columnL [lindex $pickL 0]
+        set sum {}
+        foreach name [dict get $columns mos] {
+            lappend sum 0.0
+        }
         foreach pickV [bracket [dict get $table drains] $vds VDS V $device $corner] {
-            lassign $pickV columnV weightV
+            lassign $pickV columnV weight
             set block [dict get $table blocks [list $columnL $columnV]]
             set row [invert $block $gmid $device $corner $columnL $columnV]
-            set weight [expr {$weightL * $weightV}]
             set next {}
             foreach total $sum value $row {
                 lappend next [expr {$total + $weight * $value}]
             }
             set sum $next
         }
+        lappend rows $sum
+    }
+    if {[llength $picks] == 2} {
+        set sum [across $device $corner $length [lindex $picks 0 0] [lindex $picks 1 0] {*}$rows]
     }
     set result [dict create]
     foreach name [dict get $columns mos] value $sum {
