@@ -471,13 +471,7 @@ test table-build-failed {a failed build leaves the existing table as it was} -se
     file mkdir [file join $plant tcl] [file join $plant tables]
     file copy [ketch::path tcl ketch] [file join $plant tcl ketch]
 
-    # deliberate test bug, planted in the copy only: its deck sweeps a source that does not exist
     set code [readfile [file join $plant tcl ketch table.tcl]]
-    set broken [string map {{.dc vg } {.dc vnosuch }} $code]
-    set f [open [file join $plant tcl ketch table.tcl] w]
-    puts -nonewline $f $broken
-    close $f
-
     set table [file join $plant tables sg13_lv_nmos.mos_tt.tsv]
     file copy [file join $good sg13_lv_nmos.mos_tt.tsv] $table
     set before [readfile $table]
@@ -495,6 +489,9 @@ test table-build-failed {a failed build leaves the existing table as it was} -se
     close $f
     set ::env(KETCH_BUILD) [file join $plant build]
 } -body {
+    exec /usr/bin/patch --batch --forward --fuzz=0 --no-backup-if-mismatch --reject-file=- \
+        [file join $plant tcl ketch table.tcl] [file join $cases nosuchsource.patch]
+    set broken [readfile [file join $plant tcl ketch table.tcl]]
     set output [exec [info nameofexecutable] [file join $plant build.tcl]]
     list [expr {$code ne $broken}] \
         [string match "failed: ngspice run sg13_lv_nmos.mos_tt failed (exit 1, 'Fatal error: *vnosuch*'): deck *, log *" $output] \
