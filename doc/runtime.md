@@ -6,12 +6,11 @@ Each figure below is wall time from one run on this project's development machin
 
 | part | command | cores | seconds |
 |---|---|---|---|
-| whole build from an empty build folder | `make build` | 2 | 13.4 |
-| tables, nmos and pmos at three corners, rppd and cap_cmim | `tclsh design/tables.tcl` | 2 | 7.4 to 9.1 |
-| tables, the same | `tclsh design/tables.tcl` | 8 | 1.9 to 2.2 |
+| whole build from an empty build folder | `make build` | 2 | 13.6 to 14.0 |
+| tables, nmos and pmos with nine L columns at three corners, rppd and cap_cmim | `make tables` | 2 | 11.2 to 12.2 |
 | stage-1 sizing and schematic | `tclsh design/lna.tcl` | 2 | 3.8 |
 | stage-1 layout in Magic | `make layout` (sizing included) | 2 | 4.5 |
-| tests | `make test` | 2 | 23.5 |
+| tests | `make test` | 2 | 13.6 to 16.2 |
 | whole CI on a clean clone with an empty HOME | `bash .ci/run` | 8 | 39.4 |
 
 ## Sign-off
