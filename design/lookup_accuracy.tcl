@@ -1,7 +1,10 @@
 # table lookups off the L grid against direct operating points at the returned VGS
 set here [file dirname [file dirname [file normalize [info script]]]]
 set settings [dict create -package [file join $here tcl] -tables [file join $here tables] \
-    -lengths {} -corners {mos_tt mos_ss mos_ff}]
+    -lengths {} -columns {} -span {} -corners {mos_tt mos_ss mos_ff}]
+if {[llength $argv] % 2} {
+    error "lookup_accuracy: options come in pairs, not '$argv'"
+}
 foreach {option value} $argv {
     if {![dict exists $settings $option]} {
         error "lookup_accuracy: unknown option $option, not one of [join [dict keys $settings] {, }]"
@@ -11,9 +14,23 @@ foreach {option value} $argv {
 lappend auto_path [dict get $settings -package]
 package require ketch
 
+# a wider span studies the refusal limit itself
+if {[dict get $settings -span] ne ""} {
+    set ketch::table::span [dict get $settings -span]
+}
+
+# tables of other L columns, built aside
+if {[llength [dict get $settings -columns]]} {
+    set dir [ketch::build accuracy tables]
+    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        ketch::table build -dev $device -L [dict get $settings -columns] -vds {0.3 0.6 0.9} \
+            -corners [dict get $settings -corners] -dir $dir
+    }
+    dict set settings -tables $dir
+}
+
 set gmids {sg13_lv_nmos {6 8 10 12 14 16 18 20} sg13_lv_pmos {4 5 6 7 8 9 10 11 12}}
 set drains {0.3 0.45 0.6 0.75 0.9}
-set temps {mos_tt 27 mos_ss 85 mos_ff -40}
 
 # off-grid lengths: six log-spaced points inside every interval of the table
 proc offgrid {columns} {
@@ -42,7 +59,7 @@ foreach device {sg13_lv_nmos sg13_lv_pmos} {
         }
         set name $device.$corner
         set deck "* lookup accuracy $device $corner\n[ketch::spice::models $corner]\n.option threads=1\n"
-        append deck ".temp [dict get $temps $corner]\n"
+        append deck ".temp [dict get $table meta temp]\n"
         set vectors {}
         set list {}
         set refused 0

@@ -310,6 +310,31 @@ foreach device {sg13_lv_nmos sg13_lv_pmos} {
     } -output "*done*" -match glob -result {}
 }
 
+set accuracy [file join $root design lookup_accuracy.tcl]
+
+test table-accuracy-script {the accuracy study at one length and corner} -body {
+    set output [exec [info nameofexecutable] $accuracy -lengths 0.19 -corners mos_tt]
+    set rows [regexp -all -line {^sg13_lv_[np]mos\s+mos_tt\s+4[05] points\s+0 refused\s+id_w} $output]
+    set within {}
+    foreach {figure bound} {id_w 5 gmid 5 ft 10} {
+        if {![regexp -line "^worst $figure +(\\S+)% at" $output -> error]} {
+            error "no worst $figure in:\n$output"
+        }
+        lappend within [expr {abs($error) < $bound}]
+    }
+    list $rows $within
+} -result {2 {1 1 1}}
+
+foreach {name arguments pattern} {
+    option  {-bogus 1}          {*unknown option -bogus*}
+    pairs   {-lengths}          {*options come in pairs*}
+    missing {-tables nowhere}   {*no table for sg13_lv_nmos at mos_tt:*nowhere/sg13_lv_nmos.mos_tt.tsv is missing*}
+} {
+    test table-accuracy-$name "the accuracy study refuses: $name" -body {
+        exec [info nameofexecutable] $accuracy {*}$arguments
+    } -returnCodes error -match glob -result $pattern
+}
+
 # lookup in hand-made tables
 
 set good [file join $cases good]

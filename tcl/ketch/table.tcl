@@ -13,8 +13,9 @@ namespace eval ketch::table {
     variable fingers 4
     variable logcolumns {id_w gm_gds ft cgg_w cgd_w gds_w}
 
-    # lookups interpolate only between L columns at most this ratio apart, because columns
-    # 1.3 apart already put ID/W 4.8% off a direct operating point against a 5% bound
+    # lookups interpolate only between L columns at most this ratio apart, because columns 1.3
+    # apart put ID/W 4.8% off a direct operating point against a 5% bound, and 1.41 apart 6.5%
+    # (tclsh design/lookup_accuracy.tcl -columns LIST -span 1.42)
     variable span 1.25
 
     variable cache [dict create]
