@@ -10,7 +10,7 @@ Each figure below is wall time from one run on this project's development machin
 | tables, nmos and pmos with nine L columns at three corners, rppd and cap_cmim | `make tables` | 2 | 11.2 to 12.2 |
 | stage-1 sizing and schematic | `tclsh design/lna.tcl` | 2 | 3.8 |
 | stage-1 layout in Magic | `make layout` (sizing included) | 2 | 4.5 |
-| tests | `make test` | 2 | 13.6 to 16.2 |
+| tests | `make test` | 2 | 13.3 to 16.2 |
 | whole CI on a clean clone with an empty HOME | `bash .ci/run` | 8 | 39.4 |
 
 ## Sign-off
