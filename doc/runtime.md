@@ -6,11 +6,11 @@ Each figure below is wall time from one run on this project's development machin
 
 | part | command | cores | seconds |
 |---|---|---|---|
-| whole build from an empty build folder | `make build` | 2 | 13.6 to 14.0 |
-| tables, nmos and pmos with nine L columns at three corners, rppd and cap_cmim | `make tables` | 2 | 11.2 to 12.2 |
-| stage-1 sizing and schematic | `tclsh design/lna.tcl` | 2 | 3.8 |
-| stage-1 layout in Magic | `make layout` (sizing included) | 2 | 4.5 |
-| tests | `make test` | 2 | 13.3 to 16.2 |
+| whole build from an empty build folder | `make build` | 2 | 13.6 |
+| tables, nmos and pmos with nine L columns at three corners, rppd and cap_cmim | `make tables` | 2 | 11.1 to 12.2 |
+| stage-1 sizing, placed and routed schematic, netlist | `make size` | 2 | 2.2 |
+| stage-1 layout in Magic | `make layout` (sizing included) | 2 | 2.7 |
+| tests | `make test` | 2 | 20.6 |
 | whole CI on a clean clone with an empty HOME | `bash .ci/run` | 8 | 39.4 |
 
 ## Sign-off
@@ -21,7 +21,7 @@ Each figure below is wall time from one run on this project's development machin
 | of which drc, as signoff reports it | | 2 | 9 to 10 |
 | of which lvs | | 2 | 1 to 4 |
 | of which pex | | 2 | 5 to 6 |
-| whole run | `signoff run signoff/lna.toml` | 2 | 9.7 |
+| whole run | `signoff run signoff/lna.toml` | 2 | 9.6 |
 
 The checks run side by side, so the parts add up to more than the whole.
 
