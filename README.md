@@ -47,7 +47,7 @@ The sizing reads the committed tables in tables/, so that a design does not move
 
 ## State
 
-Built so far: the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff with the rppd and cap_cmim tables, the stage-1 sizing with RF, and the stage-1 cell lna_stage1 as schematic and layout. The rest of the LNA and every specification row stand in signoff/pending with their reasons.
+Built so far: the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff with nine L columns from 0.13 to 0.52 um, the rppd and cap_cmim tables, the stage-1 sizing with RF, and the stage-1 cell lna_stage1 as a placed and wired schematic and as layout, extracted with wire resistance. The rest of the LNA and every specification row stand in signoff/pending with their reasons. doc/results.md holds the extracted wiring figures of stage 1.
 
 ## Tools
 
