@@ -1133,36 +1133,40 @@ proc ketch::emit::segments {net} {
 
     set wires {}
     foreach j [lsort -integer [dict keys $rows]] {
-        set start ""
-        set last ""
-        foreach i [lsort -integer [dict get $rows $j]] {
-            if {$start ne "" && ($i != $last || [dict exists $breaks $i,$j])} {
-                lappend wires [list [expr {$start * $grid}] [expr {$j * $grid}] [expr {$last * $grid}] [expr {$j * $grid}]]
-                set start ""
-            }
-            if {$start eq ""} {
-                set start $i
-            }
-            set last [expr {$i + 1}]
+        set steps [dict get $rows $j]
+        set cuts [lmap i $steps {if {[dict exists $breaks $i,$j]} {set i} else continue}]
+        foreach span [spans $steps $cuts] {
+            lassign $span start last
+            lappend wires [list [expr {$start * $grid}] [expr {$j * $grid}] [expr {$last * $grid}] [expr {$j * $grid}]]
         }
-        lappend wires [list [expr {$start * $grid}] [expr {$j * $grid}] [expr {$last * $grid}] [expr {$j * $grid}]]
     }
     foreach i [lsort -integer [dict keys $columns]] {
-        set start ""
-        set last ""
-        foreach j [lsort -integer [dict get $columns $i]] {
-            if {$start ne "" && ($j != $last || [dict exists $breaks $i,$j])} {
-                lappend wires [list [expr {$i * $grid}] [expr {$start * $grid}] [expr {$i * $grid}] [expr {$last * $grid}]]
-                set start ""
-            }
-            if {$start eq ""} {
-                set start $j
-            }
-            set last [expr {$j + 1}]
+        set steps [dict get $columns $i]
+        set cuts [lmap j $steps {if {[dict exists $breaks $i,$j]} {set j} else continue}]
+        foreach span [spans $steps $cuts] {
+            lassign $span start last
+            lappend wires [list [expr {$i * $grid}] [expr {$start * $grid}] [expr {$i * $grid}] [expr {$last * $grid}]]
         }
-        lappend wires [list [expr {$i * $grid}] [expr {$start * $grid}] [expr {$i * $grid}] [expr {$last * $grid}]]
     }
     return $wires
+}
+
+# runs of consecutive grid steps, a new run starting at each break
+proc ketch::emit::spans {steps breaks} {
+    set spans {}
+    set start ""
+    set last ""
+    foreach step [lsort -integer $steps] {
+        if {$start ne "" && ($step != $last || $step in $breaks)} {
+            lappend spans [list $start $last]
+            set start ""
+        }
+        if {$start eq ""} {
+            set start $step
+        }
+        set last [expr {$step + 1}]
+    }
+    lappend spans [list $start $last]
 }
 
 proc ketch::emit::heading {pin body} {
