@@ -8,14 +8,14 @@ package require ketch
 
 set cases [file join $root tests cases pex]
 
-proc resistance {name net model} {
-    set result [ketch::pex::resistance [ketch::pex::read [file join $::cases $name.spice]] $net $model]
+proc resistance {name net model {reference ""}} {
+    set result [ketch::pex::resistance [ketch::pex::read [file join $::cases $name.spice]] $net $model {*}$reference]
     list [format %.4f [dict get $result least]] [format %.4f [dict get $result greatest]] \
         [dict get $result terminals] [dict get $result farthest]
 }
 
-proc failure {name net model} {
-    catch {ketch::pex::resistance [ketch::pex::read [file join $::cases $name.spice]] $net $model} message
+proc failure {name net model {reference ""}} {
+    catch {ketch::pex::resistance [ketch::pex::read [file join $::cases $name.spice]] $net $model {*}$reference} message
     string map [list $::cases CASES] $message
 }
 
@@ -59,5 +59,29 @@ test pex-2.5 {a missing netlist fails} -body {
 test pex-2.6 {a model with no terminal on the net fails} -body {
     failure ladder in cap_cmim
 } -result {ketch::pex: no cap_cmim in CASES/ladder.spice has a terminal on net in}
+
+test pex-3.1 {a net without a port is measured from the one plate on it: 0.5 ohm to the near gate, 0.5 + 1 || 1 + 2 = 3 ohm to the far one} -body {
+    resistance plate g2 sg13_lv_pmos cap_cmim
+} -result {0.5000 3.0000 2 X3}
+
+test pex-3.2 {the plate case with the gates listed the other way round picks the other device} -body {
+    resistance plateswapped g2 sg13_lv_pmos cap_cmim
+} -result {0.5000 3.0000 2 X2}
+
+test pex-3.3 {a net without a port fails when no reference is given, rather than measuring from the node Magic named after it} -body {
+    failure plate g2 sg13_lv_pmos
+} -result {ketch::pex: net g2 is no port of the subcircuit in CASES/plate.spice; measure it from a device terminal}
+
+test pex-3.4 {a reference model with no terminal on the net fails} -body {
+    failure plate g2 sg13_lv_pmos rppd
+} -result {ketch::pex: net g2 in CASES/plate.spice has 0 terminals of rppd, where the reference must be exactly one}
+
+test pex-3.5 {a reference model with two terminals on the net fails} -body {
+    failure twoplates g2 sg13_lv_pmos cap_cmim
+} -result {ketch::pex: net g2 in CASES/twoplates.spice has 2 terminals of cap_cmim, where the reference must be exactly one}
+
+test pex-3.6 {a reference terminal on a piece of the net that no wire joins to the gates fails} -body {
+    failure plateisland g2 sg13_lv_pmos cap_cmim
+} -result {ketch::pex: the wires of net g2 in CASES/plateisland.spice do not all reach terminal g2__p of X1}
 
 cleanupTests

@@ -13,6 +13,7 @@ proc ketch::pex::read {file} {
     set resistors {}
     set capacitors {}
     set devices {}
+    set ports {}
     set number 0
     set inside 0
     foreach line [split $text \n] {
@@ -25,6 +26,7 @@ proc ketch::pex::read {file} {
         switch -glob -- $first {
             .subckt {
                 set inside 1
+                lappend ports {*}[lrange $words 2 end]
             }
             .ends {
                 set inside 0
@@ -64,7 +66,7 @@ proc ketch::pex::read {file} {
             error "ketch::pex: $file line $number is outside a subcircuit: $line"
         }
     }
-    dict create file $file resistors $resistors capacitors $capacitors devices $devices
+    dict create file $file ports $ports resistors $resistors capacitors $capacitors devices $devices
 }
 
 # the net of an extracted node: Magic names the pieces of net in as in__label0xt3
@@ -76,11 +78,39 @@ proc ketch::pex::netof {node} {
     string range $node 0 [expr {$cut - 1}]
 }
 
-# resistance from the port node of a net to every terminal that a device of the given
-# model has on it; returns least, greatest, the count and the device farthest away
-proc ketch::pex::resistance {data net model} {
+# resistance from the port node of a net, or from the one terminal that a device of the
+# reference model has on it, to every terminal that a device of the given model has on it;
+# returns least, greatest, the count and the device farthest away
+proc ketch::pex::resistance {data net model {reference ""}} {
     set file [dict get $data file]
-    set index [dict create $net 0]
+    if {$reference eq ""} {
+        if {$net ni [dict get $data ports]} {
+            error "ketch::pex: net $net is no port of the subcircuit in $file; measure it from a device terminal"
+        }
+        set origin $net
+        set from "port $net"
+        set reach "its port"
+    } else {
+        set found {}
+        foreach device [dict get $data devices] {
+            lassign $device name kind nodes
+            if {$kind ne $reference} {
+                continue
+            }
+            foreach node $nodes {
+                if {[netof $node] eq $net} {
+                    lappend found [list $name $node]
+                }
+            }
+        }
+        if {[llength $found] != 1} {
+            error "ketch::pex: net $net in $file has [llength $found] terminals of $reference, where the reference must be exactly one"
+        }
+        lassign [lindex $found 0] name origin
+        set from "terminal $origin of $name"
+        set reach $from
+    }
+    set index [dict create $origin 0]
     set wires {}
     foreach resistor [dict get $data resistors] {
         lassign $resistor a b value
@@ -114,7 +144,7 @@ proc ketch::pex::resistance {data net model} {
         foreach node $nodes {
             if {[netof $node] eq $net} {
                 if {![dict exists $index $node]} {
-                    error "ketch::pex: terminal $node of $name in $file has no wire to port $net"
+                    error "ketch::pex: terminal $node of $name in $file has no wire to $from"
                 }
                 lappend terminals [list $name $node]
             }
@@ -154,7 +184,7 @@ proc ketch::pex::resistance {data net model} {
         }
         incr column
     }
-    set rows [solve $rows $size $file $net]
+    set rows [solve $rows $size $file $net $reach]
 
     set least Inf
     set greatest -Inf
@@ -175,7 +205,7 @@ proc ketch::pex::resistance {data net model} {
 }
 
 # Gauss-Jordan elimination with partial pivoting on rows of [G | B]
-proc ketch::pex::solve {rows size file net} {
+proc ketch::pex::solve {rows size file net reach} {
     for {set k 0} {$k < $size} {incr k} {
         set pivot $k
         for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
@@ -184,7 +214,7 @@ proc ketch::pex::solve {rows size file net} {
             }
         }
         if {abs([lindex $rows $pivot $k]) < 1e-12} {
-            error "ketch::pex: the wires of net $net in $file do not all reach its port"
+            error "ketch::pex: the wires of net $net in $file do not all reach $reach"
         }
         if {$pivot != $k} {
             set swap [lindex $rows $k]
