@@ -139,6 +139,11 @@ proc layers {file names} {
     return $found
 }
 
+proc shift {rect x y} {
+    lassign $rect x1 y1 x2 y2
+    list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]
+}
+
 proc bbox {rects} {
     if {![llength $rects]} {
         error "no rectangles"
@@ -150,6 +155,50 @@ proc bbox {rects} {
         set box [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
     }
     return $box
+}
+
+# {cell x y} of each use of a cell whose name matches pattern, in um
+proc placed {file pattern} {
+    set found {}
+    set cell ""
+    foreach line [split [readfile $file] \n] {
+        regexp {^use (\S+)} $line -> cell
+        if {[string match $pattern $cell] && [regexp {^transform 1 0 (-?\d+) 0 1 (-?\d+)$} $line -> x y]} {
+            lappend found [list $cell [expr {$x * 0.005}] [expr {$y * 0.005}]]
+        }
+    }
+    return $found
+}
+
+# the via stack to the bottom plate of CC: the one cell of lna_stage1 that ends on metal5
+proc platestack {dir} {
+    set uses [placed [file join $dir lna_stage1.mag] lna_stage1_via_m*_m5]
+    if {[llength $uses] != 1} {
+        error "[llength $uses] stacks to metal5 in lna_stage1"
+    }
+    return [lindex $uses 0]
+}
+
+# cuts of a via layer within a window, fewest that the via area can hold: Magic draws each
+# array as one area and cuts 0.19 um squares into it 0.005 um in from its edge, at least
+# 0.22 um apart (0.29 um in large arrays)
+proc cuts {rects window} {
+    lassign $window wx1 wy1 wx2 wy2
+    set count 0
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set x1 [expr {max($x1, $wx1)}]
+        set y1 [expr {max($y1, $wy1)}]
+        set x2 [expr {min($x2, $wx2)}]
+        set y2 [expr {min($y2, $wy2)}]
+        if {$x2 <= $x1 || $y2 <= $y1} {
+            continue
+        }
+        set nx [expr {int(($x2 - $x1 - 0.01 + 0.29) / 0.48 + 1e-6)}]
+        set ny [expr {int(($y2 - $y1 - 0.01 + 0.29) / 0.48 + 1e-6)}]
+        incr count [expr {$nx * $ny}]
+    }
+    return $count
 }
 
 test layout-1.1 {package require ketch works in Magic batch mode} -setup {
@@ -181,7 +230,7 @@ test layout-2.2 {every subcell that lna_stage1 uses is written beside it} -body 
         }
     }
     list [lsort -unique $used] $missing
-} -result {{lna_stage1_CC lna_stage1_M1 lna_stage1_M2_M2R lna_stage1_RB lna_stage1_RF lna_stage1_via_m1_m2 lna_stage1_via_m2_m5 lna_stage1_via_m4_m6} {}}
+} -result {{lna_stage1_CC lna_stage1_M1 lna_stage1_M2_M2R lna_stage1_RB lna_stage1_RF lna_stage1_via_m1_m2 lna_stage1_via_m4_m5 lna_stage1_via_m4_m6} {}}
 
 test layout-2.3 {the rows hold every finger of the database and a dummy at each end} -body {
     set dir [file join $work stage1 mag]
@@ -375,6 +424,36 @@ test layout-6.4 {both ends of RF reach metal2 through a via array beside the hea
     }
     list [llength $ends] [format %.2f [expr {($vx2 - $vx1) * ($vy2 - $vy1)}]] $on
 } -result {2 2.69 {1 1}}
+
+test layout-6.6 {g2 runs as a bus from the stack at the bottom plate of CC past the last finger of M2 as wide as its length asks, metal3 and metal4 held 0.5 um off the row} -body {
+    set dir [file join $work stage1 mag]
+    set file [file join $dir lna_stage1.mag]
+    lassign [platestack $dir] - x y
+    lassign [label $file vdd] - - - end -
+    lassign [bbox [rects [file join $dir lna_stage1_M2_M2R.mag] pmos]] - - far -
+
+    # the same rule as the input bus, from the centre of the stack to the end of the rail
+    set length [expr {$end - $x}]
+    set needed [expr {($length / 0.5 + 2 * 0.5 / 0.088) / (3 / 0.088)}]
+    set y1 [expr {$y - $needed / 2.0}]
+    set y2 [expr {$y + $needed / 2.0}]
+    list [expr {$far < $end}] \
+        [llength [gaps [layers $file {metal2 via1 via2}] $x $end $y1 $y2]] \
+        [llength [gaps [layers $file {metal3 via2 via3}] $x $end $y1 [expr {$y2 - 0.5}]]] \
+        [llength [gaps [layers $file {metal4 via3}] $x $end $y1 [expr {$y2 - 0.5}]]]
+} -result {1 0 0 0}
+
+test layout-6.7 {the bottom plate of CC reaches the metal2 of g2 through more than one cut on each via level within its stack} -body {
+    set dir [file join $work stage1 mag]
+    set file [file join $dir lna_stage1.mag]
+    lassign [platestack $dir] cell x y
+    set stack [file join $dir $cell.mag]
+    set window [shift [bbox [layers $stack {metal2 metal3 metal4 metal5 via2 via3 via4}]] $x $y]
+    lmap layer {via2 via3 via4} {
+        set rects [concat [rects $file $layer] [lmap rect [rects $stack $layer] {shift $rect $x $y}]]
+        expr {[cuts $rects $window] > 1}
+    }
+} -result {1 1 1}
 
 test layout-7.1 {a ptap ring encloses M1, closed on four sides, its metal1 joined to the vss rail} -body {
     set file [file join $work stage1 mag lna_stage1.mag]

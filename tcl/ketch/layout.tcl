@@ -43,6 +43,7 @@ namespace eval ketch::layout {
         headcuts {4 4}
         headgap 0.3
         stackcuts {8 4}
+        platecuts 10
     }
 
     # ohms per square at the typical corner, as the kit's Magic extraction rules give them
@@ -446,6 +447,21 @@ proc ketch::layout::rfnets {devices} {
     list [dict get $devices RF p] [dict get $devices RF n]
 }
 
+# nets that carry the input signal and are drawn as buses: the ends of RF and, with
+# current reuse, both plates of the coupling capacitor CC
+proc ketch::layout::busnets {devices} {
+    set nets [rfnets $devices]
+    if {[dict exists $devices CC]} {
+        foreach plate {p n} {
+            set net [dict get $devices CC $plate]
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
 # contact i of a row, and the centre of finger j
 proc ketch::layout::contactx {row i} {
     expr {[dict get $row x0] + $i * [dict get $row pitch]}
@@ -456,7 +472,7 @@ proc ketch::layout::fingerx {row j} {
 }
 
 # arm levels of a row: the first gate net next to the gate contacts;
-# an RF net is drawn as a bus, the others as arms, with the arm gap between
+# a bus net is drawn as a bus, the others as arms, with the arm gap between
 proc ketch::layout::levels {row y} {
     set space [expr {[size armpitch] - [size arm]}]
     set gap [size padgap]
@@ -479,7 +495,7 @@ proc ketch::layout::levels {row y} {
 }
 
 proc ketch::layout::armwidth {row net} {
-    if {[dict exists $row rfnets] && $net in [dict get $row rfnets]} {
+    if {[dict exists $row busnets] && $net in [dict get $row busnets]} {
         return [dict get $row buswidth]
     }
     size arm
@@ -743,7 +759,7 @@ proc ketch::layout::cell {name dir} {
             }
             lappend placed $device
         }
-        lappend rows [dict merge [row $name $names $devices] [dict create rfnets [rfnets $devices]]]
+        lappend rows [dict merge [row $name $names $devices] [dict create rfnets [rfnets $devices] busnets [busnets $devices]]]
     }
     if {[llength $rows] < 1 || [llength $rows] > 2} {
         error "ketch::layout: $name has [llength $rows] rows; the layout stacks one or two"
@@ -767,7 +783,7 @@ proc ketch::layout::cell {name dir} {
     foreach part $passives {
         lappend cells ${name}_[dict get $part name]
     }
-    lappend cells ${name}_via_m2_m5 ${name}_via_m2_m6 ${name}_via_m4_m6 ${name}_via_m1_m2
+    lappend cells ${name}_via_m2_m5 ${name}_via_m2_m6 ${name}_via_m4_m5 ${name}_via_m4_m6 ${name}_via_m1_m2
 
     set here [pwd]
     cd $dir
@@ -775,32 +791,32 @@ proc ketch::layout::cell {name dir} {
         foreach cellname $cells {
             file delete -force $cellname.mag
         }
-        set base [dict create name $name ports [dict get $cell ports] rfnets [rfnets $devices]]
+        set base [dict create name $name ports [dict get $cell ports] rfnets [rfnets $devices] busnets [busnets $devices]]
         drawparts base $rows $passives
 
-        # a trial cell gives each bus its length, which sets its width in the cell itself;
-        # nothing placed across the rows depends on that width
+        # trial cells give each bus its length, which sets its width; the width moves the
+        # rows apart and with them the capacitor's stacks, which can change the lengths, so
+        # trials go on until the buses ask for the width they were drawn with
         set width [size bus]
-        foreach pass {trial final} {
-            set plan [dict merge $base [dict create pass $pass]]
-            dict set plan rows [lmap row [dict get $base rows] {dict merge $row [dict create buswidth $width]}]
-            newcell [expr {$pass eq "trial" ? "${name}_trial" : $name}]
-            stackrows plan
-            drainstraps plan
-            resistors plan
-            capacitors plan
-            extendarms plan
-            labels plan
-            if {![dict exists $plan buses]} {
-                dict set plan buses {}
+        set trials 0
+        while 1 {
+            set plan [drawplan $base trial $width ${name}_trial]
+            cellname delete ${name}_trial
+            incr trials
+            set asked [size bus]
+            foreach bus [dict values [dict get $plan buses]] {
+                set asked [expr {max($asked, [buswidth [dict get $bus length]])}]
             }
-            if {$pass eq "trial"} {
-                foreach bus [dict values [dict get $plan buses]] {
-                    set width [expr {max($width, [buswidth [dict get $bus length]])}]
-                }
+            if {abs($asked - $width) < 1e-6} {
+                break
             }
+            if {$trials == 4} {
+                set width [expr {max($width, $asked)}]
+                break
+            }
+            set width $asked
         }
-        cellname delete ${name}_trial
+        set plan [drawplan $base final $width $name]
         foreach {net bus} [dict get $plan buses] {
             puts "ketch layout: bus $net of $name, [format %.2f [dict get $bus length]] um long and [format %.2f $width] um wide, [format %.3f [dict get $bus ohms]] ohm end to end"
         }
@@ -813,6 +829,23 @@ proc ketch::layout::cell {name dir} {
         cd $here
     }
     return [file join $dir $name.mag]
+}
+
+# one drawing of the cell with every bus of the given width
+proc ketch::layout::drawplan {base pass width cellname} {
+    set plan [dict merge $base [dict create pass $pass]]
+    dict set plan rows [lmap row [dict get $base rows] {dict merge $row [dict create buswidth $width]}]
+    newcell $cellname
+    stackrows plan
+    drainstraps plan
+    resistors plan
+    capacitors plan
+    extendarms plan
+    labels plan
+    if {![dict exists $plan buses]} {
+        dict set plan buses {}
+    }
+    return $plan
 }
 
 # generator cells: rows with their gates on the side facing the other row
@@ -829,6 +862,7 @@ proc ketch::layout::drawparts {planname rows passives} {
     set parts {}
     set stacks {}
     set rfnets [dict get $plan rfnets]
+    set busnets [dict get $plan busnets]
     foreach part $passives {
         set cellname ${name}_[dict get $part name]
         if {[dict get $part kind] eq "resistor"} {
@@ -840,15 +874,20 @@ proc ketch::layout::drawparts {planname rows passives} {
             continue
         }
         lappend parts [drawcap $cellname $part]
-        if {[dict get $part p] in $rfnets} {
+        set cuts [size stackcuts]
+        if {[dict get $part p] in $busnets} {
             if {![dict exists $stacks bus]} {
-                set cuts [size stackcuts]
                 dict set stacks bus [drawstack ${name}_via_m4_m6 metal4 metal6 $cuts $cuts]
             }
         } elseif {![dict exists $stacks metal6]} {
             dict set stacks metal6 [drawstack ${name}_via_m2_m6 metal2 metal6]
         }
-        if {![dict exists $stacks metal5]} {
+        if {[dict get $part n] in $busnets} {
+            if {![dict exists $stacks plate]} {
+                set cuts [size platecuts]
+                dict set stacks plate [drawstack ${name}_via_m4_m5 metal4 metal5 $cuts $cuts]
+            }
+        } elseif {![dict exists $stacks metal5]} {
             dict set stacks metal5 [drawstack ${name}_via_m2_m5 metal2 metal5]
         }
     }
@@ -1080,7 +1119,8 @@ proc ketch::layout::addend {planname net rect} {
 }
 
 # capacitors left of the resistors, each plate tied by a via stack to the arm of its net,
-# the top plate's stack nearer the rows
+# the top plate's stack nearer the rows unless the two share a column; a bus net takes a
+# stack of via arrays from its metal4 and a tab as wide as the stack
 proc ketch::layout::capacitors {planname} {
     upvar 1 $planname plan
     set name [dict get $plan name]
@@ -1096,20 +1136,36 @@ proc ketch::layout::capacitors {planname} {
                 error "ketch::layout: capacitor $cap of $name ends on $net, which is no gate arm; the layout joins capacitors to gate arms only"
             }
         }
-        set top [expr {$p in [dict get $plan rfnets] ? "bus" : "metal6"}]
+        set top [expr {$p in [dict get $plan busnets] ? "bus" : "metal6"}]
+        set bottom [expr {$n in [dict get $plan busnets] ? "plate" : "metal5"}]
         set ys {}
-        set tabs {}
-        foreach net [list $p $n] stack [list $top metal5] {
+        set spans {}
+        foreach net [list $p $n] stack [list $top $bottom] {
             lassign [centre [dict get $arms $net]] - ay
             set ay [snap $ay]
             lappend ys $ay
+            lassign [dict get $stacks $stack outline] - sy1 - sy2
+            lappend spans [list [expr {$ay + $sy1}] [expr {$ay + $sy2}]]
+        }
+
+        # the two stacks share a column, right sides level, when they lie a column gap
+        # apart, else the bottom plate's stack goes left of the other
+        lassign [lsort -real -index 0 $spans] lower upper
+        set shared [expr {[lindex $lower 1] + [size column] <= [lindex $upper 0]}]
+        set tabs {}
+        set start [dict get $plan left]
+        foreach net [list $p $n] stack [list $top $bottom] ay $ys {
             set via [dict get $stacks $stack]
             lassign [dict get $via outline] sx1 - sx2 -
-            set sx [snap [expr {[dict get $plan left] - [size column] - $sx2}]]
+            if {$shared} {
+                set sx [snap [expr {$start - [size column] - $sx2}]]
+            } else {
+                set sx [snap [expr {[dict get $plan left] - [size column] - $sx2}]]
+            }
             place [dict get $via cell] $sx $ay
             dict set plan reach $net [expr {min([dict get $plan reach $net], $sx)}]
             dict set tabs $net [list $sx $ay [dict get $via head]]
-            dict set plan left [expr {$sx + $sx1}]
+            dict set plan left [expr {min([dict get $plan left], $sx + $sx1)}]
         }
 
         # bottom of the capacitor level with the rest, unless its plates would miss an arm
@@ -1118,8 +1174,11 @@ proc ketch::layout::capacitors {planname} {
         set x [snap [expr {[dict get $plan left] - [size column] - $ox2}]]
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
-        lassign [dict get $stacks $top head] - hy1 - hy2
-        set margin [expr {($hy2 - $hy1) / 2.0 + [size tab]}]
+        set margin 0.0
+        foreach stack [list $top $bottom] {
+            lassign [dict get $stacks $stack head] - hy1 - hy2
+            set margin [expr {max($margin, ($hy2 - $hy1) / 2.0 + [size tab])}]
+        }
         set y [snap [expr {[lindex [dict get $plan outline] 1] - $oy1}]]
         if {$low < $y + $ty1 + $margin || $high > $y + $ty2 - $margin} {
             set y [snap [expr {($low + $high) / 2.0 - ($ty1 + $ty2) / 2.0}]]
@@ -1133,9 +1192,14 @@ proc ketch::layout::capacitors {planname} {
         lassign [dict get $tabs $p] sx sy head
         lassign [shift $head $sx $sy] - hy1 hx2 hy2
         fill m6 [expr {$x + $tx2 - [size platein]}] $hy1 $hx2 $hy2
-        lassign [dict get $tabs $n] sx sy
-        set tab [expr {[size tab] / 2.0}]
-        fill m5 [expr {$x + $ox2 - [size platein]}] [expr {$sy - $tab}] $sx [expr {$sy + $tab}]
+        lassign [dict get $tabs $n] sx sy head
+        if {$bottom eq "plate"} {
+            lassign [shift $head $sx $sy] - hy1 hx2 hy2
+            fill m5 [expr {$x + $ox2 - [size platein]}] $hy1 $hx2 $hy2
+        } else {
+            set tab [expr {[size tab] / 2.0}]
+            fill m5 [expr {$x + $ox2 - [size platein]}] [expr {$sy - $tab}] $sx [expr {$sy + $tab}]
+        }
         dict set plan left [expr {$x + $ox1}]
         dict set plan outline [union [dict get $plan outline] [shift [dict get $part outline] $x $y]]
     }
@@ -1149,7 +1213,7 @@ proc ketch::layout::extendarms {planname} {
         lset rect 0 [expr {min([lindex $rect 0], [dict get $plan reach $net])}]
         dict set arms $net $rect
         fill m2 {*}$rect
-        if {$net in [dict get $plan rfnets]} {
+        if {$net in [dict get $plan busnets]} {
             bus plan $net $rect
         }
     }
@@ -1162,7 +1226,7 @@ proc ketch::layout::extendarms {planname} {
     }
 }
 
-# metal3 and metal4 over an RF bus, held back from the side that faces the drains of its
+# metal3 and metal4 over a bus, held back from the side that faces the drains of its
 # row, because a drain there (n1) has the stage gain and would multiply the coupling
 proc ketch::layout::bus {planname net rect} {
     upvar 1 $planname plan
