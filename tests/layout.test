@@ -172,7 +172,7 @@ proc placed {file pattern} {
 
 # the via stack to the bottom plate of CC: the one cell of lna_stage1 that ends on metal5
 proc platestack {dir} {
-    set uses [placed [file join $dir lna_stage1.mag] lna_stage1_via_m*_m5]
+    set uses [placed [file join $dir lna_stage1.mag] lna_stage1_*_m5]
     if {[llength $uses] != 1} {
         error "[llength $uses] stacks to metal5 in lna_stage1"
     }
@@ -230,7 +230,7 @@ test layout-2.2 {every subcell that lna_stage1 uses is written beside it} -body 
         }
     }
     list [lsort -unique $used] $missing
-} -result {{lna_stage1_CC lna_stage1_M1 lna_stage1_M2_M2R lna_stage1_RB lna_stage1_RF lna_stage1_via_m1_m2 lna_stage1_via_m4_m5 lna_stage1_via_m4_m6} {}}
+} -result {{lna_stage1_CC lna_stage1_M1 lna_stage1_M2_M2R lna_stage1_RB lna_stage1_RF lna_stage1_arrays_m2_m5 lna_stage1_via_m1_m2 lna_stage1_via_m4_m6} {}}
 
 test layout-2.3 {the rows hold every finger of the database and a dummy at each end} -body {
     set dir [file join $work stage1 mag]
@@ -443,7 +443,7 @@ test layout-6.6 {g2 runs as a bus from the stack at the bottom plate of CC past 
         [llength [gaps [layers $file {metal4 via3}] $x $end $y1 [expr {$y2 - 0.5}]]]
 } -result {1 0 0 0}
 
-test layout-6.7 {the bottom plate of CC reaches the metal2 of g2 through more than one cut on each via level within its stack} -body {
+test layout-6.7 {the bottom plate of CC reaches the metal2 of g2 through more than one cut on every via level of its stack} -body {
     set dir [file join $work stage1 mag]
     set file [file join $dir lna_stage1.mag]
     lassign [platestack $dir] cell x y

@@ -44,6 +44,7 @@ namespace eval ketch::layout {
         headgap 0.3
         stackcuts {8 4}
         platecuts 10
+        arraygap 0.3
     }
 
     # ohms per square at the typical corner, as the kit's Magic extraction rules give them
@@ -783,7 +784,7 @@ proc ketch::layout::cell {name dir} {
     foreach part $passives {
         lappend cells ${name}_[dict get $part name]
     }
-    lappend cells ${name}_via_m2_m5 ${name}_via_m2_m6 ${name}_via_m4_m5 ${name}_via_m4_m6 ${name}_via_m1_m2
+    lappend cells ${name}_via_m2_m5 ${name}_via_m2_m6 ${name}_arrays_m2_m5 ${name}_via_m4_m6 ${name}_via_m1_m2
 
     set here [pwd]
     cd $dir
@@ -885,7 +886,7 @@ proc ketch::layout::drawparts {planname rows passives} {
         if {[dict get $part n] in $busnets} {
             if {![dict exists $stacks plate]} {
                 set cuts [size platecuts]
-                dict set stacks plate [drawstack ${name}_via_m4_m5 metal4 metal5 $cuts $cuts]
+                dict set stacks plate [drawstack ${name}_arrays_m2_m5 metal2 metal5 $cuts $cuts]
             }
         } elseif {![dict exists $stacks metal5]} {
             dict set stacks metal5 [drawstack ${name}_via_m2_m5 metal2 metal5]
@@ -1120,7 +1121,7 @@ proc ketch::layout::addend {planname net rect} {
 
 # capacitors left of the resistors, each plate tied by a via stack to the arm of its net,
 # the top plate's stack nearer the rows unless the two share a column; a bus net takes a
-# stack of via arrays from its metal4 and a tab as wide as the stack
+# stack of via arrays and a tab as wide as the stack
 proc ketch::layout::capacitors {planname} {
     upvar 1 $planname plan
     set name [dict get $plan name]
@@ -1166,6 +1167,9 @@ proc ketch::layout::capacitors {planname} {
             dict set plan reach $net [expr {min([dict get $plan reach $net], $sx)}]
             dict set tabs $net [list $sx $ay [dict get $via head]]
             dict set plan left [expr {min([dict get $plan left], $sx + $sx1)}]
+            if {$stack eq "plate"} {
+                dict set plan arraystart $net [expr {$sx + $sx2 + [size arraygap]}]
+            }
         }
 
         # bottom of the capacitor level with the rest, unless its plates would miss an arm
@@ -1245,9 +1249,15 @@ proc ketch::layout::bus {planname net rect} {
     }
     lassign $strap sx1 sy1 sx2 sy2
     set inner [size viainset]
+
+    # the arrays start clear of a stack's own, because the cut grids of two cells do not line up
+    set vx1 [expr {$sx1 + $inner}]
+    if {[dict exists $plan arraystart $net]} {
+        set vx1 [expr {max($vx1, [dict get $plan arraystart $net])}]
+    }
     foreach layer {m3 m4} cut {via2 via3} {
         fill $layer {*}$strap
-        fill $cut [expr {$sx1 + $inner}] [expr {$sy1 + $inner}] [expr {$sx2 - $inner}] [expr {$sy2 - $inner}]
+        fill $cut $vx1 [expr {$sy1 + $inner}] [expr {$sx2 - $inner}] [expr {$sy2 - $inner}]
     }
 
     set length [expr {$x2 - $x1}]
