@@ -2,11 +2,13 @@
 
 The input net of lna_stage1 (the gates of M1, the head of RF, the top plate of CC and the port in) is drawn as a bus between the two rows. The bus is Metal2 over its whole width with Metal3 and Metal4 above it, held 0.5 um back from the M1 row because the drains there are on n1 and carry the stage gain. Via arrays join the three metals along the whole length. The port label in is a square at the left end of the bus, where the input arrives and where an 8 by 8 via stack from Metal4 to TopMetal1 (4 by 4 TopVia1 cuts) reaches the top plate of CC. Each end of RF reaches Metal2 through its own two Via1 cuts and an array of 4 by 4 cuts beside the head, and the port n3 is labelled on the array at the tail.
 
+With current reuse the input also reaches the gates of M2 through CC, on the net g2, which is drawn the same way. The arm of g2 along the gates of M2 is a bus of the same structure, with Metal3 and Metal4 held 0.5 um back from the M2 row, whose drains are also on n1. At its left end a stack of 10 by 10 cuts on every level from Metal2 to Metal5 (Via2, Via3 and Via4) meets a Metal5 tab as tall as the stack, which runs into the bottom plate of CC. The via arrays of the bus start 0.3 um clear of the stack, because the cut grids of two cells do not line up. The stacks of both plates of CC stand in one column, their right sides level, when they lie at least 1 um apart in height, so that CC stays as close to the rows as the wider stack allows.
+
 The layout sets the bus width from its drawn length L, so that Metal2 of width W and Metal3 and Metal4 of width W - 0.5 um stay within 0.5 ohm end to end at 0.088 ohm per square:
 
 W = (L / 0.5 + 2 x 0.5 / 0.088) / (3 / 0.088), rounded up to 0.05 um
 
-For lna_stage1 the bus is 39.19 um long and 2.65 um wide, with 0.496 ohm end to end (Magic's log, `make layout`). The other 0.5 ohm of the 1 ohm budget is left for the vias and the short metal1 at the gates.
+Both buses take the width of the longer one. The width is found from trial cells, drawn again until the buses ask for the width they were drawn with, because a wider bus moves the rows apart and with them the stacks of CC, which can change the lengths. For lna_stage1 the input bus is 39.19 um long and 2.65 um wide, with 0.496 ohm end to end, and the g2 bus is 35.02 um long, with 0.443 ohm (Magic's log, `make layout`). The other 0.5 ohm of the 1 ohm budget is left for the vias, the short metal1 at the gates and, on g2, the plate of CC.
 
 A ring of ptap on vss, 0.6 um wide, encloses the M1 row, its rail and the bus above it, 0.8 um away from the rail ends and from the bus. Its bottom side lies along the underside of the vss rail, and its metal1 joins the rail along that side and at both rail ends. The row keeps its own taps under the rail.
 
@@ -44,7 +46,32 @@ git checkout tcl/ketch/layout.tcl
 
 drc, lvs and pex pass on lna_stage1 both before and after. The area grows from 2287.5 to 2541.1 um^2.
 
+The change to g2 described below leaves every figure of this table as it is, to the two decimals shown. The top plate of CC moves from 0.652 to 0.648 ohm, because CC now sits 0.89 um closer to the rows.
+
 The hand checks below place Magic's port node at the centre of the label. The old label covered the whole 0.3 um arm, so the figures before are taken from the middle of the arm, about 18 um from its left end. Taken from the left end, where the port now is, the old arm alone was 37 um on 0.3 um Metal2, about 123 squares or 10.8 ohm, which is the figure of finding T5 (design review of the architecture, Later rounds).
+
+## Series resistance of g2
+
+The net g2 has no port, so its figures are taken from the terminal of CC on g2 (its bottom plate), which Magic places at the centre of the capacitor. `tclsh design/wires.tcl` solves the network of g2 with that node as reference for the 32 gate terminals of M2. The poly contact of each finger is 15.0 ohm, as on M1.
+
+| path | before, extracted | after, extracted | device contacts | wiring before | wiring after |
+|---|---|---|---|---|---|
+| CC bottom plate to the farthest gate of M2 | 52.82 ohm | 15.81 ohm | 15.0 ohm | 37.82 ohm | 0.81 ohm |
+| CC bottom plate to the nearest gate of M2 | 49.53 ohm | 15.62 ohm | 15.0 ohm | 34.53 ohm | 0.62 ohm |
+
+The figures after the change come from the same three commands as above on the present layout code. The figures before come from the layout code of commit 96059e0, with the present design/wires.tcl:
+
+```
+git show 96059e0:tcl/ketch/layout.tcl > tcl/ketch/layout.tcl
+make layout
+signoff run signoff/lna.toml --only drc,lvs,pex
+make wires
+git checkout tcl/ketch/layout.tcl
+```
+
+drc, lvs and pex pass on lna_stage1 both before and after. The area goes from 2541.1 to 2512.6 um^2, because the two stacks of CC now share a column.
+
+The wiring of g2 reaches the output through gm2 and is referred to the input by the signal transconductance, so it stands in series with the source as R (gm2 / gm_signal)^2. With gm2 = 15.1 mS and gm_signal = 40.6 mS at tt the factor is 0.138, and the 34.5 to 37.8 ohm of wiring before the change stood for about 5 ohm, about 0.1 on the noise factor, where NF at ss is the binding figure of the core (design review of the architecture, Later rounds, T10). The 0.62 to 0.81 ohm after the change stands for about 0.1 ohm, 0.002 on the noise factor.
 
 ## Hand check
 
@@ -60,21 +87,53 @@ The path before the change from in to the top plate of CC is counted by hand aga
 
 The sum is within 0.2% of the extraction. Metal2 at twice its sheet resistance would give 40.0 ohm, and the same check from the label centre to the RF head (43.4 squares of Metal2, 4.5 ohm for two Via1 cuts and 5.0 ohm of poly contacts, 13.32 ohm against 13.33 ohm extracted) agrees as closely.
 
+The path before the change from the bottom plate of CC to the farthest gate of M2 is counted the same way against the extracted 52.82 ohm. The far gate segment is the last 16 fingers of M2, where the arm runs beside a metal1 strip over the gate contacts, 0.66 um tall, and the two carry the current side by side.
+
+| part | count | value | ohm |
+|---|---|---|---|
+| Metal5 plate, from its centre to its edge (15.3 um along, 30.6 um across) | 0.5 squares | 0.088 ohm per square | 0.04 |
+| Metal5 tab, 0.6 um wide, from the plate edge (x = -29.03 um) to the stack (x = -27.67 um) | 2.3 squares | 0.088 ohm per square | 0.20 |
+| Via4, Via3 and Via2, one cut each | 3 cuts | 9 ohm a cut | 27.0 |
+| Metal2 arm, 0.3 um wide, from the stack to the far gate segment (x = 0.69 um) | 94.5 squares | 0.088 ohm per square | 8.32 |
+| far gate segment to the farthest gate (x = 8.42 um), the arm (25.8 squares, 2.27 ohm) beside the metal1 strip (11.7 squares at 0.110 ohm, 1.29 ohm) | 7.73 um | in parallel | 0.82 |
+| poly contact of the gate finger | 1 cut | 15.0 ohm | 15.0 |
+| sum | | | 51.38 |
+
+The sum is 2.7% under the extraction. The count leaves out the row of 19 Via1 cuts that joins the arm to the strip (0.47 ohm for the whole row) and the crowding where the plate's current enters the 0.6 um tab. Twice the cut resistance would give about 79 ohm, and twice the sheet resistance of Metal2 about 60 ohm.
+
+After the change the same count gives 0.66 to 0.84 ohm of wiring to the farthest gate against 0.81 ohm extracted: 0.04 ohm of plate, 0.02 ohm of tab (1.05 um at 4.52 um wide), 0.09 ohm for the 100 Via4 cuts, up to 0.18 ohm for the Via3 and Via2 arrays of the stack (none where the current stays on Metal4 and Metal3), 0.32 ohm for 25.52 um of the three strips (6.95 um of metal side by side), 0.07 ohm along the far segment with its metal1 and 0.11 ohm for the Via1 array of 80 cuts under it.
+
 ## Wiring capacitance of the input
 
-The wiring capacitance of in by the net on the other side, from the same runs of `tclsh design/wires.tcl`:
+The wiring capacitance of in by the net on the other side, from the same runs of `tclsh design/wires.tcl`, and in the last column with g2 drawn as a bus:
 
-| other net | before | after |
-|---|---|---|
-| vss | 13.38 fF | 21.52 fF |
-| n1 | 5.71 fF | 7.55 fF |
-| g2 | 2.64 fF | 2.61 fF |
-| pb | 1.53 fF | 0.68 fF |
-| n3 | 0.04 fF | 0.19 fF |
-| vdd and two floating pieces | 0.13 fF | 0.15 fF |
-| total | 23.42 fF | 32.70 fF |
+| other net | before | after | with the g2 bus |
+|---|---|---|---|
+| vss | 13.38 fF | 21.52 fF | 20.52 fF |
+| n1 | 5.71 fF | 7.55 fF | 7.31 fF |
+| g2 | 2.64 fF | 2.61 fF | 3.87 fF |
+| pb | 1.53 fF | 0.68 fF | 0.68 fF |
+| n3 | 0.04 fF | 0.19 fF | 0.19 fF |
+| vdd and two floating pieces | 0.13 fF | 0.15 fF | 0.11 fF |
+| total | 23.42 fF | 32.70 fF | 32.68 fF |
 
-The change adds 9.3 fF to the 590 fF that the stage-1 input sees, most of it to vss from the wider Metal2 and the metal1 over the gate contacts. The 1.8 fF added to n1 lies across M1 from gate to drain and is multiplied by the stage-1 gain, which is 13.7 at 0.3 GHz with n1 unloaded (design review of the architecture, Later rounds, T1), so it stands for about 27 fF of open-loop input capacitance. Most of it comes from the Metal3 and Metal4 strips of the bus, which run 27 um along the Metal3 drain strap of M1 at 1.03 um. A trial build of a 2.8 um bus gave 7.55 fF to n1 with the strips and 6.16 fF without them (same commands). Another trial build with `businset 1.0` in tcl/ketch/layout.tcl and the same commands needed a 3.0 um bus and cut the coupling to n1 by only 0.35 fF, so the strips stay 0.5 um back. signoff's lna_stage1.wiring_fF for the whole cell goes from 91.3 to 102.7 fF.
+The change adds 9.3 fF to the 590 fF that the stage-1 input sees, most of it to vss from the wider Metal2 and the metal1 over the gate contacts. The 1.8 fF added to n1 lies across M1 from gate to drain and is multiplied by the stage-1 gain, which is 13.7 at 0.3 GHz with n1 unloaded (design review of the architecture, Later rounds, T1), so it stands for about 27 fF of open-loop input capacitance. Most of it comes from the Metal3 and Metal4 strips of the bus, which run 27 um along the Metal3 drain strap of M1 at 1.03 um. A trial build of a 2.8 um bus gave 7.55 fF to n1 with the strips and 6.16 fF without them (same commands). Another trial build with `businset 1.0` in tcl/ketch/layout.tcl and the same commands needed a 3.0 um bus and cut the coupling to n1 by only 0.35 fF, so the strips stay 0.5 um back. signoff's lna_stage1.wiring_fF for the whole cell goes from 91.3 to 102.7 fF, and to 110.2 fF with the g2 bus (`signoff run signoff/lna.toml`). The g2 bus takes 0.24 fF of in's coupling to n1 and 1.0 fF of its coupling to vss, and adds 1.26 fF between in and g2, which lies across CC.
+
+## Wiring capacitance of g2
+
+The wiring capacitance of g2 by the net on the other side, from the runs of `tclsh design/wires.tcl` given under Series resistance of g2:
+
+| other net | before | after | added |
+|---|---|---|---|
+| vss | 14.14 fF | 19.20 fF | 5.06 fF |
+| in | 2.61 fF | 3.87 fF | 1.26 fF |
+| n1 | 3.40 fF | 4.48 fF | 1.08 fF |
+| pb | 1.85 fF | 2.92 fF | 1.07 fF |
+| vdd | 3.91 fF | 4.04 fF | 0.13 fF |
+| floating piece net_n21_35_6_745 | 0.14 fF | 0.25 fF | 0.12 fF |
+| total | 26.04 fF | 34.76 fF | 8.72 fF |
+
+Because g2 follows in through CC, the 1.08 fF added to n1, which lies across M2 from gate to drain, is multiplied by the stage-1 gain like the coupling of in to n1 and stands for about 16 fF of open-loop input capacitance. The 6.4 fF added to vss, vdd, pb and the floating piece loads g2 against CC and reaches the input in series with CC, as about 6 fF. The 1.26 fF to in adds to CC.
 
 ## Limits of the extraction
 
@@ -83,4 +142,6 @@ The change adds 9.3 fF to the 590 fF that the stage-1 input sees, most of it to 
 - The extracted network appears not to join a long, thin via bar evenly along its length. In a trial build with the metal1 over the M1 gate contacts stopped 0.6 um above them, and the Via1 bar with it, the figure to the farthest gate rose by 1.5 ohm, where the metal1 removed accounts for about 0.06 ohm by hand. The metal1 therefore stays as wide as the bus.
 - The figures depend on where the label is. lna_top must bring the input to the left end of the bus.
 - Two floating pieces (net_n18_35_0_82 and net_n21_35_6_745 in the netlist after the change) sit beside the bodies of RF and RB, both before and after the change.
-- The net g2 also carries the input signal to M2 in current reuse. It still reaches the bottom plate of CC through one cut a level from Metal2 to Metal5 and runs on a 0.3 um arm, and it has no port label, so design/wires.tcl does not measure it.
+- Magic places the terminal of each plate of CC at the centre of the capacitor, so the g2 figures include the Metal5 plate from its centre to its edge (0.04 ohm by hand). The signal current of the plate is spread over its whole area, so this part is pessimistic.
+- The g2 bus is sized by the rule of the input bus, and nothing in signoff limits the wiring of g2 as a whole. Only `make wires` measures it, so a change that moves CC or lengthens the M2 row is checked only by reading that figure.
+- The two stacks of CC share a column only while they lie at least 1 um apart in height. Otherwise the bottom-plate stack goes left of the other, which adds about 4.5 um of g2 bus, about 0.06 ohm by hand.
