@@ -153,8 +153,8 @@ The third round followed the first landing of stage 1. It drew on an independent
    * - T5
      - The input of lna_stage1 ran 37 um on 0.3 um Metal2, about 120 squares or 12 ohm in series with the 50 ohm source, close to 1 dB of NF, and extraction without wire resistance did not show it.
      - high
-     - lna_stage1 is extracted with parasitics = "rc". The input is drawn as a bus of Metal2 to Metal4 between the rows, its width set from its length for 0.5 ohm end to end, with via arrays at the RF ends and a via stack to CC. A ptap ring on vss closes round M1. The wiring from in to the farthest gate of M1 is 0.61 ohm and from n3 to the RF tail 0.56 ohm, beyond the kit's own contacts (doc/results.md, from ``make wires`` after ``signoff run``).
-     - pex with parasitics = "rc" on lna_stage1 in signoff, tests/layout.test (layout-6.1 to layout-6.5, layout-7.1), tests/pex.test for the reader of the extracted netlist, and the hand count of squares in doc/results.md. Not built yet: the nf row after extraction, with the noise bench.
+     - lna_stage1 is extracted with parasitics = "rc". The input is drawn as a bus of Metal2 to Metal4 between the rows, its width set from its length for 0.5 ohm end to end, with via arrays at the RF ends and a via stack to CC. A ptap ring on vss closes round M1. The wiring from in to the farthest gate of M1 is 0.61 ohm and from n3 to the RF tail 0.56 ohm, beyond the kit's own contacts (doc/results.md, from ``make wires`` after ``signoff run``). g2, which carries the input from the bottom plate of CC to the gates of M2, is drawn as a bus of the same rule with a stack of 10 by 10 cuts on every level to the plate, and has 0.81 ohm of wiring to the farthest gate of M2 where it had 37.8 ohm.
+     - pex with parasitics = "rc" on lna_stage1 in signoff, tests/layout.test (layout-6.1 to layout-6.7, layout-7.1), tests/pex.test for the reader of the extracted netlist (pex-3.1 to pex-3.6 for a net measured from a device terminal), and the hand count of squares in doc/results.md. Not built yet: the nf row after extraction, with the noise bench.
    * - T6
      - If the band bits switch R_X by 1.78 times a band while gm_X comes from a fixed constant-gm resistor, k = gm_X R_X moves by the same ratio, and the residue near 0.78 leaves about 4 dB of rejection in two of the three bands that the rows test.
      - high
