@@ -78,6 +78,23 @@ proc ketch::pex::netof {node} {
     string range $node 0 [expr {$cut - 1}]
 }
 
+# {device node} of every terminal that a device of the model has on the net
+proc ketch::pex::terminals {data net model} {
+    set found {}
+    foreach device [dict get $data devices] {
+        lassign $device name kind nodes
+        if {$kind ne $model} {
+            continue
+        }
+        foreach node $nodes {
+            if {[netof $node] eq $net} {
+                lappend found [list $name $node]
+            }
+        }
+    }
+    return $found
+}
+
 # resistance from the port node of a net, or from the one terminal that a device of the
 # reference model has on it, to every terminal that a device of the given model has on it;
 # returns least, greatest, the count and the device farthest away
@@ -91,18 +108,7 @@ proc ketch::pex::resistance {data net model {reference ""}} {
         set from "port $net"
         set reach "its port"
     } else {
-        set found {}
-        foreach device [dict get $data devices] {
-            lassign $device name kind nodes
-            if {$kind ne $reference} {
-                continue
-            }
-            foreach node $nodes {
-                if {[netof $node] eq $net} {
-                    lappend found [list $name $node]
-                }
-            }
-        }
+        set found [terminals $data $net $reference]
         if {[llength $found] != 1} {
             error "ketch::pex: net $net in $file has [llength $found] terminals of $reference, where the reference must be exactly one"
         }
@@ -135,19 +141,11 @@ proc ketch::pex::resistance {data net model {reference ""}} {
         error "ketch::pex: net $net has no wire resistance in $file (extracted without parasitics = \"rc\"?)"
     }
 
-    set terminals {}
-    foreach device [dict get $data devices] {
-        lassign $device name kind nodes
-        if {$kind ne $model} {
-            continue
-        }
-        foreach node $nodes {
-            if {[netof $node] eq $net} {
-                if {![dict exists $index $node]} {
-                    error "ketch::pex: terminal $node of $name in $file has no wire to $from"
-                }
-                lappend terminals [list $name $node]
-            }
+    set terminals [terminals $data $net $model]
+    foreach terminal $terminals {
+        lassign $terminal name node
+        if {![dict exists $index $node]} {
+            error "ketch::pex: terminal $node of $name in $file has no wire to $from"
         }
     }
     if {![llength $terminals]} {
