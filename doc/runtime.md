@@ -11,7 +11,8 @@ Each figure below is wall time from one run on this project's development machin
 | stage-1 sizing, placed and routed schematic, netlist | `make size` | 2 | 2.2 |
 | stage-1 layout in Magic | `make layout` (sizing included) | 2 | 2.7 |
 | tests | `make test` | 2 | 20.6 |
-| whole CI on a clean clone with an empty HOME | `bash .ci/run` | 8 | 33.1 |
+| whole CI on a clean clone with an empty HOME | `bash .ci/run` | 8 | 31.7 |
+| whole CI, the same | `bash .ci/run` | 2 | 50.0 |
 
 ## Sign-off
 
