@@ -1132,23 +1132,26 @@ proc ketch::emit::segments {net} {
     }
 
     set wires {}
-    foreach j [lsort -integer [dict keys $rows]] {
-        set steps [dict get $rows $j]
-        set cuts [lmap i $steps {if {[dict exists $breaks $i,$j]} {set i} else continue}]
-        foreach span [spans $steps $cuts] {
-            lassign $span start last
-            lappend wires [list [expr {$start * $grid}] [expr {$j * $grid}] [expr {$last * $grid}] [expr {$j * $grid}]]
-        }
-    }
-    foreach i [lsort -integer [dict keys $columns]] {
-        set steps [dict get $columns $i]
-        set cuts [lmap j $steps {if {[dict exists $breaks $i,$j]} {set j} else continue}]
-        foreach span [spans $steps $cuts] {
-            lassign $span start last
-            lappend wires [list [expr {$i * $grid}] [expr {$start * $grid}] [expr {$i * $grid}] [expr {$last * $grid}]]
+    foreach {kind lines} [list h $rows v $columns] {
+        foreach line [lsort -integer [dict keys $lines]] {
+            set steps [dict get $lines $line]
+            set cuts [lmap step $steps {
+                if {[dict exists $breaks [join [along $kind $step $line] ,]]} {set step} else continue
+            }]
+            foreach span [spans $steps $cuts] {
+                lassign $span start last
+                lappend wires [lmap value [concat [along $kind $start $line] [along $kind $last $line]] {
+                    expr {$value * $grid}
+                }]
+            }
         }
     }
     return $wires
+}
+
+# grid point of a step along a row (h) or a column (v)
+proc ketch::emit::along {kind step line} {
+    expr {$kind eq "h" ? [list $step $line] : [list $line $step]}
 }
 
 # runs of consecutive grid steps, a new run starting at each break
