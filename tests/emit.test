@@ -1040,4 +1040,15 @@ test emit-9.7 {a wire that joins only some pins of a net leaves the rest to labe
     list $together [expr {$apart ne "1"}] [crowding $file] [crossings $file]
 } -result {1 1 {} {}}
 
+# hand figure of the kit's rppd expression: 70e-6 / 1e-6 + 260 * 1.67e-6 / 1.006e-6 = 70 + 431.61 ohm
+test emit-10.1 {a symbol value given as expr_eng is worked out from the instance} -body {
+    list [ketch::emit::engineering sg13g2_pr/rppd.sym {w 1.0e-6 l 1.67e-6 b 0 m 1}] \
+        [ketch::emit::engineering sg13g2_pr/rppd.sym {w 0.5e-6 l 19.42e-6 b 0 m 1}] \
+        [ketch::emit::engineering sg13g2_pr/sg13_lv_nmos.sym {w 1u l 0.13u ng 1 m 1}]
+} -result {501.6 10.12k {}}
+
+test emit-10.2 {a value that needs an attribute the instance lacks fails} -body {
+    ketch::emit::engineering sg13g2_pr/rppd.sym {w 1.0e-6 l 1.67e-6 m 1}
+} -returnCodes error -result {kit symbol sg13g2_pr/rppd.sym: its value needs b, which the instance lacks}
+
 cleanupTests

@@ -662,16 +662,27 @@ proc ketch::emit::geometry {symbol x y rot flip attributes} {
 }
 
 
-# the resistance that the kit symbol shows; xschem 3.4.7 has no expr_eng, so the
-# symbol's own expression is worked out here and put in as value
-proc ketch::emit::resistance {w l b} {
-    set ohms [expr {70.0e-6 / $w + 260.0 * (($b + 1) * $l + (1.081 * ($w + 6.0e-9) + 0.18e-6) * $b) / ($w + 6.0e-9)}]
+# a value that the kit symbol gives as expr_eng(...) of its attributes, worked out here
+# because xschem 3.4.7 has no expr_eng and would show the expression itself
+proc ketch::emit::engineering {symbol attributes} {
+    set defaults [dict get [shape $symbol] defaults]
+    if {![dict exists $defaults value] || ![regexp {^\s*expr_eng\((.*)\)\s*$} [dict get $defaults value] -> formula]} {
+        return ""
+    }
+    while {[regexp -indices {@([A-Za-z_][A-Za-z0-9_]*)} $formula whole key]} {
+        set key [string range $formula {*}$key]
+        if {![dict exists $attributes $key]} {
+            error "kit symbol $symbol: its value needs $key, which the instance lacks"
+        }
+        set formula [string replace $formula {*}$whole ([dict get $attributes $key])]
+    }
+    set number [expr $formula]
     foreach {scale suffix} {1e6 M 1e3 k 1 ""} {
-        if {$ohms >= $scale} {
-            return [format %.4g [expr {$ohms / $scale}]]$suffix
+        if {$number >= $scale} {
+            return [format %.4g [expr {$number / $scale}]]$suffix
         }
     }
-    format %.4g $ohms
+    format %.4g $number
 }
 
 # instances of the devices and ports, each with its symbol, attributes, nets and spot
@@ -695,9 +706,9 @@ proc ketch::emit::items {cell} {
         if {[dict exists $connections body]} {
             dict set attributes body [dict get $connections body]
         }
-        if {$model eq "rppd"} {
-            set sizes [dict get $spec sizes]
-            dict set attributes value [resistance [dict get $sizes w] [dict get $sizes l] [dict get $sizes b]]
+        set value [engineering sg13g2_pr/[dict get $kind symbol] $attributes]
+        if {$value ne ""} {
+            dict set attributes value $value
         }
         set nets {}
         foreach {terminal pin} [dict get $kind pins] {
