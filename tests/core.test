@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+configure {*}$argv
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require ketch
 

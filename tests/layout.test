@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
