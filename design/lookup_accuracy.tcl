@@ -1,7 +1,7 @@
 # table lookups off the L grid against direct operating points at the returned VGS
 set here [file dirname [file dirname [file normalize [info script]]]]
 set settings [dict create -package [file join $here tcl] -tables [file join $here tables] \
-    -lengths {} -columns {} -span {} -corners {mos_tt mos_ss mos_ff}]
+    -lengths {} -columns {} -span {} -corners {mos_tt mos_ss mos_ff} -points {}]
 if {[llength $argv] % 2} {
     error "lookup_accuracy: options come in pairs, not '$argv'"
 }
@@ -45,6 +45,14 @@ proc offgrid {columns} {
 
 proc ratio {a b} {
     expr {$a / double($b) - 1.0}
+}
+
+# keeps the entry of the larger error magnitude under figure
+proc worse {name figure error args} {
+    upvar 1 $name worst
+    if {![dict exists $worst $figure] || abs($error) > abs([lindex [dict get $worst $figure] 0])} {
+        dict set worst $figure [list $error {*}$args]
+    }
 }
 
 set worst [dict create]
@@ -104,6 +112,10 @@ set folders [ketch::spice::batch accuracy $runs]
 
 set figures {id_w gmid ft}
 set overall [dict create]
+set pointfile {}
+if {[dict get $settings -points] ne ""} {
+    set pointfile [open [dict get $settings -points] w]
+}
 foreach run $runs folder $folders {
     set name [lindex $run 0]
     lassign [split $name .] device corner
@@ -123,12 +135,11 @@ foreach run $runs folder $folders {
         set errors [list [ratio [dict get $point id_w] [expr {$ids / 8.0}]] \
             [ratio [dict get $point gmid] [expr {$gm / $ids}]] [ratio [dict get $point ft] $fug]]
         foreach figure $figures error $errors {
-            if {![dict exists $worst $figure] || abs($error) > abs([lindex [dict get $worst $figure] 0])} {
-                dict set worst $figure [list $error $length $vds $gmid]
-            }
-            if {![dict exists $overall $figure] || abs($error) > abs([lindex [dict get $overall $figure] 0])} {
-                dict set overall $figure [list $error $device $corner $length $vds $gmid]
-            }
+            worse worst $figure $error $length $vds $gmid
+            worse overall $figure $error $device $corner $length $vds $gmid
+        }
+        if {$pointfile ne ""} {
+            puts $pointfile [list $device $corner $length $vds $gmid {*}$errors]
         }
     }
     set line [format "%-13s %-6s %4d points %3d refused" $device $corner [llength $list] $refused]
@@ -137,6 +148,9 @@ foreach run $runs folder $folders {
         append line [format "  %-4s %+6.1f%% (L %s, VDS %s, gm/ID %s)" $figure [expr {100 * $error}] $length $vds $gmid]
     }
     puts $line
+}
+if {$pointfile ne ""} {
+    close $pointfile
 }
 foreach figure [dict keys $overall] {
     lassign [dict get $overall $figure] error device corner length vds gmid

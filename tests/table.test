@@ -325,6 +325,46 @@ test table-accuracy-script {the accuracy study at one length and corner} -body {
     list $rows $within
 } -result {2 {1 1 1}}
 
+# the point of largest error magnitude, from a sort rather than the study's running pick
+proc largest {points column} {
+    lindex [lsort -command [list apply {{column a b} {
+        set x [expr {abs([lindex $a $column])}]
+        set y [expr {abs([lindex $b $column])}]
+        expr {$x > $y ? -1 : $x < $y}
+    }} $column] $points] 0
+}
+
+# the study's worst lines against its own points, which hold errors of both signs
+test table-accuracy-worst {each row's worst and the overall worst are the largest magnitudes of the points} -body {
+    set file [file join $scratch accuracy.points]
+    file delete $file
+    set output [split [exec [info nameofexecutable] $accuracy -lengths {0.19 0.4} -corners mos_tt -points $file] \n]
+    set points [split [string trim [readfile $file]] \n]
+    set faults {}
+    foreach figure {id_w gmid ft} column {5 6 7} {
+        set values [lmap point $points {lindex $point $column}]
+        if {[tcl::mathfunc::min {*}$values] >= 0 || [tcl::mathfunc::max {*}$values] <= 0} {
+            lappend faults "$figure errors all of one sign"
+        }
+        foreach device {sg13_lv_nmos sg13_lv_pmos} {
+            set point [largest [lsearch -all -inline -index 0 $points $device] $column]
+            lassign $point - - length vds gmid
+            set want [format "%-4s %+6.1f%% (L %s, VDS %s, gm/ID %s)" $figure [expr {100 * [lindex $point $column]}] $length $vds $gmid]
+            if {[string first "  $want" [lsearch -inline -glob $output "$device *"]] < 0} {
+                lappend faults "$device: $want"
+            }
+        }
+        set point [largest $points $column]
+        lassign $point device corner length vds gmid
+        set want [format "worst %-4s %+6.1f%% at %s %s, L %s um, VDS %s V, gm/ID %s" \
+            $figure [expr {100 * [lindex $point $column]}] $device $corner $length $vds $gmid]
+        if {$want ni $output} {
+            lappend faults $want
+        }
+    }
+    list [llength $points] $faults
+} -result {170 {}}
+
 foreach {name arguments pattern} {
     option  {-bogus 1}          {*unknown option -bogus*}
     pairs   {-lengths}          {*options come in pairs*}
