@@ -31,6 +31,8 @@ Every make target sets `PDK=ihp-sg13g2`, because the kit's xschemrc and .spicein
 
 `make test` first checks that ngspice, xschem, magic, patch, tcllib and the kit's files are there, and stops with one line naming what is missing. The design scripts print an error's message alone; set `KETCH_TRACE=1` to get the Tcl traceback as well. `KETCH_JOBS` sets how many ngspice runs go at once (default `nproc`), and `KETCH_BUILD` moves the build folder.
 
+Each file in tests/cases/planted is a deliberate fault written as a patch, with the test file and the tests that must catch it named above the diff. tests/planted.test applies each one to a copy of the package and fails when a named test still passes there. A test file takes tcltest's options, for example `tclsh tests/core.test -match 'core-rf-*'`.
+
 ## Outputs
 
 The sizing reads the committed tables in tables/, so that a design does not move when the simulator is rebuilt. `make` also rebuilds the tables into build/tables, and `signoff` compares them byte for byte with the committed ones, as it does the schematics.
