@@ -82,14 +82,15 @@ proc ketch::core::noise_factor {rs rf gamma gm_signal gm_noise cin freq {rb Inf}
           + $gamma * $gm_noise / ($gm_signal * $gm_signal * $rs) * ($shunt * $shunt + $reactive * $reactive)}
 }
 
-# gm1 that meets a noise factor at low frequency, stage 1 alone
+# gm1 that meets a noise factor at low frequency, stage 1 alone;
+# the factor is compared with the floor 1 + Rs/RF as one sum, because taking its two terms
+# off in turn leaves about 1e-16 at the floor and returns a gm1 near 4e14 S
 proc ketch::core::gm_for_noise {rs rf gamma factor} {
     set shunt [expr {1.0 + double($rs) / $rf}]
-    set room [expr {$factor - 1.0 - double($rs) / $rf}]
-    if {$room <= 0} {
-        error "noise factor $factor is out of reach: RF alone gives [expr {1.0 + double($rs) / $rf}]"
+    if {$factor <= $shunt} {
+        error "noise factor $factor is out of reach: RF alone gives $shunt"
     }
-    expr {$gamma * $shunt * $shunt / ($rs * $room)}
+    expr {$gamma * $shunt * $shunt / ($rs * ($factor - $shunt))}
 }
 
 # cgg holds cgd once, so the Miller term adds cgd times the stage gain
