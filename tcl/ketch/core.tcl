@@ -501,7 +501,7 @@ proc ketch::core::rppd_length {value width corner temp} {
     set sheet [ketch::table rppd $corner -temp $temp]
     set length [expr {($value - 2.0 * [dict get $sheet rend] / $width) * ($width + [dict get $sheet dw]) / [dict get $sheet rsh]}]
     if {$length < 0.5} {
-        error [format "an rppd of %.0f ohm at width %g um would be %.3f um long, under 0.5 um" $value $width $length]
+        error [format "an rppd of %.6g ohm at width %g um would be %.6g um long, under 0.5 um" $value $width $length]
     }
     expr {round($length * 100.0) / 100.0}
 }
