@@ -25,6 +25,14 @@ test core-rf-3 {a loop gain too small for Ro3 is refused} -body {
     ketch::core::rf_match 50 1 200
 } -returnCodes error -match glob -result {no feedback resistor matches 50 ohm*}
 
+test core-rf-4 {an RF of exactly zero is refused} -body {
+    ketch::core::rf_match 50 12 650
+} -returnCodes error -result {no feedback resistor matches 50 ohm with loop gain 12 and Ro3 = 650 ohm}
+
+test core-rf-5 {an RF just above zero is accepted} -body {
+    near [ketch::core::rf_match 50 12 649.999] 0.001 1e-6
+} -result 1
+
 test core-gm-1 {gm1 from the noise target} -body {
     near [ketch::core::gm_for_noise 50 500 1.3 [expr {pow(10, 0.25)}]] 0.046382 1e-4
 } -result 1
@@ -37,8 +45,23 @@ test core-gm-3 {a target below what RF alone gives is refused} -body {
     ketch::core::gm_for_noise 50 500 1.3 1.05
 } -returnCodes error -match glob -result {noise factor 1.05 is out of reach*}
 
+# 1.3 * 1.1^2 / (50 * 1e-6) = 31460 S
+test core-gm-4 {a noise factor just above what RF alone gives needs a large, finite gm1} -body {
+    near [ketch::core::gm_for_noise 50 500 1.3 1.100001] 31460.0 1e-6
+} -result 1
+
+test core-gm-5 {a noise factor equal to what RF alone gives is refused} -body {
+    ketch::core::gm_for_noise 50 500 1.3 [expr {1.0 + 50.0 / 500}]
+} -returnCodes error -result {noise factor 1.1 is out of reach: RF alone gives 1.1}
+
 test core-nf-1 {input capacitance raises the noise factor at 3 GHz} -body {
     near [ketch::core::noise_factor 50 500 1.3 0.046382 0.046382 0.5e-12 3e9] 1.90276 1e-4
+} -result 1
+
+# gm_signal 40 mS, gm_noise 50 mS, RB 10 kohm: 1 + 0.1 + 50 / 10e3 = 1.105, and
+# 1.3 * 0.05 / (0.04^2 * 50) = 0.8125 times (1.21 + 0.22207) = 1.16355, so F = 2.26855
+test core-nf-2 {the noise factor with unequal signal and noise gm and a finite RB} -body {
+    near [ketch::core::noise_factor 50 500 1.3 0.04 0.05 0.5e-12 3e9 10e3] 2.26855 1e-5
 } -result 1
 
 test core-cin-1 {input capacitance from the parts} -body {
@@ -49,6 +72,29 @@ test core-cin-1 {input capacitance from the parts} -body {
 test core-fingers-1 {widths round up to units of two fingers} -body {
     list [ketch::core::fingers 9.0 2.0] [ketch::core::fingers 8.0 2.0] [ketch::core::fingers 1.0 2.0]
 } -result {6 4 2}
+
+# passive sizing at res_typ and 27 C: rsh 260, rend 35.0007, dw 0.012
+# l = (R - 2 rend / w) (w + dw) / rsh, rounded to 0.01 um
+# RF 500 ohm at 1 um: (500 - 70.0014) * 1.012 / 260 = 1.6737
+# RB 10 kohm at 0.5 um: (10000 - 140.0028) * 0.512 / 260 = 19.4166
+# 200 ohm at 2 um, end term 17% of R: (200 - 35.0007) * 2.012 / 260 = 1.2768
+test core-rppd-1 {RF, RB and a short resistor against hand figures} -body {
+    list [ketch::core::rppd_length 500 1.0 res_typ 27] [ketch::core::rppd_length 10e3 0.5 res_typ 27] \
+        [ketch::core::rppd_length 200 2.0 res_typ 27]
+} -result {1.67 19.42 1.28}
+
+# the 0.5 um floor at 1 um: 0.5 * 260 / 1.012 + 70.0014 = 198.4599 ohm
+test core-rppd-2 {the 0.5 um floor just inside and just past} -body {
+    list [ketch::core::rppd_length 198.47 1.0 res_typ 27] \
+        [catch {ketch::core::rppd_length 198.45 1.0 res_typ 27} message] $message
+} -result {0.5 1 {an rppd of 198.45 ohm at width 1 um would be 0.499961 um long, under 0.5 um}}
+
+# cap_cmim at cap_typ: ca 1.5 fF/um^2, cp 0.04 fF/um, side s from 1.5 s^2 + 0.16 s = C in fF, rounded up
+# CC 1302 fF: (-0.16 + sqrt(0.0256 + 7812)) / 3 = 29.4086
+# 5 fF, perimeter 9% of C: (-0.16 + sqrt(0.0256 + 30)) / 3 = 1.7732
+test core-cmim-1 {the CC side and a small plate against hand figures} -body {
+    list [ketch::core::cmim_side 1.302e-12 cap_typ] [ketch::core::cmim_side 5e-15 cap_typ]
+} -result {29.41 1.78}
 
 test core-options-1 {an unknown option is refused} -body {
     ketch::lna core -bogus 1
@@ -156,11 +202,12 @@ test core-options-2 {an unknown part is refused} -body {
 } -returnCodes error -match glob -result {ketch::lna: unknown part shell*}
 
 # synthetic devices: a point each at typical and slow
+# cgg, cgd and gm take one value for both corners or a typical and a slow one
 proc device {cgg cgd margin_typical margin_slow {gm 0.03}} {
     set entry [dict create l 0.13 ng 10 w 20.0]
-    foreach corner {mos_tt mos_ss} margin [list $margin_typical $margin_slow] vdd {1.2 1.14} {
-        dict set entry $corner [dict create vdd $vdd vds 0.55 vgs 0.6 gmid 10.0 gm $gm gds 0.002 \
-            cgg $cgg cgd $cgd ft 30e9 margin $margin]
+    foreach corner {mos_tt mos_ss} side {0 end} margin [list $margin_typical $margin_slow] vdd {1.2 1.14} {
+        dict set entry $corner [dict create vdd $vdd vds 0.55 vgs 0.6 gmid 10.0 gm [lindex $gm $side] gds 0.002 \
+            cgg [lindex $cgg $side] cgd [lindex $cgd $side] ft 30e9 margin $margin]
     }
     return $entry
 }
@@ -191,6 +238,54 @@ test core-limit-5 {M2 short of margin at ss is named} -body {
     dict get [ketch::core::combine $o 500.0 0 [device 100e-15 30e-15 0.3 0.3] [device 50e-15 10e-15 0.3 0.049]] fault
 } -match glob -result {*M2 saturation margin 49 mV at mos_ss is under 50 mV}
 
+# limits at one corner only: 110 fF of cgg gives 360 fF where 100 fF gives 350 fF
+foreach {corner cgg} {mos_ss {100e-15 110e-15} mos_tt {110e-15 100e-15}} {
+    test core-limit-cin-$corner "input capacitance over its limit at $corner alone, just inside and just past" -body {
+        set input [device $cgg 30e-15 0.3 0.3]
+        set source [device 50e-15 10e-15 0.3 0.3]
+        list [dict get [ketch::core::combine [ketch::core::options {-cin_max 361e-15}] 500.0 0 $input $source] fault] \
+            [dict get [ketch::core::combine [ketch::core::options {-cin_max 359e-15}] 500.0 0 $input $source] fault]
+    } -match glob -result "{} {*: input capacitance 360 fF at $corner is over 359 fF}"
+}
+
+foreach {name corner} {M1 mos_tt M1 mos_ss M2 mos_tt M2 mos_ss} {
+    test core-limit-margin-$name-$corner "$name saturation margin at $corner alone, just inside and just past" -body {
+        set faults {}
+        foreach margin {0.051 0.049} {
+            set margins [expr {$corner eq "mos_tt" ? [list $margin 0.3] : [list 0.3 $margin]}]
+            set others {0.3 0.3}
+            if {$name eq "M1"} {
+                set input [device 100e-15 30e-15 {*}$margins]
+                set source [device 50e-15 10e-15 {*}$others]
+            } else {
+                set input [device 100e-15 30e-15 {*}$others]
+                set source [device 50e-15 10e-15 {*}$margins]
+            }
+            lappend faults [dict get [ketch::core::combine [ketch::core::options {}] 500.0 0 $input $source] fault]
+        }
+        set faults
+    } -match glob -result "{} {*: $name saturation margin 49 mV at $corner is under 50 mV}"
+}
+
+# both corners or both devices failing: the first corner checked is named, then M1 before M2
+test core-fault-corner {with both corners over the input limit, typical is named whichever is worse} -body {
+    set o [ketch::core::options {-cin_max 355e-15}]
+    set source [device 50e-15 10e-15 0.3 0.3]
+    list [dict get [ketch::core::combine $o 500.0 0 [device {110e-15 120e-15} 30e-15 0.3 0.3] $source] fault] \
+        [dict get [ketch::core::combine $o 500.0 0 [device {120e-15 110e-15} 30e-15 0.3 0.3] $source] fault]
+} -match glob -result {{*: input capacitance 360 fF at mos_tt is over 355 fF} {*: input capacitance 370 fF at mos_tt is over 355 fF}}
+
+test core-fault-device {with both devices short of margin, M1 is named whichever is shorter} -body {
+    set o [ketch::core::options {}]
+    list [dict get [ketch::core::combine $o 500.0 0 [device 100e-15 30e-15 0.3 0.03] [device 50e-15 10e-15 0.3 0.04]] fault] \
+        [dict get [ketch::core::combine $o 500.0 0 [device 100e-15 30e-15 0.3 0.04] [device 50e-15 10e-15 0.3 0.03]] fault]
+} -match glob -result {{*: M1 saturation margin 30 mV at mos_ss is under 50 mV} {*: M1 saturation margin 40 mV at mos_ss is under 50 mV}}
+
+test core-fault-limit {input capacitance at typical is named before a margin short at slow} -body {
+    set o [ketch::core::options {-cin_max 355e-15}]
+    dict get [ketch::core::combine $o 500.0 0 [device {200e-15 100e-15} 0 0.3 0.03] [device 50e-15 10e-15 0.3 0.3]] fault
+} -match glob -result {*: input capacitance 360 fF at mos_tt is over 355 fF}
+
 test core-reuse-1 {current reuse adds the source's share of gm and gate load} -body {
     # cc = 8 * (50 + 10 * 3) fF = 640 fF, share 640 / 720 = 0.8889
     set o [ketch::core::options {}]
@@ -199,6 +294,41 @@ test core-reuse-1 {current reuse adds the source's share of gm and gate load} -b
         [near [dict get $figures mos_tt gm_signal] [expr {0.03 + 0.02 * 640.0 / 720.0}] 1e-9] \
         [near [dict get $figures mos_tt cin] [expr {350e-15 + 80e-15 * 640.0 / 720.0}] 1e-9]
 } -result {1 1 1}
+
+# reuse at ss with cg2 of 80 fF at tt and 90 fF at ss: cc = 8 * 80 = 640 fF, share 640 / 730 = 0.87671,
+# gm_signal = 25 + 0.87671 * 15 = 38.151 mS, gm_noise 40 mS, cin = 110 + 90 + 160 + 0.87671 * 90 = 438.90 fF,
+# (2 pi 3e9 438.90e-15 50)^2 = 0.17111, 1.3 * 0.04 / (0.038151^2 * 50) = 0.71454,
+# F = 1 + 0.1 + 50 / 10e3 + 0.71454 * (1.21 + 0.17111) = 2.09186, 3.2053 dB
+# unloaded gain 38.151 mS / (2 + 2) mS = 9.5377
+test core-reuse-2 {noise and gain with current reuse at ss against hand figures} -body {
+    set o [ketch::core::options {}]
+    set figures [ketch::core::combine $o 500.0 1 [device {100e-15 110e-15} 30e-15 0.3 0.3 {0.03 0.025}] \
+        [device {50e-15 60e-15} 10e-15 0.3 0.3 {0.02 0.015}]]
+    set slow [dict get $figures mos_ss]
+    list [near [dict get $slow share] 0.876712 1e-5] [near [dict get $slow gm_signal] 0.0381507 1e-5] \
+        [near [dict get $slow cin] 438.904e-15 1e-5] [near [expr {pow(10, [dict get $slow nf_db 3e9] / 10)}] 2.09186 1e-5] \
+        [near [dict get $slow gain_unloaded] 9.5377 1e-4] [near [dict get $figures objective] 3.2053 1e-4]
+} -result {1 1 1 1 1 1}
+
+# the objective is NF at ss at the upper edge: one size quieter at tt, the other at ss;
+# then one quieter at the lower edge with 1.2 pF of gate, the other at the upper edge with 100 fF
+test core-objective-corner {the size quieter at ss wins over one quieter at tt, in both orders} -body {
+    set o [ketch::core::options {}]
+    set source [device 50e-15 10e-15 0.3 0.3 0.02]
+    set typical [ketch::core::combine $o 500.0 0 [dict replace [device 100e-15 30e-15 0.3 0.3 {0.05 0.025}] ng 12] $source]
+    set slow [ketch::core::combine $o 500.0 0 [dict replace [device 100e-15 30e-15 0.3 0.3 {0.035 0.035}] ng 14] $source]
+    list [expr {[dict get $typical mos_tt nf_db 3e9] < [dict get $slow mos_tt nf_db 3e9]}] \
+        [dict get [ketch::core::pick [list $typical $slow]] ng1] [dict get [ketch::core::pick [list $slow $typical]] ng1]
+} -result {1 14 14}
+
+test core-objective-edge {the size quieter at the upper edge wins over one quieter at the lower edge, in both orders} -body {
+    set o [ketch::core::options {-cin_max 2e-12}]
+    set source [device 50e-15 10e-15 0.3 0.3 0.02]
+    set lower [ketch::core::combine $o 500.0 0 [dict replace [device 1.2e-12 30e-15 0.3 0.3 0.05] ng 12] $source]
+    set upper [ketch::core::combine $o 500.0 0 [dict replace [device 100e-15 30e-15 0.3 0.3 0.04] ng 14] $source]
+    list [expr {[dict get $lower mos_ss nf_db 300e6] < [dict get $upper mos_ss nf_db 300e6]}] \
+        [dict get [ketch::core::pick [list $lower $upper]] ng1] [dict get [ketch::core::pick [list $upper $lower]] ng1]
+} -result {1 14 14}
 
 proc candidate {objective {fault ""}} {
     dict create objective $objective fault $fault
@@ -217,6 +347,18 @@ test core-pick-2 {a refused size is passed over however quiet} -body {
 test core-pick-3 {nothing left is an error that gives the reasons} -body {
     ketch::core::pick [list [candidate 2.0 "M1 saturation margin 10 mV at mos_ss is under 50 mV"]]
 } -returnCodes error -match glob -result {*no stage-1 size meets the limits*M1 saturation margin 10 mV*}
+
+test core-pick-4 {the least noise among three, a quieter refused one with them, in every order} -body {
+    set picked {}
+    foreach order {{0 1 2} {0 2 1} {1 0 2} {1 2 0} {2 0 1} {2 1 0}} {
+        set candidates {}
+        foreach index $order {
+            lappend candidates [lindex [list [candidate 3.1] [candidate 2.9] [candidate 2.0 refused]] $index]
+        }
+        lappend picked [dict get [ketch::core::pick $candidates] objective]
+    }
+    set picked
+} -result {2.9 2.9 2.9 2.9 2.9 2.9}
 
 # sizing on the committed tables, in a build folder of its own
 set env(KETCH_BUILD) [ketch::rundir test-core]
@@ -301,6 +443,61 @@ test core-op-1 {M1's current, gm and gate capacitance at the predicted bias} -bo
     list [near $value(current) 3.0e-3 0.02] [near $value(gm) [dict get $point gm1] 0.02] \
         [near $cgg [dict get $point cgg1] 0.12] [expr {[dict get $point cgg1] >= $cgg}]
 } -result {1 1 1 1}
+
+# the default sizing, once for the tests below
+proc sized {} {
+    if {![info exists ::sized]} {
+        ketch::db reset
+        set figures [ketch::lna core]
+        set ::sized [list $figures [ketch::db get cells lna_stage1 devices]]
+    }
+    return $::sized
+}
+
+# M2 of 32 fingers over M2R's 2 is 16, so the reference is 3 mA / 16 = 0.1875 mA
+test core-sized-mirror {the mirror ratio and reference current against the sized cell} -body {
+    lassign [sized] figures devices
+    set ratio [expr {[dict get $devices M2 ng] / [dict get $devices M2R ng]}]
+    list [dict get $figures ratio] $ratio [expr {[dict get $devices M2 w] / [dict get $devices M2R w]}] \
+        [expr {[dict get $devices M2 l] == [dict get $devices M2R l]}] [near [dict get $figures iref] [expr {3e-3 / $ratio}] 1e-12]
+} -result {16 16 16.0 1 1}
+
+# the drawn lengths read back through the table's own R within half a 0.01 um step
+test core-sized-resistors {RF and RB lengths in the sized cell against hand figures} -body {
+    lassign [sized] figures devices
+    set back {}
+    foreach name {RF RB} ohms {500.0 10e3} {
+        set device [dict get $devices $name]
+        set r [dict get [ketch::table rppd res_typ -temp 27 -w [dict get $device w] -l [dict get $device l]] r]
+        set step [expr {260.0 * 0.005 / ([dict get $device w] + 0.012)}]
+        lappend back [dict get $device l] [expr {abs($r - $ohms) <= $step}]
+    }
+    list [dict get $figures rf_length] [dict get $figures rb_length] {*}$back
+} -result {1.67 19.42 1.67 1 19.42 1}
+
+test core-sized-cc {the CC plate is the least square side, in 0.01 um steps, that carries CC} -body {
+    lassign [sized] figures devices
+    set side [dict get $figures cc_side]
+    set cc [dict get $figures cc]
+    list $side [dict get $devices CC w] [dict get $devices CC l] [near $cc 1.302e-12 1e-3] \
+        [expr {[dict get [ketch::table cmim cap_typ -w $side -l $side] c] >= $cc}] \
+        [expr {[dict get [ketch::table cmim cap_typ -w [expr {$side - 0.01}] -l [expr {$side - 0.01}]] c] < $cc}]
+} -result {29.41 29.41 29.41 1 1 1}
+
+# margin = VDS - 2 / (gm/ID), with VDS of M2 the supply less n1
+test core-sized-margins {saturation margins of M1 and M2 at both corners from their own bias} -body {
+    lassign [sized] figures devices
+    set faults {}
+    foreach corner {mos_tt mos_ss} {
+        set point [dict get $figures $corner]
+        set m1 [expr {[dict get $point vn1] - 2.0 / [dict get $point gmid1]}]
+        set m2 [expr {[dict get $point vdd] - [dict get $point vn1] - 2.0 / [dict get $point gmid2]}]
+        if {![near [dict get $point margin_m1] $m1 1e-9] || ![near [dict get $point margin_m2] $m2 1e-9]} {
+            lappend faults $corner
+        }
+    }
+    list $faults [dict get $figures mos_ss vdd]
+} -result {{} 1.14}
 
 unset env(KETCH_BUILD)
 
