@@ -4,10 +4,6 @@ configure {*}$argv
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require ketch
 
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
-}
-
 # one instance line of a cell device, its nets renamed through map and vss taken as ground
 proc instance {name device {map {}}} {
     set nets {}
@@ -97,12 +93,12 @@ proc benches {figures cell o} {
 
     # passives
     set body ""
-    foreach name {RF RB} {
+    foreach name {RF RB CC} {
         set device [dict get $devices $name]
-        append body "v$name $name 0 0.1\n[instance $name $device [list [dict get $device p] $name [dict get $device n] 0]]\n"
+        set node [string tolower $name]
+        set drive [expr {$name eq "CC" ? "dc 0 ac 1" : 0.1}]
+        append body "v$node $node 0 $drive\n[instance $name $device [list [dict get $device p] $node [dict get $device n] 0]]\n"
     }
-    set device [dict get $devices CC]
-    append body "vCC CC 0 dc 0 ac 1\n[instance CC $device [list [dict get $device p] CC [dict get $device n] 0]]\n"
     append body ".control\nop\nlet rf = 0.1 / -i(vrf)\nlet rb = 0.1 / -i(vrb)\nprint rf rb > passive.txt\n"
     append body "ac lin 1 1e6 1e6\nlet cc = real(imag(-i(vcc)) / (2 * pi * 1e6))\nprint cc >> passive.txt\n.endc\n"
     lappend runs [list passive [deck "stage-1 passives" [list [dict get $o -res_typical] [dict get $o -cap_typical]] [dict get $o -temp] $body] passive.txt]
@@ -110,7 +106,7 @@ proc benches {figures cell o} {
     # saturation
     set body "vsupply vdd 0 [dict get $o -vdd_slow]\n"
     append body "[instance M1 [dict get $devices M1] {n1 drain1 in gate1}]\n"
-    append body "[instance M2 [dict get $devices M2] {n1 drain2 g2 gate2 pb gate2}]\n"
+    append body "[instance M2 [dict get $devices M2] {n1 drain2 g2 gate2}]\n"
     append body "vgate1 gate1 0 [dict get $ss vgs1]\nvdrain1 drain1 0 [dict get $ss vn1]\n"
     append body "vgate2 gate2 0 [expr {[dict get $o -vdd_slow] - [dict get $ss vgs2]}]\nvdrain2 drain2 0 [dict get $ss vn1]\n"
     append body ".control\nop\n"
@@ -159,6 +155,13 @@ proc figure {args} {
     dict get $::figures {*}$args
 }
 
+proc option {name} {
+    if {$::failure ne ""} {
+        error $::failure
+    }
+    dict get $::options $name
+}
+
 # a message where value lies outside low to high
 proc within {label value low high} {
     if {$value >= $low && $value <= $high} {
@@ -168,8 +171,7 @@ proc within {label value low high} {
 }
 
 # the helpers on bad input
-set scratch [ketch::rundir test-sized-scratch]
-file delete -force $scratch
+set scratch [file join $env(KETCH_BUILD) scratch]
 file mkdir $scratch
 set garbled [file join $scratch garbled.txt]
 set f [open $garbled w]
@@ -201,21 +203,21 @@ test sized-instance-2 {instance lines of a transistor, an rppd and a cap_cmim} -
 } -result {{xm2 n1 gate2 vdd vdd sg13_lv_pmos w=64.0u l=0.13u ng=32} {xrf in n3 0 rppd w=1.0u l=1.67u b=0} {xm1 n1 in 0 0 sg13_lv_nmos w=104.0u l=0.13u ng=52} {xcc in g2 cap_cmim w=29.41u l=29.41u}}
 
 test sized-mirror-1 {M2 carries i1 from the sized reference current through M2R} -body {
-    set i1 [dict get $options -i1]
+    set i1 [option -i1]
     # M2R's drain sits at its VSG, 0.12 V above M2's, so M2 falls about 5% short of ratio times iref
     within "M2 current" [dict get [simulated mirror {i2 vsg2}] i2] [expr {0.93 * $i1}] $i1
 } -result {}
 
 test sized-mirror-2 {M2R's gate sits at the predicted VGS of M2} -body {
-    set vgs2 [figure mos_tt vgs2]
+    set vgs2 [figure [option -typical] vgs2]
     # M2R's higher VDS takes about gds2 * 0.12 V / gm2, 10 mV, off its VSG
     within "VSG of M2R" [dict get [simulated mirror {i2 vsg2}] vsg2] [expr {$vgs2 - 0.015}] [expr {$vgs2 + 0.015}]
 } -result {}
 
-# 200 MHz lies a decade and a half above the corner of CC with RB (near 8 MHz)
-# and as far below the pole at n1 (near 5 GHz), so each moves the gain by under 0.1%
+# 200 MHz is over 20 times the corner of CC with RB (near 9 MHz) and 25 times under the pole at n1
+# (near 5 GHz), so each moves the gain by about 0.1%
 test sized-gain-1 {unloaded stage gain at 200 MHz against the predicted gain} -body {
-    set gain [figure mos_tt gain_unloaded]
+    set gain [figure [option -typical] gain_unloaded]
     set point [simulated gain {gain phase}]
     # the prediction multiplies cgd2 by -a1, but the unloaded stage multiplies it by its own gain of 14,
     # which drops the share of gm2 from 0.89 to 0.69 here. The four-finger tables read gds 5% high and offset most of that.
@@ -223,14 +225,15 @@ test sized-gain-1 {unloaded stage gain at 200 MHz against the predicted gain} -b
         [within "phase from 180 degrees" [expr {180.0 - abs([dict get $point phase])}] 0 5]
 } -result {}
 
-# the drawn lengths round to 0.01 um and the side rounds up to it
+# lengths round to 0.01 um, which is 1.3 ohm on RF and 2.5 ohm on RB, and the side of CC rounds up
+# by at most 0.07%. The end terms (14% of RF, 1.4% of RB) and the perimeter (0.36% of CC) lie well outside.
 test sized-passive-1 {RF as drawn against the matched value} -body {
     set rf [figure rf]
     within "RF" [dict get [simulated passive {rf rb cc}] rf] [expr {0.997 * $rf}] [expr {1.003 * $rf}]
 } -result {}
 
 test sized-passive-2 {RB as drawn against -rb} -body {
-    set rb [dict get $options -rb]
+    set rb [option -rb]
     within "RB" [dict get [simulated passive {rf rb cc}] rb] [expr {0.999 * $rb}] [expr {1.001 * $rb}]
 } -result {}
 
@@ -241,14 +244,14 @@ test sized-passive-3 {CC as drawn against the sized coupling capacitance} -body 
 
 # PSP's vdss takes velocity saturation and moderate inversion, where 2 / (gm/ID) is the square-law
 # overdrive, so vdss comes out 10% under it at gm/ID 8.4 and 20% under it at 4.4
-foreach {name device index} {1 M1 1 2 M2 2} {
-    test sized-margin-$name "$device's saturation margin at the slow corner against PSP's vdss" -body {
-        set point [figure mos_ss]
+foreach {index device} {1 M1 2 M2} {
+    test sized-margin-$index "$device's saturation margin at the slow corner against PSP's vdss" -body {
+        set point [figure [option -slow]]
         set margin [dict get $point margin_[string tolower $device]]
         set vds [expr {$index == 1 ? [dict get $point vn1] : [dict get $point vdd] - [dict get $point vn1]}]
         set simulated [simulated saturation {vdss1 vsat1 ids1 vdss2 vsat2 ids2}]
         set current [dict get $simulated ids$index]
-        set i1 [dict get $options -i1]
+        set i1 [option -i1]
         concat [within "$device current" $current [expr {0.98 * $i1}] [expr {1.02 * $i1}]] \
             [within "$device vdss over vds less the margin" [expr {[dict get $simulated vdss$index] / ($vds - $margin)}] 0.75 1.0]
     } -result {}
