@@ -76,7 +76,7 @@ proc benches {figures cell o} {
         }
     }
     append body "vn1 n1 0 [dict get $tt vn1]\n"
-    append body ".control\nop\nlet i2 = i(vn1)\nlet vsg2 = [dict get $o -vdd] - v(pb)\nprint i2 vsg2 > mirror.txt\n.endc\n"
+    append body ".control\nop\nlet i2 = i(vn1)\nlet vsg2 = [dict get $o -vdd] - v(pb)\nlet gds2 = @n.xm2.nsg13_lv_pmos\[gds\]\nprint i2 vsg2 gds2 > mirror.txt\n.endc\n"
     lappend runs [list mirror [deck "stage-1 mirror" [list $typical [dict get $o -res_typical]] [dict get $o -temp] $body] mirror.txt]
 
     # unloaded gain
@@ -93,14 +93,22 @@ proc benches {figures cell o} {
 
     # passives
     set body ""
+    set control ".control\nop\n"
     foreach name {RF RB CC} {
+        if {![dict exists $devices $name]} {
+            continue
+        }
         set device [dict get $devices $name]
         set node [string tolower $name]
         set drive [expr {$name eq "CC" ? "dc 0 ac 1" : 0.1}]
         append body "v$node $node 0 $drive\n[instance $name $device [list [dict get $device p] $node [dict get $device n] 0]]\n"
+        if {$name eq "CC"} {
+            append control "ac lin 1 1e6 1e6\nlet cc = real(imag(-i(vcc)) / (2 * pi * 1e6))\nprint cc >> passive.txt\n"
+        } else {
+            append control "let $node = 0.1 / -i(v$node)\nprint $node >> passive.txt\n"
+        }
     }
-    append body ".control\nop\nlet rf = 0.1 / -i(vrf)\nlet rb = 0.1 / -i(vrb)\nprint rf rb > passive.txt\n"
-    append body "ac lin 1 1e6 1e6\nlet cc = real(imag(-i(vcc)) / (2 * pi * 1e6))\nprint cc >> passive.txt\n.endc\n"
+    append body $control ".endc\n"
     lappend runs [list passive [deck "stage-1 passives" [list [dict get $o -res_typical] [dict get $o -cap_typical]] [dict get $o -temp] $body] passive.txt]
 
     # saturation
@@ -204,14 +212,21 @@ test sized-instance-2 {instance lines of a transistor, an rppd and a cap_cmim} -
 
 test sized-mirror-1 {M2 carries i1 from the sized reference current through M2R} -body {
     set i1 [option -i1]
-    # M2R's drain sits at its VSG, 0.12 V above M2's, so M2 falls about 5% short of ratio times iref
-    within "M2 current" [dict get [simulated mirror {i2 vsg2}] i2] [expr {0.93 * $i1}] $i1
+    set mirror [simulated mirror {i2 vsg2 gds2}]
+    # M2R's drain sits at its VSG, 0.12 V above M2's, which takes about 5% off M2 through gds2
+    set vsd2 [expr {[option -vdd] - [figure [option -typical] vn1]}]
+    set expected [expr {$i1 + [dict get $mirror gds2] * ($vsd2 - [dict get $mirror vsg2])}]
+    within "M2 current" [dict get $mirror i2] [expr {0.99 * $expected}] [expr {1.01 * $expected}]
 } -result {}
 
 test sized-mirror-2 {M2R's gate sits at the predicted VGS of M2} -body {
-    set vgs2 [figure [option -typical] vgs2]
-    # M2R's higher VDS takes about gds2 * 0.12 V / gm2, 10 mV, off its VSG
-    within "VSG of M2R" [dict get [simulated mirror {i2 vsg2}] vsg2] [expr {$vgs2 - 0.015}] [expr {$vgs2 + 0.015}]
+    set point [figure [option -typical]]
+    set mirror [simulated mirror {i2 vsg2 gds2}]
+    # M2R carries M2's current density at a VDS 0.12 V higher, which lowers its VSG by gds2 / gm2 times that, about 10 mV
+    set vsd2 [expr {[option -vdd] - [dict get $point vn1]}]
+    set vsg2 [dict get $mirror vsg2]
+    set expected [expr {[dict get $point vgs2] - [dict get $mirror gds2] * ($vsg2 - $vsd2) / [dict get $point gm2]}]
+    within "VSG of M2R" $vsg2 [expr {$expected - 0.003}] [expr {$expected + 0.003}]
 } -result {}
 
 # 200 MHz is over 20 times the corner of CC with RB (near 9 MHz) and 25 times under the pole at n1
@@ -229,17 +244,17 @@ test sized-gain-1 {unloaded stage gain at 200 MHz against the predicted gain} -b
 # by at most 0.07%. The end terms (14% of RF, 1.4% of RB) and the perimeter (0.36% of CC) lie well outside.
 test sized-passive-1 {RF as drawn against the matched value} -body {
     set rf [figure rf]
-    within "RF" [dict get [simulated passive {rf rb cc}] rf] [expr {0.997 * $rf}] [expr {1.003 * $rf}]
+    within "RF" [dict get [simulated passive rf] rf] [expr {0.997 * $rf}] [expr {1.003 * $rf}]
 } -result {}
 
 test sized-passive-2 {RB as drawn against -rb} -body {
     set rb [option -rb]
-    within "RB" [dict get [simulated passive {rf rb cc}] rb] [expr {0.999 * $rb}] [expr {1.001 * $rb}]
+    within "RB" [dict get [simulated passive rb] rb] [expr {0.999 * $rb}] [expr {1.001 * $rb}]
 } -result {}
 
 test sized-passive-3 {CC as drawn against the sized coupling capacitance} -body {
     set cc [figure cc]
-    within "CC" [dict get [simulated passive {rf rb cc}] cc] [expr {0.9998 * $cc}] [expr {1.001 * $cc}]
+    within "CC" [dict get [simulated passive cc] cc] [expr {0.9998 * $cc}] [expr {1.001 * $cc}]
 } -result {}
 
 # PSP's vdss takes velocity saturation and moderate inversion, where 2 / (gm/ID) is the square-law
