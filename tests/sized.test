@@ -114,7 +114,8 @@ proc benches {figures cell o} {
     # saturation
     set body "vsupply vdd 0 [dict get $o -vdd_slow]\n"
     append body "[instance M1 [dict get $devices M1] {n1 drain1 in gate1}]\n"
-    append body "[instance M2 [dict get $devices M2] {n1 drain2 g2 gate2}]\n"
+    # M2's gate is g2 with current reuse and pb without
+    append body "[instance M2 [dict get $devices M2] {n1 drain2 g2 gate2 pb gate2}]\n"
     append body "vgate1 gate1 0 [dict get $ss vgs1]\nvdrain1 drain1 0 [dict get $ss vn1]\n"
     append body "vgate2 gate2 0 [expr {[dict get $o -vdd_slow] - [dict get $ss vgs2]}]\nvdrain2 drain2 0 [dict get $ss vn1]\n"
     append body ".control\nop\n"
