@@ -120,9 +120,9 @@ proc benches {figures cell o} {
     append body "vgate2 gate2 0 [expr {[dict get $o -vdd_slow] - [dict get $ss vgs2]}]\nvdrain2 drain2 0 [dict get $ss vn1]\n"
     append body ".control\nop\n"
     foreach name {xm1.nsg13_lv_nmos xm2.nsg13_lv_pmos} k {1 2} {
-        append body "let vdss$k = @n.$name\[vdss\]\nlet vsat$k = @n.$name\[vsat\]\nlet ids$k = @n.$name\[ids\]\n"
+        append body "let vdss$k = @n.$name\[vdss\]\nlet ids$k = @n.$name\[ids\]\n"
     }
-    append body "print vdss1 vsat1 ids1 vdss2 vsat2 ids2 > saturation.txt\n.endc\n"
+    append body "print vdss1 ids1 vdss2 ids2 > saturation.txt\n.endc\n"
     set temp [dict get [ketch::table load [dict get $o -nmos] $slow] meta temp]
     lappend runs [list saturation [deck "stage-1 saturation" [list $slow] $temp $body] saturation.txt]
 
@@ -265,7 +265,7 @@ foreach {index device} {1 M1 2 M2} {
         set point [figure [option -slow]]
         set margin [dict get $point margin_[string tolower $device]]
         set vds [expr {$index == 1 ? [dict get $point vn1] : [dict get $point vdd] - [dict get $point vn1]}]
-        set simulated [simulated saturation {vdss1 vsat1 ids1 vdss2 vsat2 ids2}]
+        set simulated [simulated saturation {vdss1 ids1 vdss2 ids2}]
         set current [dict get $simulated ids$index]
         set i1 [option -i1]
         concat [within "$device current" $current [expr {0.98 * $i1}] [expr {1.02 * $i1}]] \
