@@ -1,4 +1,25 @@
-# Stage-1 wiring results
+# Stage-1 results
+
+## Sized figures against ngspice
+
+The sizing of stage 1 with its default options (`ketch::lna core`) is compared at one point each with a direct simulation of the sized devices, on the kit's models at mos_tt, res_typ and cap_typ at 27 C, and at mos_ss at the corner's own temperature for the saturation margins. The figures come from `tclsh tests/sized.test`, which leaves its decks and outputs in build/runs/test-sized-PID.
+
+| figure | sized | ngspice | test window |
+|---|---|---|---|
+| M2 current with iref = 0.1875 mA into pb, n1 at 0.549 V | 3 mA, 2.858 mA after the VDS step below | 2.8645 mA | 1% |
+| VSG of M2R | 0.7854 V, 0.7760 V after the VDS step | 0.7759 V | 3 mV |
+| unloaded gain of stage 1 at 200 MHz, n1 held through 1 MH | 14.13 | 13.75, phase 178.2 degrees | 5%, 5 degrees |
+| RF, 1 um by 1.67 um | 500 ohm | 499.05 ohm | 0.3% |
+| RB, 0.5 um by 19.42 um | 10 kohm | 10001.7 ohm | 0.1% |
+| CC, 29.41 um square | 1.3015 pF | 1.3021 pF | -0.02% to 0.1% |
+| vdsat of M1 at mos_ss, 2 / (gm/ID) against PSP's vdss | 0.2376 V | 0.2132 V | ratio 0.75 to 1.0 |
+| vdsat of M2 at mos_ss | 0.4525 V | 0.3597 V | ratio 0.75 to 1.0 |
+
+M2R's drain sits at its own VSG, 0.12 V above the drain of M2, so M2 carries about 5% less than i1 through its output conductance. The sizing does not allow for this step yet. The gain agrees to 2.7% because two errors of 5 to 7% cancel: the sizing multiplies cgd2 by the Miller factor -a1 of 3, where the unloaded stage multiplies it by its own gain of 14 and the share of gm2 falls from 0.89 to 0.69, and the four-finger tables read gds1 + gds2 at 2.87 mS against 2.73 mS simulated. PSP's vdss takes velocity saturation and moderate inversion into account, so it comes out 10% (M1) and 20% (M2) under the square-law 2 / (gm/ID), and the predicted margins are on the safe side.
+
+Each comparison fails on a copy of the package with a planted fault (tests/cases/planted/sized-*.patch): the mirror ratio taken as ng2, the gain without gds2, gm2 without its share, rppd without its end terms, cap_cmim without its perimeter, the margin with the sign of vdsat swapped and vdsat as 1 / (gm/ID).
+
+## Input wiring
 
 The input net of lna_stage1 (the gates of M1, the head of RF, the top plate of CC and the port in) is drawn as a bus between the two rows. The bus is Metal2 over its whole width with Metal3 and Metal4 above it, held 0.5 um back from the M1 row because the drains there are on n1 and carry the stage gain. Via arrays join the three metals along the whole length. The port label in is a square at the left end of the bus, where the input arrives and where an 8 by 8 via stack from Metal4 to TopMetal1 (4 by 4 TopVia1 cuts) reaches the top plate of CC. Each end of RF reaches Metal2 through its own two Via1 cuts and an array of 4 by 4 cuts beside the head, and the port n3 is labelled on the array at the tail.
 
