@@ -38,11 +38,11 @@ proc namevalues {file} {
     return $values
 }
 
-proc sources {device vgs vds {ac ""}} {
+proc sources {device vgs vds {ac ""} {k ""}} {
     if {$device eq "sg13_lv_pmos"} {
-        return "vg 0 g dc $vgs $ac\nvd 0 d $vds\n"
+        return "vg$k 0 g$k dc $vgs $ac\nvd$k 0 d$k $vds\n"
     }
-    return "vg g 0 dc $vgs $ac\nvd d 0 $vds\n"
+    return "vg$k g$k 0 dc $vgs $ac\nvd$k d$k 0 $vds\n"
 }
 
 proc ratio {a b} {
@@ -206,50 +206,154 @@ test table-readdata-missing {no simulation output} -body {
 
 # tables against a second simulation
 
-foreach device {sg13_lv_nmos sg13_lv_pmos} {
-    test table-op-$device "$device table against an operating point" -body {
-        set point [ketch::table lookup $device mos_tt -L 0.13 -vds 0.6 -gmid 12]
-        set vgs [format %.6f [dict get $point vgs]]
-        set quantities {}
-        foreach quantity {ids gm fug} {
-            lappend quantities "@n.xm.n$device\[$quantity\]"
-        }
-        set deck "* op $device\n[ketch::spice::models mos_tt]\n.option threads=1\n.temp 27\n"
-        append deck [sources $device $vgs 0.6]
-        append deck "xm d g 0 0 $device w=8u l=0.13u ng=4\n"
-        append deck ".control\nop\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-        append deck "wrdata op.out [join $quantities]\n.endc\n.end\n"
-        set dir [run op.$device $deck op.out]
-        set values [opvalues $dir/op.out]
-        set ids [expr {abs([dict get $values [lindex $quantities 0]])}]
-        set gm [expr {abs([dict get $values [lindex $quantities 1]])}]
-        set fug [dict get $values [lindex $quantities 2]]
-        list [expr {[ratio [dict get $point id_w] [expr {$ids / 8.0}]] < 0.02}] \
-            [expr {[ratio [dict get $point gmid] [expr {$gm / $ids}]] < 0.02}] \
-            [expr {[ratio [dict get $point ft] $fug] < 0.10}]
-    } -output "*done*" -match glob -result {1 1 1}
+# corner temperatures of the specification, kept apart from the generator's own list
+set cornertemps {mos_tt 27 mos_ss 85}
+
+proc deckhead {title corner} {
+    return "* $title\n[ketch::spice::models $corner]\n.option threads=1\n.temp [dict get $::cornertemps $corner]\n"
 }
 
-# near fT the drain current also carries the gate-drain feedthrough, so
-# |id/ig| reaches 1 at ft / sqrt(1 - (cgd/cgg)^2), 11% above ft at L = 0.13 um
-test table-ft-ac {table fT against an AC current-gain run} -body {
-    set device sg13_lv_nmos
-    set point [ketch::table lookup $device mos_tt -L 0.13 -vds 0.6 -gmid 12]
+proc boundmisses {label figures direct bounds} {
+    set misses {}
+    dict for {figure bound} $bounds {
+        set error [ratio [dict get $figures $figure] [dict get $direct $figure]]
+        if {!($error <= $bound)} {
+            lappend misses [format "%s: %s off by %.1f%%" $label $figure [expr {100 * $error}]]
+        }
+    }
+    return $misses
+}
+
+# every column of a lookup on each L column, at VDS = 0.6 V and gm/ID = 12,
+# against an operating point at the VGS that the lookup returns
+proc opmisses {device corner dir lengths} {
+    set deck [deckhead "op $device $corner" $corner]
+    set points {}
+    set vectors {}
+    set k 0
+    foreach length $lengths {
+        set point [ketch::table lookup $device $corner -L $length -vds 0.6 -gmid 12 -dir $dir]
+        lappend points $point
+        append deck [sources $device [format %.6f [dict get $point vgs]] 0.6 "" $k]
+        append deck "xm$k d$k g$k 0 0 $device w=8u l=${length}u ng=4\n"
+        foreach quantity {ids gm gds cgg cgd cgsol cgdol fug} {
+            lappend vectors "@n.xm$k.n$device\[$quantity\]"
+        }
+        incr k
+    }
+    append deck ".control\nop\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    append deck "wrdata op.out [join $vectors]\n.endc\n.end\n"
+    set folder [run op.$device.$corner $deck op.out]
+    set values [dict values [opvalues $folder/op.out]]
+    if {[llength $values] != [llength $vectors]} {
+        error "[llength $values] operating-point values for [llength $vectors] vectors"
+    }
+
+    set misses {}
+    foreach length $lengths point $points {ids gm gds cgg cgd cgsol cgdol fug} $values {
+        set ids [expr {abs($ids)}]
+        set gm [expr {abs($gm)}]
+        set gds [expr {abs($gds)}]
+        set direct [dict create \
+            id_w [expr {$ids / 8.0}] \
+            gmid [expr {$gm / $ids}] \
+            gm_gds [expr {$gm / $gds}] \
+            ft $fug \
+            cgg_w [expr {abs($cgg + $cgsol + $cgdol) / 8.0}] \
+            cgd_w [expr {abs($cgd + $cgdol) / 8.0}] \
+            gds_w [expr {$gds / 8.0}]]
+        lappend misses {*}[boundmisses "$corner L $length" $point $direct \
+            {id_w 0.02 gmid 0.02 gm_gds 0.02 ft 0.10 cgg_w 0.02 cgd_w 0.02 gds_w 0.02}]
+    }
+    return $misses
+}
+
+# cgd is read from the gate current of a second device whose drain alone is driven,
+# because the drain current of the first, driven from the gate, reads 25% to 45% higher.
+# Near fT the drain current also carries the gate-drain feedthrough, so |id/ig|
+# reaches 1 at ft / sqrt(1 - (cgd/cgg)^2), 11% above ft at L = 0.13 um.
+proc acmisses {device corner dir} {
+    set point [ketch::table lookup $device $corner -L 0.13 -vds 0.6 -gmid 12 -dir $dir]
     set vgs [format %.6f [dict get $point vgs]]
-    set deck "* ac $device\n[ketch::spice::models mos_tt]\n.option threads=1\n.temp 27\n"
+    set deck [deckhead "ac $device $corner" $corner]
     append deck [sources $device $vgs 0.6 "ac 1"]
     append deck "xm d g 0 0 $device w=8u l=0.13u ng=4\n"
+    append deck [sources $device $vgs "dc 0.6 ac 1" "" n]
+    append deck "xmn dn gn 0 0 $device w=8u l=0.13u ng=4\n"
     append deck ".control\nac dec 100 1e8 1e12\nlet h21 = mag(i(vd) / i(vg))\n"
     append deck "meas ac unity when h21=1\nlet slope = h21\[100\] * 1e9\n"
-    append deck "echo \"unity = \$&unity\" > ft.txt\necho \"slope = \$&slope\" >> ft.txt\n.endc\n.end\n"
-    set dir [run ac.$device $deck ft.txt]
-    set values [namevalues $dir/ft.txt]
+    append deck "let gate = i(vg)\nlet cgg = real(abs(imag(gate\[0\])) / (2 * pi * 1e8))\n"
+    append deck "let feedback = i(vgn)\nlet cgd = real(abs(imag(feedback\[0\])) / (2 * pi * 1e8))\n"
+    append deck "echo \"unity = \$&unity\" > ft.txt\n"
+    foreach name {slope cgg cgd} {
+        append deck "echo \"$name = \$&$name\" >> ft.txt\n"
+    }
+    append deck ".endc\n.end\n"
+    set folder [run ac.$device.$corner $deck ft.txt]
+    set values [namevalues $folder/ft.txt]
+
     set ft [dict get $point ft]
     set share [expr {[dict get $point cgd_w] / [dict get $point cgg_w]}]
-    list [expr {[ratio $ft [dict get $values slope]] < 0.10}] \
-        [expr {[ratio [expr {$ft / sqrt(1.0 - $share * $share)}] [dict get $values unity]] < 0.10}] \
-        [expr {[dict get $values unity] < 1.5 * $ft}]
-} -output "*done*" -match glob -result {1 1 1}
+    set figures [dict create slope $ft unity [expr {$ft / sqrt(1.0 - $share * $share)}] \
+        cgg [expr {8.0 * [dict get $point cgg_w]}] cgd [expr {8.0 * [dict get $point cgd_w]}]]
+    set misses [boundmisses "$corner L 0.13" $figures $values {slope 0.10 unity 0.10 cgg 0.02 cgd 0.02}]
+    if {!([dict get $values unity] < 1.5 * $ft)} {
+        lappend misses "$corner L 0.13: unity gain at [dict get $values unity] Hz, past 1.5 ft"
+    }
+    return $misses
+}
+
+foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    test table-op-$device "$device table against an operating point" -body {
+        opmisses $device mos_tt "" 0.13
+    } -output "*done*" -match glob -result {}
+}
+
+test table-ft-ac {table fT against an AC current-gain run} -body {
+    acmisses sg13_lv_nmos mos_tt ""
+} -output "*done*" -match glob -result {}
+
+# a small table of each device at mos_ss, built once for the tests that read it
+proc freshtables {} {
+    set dir [file join $::scratch fresh]
+    if {[info exists ::freshbuilt]} {
+        return $dir
+    }
+    file delete -force $dir
+    set saved [array get ::env KETCH_BUILD]
+    set ::env(KETCH_BUILD) [file join $::scratch build]
+    try {
+        foreach device {sg13_lv_nmos sg13_lv_pmos} {
+            ketch::table build -dev $device -L {0.13 0.15} -vds 0.6 -corners mos_ss -dir $dir
+        }
+    } finally {
+        unset ::env(KETCH_BUILD)
+        array set ::env $saved
+    }
+    set ::freshbuilt 1
+    return $dir
+}
+
+test table-fresh-build {a fresh mos_ss table holds its own corner, temperature and columns} -body {
+    set dir [freshtables]
+    set result {}
+    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        set table [ketch::table load $device mos_ss -dir $dir]
+        lappend result [dict get $table meta corner] [dict get $table meta temp] \
+            [dict get $table lengths] [dict get $table drains]
+    }
+    set result
+} -output "*done*" -match glob -result {mos_ss 85 {0.13 0.15} {0.05 0.1 0.2 0.6 1.2} mos_ss 85 {0.13 0.15} {0.05 0.1 0.2 0.6 1.2}}
+
+foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    test table-fresh-op-$device "fresh $device table against operating points at mos_ss" -body {
+        opmisses $device mos_ss [freshtables] {0.13 0.15}
+    } -output "*done*" -match glob -result {}
+
+    test table-fresh-ac-$device "fresh $device table against an AC run at mos_ss" -body {
+        acmisses $device mos_ss [freshtables]
+    } -output "*done*" -match glob -result {}
+}
 
 # lookups between L columns against operating points at the VGS they return,
 # every point of a device and corner as one instance of a single deck
@@ -263,8 +367,7 @@ foreach device {sg13_lv_nmos sg13_lv_pmos} {
         set runs {}
         set lookups {}
         foreach corner {mos_tt mos_ss} {
-            set temp [dict get [ketch::table load $device $corner] meta temp]
-            set deck "* offgrid $device $corner\n[ketch::spice::models $corner]\n.option threads=1\n.temp $temp\n"
+            set deck [deckhead "offgrid $device $corner" $corner]
             set vectors {}
             set k 0
             foreach point [dict get $offgrid $device] {
@@ -272,11 +375,7 @@ foreach device {sg13_lv_nmos sg13_lv_pmos} {
                 set found [ketch::table lookup $device $corner -L $length -vds $vds -gmid $gmid]
                 lappend lookups [list $corner $point $found]
                 set vgs [format %.6f [dict get $found vgs]]
-                if {$device eq "sg13_lv_pmos"} {
-                    append deck "vg$k 0 g$k $vgs\nvd$k 0 d$k $vds\n"
-                } else {
-                    append deck "vg$k g$k 0 $vgs\nvd$k d$k 0 $vds\n"
-                }
+                append deck [sources $device $vgs $vds "" $k]
                 append deck "xm$k d$k g$k 0 0 $device w=8u l=${length}u ng=4\n"
                 foreach quantity {ids gm fug} {
                     lappend vectors "@n.xm$k.n$device\[$quantity\]"
@@ -299,12 +398,9 @@ foreach device {sg13_lv_nmos sg13_lv_pmos} {
             lassign $entry corner point found
             set ids [expr {abs($ids)}]
             set gm [expr {abs($gm)}]
-            foreach figure {id_w gmid ft} direct [list [expr {$ids / 8.0}] [expr {$gm / $ids}] $fug] bound {0.05 0.05 0.10} {
-                set error [ratio [dict get $found $figure] $direct]
-                if {$error > $bound} {
-                    lappend misses [format "%s L %s VDS %s gm/ID %s: %s off by %.1f%%" $corner {*}$point $figure [expr {100 * $error}]]
-                }
-            }
+            set direct [dict create id_w [expr {$ids / 8.0}] gmid [expr {$gm / $ids}] ft $fug]
+            lappend misses {*}[boundmisses [format "%s L %s VDS %s gm/ID %s" $corner {*}$point] $found $direct \
+                {id_w 0.05 gmid 0.05 ft 0.10}]
         }
         set misses
     } -output "*done*" -match glob -result {}
