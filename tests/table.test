@@ -224,17 +224,18 @@ proc boundmisses {label figures direct bounds} {
     return $misses
 }
 
-# every column of a lookup on each L column, at VDS = 0.6 V and gm/ID = 12,
+# every column of a lookup at gm/ID = 12 on table columns of L and VDS,
 # against an operating point at the VGS that the lookup returns
-proc opmisses {device corner dir lengths} {
+proc opmisses {device corner dir columns} {
     set deck [deckhead "op $device $corner" $corner]
     set points {}
     set vectors {}
     set k 0
-    foreach length $lengths {
-        set point [ketch::table lookup $device $corner -L $length -vds 0.6 -gmid 12 -dir $dir]
+    foreach column $columns {
+        lassign $column length vds
+        set point [ketch::table lookup $device $corner -L $length -vds $vds -gmid 12 -dir $dir]
         lappend points $point
-        append deck [sources $device [format %.6f [dict get $point vgs]] 0.6 "" $k]
+        append deck [sources $device [format %.6f [dict get $point vgs]] $vds "" $k]
         append deck "xm$k d$k g$k 0 0 $device w=8u l=${length}u ng=4\n"
         foreach quantity {ids gm gds cgg cgd cgsol cgdol fug} {
             lappend vectors "@n.xm$k.n$device\[$quantity\]"
@@ -250,7 +251,7 @@ proc opmisses {device corner dir lengths} {
     }
 
     set misses {}
-    foreach length $lengths point $points {ids gm gds cgg cgd cgsol cgdol fug} $values {
+    foreach column $columns point $points {ids gm gds cgg cgd cgsol cgdol fug} $values {
         set ids [expr {abs($ids)}]
         set gm [expr {abs($gm)}]
         set gds [expr {abs($gds)}]
@@ -262,8 +263,8 @@ proc opmisses {device corner dir lengths} {
             cgg_w [expr {abs($cgg + $cgsol + $cgdol) / 8.0}] \
             cgd_w [expr {abs($cgd + $cgdol) / 8.0}] \
             gds_w [expr {$gds / 8.0}]]
-        lappend misses {*}[boundmisses "$corner L $length" $point $direct \
-            {id_w 0.02 gmid 0.02 gm_gds 0.02 ft 0.10 cgg_w 0.02 cgd_w 0.02 gds_w 0.02}]
+        lappend misses {*}[boundmisses "$corner L [lindex $column 0] VDS [lindex $column 1]" $point $direct \
+            {id_w 0.02 gmid 0.02 gm_gds 0.02 ft 0.02 cgg_w 0.02 cgd_w 0.02 gds_w 0.02}]
     }
     return $misses
 }
@@ -296,7 +297,7 @@ proc acmisses {device corner dir} {
     set share [expr {[dict get $point cgd_w] / [dict get $point cgg_w]}]
     set figures [dict create slope $ft unity [expr {$ft / sqrt(1.0 - $share * $share)}] \
         cgg [expr {8.0 * [dict get $point cgg_w]}] cgd [expr {8.0 * [dict get $point cgd_w]}]]
-    set misses [boundmisses "$corner L 0.13" $figures $values {slope 0.10 unity 0.10 cgg 0.02 cgd 0.02}]
+    set misses [boundmisses "$corner L 0.13" $figures $values {slope 0.02 unity 0.10 cgg 0.02 cgd 0.02}]
     if {!([dict get $values unity] < 1.5 * $ft)} {
         lappend misses "$corner L 0.13: unity gain at [dict get $values unity] Hz, past 1.5 ft"
     }
@@ -305,7 +306,7 @@ proc acmisses {device corner dir} {
 
 foreach device {sg13_lv_nmos sg13_lv_pmos} {
     test table-op-$device "$device table against an operating point" -body {
-        opmisses $device mos_tt "" 0.13
+        opmisses $device mos_tt "" {{0.13 0.6}}
     } -output "*done*" -match glob -result {}
 }
 
@@ -347,7 +348,7 @@ test table-fresh-build {a fresh mos_ss table holds its own corner, temperature a
 
 foreach device {sg13_lv_nmos sg13_lv_pmos} {
     test table-fresh-op-$device "fresh $device table against operating points at mos_ss" -body {
-        opmisses $device mos_ss [freshtables] {0.13 0.15}
+        opmisses $device mos_ss [freshtables] {{0.13 0.6} {0.15 0.6} {0.13 0.1}}
     } -output "*done*" -match glob -result {}
 
     test table-fresh-ac-$device "fresh $device table against an AC run at mos_ss" -body {
