@@ -14,7 +14,7 @@ Each figure below is wall time from one run on this project's development machin
 | of which the fresh mos_ss tables of both devices and their comparisons | `tclsh tests/table.test -match 'table-fresh-*'` | 2 | 1.2 to 1.3 |
 | of which the planted table faults, each on a copy with fresh tables | `tclsh tests/planted.test -match 'planted-table-*'` | 2 | 10.2 to 10.7 |
 | whole CI on a clean clone with an empty HOME | `bash .ci/run` | 8 | 31.7 |
-| whole CI, the same | `bash .ci/run` | 2 | 50.0 |
+| whole CI, the same | `bash .ci/run` | 2 | 63.6 |
 
 ## Sign-off
 
