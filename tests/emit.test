@@ -201,43 +201,67 @@ test emit-1.6 {default folder is the build's xschem folder} -setup {
     unset ::env(KETCH_BUILD)
 } -result 1
 
-# an operating point in its own run folder; the value printed for probe, or none
-proc operatingpoint {name lines probe} {
+# one ngspice analysis in its own run folder; the values printed for the probes, or none
+proc simulate {name lines analysis probes} {
     set run [file join $::work $name]
     file delete -force $run
     file mkdir $run
     file copy [ketch::kitdir libs.tech ngspice .spiceinit] $run
-    set deck [concat [list "* $name netlist check"] $lines \
-        [list .control "set num_threads=1" "set rndseed=1" op "print $probe" .endc .end ""]]
-    writefile [file join $run op.cir] [join $deck \n]
+    set prints [lmap probe $probes {set probe "print $probe"}]
+    set deck [concat [list "* $name netlist check"] $lines [list ".option threads=1" ".temp 27"] \
+        [list .control "set num_threads=1" "set rndseed=1" $analysis] $prints [list .endc .end ""]]
+    writefile [file join $run deck.cir] [join $deck \n]
     set here [pwd]
     cd $run
-    set failed [catch {exec ngspice -b op.cir < /dev/null >& op.log}]
+    set failed [catch {exec ngspice -b deck.cir < /dev/null >& deck.log}]
     cd $here
-    set log [readfile [file join $run op.log]]
-    if {$failed || [regexp -nocase -line {^\s*error} $log]
-            || ![regexp -line "^[string map {( \\( ) \\)} $probe] = (\\S+)\$" $log -> value]} {
+    set log [readfile [file join $run deck.log]]
+    if {$failed || [regexp -nocase -line {^\s*error} $log]} {
         return none
     }
-    return $value
+    set values {}
+    foreach probe $probes {
+        set pattern [regsub -all {[][()\\.*+?^$|{}]} $probe {\\&}]
+        if {![regexp -line "^$pattern = (\\S+)\$" $log -> value]} {
+            return none
+        }
+        lappend values $value
+    }
+    return $values
 }
 
-test emit-1.7 {the netlist runs an operating point in ngspice with the kit models} -setup {
+proc operatingpoint {name lines probe} {
+    simulate $name $lines op [list $probe]
+}
+
+# 1 where a simulated value lies within a share of its hand figure, else both
+proc near {value hand share} {
+    if {[string is double -strict $value] && abs($value - $hand) <= $share * abs($hand)} {
+        return 1
+    }
+    return "$value against $hand"
+}
+
+set models [list ".lib cornerMOSlv.lib mos_tt" ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ"]
+
+# M2R takes the design's reference, 3 mA / (32 / 2) = 187.5 uA, and n1 follows pb, so that
+# M2 has the VDS of M2R and copies it by the finger ratio: 16 x 187.5 uA = 3.000 mA.
+# RF, 4 um by 1 um at res_typ, 27 C: 260 x 4 / (1 + 0.012) + 2 x 35.0007 / 1 = 1027.67 + 70.00
+# = 1097.67 ohm, so 0.1 V from n3 to in drives 91.10 uA into n3.
+# M1 at VGS = VDS = 0.6 V, with M2 and M2R off: 21.1107 uA/um at L 0.13 um in the mos_tt
+# table, times 48 um, is 1.0133 mA drawn from n1.
+test emit-1.7 {the stage-1 netlist gives the mirror, RF and M1 currents worked out from the tables} -setup {
     loadcase emit/stage1.dict
 } -body {
     set dir [emitted stage1]
-    set value [operatingpoint op-stage1 [list \
-        ".lib cornerMOSlv.lib mos_tt" \
-        ".lib cornerRES.lib res_typ" \
-        ".lib cornerCAP.lib cap_typ" \
-        ".include [file join $dir lna_stage1.spice]" \
-        "xdut in n1 n3 pb vdd vss lna_stage1" \
-        "vdd vdd 0 1.2" \
-        "vss vss 0 0" \
-        "vin in 0 0.6" \
-        "ib pb 0 100u"] v(n1)]
-    expr {[string is double -strict $value] && $value > 0 && $value < 1.2}
-} -result 1
+    set cell [concat $models [list ".include [file join $dir lna_stage1.spice]" \
+        "xdut in n1 n3 pb vdd vss lna_stage1" "vdd vdd 0 1.2" "vss vss 0 0"]]
+    lassign [simulate op-mirror [concat $cell [list "vin in 0 0" "vn3 n3 0 0.1" "ib pb 0 187.5u" \
+        "en1 n1 0 pb 0 1"]] op {i(en1) i(vn3)}] mirror rf
+    set m1 [operatingpoint op-m1 [concat $cell [list "vin in 0 0.6" "vn3 n3 0 0.6" "vpb pb 0 1.2" \
+        "vn1 n1 0 0.6"]] i(vn1)]
+    list [near $mirror 3.0e-3 0.01] [near $rf -91.10e-6 0.01] [near $m1 -1.0133e-3 0.01]
+} -result {1 1 1}
 
 test emit-1.8 {a deck with an error gives no value} -body {
     operatingpoint op-broken [list "xdut in n1 nocell"] v(n1)
@@ -305,21 +329,21 @@ test emit-2.6 {-xschem in another folder fails before writing} -setup {
         [glob -nocomplain -directory $dir *.sch]
 } -match glob -result {1 {ketch::emit: the top page * must be in *, beside the cell symbols} {}}
 
-test emit-2.7 {resistor with bends and MIM run an operating point in ngspice} -setup {
+# R1 has two bends, which the kit's rppd subcircuit counts as length: with weff = 0.506 um,
+# leff = 3 x 2 + 2 x (2 / 1.85 x 0.506 + 0.18) = 7.454 um, and at res_typ
+# R1 = 260 x 7.454 / 0.512 + 2 x 35.0007 / 0.5 = 3785.26 + 140.00 = 3925.26 ohm.
+# C1 at cap_typ: 1.5 fF/um2 x 25 um2 + 0.04 fF/um x 20 um = 38.3 fF, 4155.48 ohm at 1 GHz.
+# In series, Y = (3925.26 + j 4155.48) / 32.676e6 = 120.13 + j 127.17 uS into b.
+# a sits at 0 V, so that M1 is off and adds no current at b.
+test emit-2.7 {resistor with bends and MIM in series pass the admittance worked out from their sizes} -setup {
     loadcase emit/mix.dict
 } -body {
     set dir [emitted mix]
-    set value [operatingpoint op-mix [list \
-        ".lib cornerMOSlv.lib mos_tt" \
-        ".lib cornerRES.lib res_typ" \
-        ".lib cornerCAP.lib cap_typ" \
-        ".include [file join $dir emit_mix.spice]" \
-        "xdut a b vss emit_mix" \
-        "vss vss 0 0" \
-        "va a 0 0.6" \
-        "rload b 0 100k"] v(a)]
-    expr {[string is double -strict $value] && abs($value - 0.6) < 1e-6}
-} -result 1
+    lassign [simulate ac-mix [concat $models [list ".include [file join $dir emit_mix.spice]" \
+        "xdut a b vss emit_mix" "vss vss 0 0" "va a 0 0 ac 1" "vb b 0 0"]] \
+        "ac lin 1 1e9 1e9" {real(i(vb)) imag(i(vb))}] conductance susceptance
+    list [near $conductance 120.13e-6 0.02] [near $susceptance 127.17e-6 0.02]
+} -result {1 1}
 
 # bad databases
 
@@ -370,15 +394,14 @@ test emit-3.7 {a cell that the database lacks} -setup {
     emitted none -cells {lna_stage1 lna_stage2}
 } -returnCodes error -result {design database has no cell lna_stage2}
 
-test emit-3.8 {nothing is written when one cell is bad} -setup {
+test emit-3.8 {nothing is written when one cell is bad, and the bad cell is the reason} -setup {
     loadcase emit/mix.dict
     ketch::db set cells emit_pair devices MP model nokit_pmos
 } -body {
     set dir [file join $work halfbad]
     file delete -force $dir
-    catch {ketch::emit -dir $dir}
-    glob -nocomplain -directory $dir *
-} -result {}
+    list [catch {ketch::emit -dir $dir} message] $message [glob -nocomplain -directory $dir *]
+} -result {1 {cell emit_pair: device MP has unknown model 'nokit_pmos' (known: sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim)} {}}
 
 test emit-3.9 {a port that no device uses} -setup {
     loadcase emit/stage1.dict
