@@ -477,4 +477,48 @@ test layout-7.1 {a ptap ring encloses M1, closed on four sides, its metal1 joine
     list $sides $enclosed $layer $strap
 } -result {{{} {} {} {}} 1 metal1 {}}
 
+# row plan
+
+# a row's fingers as runs of one device: name and unit count of each run
+proc runs {row} {
+    set result {}
+    foreach name [dict get $row sequence] {
+        if {[llength $result] && [lindex $result end-1] eq $name} {
+            lset result end [expr {[lindex $result end] + 1}]
+        } else {
+            lappend result $name 1
+        }
+    }
+    return $result
+}
+
+proc rowdevices {} {
+    dict get [readfile [file join $::cases stage1.dict]] cells lna_stage1 devices
+}
+
+test layout-8.1 {the device with most units fills the row and the other sits in its middle, in either listing order} -body {
+    lmap names {{M2 M2R} {M2R M2}} {
+        runs [ketch::layout::row lna_stage1 $names [rowdevices]]
+    }
+} -result {{M2 8 M2R 1 M2 8} {M2 8 M2R 1 M2 8}}
+
+test layout-8.2 {of two devices with equal units, the first listed fills the row} -body {
+    set devices [rowdevices]
+    dict set devices M2 w 8.0
+    dict set devices M2 ng 4
+    dict set devices M2R w 8.0
+    dict set devices M2R ng 4
+    lmap names {{M2 M2R} {M2R M2}} {
+        runs [ketch::layout::row lna_stage1 $names $devices]
+    }
+} -result {{M2 1 M2R 2 M2 1} {M2R 1 M2 2 M2R 1}}
+
+test layout-8.3 {three devices: the most units fill the row, the others sit in its middle from most to fewest} -body {
+    set devices [rowdevices]
+    dict set devices M3 {model sg13_lv_pmos d n1 g g2 s vdd b vdd w 8.0 l 0.13 ng 4}
+    lmap names {{M2R M3 M2} {M2 M2R M3} {M3 M2 M2R}} {
+        runs [ketch::layout::row lna_stage1 $names $devices]
+    }
+} -result {{M2 8 M3 2 M2R 1 M2 8} {M2 8 M3 2 M2R 1 M2 8} {M2 8 M3 2 M2R 1 M2 8}}
+
 cleanupTests

@@ -238,7 +238,8 @@ proc ketch::layout::row {cell names devices} {
         dict set units $name [expr {$ng / 2}]
     }
 
-    # the device with most units fills the row; the others sit in its middle
+    # the device with most units fills the row, the first listed of equals, and the others
+    # sit in its middle, most units first
     set order [lsort -decreasing -integer -index 1 [lmap name $names {list $name [dict get $units $name]}]]
     lassign [lindex $order 0] main count
     set middle {}
