@@ -1075,4 +1075,53 @@ test emit-10.2 {a value that needs an attribute the instance lacks fails} -body 
     ketch::emit::engineering sg13g2_pr/rppd.sym {w 1.0e-6 l 1.67e-6 m 1}
 } -returnCodes error -result {kit symbol sg13g2_pr/rppd.sym: its value needs b, which the instance lacks}
 
+# picks of a greatest or least
+
+test emit-11.1 {inout pins fill the shorter side of a symbol, whichever side is longer, and the left on a tie} -body {
+    lmap directions {{a in b in c inout} {a out b out c inout} {a in b out c inout}} {
+        ketch::emit::sides [dict create directions $directions]
+    }
+} -result {{{a b} c} {c {a b}} {{a c} b}}
+
+test emit-11.2 {a symbol is as tall as its longer side, left or right} -body {
+    lmap directions {{a in b in c in d out} {a in b out c out d out}} {
+        lrange [ketch::emit::placement [dict create directions $directions]] 1 2
+    }
+} -result {{-40 40} {-40 40}}
+
+test emit-11.3 {the room for a text is its longest line, first or last} -body {
+    list [ketch::emit::textsize "a\nmmmm" 1.0] [ketch::emit::textsize "mmmm\na" 1.0]
+} -result {{200.0 122.0} {200.0 122.0}}
+
+# items on column 0 reach 10 left and 5 right, or 3 left and 20 right, in either order
+test emit-11.4 {a column is as wide as the widest reach of its items on each side, in either order} -body {
+    lmap extents {{-1 2 2 0 10 5 0 3 20 1 4 4} {-1 2 2 0 3 20 0 10 5 1 4 4}} {
+        ketch::emit::axes $extents 10
+    }
+} -result {{-1 0.0 0 22.0 1 56.0} {-1 0.0 0 22.0 1 56.0}}
+
+# 1.5 lies between the axes of 1 and 2: 34 + 0.5 x (60 - 34) = 47
+test emit-11.5 {a spot between columns is placed between the nearest column on each side, in either key order} -body {
+    list [ketch::emit::axis {0 0.0 1 34.0 2 60.0 3 100.0} 1.5] [ketch::emit::axis {3 100.0 2 60.0 1 34.0 0 0.0} 1.5]
+} -result {47.0 47.0}
+
+# the device columns span 1 to 3, so the middle is 2 whether they are listed rising or falling
+test emit-11.6 {a port faces away from the middle of the device columns, columns listed rising or falling} -body {
+    set result {}
+    foreach {columns spot} {{3 2 1 2} 2.2 {3 2 1 2} 1.8 {1 2 3 2} 2.2 {1 2 3 2} 1.8} {
+        set cell [dict get [readcell] lna_stage1]
+        set place {}
+        foreach device {M1 M2 M2R RF} column $columns row {1 0 -1 2} {
+            dict set place $device [list $column $row]
+        }
+        dict set place pb [list $spot 3]
+        foreach port {in n1 n3 vdd vss} row {0 1 2 4 5} {
+            dict set place $port [list 0 $row]
+        }
+        dict set cell place $place
+        lappend result [lindex [dict get [ketch::emit::items [ketch::emit::check lna_stage1 $cell]] pb spot] 3]
+    }
+    set result
+} -result {0 1 0 1}
+
 cleanupTests
