@@ -521,4 +521,33 @@ test layout-8.3 {three devices: the most units fill the row, the others sit in i
     }
 } -result {{M2 8 M3 2 M2R 1 M2 8} {M2 8 M3 2 M2R 1 M2 8} {M2 8 M3 2 M2R 1 M2 8}}
 
+# bus name, length, width and resistance from the lines that Magic's log gives for each bus
+proc buses {output} {
+    set found {}
+    foreach {- net length width ohms} [regexp -all -inline -line {^ketch layout: bus (\S+) of \S+, (\S+) um long and (\S+) um wide, (\S+) ohm end to end$} $output] {
+        lappend found [list $net $length $width $ohms]
+    }
+    return $found
+}
+
+test layout-8.4 {every bus is as wide as its longest bus asks, whether that bus is drawn first (in) or last (g2)} -body {
+    lmap {name file} [list stage1 [file join $cases stage1.dict] longmirror [file join $cases layout longmirror.dict]] {
+        lassign [draw bus-$name $file] status output
+        set found [buses $output]
+        if {$status || ![llength $found]} {
+            list $status [regexp -inline -line {^ketch layout error: .*$} $output]
+        } else {
+            set longest [lindex [lsort -real -decreasing -index 1 $found] 0]
+            set widths [lsort -unique [lmap bus $found {lindex $bus 2}]]
+            list $status [llength $found] [lindex $longest 0] $widths \
+                [expr {$widths == [ketch::layout::buswidth [lindex $longest 1]]}]
+        }
+    }
+} -result {{0 2 in 2.65 1} {0 2 g2 3.50 1}}
+
+# a 5 um bus asks (5 / 0.5 + 2 x 0.5 / 0.088) / (3 / 0.088) = 0.63 um, under the 1 um floor
+test layout-8.5 {the bus width is the floor for a short bus and the width its length asks for a long one} -body {
+    list [ketch::layout::buswidth 5.0] [ketch::layout::buswidth 39.19]
+} -result {1.0 2.65}
+
 cleanupTests

@@ -63,7 +63,7 @@ proc survivors {patch} {
     set copy [file join $::scratch [file rootname [file tail $patch]]]
     file delete -force $copy
     file mkdir $copy
-    foreach part {tcl tests tables design} {
+    foreach part {tcl tests tables design layout} {
         file copy [file join $::root $part] $copy
     }
     exec patch --batch --forward --fuzz=0 --no-backup-if-mismatch --reject-file=- -p1 -d $copy -i $patch
