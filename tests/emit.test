@@ -1124,4 +1124,16 @@ test emit-11.6 {a port faces away from the middle of the device columns, columns
     set result
 } -result {0 1 0 1}
 
+test emit-11.7 {a cover holds both boxes, given in either order and with corners in either order} -body {
+    list [ketch::emit::cover {} {5 6 1 2}] [ketch::emit::cover {0 0 2 2} {3 -1 1 1}] \
+        [ketch::emit::cover {0 0 2 2} {1 1 3 -1}] [ketch::emit::cover {-1 -1 3 1} {0 0 2 2}]
+} -result {{1 2 5 6} {0 -1 3 2} {0 -1 3 2} {-1 -1 3 2}}
+
+# a quarter turn takes the corner 4 2 to -2 4, so x runs from 10 - 2 to 10 and y from 20 to 20 + 4
+test emit-11.8 {a turned box is ordered low corner first for every turn} -body {
+    lmap turn {0 1 2 3} {
+        ketch::emit::turnbox {0 0 4 2} 10 20 $turn 0
+    }
+} -result {{10 20 14 22} {8 20 10 24} {6 18 10 20} {10 16 12 20}}
+
 cleanupTests

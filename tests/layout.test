@@ -550,4 +550,9 @@ test layout-8.5 {the bus width is the floor for a short bus and the width its le
     list [ketch::layout::buswidth 5.0] [ketch::layout::buswidth 39.19]
 } -result {1.0 2.65}
 
+test layout-8.6 {the union of two rectangles holds both, in either order} -body {
+    list [ketch::layout::union {0 0 2 2} {1 -1 3 1}] [ketch::layout::union {1 -1 3 1} {0 0 2 2}] \
+        [ketch::layout::union {Inf Inf -Inf -Inf} {1 -1 3 1}]
+} -result {{0 -1 3 2} {0 -1 3 2} {1 -1 3 1}}
+
 cleanupTests
