@@ -333,7 +333,7 @@ test emit-2.6 {-xschem in another folder fails before writing} -setup {
 # leff = 3 x 2 + 2 x (2 / 1.85 x 0.506 + 0.18) = 7.454 um, and at res_typ
 # R1 = 260 x 7.454 / 0.512 + 2 x 35.0007 / 0.5 = 3785.26 + 140.00 = 3925.26 ohm.
 # C1 at cap_typ: 1.5 fF/um2 x 25 um2 + 0.04 fF/um x 20 um = 38.3 fF, 4155.48 ohm at 1 GHz.
-# In series, Y = (3925.26 + j 4155.48) / 32.676e6 = 120.13 + j 127.17 uS into b.
+# in series, Y = (3925.26 + j 4155.48) / 32.676e6 = 120.13 + j 127.17 uS into b.
 # a sits at 0 V, so that M1 is off and adds no current at b.
 test emit-2.7 {resistor with bends and MIM in series pass the admittance worked out from their sizes} -setup {
     loadcase emit/mix.dict
