@@ -555,4 +555,56 @@ test layout-8.6 {the union of two rectangles holds both, in either order} -body 
         [ketch::layout::union {Inf Inf -Inf -Inf} {1 -1 3 1}]
 } -result {{0 -1 3 2} {0 -1 3 2} {1 -1 3 1}}
 
+# stage1.dict with CC of the given side and plates
+proc capcase {name side top bottom} {
+    set text [readfile [file join $::cases stage1.dict]]
+    set old "CC {model cap_cmim p in n g2 w 29.41 l 29.41}"
+    if {[string first $old $text] < 0} {
+        error "stage1.dict holds no '$old'"
+    }
+    set file [file join $::work $name.dict]
+    writefile $file [string map [list $old "CC {model cap_cmim p $top n $bottom w $side l $side}"] $text]
+    return $file
+}
+
+# a 13 um capacitor level with the bottom of the rows misses the upper arm, so it is centred
+# between the arms; at 12 um it cannot reach both
+test layout-8.7 {a capacitor that reaches both arms only when centred is centred, with its top plate on the lower or the upper arm, and 1 um less is refused} -body {
+    set result {}
+    foreach {top bottom} {in g2 g2 in} {
+        lassign [draw cap13-$top [capcase cap13-$top 13.0 $top $bottom]] status output
+        set dir [file join $work cap13-$top mag]
+        set file [file join $dir lna_stage1.mag]
+        if {$status} {
+            lappend result $status [regexp -inline -line {^ketch layout error: .*$} $output]
+            continue
+        }
+        lassign [lindex [placed $file lna_stage1_CC] 0] - - y
+        lassign [bbox [rects [file join $dir lna_stage1_CC.mag] mimcap]] - y1 - y2
+        set arms [lmap use [concat [placed $file lna_stage1_*_m5] [placed $file lna_stage1_*_m6]] {lindex $use 2}]
+        set reached [lmap arm $arms {expr {$arm > $y + $y1 && $arm < $y + $y2}}]
+        lappend result $status [llength $arms] $reached
+    }
+    foreach {top bottom} {in g2 g2 in} {
+        lassign [draw cap12-$top [capcase cap12-$top 12.0 $top $bottom]] status output
+        lappend result $status [regexp -inline -line {^ketch layout error: .*$} $output]
+    }
+    set result
+} -result {0 2 {1 1} 0 2 {1 1} 1 {{ketch layout error: ketch::layout: capacitor CC of lna_stage1 is too small to reach the arms of in and g2}} 1 {{ketch layout error: ketch::layout: capacitor CC of lna_stage1 is too small to reach the arms of g2 and in}}}
+
+# the arms of in and g2 lie more than a column apart, so both plate stacks of CC take one column
+test layout-8.8 {the plate stacks of CC share a column, right sides level, with its top plate on the lower arm or the upper} -body {
+    lmap {top bottom} {in g2 g2 in} {
+        lassign [draw stacks-$top [capcase stacks-$top 29.41 $top $bottom]] status output
+        set dir [file join $work stacks-$top mag]
+        set edges {}
+        foreach use [concat [placed [file join $dir lna_stage1.mag] lna_stage1_*_m5] [placed [file join $dir lna_stage1.mag] lna_stage1_*_m6]] {
+            lassign $use cell x
+            lassign [bbox [layers [file join $dir $cell.mag] {metal2 metal3 metal4 metal5 metal6}]] - - x2
+            lappend edges [format %.3f [expr {$x + $x2}]]
+        }
+        list $status [llength $edges] [llength [lsort -unique $edges]]
+    }
+} -result {{0 2 1} {0 2 1}}
+
 cleanupTests
