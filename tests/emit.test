@@ -201,43 +201,67 @@ test emit-1.6 {default folder is the build's xschem folder} -setup {
     unset ::env(KETCH_BUILD)
 } -result 1
 
-# an operating point in its own run folder; the value printed for probe, or none
-proc operatingpoint {name lines probe} {
+# one ngspice analysis in its own run folder; the values printed for the probes, or none
+proc simulate {name lines analysis probes} {
     set run [file join $::work $name]
     file delete -force $run
     file mkdir $run
     file copy [ketch::kitdir libs.tech ngspice .spiceinit] $run
-    set deck [concat [list "* $name netlist check"] $lines \
-        [list .control "set num_threads=1" "set rndseed=1" op "print $probe" .endc .end ""]]
-    writefile [file join $run op.cir] [join $deck \n]
+    set prints [lmap probe $probes {set probe "print $probe"}]
+    set deck [concat [list "* $name netlist check"] $lines [list ".option threads=1" ".temp 27"] \
+        [list .control "set num_threads=1" "set rndseed=1" $analysis] $prints [list .endc .end ""]]
+    writefile [file join $run deck.cir] [join $deck \n]
     set here [pwd]
     cd $run
-    set failed [catch {exec ngspice -b op.cir < /dev/null >& op.log}]
+    set failed [catch {exec ngspice -b deck.cir < /dev/null >& deck.log}]
     cd $here
-    set log [readfile [file join $run op.log]]
-    if {$failed || [regexp -nocase -line {^\s*error} $log]
-            || ![regexp -line "^[string map {( \\( ) \\)} $probe] = (\\S+)\$" $log -> value]} {
+    set log [readfile [file join $run deck.log]]
+    if {$failed || [regexp -nocase -line {^\s*error} $log]} {
         return none
     }
-    return $value
+    set values {}
+    foreach probe $probes {
+        set pattern [regsub -all {[][()\\.*+?^$|{}]} $probe {\\&}]
+        if {![regexp -line "^$pattern = (\\S+)\$" $log -> value]} {
+            return none
+        }
+        lappend values $value
+    }
+    return $values
 }
 
-test emit-1.7 {the netlist runs an operating point in ngspice with the kit models} -setup {
+proc operatingpoint {name lines probe} {
+    simulate $name $lines op [list $probe]
+}
+
+# 1 where a simulated value lies within a share of its hand figure, else both
+proc near {value hand share} {
+    if {[string is double -strict $value] && abs($value - $hand) <= $share * abs($hand)} {
+        return 1
+    }
+    return "$value against $hand"
+}
+
+set models [list ".lib cornerMOSlv.lib mos_tt" ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ"]
+
+# M2R takes the design's reference, 3 mA / (32 / 2) = 187.5 uA, and n1 follows pb, so that
+# M2 has the VDS of M2R and copies it by the finger ratio: 16 x 187.5 uA = 3.000 mA.
+# RF, 4 um by 1 um at res_typ, 27 C: 260 x 4 / (1 + 0.012) + 2 x 35.0007 / 1 = 1027.67 + 70.00
+# = 1097.67 ohm, so 0.1 V from n3 to in drives 91.10 uA into n3.
+# M1 at VGS = VDS = 0.6 V, with M2 and M2R off: 21.1107 uA/um at L 0.13 um in the mos_tt
+# table, times 48 um, is 1.0133 mA drawn from n1.
+test emit-1.7 {the stage-1 netlist gives the mirror, RF and M1 currents worked out from the tables} -setup {
     loadcase emit/stage1.dict
 } -body {
     set dir [emitted stage1]
-    set value [operatingpoint op-stage1 [list \
-        ".lib cornerMOSlv.lib mos_tt" \
-        ".lib cornerRES.lib res_typ" \
-        ".lib cornerCAP.lib cap_typ" \
-        ".include [file join $dir lna_stage1.spice]" \
-        "xdut in n1 n3 pb vdd vss lna_stage1" \
-        "vdd vdd 0 1.2" \
-        "vss vss 0 0" \
-        "vin in 0 0.6" \
-        "ib pb 0 100u"] v(n1)]
-    expr {[string is double -strict $value] && $value > 0 && $value < 1.2}
-} -result 1
+    set cell [concat $models [list ".include [file join $dir lna_stage1.spice]" \
+        "xdut in n1 n3 pb vdd vss lna_stage1" "vdd vdd 0 1.2" "vss vss 0 0"]]
+    lassign [simulate op-mirror [concat $cell [list "vin in 0 0" "vn3 n3 0 0.1" "ib pb 0 187.5u" \
+        "en1 n1 0 pb 0 1"]] op {i(en1) i(vn3)}] mirror rf
+    set m1 [operatingpoint op-m1 [concat $cell [list "vin in 0 0.6" "vn3 n3 0 0.6" "vpb pb 0 1.2" \
+        "vn1 n1 0 0.6"]] i(vn1)]
+    list [near $mirror 3.0e-3 0.01] [near $rf -91.10e-6 0.01] [near $m1 -1.0133e-3 0.01]
+} -result {1 1 1}
 
 test emit-1.8 {a deck with an error gives no value} -body {
     operatingpoint op-broken [list "xdut in n1 nocell"] v(n1)
@@ -305,21 +329,21 @@ test emit-2.6 {-xschem in another folder fails before writing} -setup {
         [glob -nocomplain -directory $dir *.sch]
 } -match glob -result {1 {ketch::emit: the top page * must be in *, beside the cell symbols} {}}
 
-test emit-2.7 {resistor with bends and MIM run an operating point in ngspice} -setup {
+# R1 has two bends, which the kit's rppd subcircuit counts as length: with weff = 0.506 um,
+# leff = 3 x 2 + 2 x (2 / 1.85 x 0.506 + 0.18) = 7.454 um, and at res_typ
+# R1 = 260 x 7.454 / 0.512 + 2 x 35.0007 / 0.5 = 3785.26 + 140.00 = 3925.26 ohm.
+# C1 at cap_typ: 1.5 fF/um2 x 25 um2 + 0.04 fF/um x 20 um = 38.3 fF, 4155.48 ohm at 1 GHz.
+# in series, Y = (3925.26 + j 4155.48) / 32.676e6 = 120.13 + j 127.17 uS into b.
+# a sits at 0 V, so that M1 is off and adds no current at b.
+test emit-2.7 {resistor with bends and MIM in series pass the admittance worked out from their sizes} -setup {
     loadcase emit/mix.dict
 } -body {
     set dir [emitted mix]
-    set value [operatingpoint op-mix [list \
-        ".lib cornerMOSlv.lib mos_tt" \
-        ".lib cornerRES.lib res_typ" \
-        ".lib cornerCAP.lib cap_typ" \
-        ".include [file join $dir emit_mix.spice]" \
-        "xdut a b vss emit_mix" \
-        "vss vss 0 0" \
-        "va a 0 0.6" \
-        "rload b 0 100k"] v(a)]
-    expr {[string is double -strict $value] && abs($value - 0.6) < 1e-6}
-} -result 1
+    lassign [simulate ac-mix [concat $models [list ".include [file join $dir emit_mix.spice]" \
+        "xdut a b vss emit_mix" "vss vss 0 0" "va a 0 0 ac 1" "vb b 0 0"]] \
+        "ac lin 1 1e9 1e9" {real(i(vb)) imag(i(vb))}] conductance susceptance
+    list [near $conductance 120.13e-6 0.02] [near $susceptance 127.17e-6 0.02]
+} -result {1 1}
 
 # bad databases
 
@@ -370,15 +394,14 @@ test emit-3.7 {a cell that the database lacks} -setup {
     emitted none -cells {lna_stage1 lna_stage2}
 } -returnCodes error -result {design database has no cell lna_stage2}
 
-test emit-3.8 {nothing is written when one cell is bad} -setup {
+test emit-3.8 {nothing is written when one cell is bad, and the bad cell is the reason} -setup {
     loadcase emit/mix.dict
     ketch::db set cells emit_pair devices MP model nokit_pmos
 } -body {
     set dir [file join $work halfbad]
     file delete -force $dir
-    catch {ketch::emit -dir $dir}
-    glob -nocomplain -directory $dir *
-} -result {}
+    list [catch {ketch::emit -dir $dir} message] $message [glob -nocomplain -directory $dir *]
+} -result {1 {cell emit_pair: device MP has unknown model 'nokit_pmos' (known: sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim)} {}}
 
 test emit-3.9 {a port that no device uses} -setup {
     loadcase emit/stage1.dict
@@ -1051,5 +1074,66 @@ test emit-10.1 {a symbol value given as expr_eng is worked out from the instance
 test emit-10.2 {a value that needs an attribute the instance lacks fails} -body {
     ketch::emit::engineering sg13g2_pr/rppd.sym {w 1.0e-6 l 1.67e-6 m 1}
 } -returnCodes error -result {kit symbol sg13g2_pr/rppd.sym: its value needs b, which the instance lacks}
+
+# picks of a greatest or least
+
+test emit-11.1 {inout pins fill the shorter side of a symbol, whichever side is longer, and the left on a tie} -body {
+    lmap directions {{a in b in c inout} {a out b out c inout} {a in b out c inout}} {
+        ketch::emit::sides [dict create directions $directions]
+    }
+} -result {{{a b} c} {c {a b}} {{a c} b}}
+
+test emit-11.2 {a symbol is as tall as its longer side, left or right} -body {
+    lmap directions {{a in b in c in d out} {a in b out c out d out}} {
+        lrange [ketch::emit::placement [dict create directions $directions]] 1 2
+    }
+} -result {{-40 40} {-40 40}}
+
+test emit-11.3 {the room for a text is its longest line, first or last} -body {
+    list [ketch::emit::textsize "a\nmmmm" 1.0] [ketch::emit::textsize "mmmm\na" 1.0]
+} -result {{200.0 122.0} {200.0 122.0}}
+
+# items on column 0 reach 10 left and 5 right, or 3 left and 20 right, in either order
+test emit-11.4 {a column is as wide as the widest reach of its items on each side, in either order} -body {
+    lmap extents {{-1 2 2 0 10 5 0 3 20 1 4 4} {-1 2 2 0 3 20 0 10 5 1 4 4}} {
+        ketch::emit::axes $extents 10
+    }
+} -result {{-1 0.0 0 22.0 1 56.0} {-1 0.0 0 22.0 1 56.0}}
+
+# 1.5 lies between the axes of 1 and 2: 34 + 0.5 x (60 - 34) = 47
+test emit-11.5 {a spot between columns is placed between the nearest column on each side, in either key order} -body {
+    list [ketch::emit::axis {0 0.0 1 34.0 2 60.0 3 100.0} 1.5] [ketch::emit::axis {3 100.0 2 60.0 1 34.0 0 0.0} 1.5]
+} -result {47.0 47.0}
+
+# the device columns span 1 to 3, so the middle is 2 whether they are listed rising or falling
+test emit-11.6 {a port faces away from the middle of the device columns, columns listed rising or falling} -body {
+    set result {}
+    foreach {columns spot} {{3 2 1 2} 2.2 {3 2 1 2} 1.8 {1 2 3 2} 2.2 {1 2 3 2} 1.8} {
+        set cell [dict get [readcell] lna_stage1]
+        set place {}
+        foreach device {M1 M2 M2R RF} column $columns row {1 0 -1 2} {
+            dict set place $device [list $column $row]
+        }
+        dict set place pb [list $spot 3]
+        foreach port {in n1 n3 vdd vss} row {0 1 2 4 5} {
+            dict set place $port [list 0 $row]
+        }
+        dict set cell place $place
+        lappend result [lindex [dict get [ketch::emit::items [ketch::emit::check lna_stage1 $cell]] pb spot] 3]
+    }
+    set result
+} -result {0 1 0 1}
+
+test emit-11.7 {a cover holds both boxes, given in either order and with corners in either order} -body {
+    list [ketch::emit::cover {} {5 6 1 2}] [ketch::emit::cover {0 0 2 2} {3 -1 1 1}] \
+        [ketch::emit::cover {0 0 2 2} {1 1 3 -1}] [ketch::emit::cover {-1 -1 3 1} {0 0 2 2}]
+} -result {{1 2 5 6} {0 -1 3 2} {0 -1 3 2} {-1 -1 3 2}}
+
+# a quarter turn takes the corner 4 2 to -2 4, so x runs from 10 - 2 to 10 and y from 20 to 20 + 4
+test emit-11.8 {a turned box is ordered low corner first for every turn} -body {
+    lmap turn {0 1 2 3} {
+        ketch::emit::turnbox {0 0 4 2} 10 20 $turn 0
+    }
+} -result {{10 20 14 22} {8 20 10 24} {6 18 10 20} {10 16 12 20}}
 
 cleanupTests

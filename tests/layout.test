@@ -477,4 +477,134 @@ test layout-7.1 {a ptap ring encloses M1, closed on four sides, its metal1 joine
     list $sides $enclosed $layer $strap
 } -result {{{} {} {} {}} 1 metal1 {}}
 
+# row plan
+
+# a row's fingers as runs of one device: name and unit count of each run
+proc runs {row} {
+    set result {}
+    foreach name [dict get $row sequence] {
+        if {[llength $result] && [lindex $result end-1] eq $name} {
+            lset result end [expr {[lindex $result end] + 1}]
+        } else {
+            lappend result $name 1
+        }
+    }
+    return $result
+}
+
+proc rowdevices {} {
+    dict get [readfile [file join $::cases stage1.dict]] cells lna_stage1 devices
+}
+
+test layout-8.1 {the device with most units fills the row and the other sits in its middle, in either listing order} -body {
+    lmap names {{M2 M2R} {M2R M2}} {
+        runs [ketch::layout::row lna_stage1 $names [rowdevices]]
+    }
+} -result {{M2 8 M2R 1 M2 8} {M2 8 M2R 1 M2 8}}
+
+test layout-8.2 {of two devices with equal units, the first listed fills the row} -body {
+    set devices [rowdevices]
+    dict set devices M2 w 8.0
+    dict set devices M2 ng 4
+    dict set devices M2R w 8.0
+    dict set devices M2R ng 4
+    lmap names {{M2 M2R} {M2R M2}} {
+        runs [ketch::layout::row lna_stage1 $names $devices]
+    }
+} -result {{M2 1 M2R 2 M2 1} {M2R 1 M2 2 M2R 1}}
+
+test layout-8.3 {three devices: the most units fill the row, the others sit in its middle from most to fewest} -body {
+    set devices [rowdevices]
+    dict set devices M3 {model sg13_lv_pmos d n1 g g2 s vdd b vdd w 8.0 l 0.13 ng 4}
+    lmap names {{M2R M3 M2} {M2 M2R M3} {M3 M2 M2R}} {
+        runs [ketch::layout::row lna_stage1 $names $devices]
+    }
+} -result {{M2 8 M3 2 M2R 1 M2 8} {M2 8 M3 2 M2R 1 M2 8} {M2 8 M3 2 M2R 1 M2 8}}
+
+# bus name, length, width and resistance from the lines that Magic's log gives for each bus
+proc buses {output} {
+    set found {}
+    foreach {- net length width ohms} [regexp -all -inline -line {^ketch layout: bus (\S+) of \S+, (\S+) um long and (\S+) um wide, (\S+) ohm end to end$} $output] {
+        lappend found [list $net $length $width $ohms]
+    }
+    return $found
+}
+
+test layout-8.4 {every bus is as wide as its longest bus asks, whether that bus is drawn first (in) or last (g2)} -body {
+    lmap {name file} [list stage1 [file join $cases stage1.dict] longmirror [file join $cases layout longmirror.dict]] {
+        lassign [draw bus-$name $file] status output
+        set found [buses $output]
+        if {$status || ![llength $found]} {
+            list $status [regexp -inline -line {^ketch layout error: .*$} $output]
+        } else {
+            set longest [lindex [lsort -real -decreasing -index 1 $found] 0]
+            set widths [lsort -unique [lmap bus $found {lindex $bus 2}]]
+            list $status [llength $found] [lindex $longest 0] $widths \
+                [expr {$widths == [ketch::layout::buswidth [lindex $longest 1]]}]
+        }
+    }
+} -result {{0 2 in 2.65 1} {0 2 g2 3.50 1}}
+
+# a 5 um bus asks (5 / 0.5 + 2 x 0.5 / 0.088) / (3 / 0.088) = 0.63 um, under the 1 um floor
+test layout-8.5 {the bus width is the floor for a short bus and the width its length asks for a long one} -body {
+    list [ketch::layout::buswidth 5.0] [ketch::layout::buswidth 39.19]
+} -result {1.0 2.65}
+
+test layout-8.6 {the union of two rectangles holds both, in either order} -body {
+    list [ketch::layout::union {0 0 2 2} {1 -1 3 1}] [ketch::layout::union {1 -1 3 1} {0 0 2 2}] \
+        [ketch::layout::union {Inf Inf -Inf -Inf} {1 -1 3 1}]
+} -result {{0 -1 3 2} {0 -1 3 2} {1 -1 3 1}}
+
+# stage1.dict with CC of the given side and plates
+proc capcase {name side top bottom} {
+    set text [readfile [file join $::cases stage1.dict]]
+    set old "CC {model cap_cmim p in n g2 w 29.41 l 29.41}"
+    if {[string first $old $text] < 0} {
+        error "stage1.dict holds no '$old'"
+    }
+    set file [file join $::work $name.dict]
+    writefile $file [string map [list $old "CC {model cap_cmim p $top n $bottom w $side l $side}"] $text]
+    return $file
+}
+
+# a 13 um capacitor level with the bottom of the rows misses the upper arm, so it is centred
+# between the arms; at 12 um it cannot reach both
+test layout-8.7 {a capacitor that reaches both arms only when centred is centred, with its top plate on the lower or the upper arm, and 1 um less is refused} -body {
+    set result {}
+    foreach {top bottom} {in g2 g2 in} {
+        lassign [draw cap13-$top [capcase cap13-$top 13.0 $top $bottom]] status output
+        set dir [file join $work cap13-$top mag]
+        set file [file join $dir lna_stage1.mag]
+        if {$status} {
+            lappend result $status [regexp -inline -line {^ketch layout error: .*$} $output]
+            continue
+        }
+        lassign [lindex [placed $file lna_stage1_CC] 0] - - y
+        lassign [bbox [rects [file join $dir lna_stage1_CC.mag] mimcap]] - y1 - y2
+        set arms [lmap use [concat [placed $file lna_stage1_*_m5] [placed $file lna_stage1_*_m6]] {lindex $use 2}]
+        set reached [lmap arm $arms {expr {$arm > $y + $y1 && $arm < $y + $y2}}]
+        lappend result $status [llength $arms] $reached
+    }
+    foreach {top bottom} {in g2 g2 in} {
+        lassign [draw cap12-$top [capcase cap12-$top 12.0 $top $bottom]] status output
+        lappend result $status [regexp -inline -line {^ketch layout error: .*$} $output]
+    }
+    set result
+} -result {0 2 {1 1} 0 2 {1 1} 1 {{ketch layout error: ketch::layout: capacitor CC of lna_stage1 is too small to reach the arms of in and g2}} 1 {{ketch layout error: ketch::layout: capacitor CC of lna_stage1 is too small to reach the arms of g2 and in}}}
+
+# the arms of in and g2 lie more than a column apart, so both plate stacks of CC take one column
+test layout-8.8 {the plate stacks of CC share a column, right sides level, with its top plate on the lower arm or the upper} -body {
+    lmap {top bottom} {in g2 g2 in} {
+        lassign [draw stacks-$top [capcase stacks-$top 29.41 $top $bottom]] status output
+        set dir [file join $work stacks-$top mag]
+        set edges {}
+        foreach use [concat [placed [file join $dir lna_stage1.mag] lna_stage1_*_m5] [placed [file join $dir lna_stage1.mag] lna_stage1_*_m6]] {
+            lassign $use cell x
+            lassign [bbox [layers [file join $dir $cell.mag] {metal2 metal3 metal4 metal5 metal6}]] - - x2
+            lappend edges [format %.3f [expr {$x + $x2}]]
+        }
+        list $status [llength $edges] [llength [lsort -unique $edges]]
+    }
+} -result {{0 2 1} {0 2 1}}
+
 cleanupTests
