@@ -86,20 +86,21 @@ proc bench {title corner load control} {
     lassign [dict get $conditions $corner] mos res cap vdd temp
     set point [dict get $figures $mos]
     set deck "* $title\n[ketch::spice::models [list $mos $res $cap]]\n.option threads=1\n.temp $temp\n"
-    append deck "vsupply vdd 0 $vdd\niref pb 0 [dict get $figures iref]\n"
     dict for {name device} $devices {
         append deck [instance $name $device]\n
     }
 
     # ideal parts
-    append deck "* pad, wiring and the CF bank at its largest code, lumped into one ideal capacitor\n"
+    append deck "* ideal and noiseless parts, because the model counts the noise of stage 1 alone:\n"
+    append deck "* iref for the bias block, cinput for the pad, the wiring and the CF bank at its largest code,\n"
+    append deck "* eloop and rloop for stages 2 and 3 as a gain of a0 / a1 behind Ro3 about the levels vinput and vlevel,\n"
+    append deck "* rload for the load that sets the stage gain to a1, and cblock for the dc block of the port.\n"
+    append deck "* the loop holds n1 near vlevel, so rload carries little dc current.\n"
+    append deck "vsupply vdd 0 $vdd\niref pb 0 [dict get $figures iref]\n"
     append deck "cinput in 0 [expr {[dict get $o -cpad] + [dict get $o -cwire] + [dict get $o -cf_max]}]\n"
-    append deck "* stages 2 and 3 as an ideal gain of a0 / a1 behind Ro3, noiseless because the model leaves them out.\n"
-    append deck "* The loop holds n1 at its predicted level, so the load that sets the stage gain to a1 carries no dc current.\n"
     append deck "vlevel level 0 [dict get $point vn1]\nvinput reference 0 [dict get $point vgs1]\n"
     append deck "rload n1 level [format %.6g $load] noisy=0\n"
     append deck "eloop drive reference n1 level [expr {double($a0) / $a1}]\nrloop drive n3 $ro3 noisy=0\n"
-    append deck "* port behind an ideal dc block, because in sits at the loop's level\n"
     append deck "vsource source 0 dc 0 ac 1\nrsource source port $rs\ncblock port in 1\n"
     append deck ".control\n$control.endc\n.end\n"
 }

@@ -105,7 +105,7 @@ test noise-output {a run that leaves no output fails and names it} -body {
     } finally {
         set env(PATH) $path
     }
-} -returnCodes error -match glob -result {*ngspice run load-mos_tt-1 left no gain.txt*}
+} -returnCodes error -match glob -result {*ngspice run load-mos_tt-? left no gain.txt: deck *}
 
 unset env(KETCH_BUILD)
 
