@@ -127,8 +127,7 @@ proc values {file names} {
     return $result
 }
 
-# the noise power of every noisy element of a noise1 print, with its parts;
-# a part prints as its element's name and a suffix, and some parts print twice under one name
+# noise power of each element of a noise1 print, and of its parts
 proc noises {file {required {onoise_spectrum onoise_rsource}}} {
     if {![file exists $file]} {
         error "noise_study: no output $file"
@@ -149,6 +148,7 @@ proc noises {file {required {onoise_spectrum onoise_rsource}}} {
             error "noise_study: $file has no $name"
         }
     }
+    # a part prints as its element's name and a suffix, and some parts print twice under one name, so their powers add
     set totals [lsearch -all -inline -glob $names onoise_*]
     set totals [lsearch -all -inline -not -exact $totals onoise_spectrum]
     foreach name $totals {
@@ -175,7 +175,7 @@ proc noises {file {required {onoise_spectrum onoise_rsource}}} {
     list [expr {[dict get $pairs onoise_spectrum] ** 2}] $elements
 }
 
-# load of n1 for a stage gain of a1, from the gains at two loads: 1 / gain is linear in 1 / load
+# the load of n1 for a stage gain of a1, with 1 / gain taken as linear in 1 / load between two runs
 proc solveload {first second} {
     global a1
     lassign $first load1 gain1
@@ -250,6 +250,28 @@ foreach corner $corners {
     }
 }
 
+# input admittance and transconductance of stage 1 with n1 held, which the channel noise is referred through
+foreach corner $corners {
+    lassign [dict get $conditions $corner] mos res cap vdd temp
+    set point [dict get $figures $mos]
+    foreach freq $frequencies {
+        set ghz [format %g [expr {$freq / 1e9}]]
+        set deck "* stage 1 with n1 held, $corner at $ghz GHz\n[ketch::spice::models [list $mos $res $cap]]\n"
+        append deck ".option threads=1\n.temp $temp\n"
+        dict for {name device} $devices {
+            append deck [instance $name $device]\n
+        }
+        append deck "* the ideal parts of the loop, with drive held at its dc level\n"
+        append deck "vsupply vdd 0 $vdd\niref pb 0 [dict get $figures iref]\n"
+        append deck "cinput in 0 [expr {[dict get $o -cpad] + [dict get $o -cwire] + [dict get $o -cf_max]}]\n"
+        append deck "vdrive drive 0 [dict get $point vgs1]\nrloop drive n3 $ro3 noisy=0\n"
+        append deck "vdrain n1 0 [dict get $point vn1]\nvin in 0 dc [dict get $point vgs1] ac 1\n"
+        append deck ".control\n[acline $freq]let yin = -i(vin)\nlet yre = real(yin)\nlet yim = imag(yin)\n"
+        append deck "let gm = mag(i(vdrain))\nprint yre yim gm > held.txt\n.endc\n.end\n"
+        lappend runs [list held-$corner-${ghz}ghz $deck held.txt]
+    }
+}
+
 # drain noise current of M1 and M2 alone, drains held by sources at the predicted bias
 set top [lindex [dict get $o -band] 1]
 foreach corner $corners {
@@ -274,6 +296,28 @@ foreach corner $corners {
 set folders [ketch::spice::batch noise $runs]
 foreach run $runs folder $folders {
     dict set outputs [lindex $run 0] $folder
+}
+
+# gamma as S_id / (4 k T gm), from the channel part of the drain noise alone
+set alone {}
+foreach corner $corners {
+    set folder [dict get $outputs channel-$corner]
+    set temp [lindex [dict get $conditions $corner] 4]
+    set gm [values [file join $folder gm.txt] {gm1 gm2}]
+    foreach k {1 2} name {M1 M2} {
+        lassign [noises [file join $folder drain$k.txt] onoise_spectrum] total elements
+        set device [dict get $devices $name]
+        set element n.x[string tolower $name].n[dict get $device model]
+        if {![dict exists $elements $element parts idid]} {
+            error "noise_study: channel-$corner: no channel noise of $name"
+        }
+        set transconductance [expr {abs([dict get $gm gm$k])}]
+        set current [expr {[dict get $elements $element parts idid] / (4.0 * 1.380649e-23 * ($temp + 273.15))}]
+        dict set channel $corner $name $current
+        dict set gammas $corner $name [expr {$current / $transconductance}]
+        lappend alone [format "%-7s %-6s %9.2f %9.2f %7.3f" $corner $name [expr {[dict get $figures $corner gm$k] * 1e3}] \
+            [expr {$transconductance * 1e3}] [dict get $gammas $corner $name]]
+    }
 }
 
 # the cell device that a noisy element belongs to
@@ -302,6 +346,7 @@ puts [format "%-7s %6s %9s %9s %7s %7s %7s %7s %7s %6s %6s" corner GHz "NF model
     "Re Zin" "Rp in" "C in" stage loop]
 set shares {}
 set parts {}
+set referred {}
 foreach corner $corners {
     foreach freq $frequencies {
         set name noise-$corner-[format %g [expr {$freq / 1e9}]]ghz
@@ -341,6 +386,24 @@ foreach corner $corners {
             append row [format " %8.5f" [dict get $terms $device]]
         }
         lappend shares $line $row
+
+        # channel term of the model against the same term built from the bench's own figures
+        set held [values [file join [dict get $outputs held-$corner-[format %g [expr {$freq / 1e9}]]ghz] held.txt] {yre yim gm}]
+        set point [dict get $figures $corner]
+        set omega [expr {2.0 * $ketch::core::pi * $freq}]
+        set rf [dict get $figures rf]
+        set bracket [expr {(1.0 + double($rs) / $rf) ** 2 + ($omega * [dict get $point cin] * $rs) ** 2}]
+        set built [expr {(1.0 + $rs * [dict get $held yre]) ** 2 + ($rs * [dict get $held yim]) ** 2}]
+        foreach device {M1 M2} {
+            set channelshare [expr {[dict get $split $device idid] / $source}]
+            lappend referred [format "%s %-5s %6.3f %6.3f %7.2f %7.2f %6.0f %6.0f %7.3f %7.3f %7.4f %7.4f %7.4f" \
+                [label $corner $freq] $device [dict get $o -gamma] [dict get $gammas $corner $device] \
+                [expr {[dict get $point gm_signal] * 1e3}] [expr {[dict get $held gm] * 1e3}] \
+                [expr {[dict get $point cin] * 1e15}] [expr {[dict get $held yim] / $omega * 1e15}] $bracket $built \
+                [dict get $terms $device] \
+                [expr {[dict get $channel $corner $device] * $built / ([dict get $held gm] ** 2 * $rs)}] $channelshare]
+        }
+
         foreach device $transistors {
             set line "[label $corner $freq] [format %-5s $device]"
             set rest [dict get $power $device]
@@ -363,24 +426,12 @@ puts "F - 1 by noise source"
 puts [format "%-7s %6s %-5s%s" corner GHz "" [join [lmap {label key} [concat $sources {other {}}] {format " %15s" $label}] ""]]
 puts [join $parts \n]
 
-# gamma as S_id / (4 k T gm), from the channel part of the drain noise alone
+puts ""
+puts "channel term of F - 1, the model's against one built from PSP's gamma and from G, C and bracket with n1 held"
+puts [format "%-7s %6s %-5s %6s %6s %7s %7s %6s %6s %7s %7s %7s %7s %7s" corner GHz "" gamma PSP "G mS" bench \
+    "C fF" bench bracket bench model built sim]
+puts [join $referred \n]
 puts ""
 puts [format "channel noise at %g GHz, alone at the predicted bias" [expr {$top / 1e9}]]
 puts [format "%-7s %-6s %9s %9s %7s" corner device "gm model" "gm sim" gamma]
-foreach corner $corners {
-    set folder [dict get $outputs channel-$corner]
-    set temp [lindex [dict get $conditions $corner] 4]
-    set gm [values [file join $folder gm.txt] {gm1 gm2}]
-    foreach k {1 2} name {M1 M2} {
-        lassign [noises [file join $folder drain$k.txt] onoise_spectrum] total elements
-        set device [dict get $devices $name]
-        set element n.x[string tolower $name].n[dict get $device model]
-        if {![dict exists $elements $element parts idid]} {
-            error "noise_study: channel-$corner: no channel noise of $name"
-        }
-        set transconductance [expr {abs([dict get $gm gm$k])}]
-        set gamma [expr {[dict get $elements $element parts idid] / (4.0 * 1.380649e-23 * ($temp + 273.15) * $transconductance)}]
-        puts [format "%-7s %-6s %9.2f %9.2f %7.3f" $corner $name [expr {[dict get $figures $corner gm$k] * 1e3}] \
-            [expr {$transconductance * 1e3}] $gamma]
-    }
-}
+puts [join $alone \n]
