@@ -235,22 +235,36 @@ foreach corner $corners {
     dict set loads $corner [solveload [dict get $loads $corner 1] [dict get $loads $corner 2]]
 }
 
-# noise, gains and input at each corner and frequency
+# noise, gains, input and bias at each corner and frequency
+set gate2 [dict get $devices M2 g]
+set current1 "@n.xm1.n[dict get $devices M1 model]\[ids\]"
 set runs {}
 foreach corner $corners {
     foreach freq $frequencies {
-        set control "[acline $calibration]let stage = mag(v(n1) / v(in))\nlet loop = mag(v(drive) / v(in))\n"
+        set control "op\nlet vin = v(in)\nlet vn1 = v(n1)\nlet vpb = v(pb)\nlet vg2 = v($gate2)\nlet i1 = $current1\n"
+        append control "print vin vn1 vpb vg2 i1 > bias.txt\n"
+        append control "[acline $calibration]let stage = mag(v(n1) / v(in))\nlet loop = mag(v(drive) / v(in))\n"
         append control "print stage loop > loop.txt\n[acline $freq]let zin = v(in) / -i(vsource)\n"
         append control "let zre = real(zin)\nlet zim = imag(zin)\nprint zre zim > input.txt\n"
         append control [format "noise v(n1) vsource lin 1 %g %g 1\nprint all > noise.txt\n" $freq $freq]
         set ghz [format %g [expr {$freq / 1e9}]]
         set title "stage-1 noise in the loop, $corner at $ghz GHz"
         lappend runs [list noise-$corner-${ghz}ghz [bench $title $corner [dict get $loads $corner] $control] \
-            {loop.txt input.txt noise.txt}]
+            {bias.txt loop.txt input.txt noise.txt}]
     }
 }
+set folders [ketch::spice::batch noise $runs]
+foreach run $runs folder $folders {
+    dict set outputs [lindex $run 0] $folder
+}
+foreach corner $corners {
+    set name noise-$corner-[format %g [expr {[lindex $frequencies 0] / 1e9}]]ghz
+    dict set bias $corner [values [file join [dict get $outputs $name] bias.txt] {vin vn1 vpb vg2 i1}]
+}
 
-# input admittance and transconductance of stage 1 with n1 held, which the channel noise is referred through
+# input admittance and transconductance of stage 1 with n1 held at the loop's bias,
+# which the channel noise is referred through
+set runs {}
 foreach corner $corners {
     lassign [dict get $conditions $corner] mos res cap vdd temp
     set point [dict get $figures $mos]
@@ -264,15 +278,15 @@ foreach corner $corners {
         append deck "* the ideal parts of the loop, with drive held at its dc level\n"
         append deck "vsupply vdd 0 $vdd\niref pb 0 [dict get $figures iref]\n"
         append deck "cinput in 0 [expr {[dict get $o -cpad] + [dict get $o -cwire] + [dict get $o -cf_max]}]\n"
-        append deck "vdrive drive 0 [dict get $point vgs1]\nrloop drive n3 $ro3 noisy=0\n"
-        append deck "vdrain n1 0 [dict get $point vn1]\nvin in 0 dc [dict get $point vgs1] ac 1\n"
+        append deck "vdrive drive 0 [dict get $bias $corner vin]\nrloop drive n3 $ro3 noisy=0\n"
+        append deck "vdrain n1 0 [dict get $bias $corner vn1]\nvin in 0 dc [dict get $bias $corner vin] ac 1\n"
         append deck ".control\n[acline $freq]let yin = -i(vin)\nlet yre = real(yin)\nlet yim = imag(yin)\n"
         append deck "let gm = mag(i(vdrain))\nprint yre yim gm > held.txt\n.endc\n.end\n"
         lappend runs [list held-$corner-${ghz}ghz $deck held.txt]
     }
 }
 
-# drain noise current of M1 and M2 alone, drains held by sources at the predicted bias
+# drain noise current of M1 and M2 alone at the loop's bias
 set top [lindex [dict get $o -band] 1]
 foreach corner $corners {
     lassign [dict get $conditions $corner] mos res cap vdd temp
@@ -280,11 +294,11 @@ foreach corner $corners {
     set deck "* channel noise of M1 and M2 alone, $corner\n[ketch::spice::models $mos]\n.option threads=1\n.temp $temp\n"
     append deck "vsupply vdd 0 $vdd\n"
     set control ".control\nop\n"
-    foreach k {1 2} name {M1 M2} gate [list [dict get $point vgs1] [expr {$vdd - [dict get $point vgs2]}]] {
+    foreach k {1 2} name {M1 M2} gate [list [dict get $bias $corner vin] [dict get $bias $corner vg2]] {
         set device [dict get $devices $name]
         set map [list [dict get $device d] drain$k [dict get $device g] gate$k]
         append deck "[instance $name $device $map]\nvgate$k gate$k 0 dc $gate ac 1\n"
-        append deck "vdrain$k drain$k 0 [dict get $point vn1]\nhsense$k sense$k 0 vdrain$k 1\n"
+        append deck "vdrain$k drain$k 0 [dict get $bias $corner vn1]\nhsense$k sense$k 0 vdrain$k 1\n"
         append control "let gm$k = @n.x[string tolower $name].n[dict get $device model]\[gm\]\n"
     }
     append control "print gm1 gm2 > gm.txt\n"
@@ -293,7 +307,7 @@ foreach corner $corners {
     }
     lappend runs [list channel-$corner "$deck$control.endc\n.end\n" {gm.txt drain1.txt drain2.txt}]
 }
-set folders [ketch::spice::batch noise $runs]
+set folders [ketch::spice::batch noise-held $runs]
 foreach run $runs folder $folders {
     dict set outputs [lindex $run 0] $folder
 }
@@ -342,8 +356,8 @@ proc label {corner freq} {
 set names [dict keys $devices]
 set transistors [lmap name $names {expr {[string match sg13_* [dict get $devices $name model]] ? $name : [continue]}}]
 set sources {channel idid "induced gate" igig "gate resistance" rgate flicker flicker}
-puts [format "%-7s %6s %9s %9s %7s %7s %7s %7s %7s %6s %6s" corner GHz "NF model" "NF sim" "F model" "F sim" \
-    "Re Zin" "Rp in" "C in" stage loop]
+puts [format "%-7s %6s %9s %9s %7s %7s %7s %7s %7s %6s %6s %6s" corner GHz "NF model" "NF sim" "F model" "F sim" \
+    "Re Zin" "Rp in" "C in" stage loop I1]
 set shares {}
 set parts {}
 set referred {}
@@ -375,9 +389,9 @@ foreach corner $corners {
         set zim [dict get $input zim]
         set magnitude [expr {$zre * $zre + $zim * $zim}]
         set cin [expr {-$zim / $magnitude / (2.0 * $ketch::core::pi * $freq)}]
-        puts [format "%s %9.3f %9.3f %7.4f %7.4f %7.2f %7.2f %7.1f %6.3f %6.2f" [label $corner $freq] \
+        puts [format "%s %9.3f %9.3f %7.4f %7.4f %7.2f %7.2f %7.1f %6.3f %6.2f %6.3f" [label $corner $freq] \
             [ketch::core::db2 $model] [ketch::core::db2 $factor] $model $factor $zre [expr {$magnitude / $zre}] \
-            [expr {$cin * 1e15}] [dict get $gains stage] [dict get $gains loop]]
+            [expr {$cin * 1e15}] [dict get $gains stage] [dict get $gains loop] [expr {[dict get $bias $corner i1] * 1e3}]]
 
         set line "[label $corner $freq] sim  "
         set row "[label $corner $freq] model"
@@ -416,7 +430,7 @@ foreach corner $corners {
         }
     }
 }
-puts "stage and loop gain at [format %g [expr {$calibration / 1e9}]] GHz, Re Zin and Rp in (parallel) in ohm, C in in fF"
+puts "stage and loop gain at [format %g [expr {$calibration / 1e9}]] GHz, Re Zin and Rp in (parallel) in ohm, C in in fF, I1 in mA"
 puts ""
 puts "F - 1 by device"
 puts [format "%-7s %6s %-5s%s" corner GHz "" [join [lmap device $names {format " %8s" $device}] ""]]
@@ -432,6 +446,6 @@ puts [format "%-7s %6s %-5s %6s %6s %7s %7s %6s %6s %7s %7s %7s %7s %7s" corner 
     "C fF" bench bracket bench model built sim]
 puts [join $referred \n]
 puts ""
-puts [format "channel noise at %g GHz, alone at the predicted bias" [expr {$top / 1e9}]]
+puts [format "channel noise at %g GHz, alone at the loop's bias" [expr {$top / 1e9}]]
 puts [format "%-7s %-6s %9s %9s %7s" corner device "gm model" "gm sim" gamma]
 puts [join $alone \n]

@@ -38,7 +38,7 @@ proc row {title prefix} {
 
 proc point {} {
     lassign [row corner {mos_tt\s+0\.300}] - rest
-    set names {nf_model nf_sim f_model f_sim zre rp cin stage loop}
+    set names {nf_model nf_sim f_model f_sim zre rp cin stage loop i1}
     if {[llength $rest] != [llength $names]} {
         error "row '$rest' has [llength $rest] numbers, not [llength $names]"
     }
