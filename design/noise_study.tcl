@@ -241,8 +241,8 @@ set current1 "@n.xm1.n[dict get $devices M1 model]\[ids\]"
 set runs {}
 foreach corner $corners {
     foreach freq $frequencies {
-        set control "op\nlet vin = v(in)\nlet vn1 = v(n1)\nlet vpb = v(pb)\nlet vg2 = v($gate2)\nlet i1 = $current1\n"
-        append control "print vin vn1 vpb vg2 i1 > bias.txt\n"
+        set control "op\nlet vin = v(in)\nlet vn1 = v(n1)\nlet vg2 = v($gate2)\nlet i1 = $current1\n"
+        append control "print vin vn1 vg2 i1 > bias.txt\n"
         append control "[acline $calibration]let stage = mag(v(n1) / v(in))\nlet loop = mag(v(drive) / v(in))\n"
         append control "print stage loop > loop.txt\n[acline $freq]let zin = v(in) / -i(vsource)\n"
         append control "let zre = real(zin)\nlet zim = imag(zin)\nprint zre zim > input.txt\n"
@@ -259,7 +259,7 @@ foreach run $runs folder $folders {
 }
 foreach corner $corners {
     set name noise-$corner-[format %g [expr {[lindex $frequencies 0] / 1e9}]]ghz
-    dict set bias $corner [values [file join [dict get $outputs $name] bias.txt] {vin vn1 vpb vg2 i1}]
+    dict set bias $corner [values [file join [dict get $outputs $name] bias.txt] {vin vn1 vg2 i1}]
 }
 
 # input admittance and transconductance of stage 1 with n1 held at the loop's bias,
