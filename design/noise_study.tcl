@@ -406,16 +406,16 @@ foreach corner $corners {
         set point [dict get $figures $corner]
         set omega [expr {2.0 * $ketch::core::pi * $freq}]
         set rf [dict get $figures rf]
-        set bracket [expr {(1.0 + double($rs) / $rf) ** 2 + ($omega * [dict get $point cin] * $rs) ** 2}]
-        set built [expr {(1.0 + $rs * [dict get $held yre]) ** 2 + ($rs * [dict get $held yim]) ** 2}]
+        set shunt [expr {1.0 + $rs * [dict get $held yre]}]
+        set bracket [expr {$shunt ** 2 + ($rs * [dict get $held yim]) ** 2}]
         foreach device {M1 M2} {
-            set channelshare [expr {[dict get $split $device idid] / $source}]
-            lappend referred [format "%s %-5s %6.3f %6.3f %7.2f %7.2f %6.0f %6.0f %7.3f %7.3f %7.4f %7.4f %7.4f" \
+            lappend referred [format "%s %-5s %6.3f %6.3f %7.2f %7.2f %7.4f %7.4f %6.0f %6.0f %7.4f %7.4f %7.4f" \
                 [label $corner $freq] $device [dict get $o -gamma] [dict get $gammas $corner $device] \
                 [expr {[dict get $point gm_signal] * 1e3}] [expr {[dict get $held gm] * 1e3}] \
-                [expr {[dict get $point cin] * 1e15}] [expr {[dict get $held yim] / $omega * 1e15}] $bracket $built \
-                [dict get $terms $device] \
-                [expr {[dict get $channel $corner $device] * $built / ([dict get $held gm] ** 2 * $rs)}] $channelshare]
+                [expr {1.0 + double($rs) / $rf}] $shunt \
+                [expr {[dict get $point cin] * 1e15}] [expr {[dict get $held yim] / $omega * 1e15}] [dict get $terms $device] \
+                [expr {[dict get $channel $corner $device] * $bracket / ([dict get $held gm] ** 2 * $rs)}] \
+                [expr {[dict get $split $device idid] / $source}]]
         }
 
         foreach device $transistors {
@@ -441,9 +441,9 @@ puts [format "%-7s %6s %-5s%s" corner GHz "" [join [lmap {label key} [concat $so
 puts [join $parts \n]
 
 puts ""
-puts "channel term of F - 1, the model's against one built from PSP's gamma and from G, C and bracket with n1 held"
-puts [format "%-7s %6s %-5s %6s %6s %7s %7s %6s %6s %7s %7s %7s %7s %7s" corner GHz "" gamma PSP "G mS" bench \
-    "C fF" bench bracket bench model built sim]
+puts "channel term of F - 1, the model's against one built from PSP's gamma and from G, 1 + Rs Re Y and C with n1 held"
+puts [format "%-7s %6s %-5s %6s %6s %7s %7s %7s %7s %6s %6s %7s %7s %7s" corner GHz "" gamma PSP "G mS" bench \
+    shunt bench "C fF" bench model built sim]
 puts [join $referred \n]
 puts ""
 puts [format "channel noise at %g GHz, alone at the loop's bias" [expr {$top / 1e9}]]
