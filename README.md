@@ -77,4 +77,4 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (default /opt/pdk). Every script sets `P
 | layout/ | Magic batch scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest files, own cases in tests/cases, files from elsewhere in tests/fixtures |
-| doc/ | design review table, run times, results |
+| doc/ | design review table, run times, results, the stage-1 noise study |
