@@ -394,8 +394,8 @@ test core-size-2 {the chosen size meets its limits at both corners} -body {
 
 test core-size-4 {-ibudget under the sized current stops the sizing and names both figures} -body {
     ketch::db reset
-    ketch::lna core -ibudget 3.18e-3
-} -returnCodes error -match glob -result {ketch::lna core: the sized current 3.188 mA (stage 1 3 mA, mirror reference 0.1875 mA) is over the budget of 3.18 mA (-ibudget)}
+    ketch::lna core -ibudget 3.19e-3
+} -returnCodes error -match glob -result {ketch::lna core: the sized current 3.197 mA (stage 1 3 mA, mirror reference 0.1968 mA) is over the budget of 3.19 mA (-ibudget)}
 
 test core-size-5 {a refusal leaves the saved database as it was} -body {
     set file [ketch::dbfile]
@@ -408,7 +408,7 @@ test core-size-5 {a refusal leaves the saved database as it was} -body {
     ketch::db set marker 1
     foreach arguments {
         {-ibudget 0} {-gain -15} {-band {3e9 300e6}} {-ln {0.13 2}} {-rs {}} {-rs fifty} {-vdd 0} {-vdd 2}
-        {-ibudget 3.18e-3}
+        {-ibudget 3.19e-3}
     } {
         if {![catch {ketch::lna core {*}$arguments}]} {
             lappend before "accepted $arguments"
@@ -454,13 +454,20 @@ proc sized {} {
     return $::sized
 }
 
-# M2 of 32 fingers over M2R's 2 is 16, so the reference is 3 mA / 16 = 0.1875 mA
+# M2 of 32 fingers over M2R's 2 is 16, and 3 mA / 16 = 0.1875 mA. M2R's drain sits at M2's VGS of
+# 0.7854 V where M2's sits at 1.2 - 0.5487 = 0.6513 V, and M2's gds / ID at its own point (0.4065 /V
+# in the table) raises the reference by 0.4065 x 0.1341 = 5.45% to 0.19772 mA to first order
 test core-sized-mirror {the mirror ratio and reference current against the sized cell} -body {
     lassign [sized] figures devices
+    set point [dict get $figures mos_tt]
+    set drop [expr {1.2 - [dict get $point vn1]}]
+    set table [ketch::table lookup sg13_lv_pmos mos_tt -L [dict get $devices M2 l] -vds $drop -gmid [dict get $point gmid2]]
+    set step [expr {[dict get $table gds_w] / [dict get $table id_w] * ([dict get $point vgs2] - $drop)}]
     set ratio [expr {[dict get $devices M2 ng] / [dict get $devices M2R ng]}]
     list [dict get $figures ratio] $ratio [expr {[dict get $devices M2 w] / [dict get $devices M2R w]}] \
-        [expr {[dict get $devices M2 l] == [dict get $devices M2R l]}] [near [dict get $figures iref] [expr {3e-3 / $ratio}] 1e-12]
-} -result {16 16 16.0 1 1}
+        [expr {[dict get $devices M2 l] == [dict get $devices M2R l]}] [format %.4f $step] \
+        [near [dict get $figures iref] [expr {3e-3 / $ratio * (1.0 + $step)}] 0.01]
+} -result {16 16 16.0 1 0.0545 1}
 
 # the drawn lengths read back through the table's own R within half a 0.01 um step
 test core-sized-resistors {RF and RB lengths in the sized cell against hand figures} -body {

@@ -76,7 +76,7 @@ proc benches {figures cell o} {
         }
     }
     append body "vn1 n1 0 [dict get $tt vn1]\n"
-    append body ".control\nop\nlet i2 = i(vn1)\nlet vsg2 = [dict get $o -vdd] - v(pb)\nlet gds2 = @n.xm2.nsg13_lv_pmos\[gds\]\nprint i2 vsg2 gds2 > mirror.txt\n.endc\n"
+    append body ".control\nop\nlet i2 = i(vn1)\nlet vsg2 = [dict get $o -vdd] - v(pb)\nprint i2 vsg2 > mirror.txt\n.endc\n"
     lappend runs [list mirror [deck "stage-1 mirror" [list $typical [dict get $o -res_typical]] [dict get $o -temp] $body] mirror.txt]
 
     # unloaded gain
@@ -213,21 +213,12 @@ test sized-instance-2 {instance lines of a transistor, an rppd and a cap_cmim} -
 
 test sized-mirror-1 {M2 carries i1 from the sized reference current through M2R} -body {
     set i1 [option -i1]
-    set mirror [simulated mirror {i2 vsg2 gds2}]
-    # M2R's drain sits at its VSG, 0.12 V above M2's, which takes about 5% off M2 through gds2
-    set vsd2 [expr {[option -vdd] - [figure [option -typical] vn1]}]
-    set expected [expr {$i1 + [dict get $mirror gds2] * ($vsd2 - [dict get $mirror vsg2])}]
-    within "M2 current" [dict get $mirror i2] [expr {0.99 * $expected}] [expr {1.01 * $expected}]
+    within "M2 current" [dict get [simulated mirror {i2 vsg2}] i2] [expr {0.99 * $i1}] [expr {1.01 * $i1}]
 } -result {}
 
 test sized-mirror-2 {M2R's gate sits at the predicted VGS of M2} -body {
-    set point [figure [option -typical]]
-    set mirror [simulated mirror {i2 vsg2 gds2}]
-    # M2R carries M2's current density at a VDS 0.12 V higher, which lowers its VSG by gds2 / gm2 times that, about 10 mV
-    set vsd2 [expr {[option -vdd] - [dict get $point vn1]}]
-    set vsg2 [dict get $mirror vsg2]
-    set expected [expr {[dict get $point vgs2] - [dict get $mirror gds2] * ($vsg2 - $vsd2) / [dict get $point gm2]}]
-    within "VSG of M2R" $vsg2 [expr {$expected - 0.003}] [expr {$expected + 0.003}]
+    set vgs [figure [option -typical] vgs2]
+    within "VSG of M2R" [dict get [simulated mirror {i2 vsg2}] vsg2] [expr {$vgs - 0.003}] [expr {$vgs + 0.003}]
 } -result {}
 
 # 200 MHz is over 20 times the corner of CC with RB (near 9 MHz) and 25 times under the pole at n1

@@ -108,8 +108,13 @@ proc ketch::core::db2 {x} {
 
 # table access
 
-# the table point that carries current density idw; id/w falls as gm/id rises
-proc ketch::core::at_density {device corner length vds idw} {
+# the table point where figure (id_w or vgs, both falling as gm/ID rises) meets target
+proc ketch::core::at {device corner length vds figure target} {
+    set names {id_w "current density" vgs VGS}
+    set units {id_w A/um vgs V}
+    if {![dict exists $names $figure]} {
+        error "ketch::core::at: no search on $figure (known: id_w, vgs)"
+    }
     set low 3.0
     set high 30.0
     foreach end {low high} {
@@ -125,14 +130,14 @@ proc ketch::core::at_density {device corner length vds idw} {
         }
         set edge($end) $point
     }
-    if {$idw > [dict get $edge(low) id_w] || $idw < [dict get $edge(high) id_w]} {
-        error "$device $corner: current density $idw A/um at L = $length, VDS = $vds lies outside the table\
-            ([dict get $edge(high) id_w] to [dict get $edge(low) id_w])"
+    if {$target > [dict get $edge(low) $figure] || $target < [dict get $edge(high) $figure]} {
+        error "$device $corner: [dict get $names $figure] $target [dict get $units $figure] at L = $length, VDS = $vds lies outside the table\
+            ([dict get $edge(high) $figure] to [dict get $edge(low) $figure])"
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {0.5 * ($low + $high)}]
         set point [ketch::table lookup $device $corner -L $length -vds $vds -gmid $middle]
-        if {[dict get $point id_w] > $idw} {
+        if {[dict get $point $figure] > $target} {
             set low $middle
         } else {
             set high $middle
@@ -331,8 +336,9 @@ proc ketch::core::size {args} {
     dict set best rf $rf
     dict set best rf_length [rppd_length $rf ${-rf_width} ${-res_typical} ${-temp}]
     dict set best rin [rin $rf ${-ro3} ${-a0}]
-    dict set best ratio [expr {[dict get $best ng2] / 2}]
-    dict set best iref [expr {${-i1} / [dict get $best ratio]}]
+    dict set best ng2r 2
+    dict set best ratio [expr {[dict get $best ng2] / [dict get $best ng2r]}]
+    dict set best iref [reference $o $best]
     dict set best idd [budget $o $best]
     dict set best gain_target_db ${-gain}
     if {[dict get $best reuse]} {
@@ -346,6 +352,15 @@ proc ketch::core::size {args} {
     ketch::db save
     report $best
     return $best
+}
+
+# M2R's drain sits at its own VGS, not at M2's drain, so the reference is what M2R carries
+# at M2's typical VGS with that VDS; the finger ratio alone leaves M2 about 5% short of i1
+proc ketch::core::reference {o figures} {
+    dict with o {}
+    set vgs [dict get $figures ${-typical} vgs2]
+    set point [at ${-pmos} ${-typical} [dict get $figures l2] $vgs vgs $vgs]
+    expr {[dict get $point id_w] * [dict get $figures ng2r] * ${-wf}}
 }
 
 # the least noise among the sizes that meet every limit
@@ -400,7 +415,7 @@ proc ketch::core::candidates {o type levels} {
             set entry [dict create l $length ng $ng w $w]
             foreach {corner vdd} $corners {
                 set vds [expr {$type eq "n" ? $vn1($corner) : $vdd - $vn1($corner)}]
-                if {[catch {at_density $device $corner $length $vds [expr {${-i1} / $w}]} point]} {
+                if {[catch {at $device $corner $length $vds id_w [expr {${-i1} / $w}]} point]} {
                     set entry {}
                     break
                 }
@@ -477,7 +492,7 @@ proc ketch::core::cell {o figures} {
     set devices [dict create \
         M1 [dict create model ${-nmos} d n1 g in s vss b vss w [dict get $figures w1] l [dict get $figures l1] ng [dict get $figures ng1]] \
         M2 [dict create model ${-pmos} d n1 g pb s vdd b vdd w [dict get $figures w2] l [dict get $figures l2] ng [dict get $figures ng2]] \
-        M2R [dict create model ${-pmos} d pb g pb s vdd b vdd w [expr {2 * $wf}] l [dict get $figures l2] ng 2] \
+        M2R [dict create model ${-pmos} d pb g pb s vdd b vdd w [expr {[dict get $figures ng2r] * $wf}] l [dict get $figures l2] ng [dict get $figures ng2r]] \
         RF [dict create model rppd p in n n3 w ${-rf_width} l [dict get $figures rf_length] b 0]]
     set cell [dict create ports {in n1 n3 pb vdd vss} devices $devices rows {{M1} {M2 M2R}}]
 
