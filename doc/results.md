@@ -6,18 +6,18 @@ The sizing of stage 1 with its default options (`ketch::lna core`) is compared a
 
 | figure | sized | ngspice | test window |
 |---|---|---|---|
-| M2 current with iref = 0.1875 mA into pb, n1 at 0.549 V | 3 mA, 2.858 mA after the VDS step below | 2.8645 mA | 1% |
-| VSG of M2R | 0.7854 V, 0.7760 V after the VDS step | 0.7759 V | 3 mV |
-| unloaded gain of stage 1 at 200 MHz, n1 held through 1 MH | 14.13 | 13.75, phase 178.2 degrees | 5%, 5 degrees |
+| M2 current with iref = 0.1968 mA into pb, n1 at 0.549 V | 3 mA | 2.9980 mA | 1% |
+| VSG of M2R | 0.7854 V | 0.7848 V | 3 mV |
+| unloaded gain of stage 1 at 200 MHz, n1 held through 1 MH | 14.13 | 13.61, phase 178.2 degrees | 5%, 5 degrees |
 | RF, 1 um by 1.67 um | 500 ohm | 499.05 ohm | 0.3% |
 | RB, 0.5 um by 19.42 um | 10 kohm | 10001.7 ohm | 0.1% |
 | CC, 29.41 um square | 1.3015 pF | 1.3021 pF | -0.02% to 0.1% |
 | vdsat of M1 at mos_ss, 2 / (gm/ID) against PSP's vdss | 0.2376 V | 0.2132 V | ratio 0.75 to 1.0 |
 | vdsat of M2 at mos_ss | 0.4525 V | 0.3597 V | ratio 0.75 to 1.0 |
 
-M2R's drain sits at its own VSG, 0.12 V above the drain of M2, so M2 carries about 5% less than i1 through its output conductance. The sizing does not allow for this step yet. The gain agrees to 2.7% because two errors of 5 to 7% cancel: the sizing multiplies cgd2 by the Miller factor -a1 of 3, where the unloaded stage multiplies it by its own gain of 14 and the share of gm2 falls from 0.89 to 0.69, and the four-finger tables read gds1 + gds2 at 2.87 mS against 2.73 mS simulated. PSP's vdss takes velocity saturation and moderate inversion into account, so it comes out 10% (M1) and 20% (M2) under the square-law 2 / (gm/ID), and the predicted margins are on the safe side.
+M2R's drain sits at its own VSG, 0.13 V above the drain of M2, so the reference is read from the pmos table at that drain voltage and M2's VGS, and comes out 5% above i1 over the finger ratio of 16. Taken as i1 / 16, M2 carried 2.8645 mA in the same testbench. The gain agrees to 3.7% because two larger errors cancel in part. The sizing multiplies cgd2 by the Miller factor -a1 of 3, where the unloaded stage multiplies it by its own gain of 14 and the share of gm2 falls from 0.89 to 0.69. The four-finger tables read gds1 + gds2 about 5% above the simulated devices (2.87 against 2.73 mS, taken while M2 carried 2.86 mA). PSP's vdss takes velocity saturation and moderate inversion into account, so it comes out 10% (M1) and 20% (M2) under the square-law 2 / (gm/ID), and the predicted margins are on the safe side.
 
-Each comparison fails on a copy of the package with a planted fault (tests/cases/planted/sized-*.patch): the mirror ratio taken as ng2, the gain without gds2, gm2 without its share, rppd without its end terms, cap_cmim without its perimeter, the margin with the sign of vdsat swapped and vdsat as 1 / (gm/ID).
+Each comparison fails on a copy of the package with a planted fault (tests/cases/planted/sized-*.patch): the reference read at M2's drain voltage, the gain without gds2, gm2 without its share, rppd without its end terms, cap_cmim without its perimeter, the margin with the sign of vdsat swapped and vdsat as 1 / (gm/ID).
 
 ## Input wiring
 
