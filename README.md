@@ -49,7 +49,7 @@ The sizing reads the committed tables in tables/, so that a design does not move
 
 ## State
 
-Built so far: the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff with nine L columns from 0.13 to 0.52 um, the rppd and cap_cmim tables, the stage-1 sizing with RF, and the stage-1 cell lna_stage1 as a placed and wired schematic and as layout, extracted with wire resistance. The rest of the LNA and every specification row stand in signoff/pending with their reasons. doc/results.md holds the extracted wiring figures of stage 1.
+Built so far: the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff with nine L columns from 0.13 to 0.52 um, the rppd and cap_cmim tables, the stage-1 sizing with RF, and the stage-1 cell lna_stage1 as a placed and wired schematic and as layout, extracted with wire resistance. The rest of the LNA and every specification row stand in signoff/pending with their reasons. Stage-1 results in doc/ give the sized figures against ngspice and the extracted wiring, and Stage-1 noise in an ideal loop sets the sizing's noise prediction against the sized stage in the loop that the model assumes (`tclsh design/noise_study.tcl`).
 
 ## Tools
 
