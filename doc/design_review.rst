@@ -179,4 +179,4 @@ The third round followed the first landing of stage 1. It drew on an independent
      - A simulated core on the landed stage 1 with mirrored currents met S11, gain, current and mu at tt, ss and ff but reached NF of 4.77 dB at tt and 6.12 dB at ss (3 GHz). Its current sources had about the gm of the devices they loaded, and a resistor that halved the stage-1 gain doubled the weight of stage 2's noise.
      - high
      - The sizing predicts every stage's noise at ss and 3 GHz, current sources included, holds the later stages under 0.5 dB together, keeps stage-1 gain high and raises stage-1 current first.
-     - Not built yet: the nf row at ss on the schematic and after extraction, and verify's NF at ss and 3 GHz (lna:spec:nf* and ketch:verify in signoff/pending). The stage-1 term alone is set against the sized stage in an ideal loop by ``tclsh design/noise_study.tcl`` (Stage-1 noise in an ideal loop), whose bench tests/noise.test runs at one point. The model reads 0.75 dB high at ss and 3 GHz, so the stage-1 share of the 4.5 dB is smaller than the sizing predicts.
+     - Not built yet: the nf row at ss on the schematic and after extraction, and verify's NF at ss and 3 GHz (lna:spec:nf* and ketch:verify in signoff/pending). The stage-1 term alone is set against the sized stage in an ideal loop by ``tclsh design/noise_study.tcl`` (Stage-1 noise in an ideal loop), whose bench tests/noise.test runs at one point. The model reads 0.75 dB above that loop at ss and 3 GHz.
