@@ -1,18 +1,10 @@
 # table lookups off the L grid against direct operating points at the returned VGS
 set here [file dirname [file dirname [file normalize [info script]]]]
-set settings [dict create -package [file join $here tcl] -tables [file join $here tables] \
-    -lengths {} -columns {} -span {} -corners {mos_tt mos_ss mos_ff} -points {}]
-if {[llength $argv] % 2} {
-    error "lookup_accuracy: options come in pairs, not '$argv'"
-}
-foreach {option value} $argv {
-    if {![dict exists $settings $option]} {
-        error "lookup_accuracy: unknown option $option, not one of [join [dict keys $settings] {, }]"
-    }
-    dict set settings $option $value
-}
-lappend auto_path [dict get $settings -package]
+lappend auto_path [file join $here tcl]
 package require ketch
+
+set settings [ketch::options lookup_accuracy [list -tables [file join $here tables] -lengths {} -columns {} -span {} \
+    -corners {mos_tt mos_ss mos_ff} -points {}] $argv]
 
 # a wider span studies the refusal limit itself
 if {[dict get $settings -span] ne ""} {

@@ -1,18 +1,8 @@
 # noise of the sized stage 1 in an ideal loop against the noise model of the sizing
-set here [file dirname [file dirname [file normalize [info script]]]]
-set settings [dict create -package [file join $here tcl] -size {} -corners {} -frequencies {} \
-    -res_slow res_wcs -cap_slow cap_wcs]
-if {[llength $argv] % 2} {
-    error "noise_study: options come in pairs, not '$argv'"
-}
-foreach {option value} $argv {
-    if {![dict exists $settings $option]} {
-        error "noise_study: unknown option $option, not one of [join [dict keys $settings] {, }]"
-    }
-    dict set settings $option $value
-}
-lappend auto_path [dict get $settings -package]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require ketch
+
+set settings [ketch::options noise_study {-size {} -corners {} -frequencies {} -res_slow res_wcs -cap_slow cap_wcs} $argv]
 
 # sizing in a build folder of its own
 set env(KETCH_BUILD) [ketch::build noise]
@@ -53,51 +43,29 @@ foreach freq $frequencies {
     }
 }
 
-# one instance line of a cell device, its nets renamed through map and vss taken as ground
-proc instance {name device {map {}}} {
-    set pins [expr {[dict exists $device d] ? {d g s b} : {p n}}]
-    set nets [lmap pin $pins {
-        set net [dict get $device $pin]
-        if {[dict exists $map $net]} {
-            set net [dict get $map $net]
-        }
-        expr {$net eq "vss" ? 0 : $net}
-    }]
-    set sizes "w=[dict get $device w]u l=[dict get $device l]u"
-    switch -- [dict get $device model] {
-        sg13_lv_nmos - sg13_lv_pmos {
-            append sizes " ng=[dict get $device ng]"
-        }
-        rppd {
-            lappend nets 0
-            append sizes " b=[dict get $device b]"
-        }
-        cap_cmim {
-        }
-        default {
-            error "noise_study: no instance line for model [dict get $device model]"
-        }
+# title, models, the devices of the cell, the supply, iref for the bias block and cinput
+# for the pad, the wiring and the CF bank at its largest code, all at the corner's conditions
+proc stage {title corner} {
+    global o figures devices conditions
+    lassign [dict get $conditions $corner] mos res cap vdd temp
+    set deck "* $title\n[ketch::spice::models [list $mos $res $cap]]\n.option threads=1\n.temp $temp\n"
+    dict for {name device} $devices {
+        append deck [ketch::spice::instance $name $device]\n
     }
-    return "x[string tolower $name] [join $nets] [dict get $device model] $sizes"
+    append deck "vsupply vdd 0 $vdd\niref pb 0 [dict get $figures iref]\n"
+    append deck "cinput in 0 [expr {[dict get $o -cpad] + [dict get $o -cwire] + [dict get $o -cf_max]}]\n"
 }
 
 proc bench {title corner load control} {
-    global o figures devices conditions rs a0 a1 ro3
-    lassign [dict get $conditions $corner] mos res cap vdd temp
-    set point [dict get $figures $mos]
-    set deck "* $title\n[ketch::spice::models [list $mos $res $cap]]\n.option threads=1\n.temp $temp\n"
-    dict for {name device} $devices {
-        append deck [instance $name $device]\n
-    }
+    global figures conditions rs a0 a1 ro3
+    set point [dict get $figures [lindex [dict get $conditions $corner] 0]]
+    set deck [stage $title $corner]
 
     # ideal parts
     append deck "* ideal and noiseless parts, because the model counts the noise of stage 1 alone:\n"
-    append deck "* iref for the bias block, cinput for the pad, the wiring and the CF bank at its largest code,\n"
-    append deck "* eloop and rloop for stages 2 and 3 as a gain of a0 / a1 behind Ro3 about the levels vinput and vlevel,\n"
-    append deck "* rload for the load that sets the stage gain to a1, and cblock for the dc block of the port.\n"
+    append deck "* iref, cinput, eloop and rloop for stages 2 and 3 as a gain of a0 / a1 behind Ro3 about the levels\n"
+    append deck "* vinput and vlevel, rload for the load that sets the stage gain to a1, and cblock for the dc block of the port.\n"
     append deck "* the loop holds n1 near vlevel, so rload carries little dc current.\n"
-    append deck "vsupply vdd 0 $vdd\niref pb 0 [dict get $figures iref]\n"
-    append deck "cinput in 0 [expr {[dict get $o -cpad] + [dict get $o -cwire] + [dict get $o -cf_max]}]\n"
     append deck "vlevel level 0 [dict get $point vn1]\nvinput reference 0 [dict get $point vgs1]\n"
     append deck "rload n1 level [format %.6g $load] noisy=0\n"
     append deck "eloop drive reference n1 level [expr {double($a0) / $a1}]\nrloop drive n3 $ro3 noisy=0\n"
@@ -107,24 +75,6 @@ proc bench {title corner load control} {
 
 proc acline {freq} {
     format "ac lin 1 %g %g\n" $freq $freq
-}
-
-# name = number lines of an ngspice print, every one asked for
-proc values {file names} {
-    if {![file exists $file]} {
-        error "noise_study: no output $file"
-    }
-    set f [open $file r]
-    set text [read $f]
-    close $f
-    set result [dict create]
-    foreach name $names {
-        if {![regexp -line -- "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![ketch::table::isnumber $value]} {
-            error "noise_study: $file has no number for $name"
-        }
-        dict set result $name $value
-    }
-    return $result
 }
 
 # noise power of each element of a noise1 print, and of its parts
@@ -228,7 +178,7 @@ foreach corner $corners {
 set folders [ketch::spice::batch noise-load $runs]
 foreach run $runs folder $folders {
     regexp {^load-(.*)-([12])$} [lindex $run 0] -> corner k
-    set gain [dict get [values [file join $folder gain.txt] gain] gain]
+    set gain [dict get [ketch::spice::values [file join $folder gain.txt] gain] gain]
     dict set loads $corner $k [list [dict get $loads $corner $k] $gain]
 }
 foreach corner $corners {
@@ -259,25 +209,17 @@ foreach run $runs folder $folders {
 }
 foreach corner $corners {
     set name noise-$corner-[format %g [expr {[lindex $frequencies 0] / 1e9}]]ghz
-    dict set bias $corner [values [file join [dict get $outputs $name] bias.txt] {vin vn1 vg2 i1}]
+    dict set bias $corner [ketch::spice::values [file join [dict get $outputs $name] bias.txt] {vin vn1 vg2 i1}]
 }
 
 # input admittance and transconductance of stage 1 with n1 held at the loop's bias,
 # which the channel noise is referred through
 set runs {}
 foreach corner $corners {
-    lassign [dict get $conditions $corner] mos res cap vdd temp
-    set point [dict get $figures $mos]
     foreach freq $frequencies {
         set ghz [format %g [expr {$freq / 1e9}]]
-        set deck "* stage 1 with n1 held, $corner at $ghz GHz\n[ketch::spice::models [list $mos $res $cap]]\n"
-        append deck ".option threads=1\n.temp $temp\n"
-        dict for {name device} $devices {
-            append deck [instance $name $device]\n
-        }
+        set deck [stage "stage 1 with n1 held, $corner at $ghz GHz" $corner]
         append deck "* the ideal parts of the loop, with drive held at its dc level\n"
-        append deck "vsupply vdd 0 $vdd\niref pb 0 [dict get $figures iref]\n"
-        append deck "cinput in 0 [expr {[dict get $o -cpad] + [dict get $o -cwire] + [dict get $o -cf_max]}]\n"
         append deck "vdrive drive 0 [dict get $bias $corner vin]\nrloop drive n3 $ro3 noisy=0\n"
         append deck "vdrain n1 0 [dict get $bias $corner vn1]\nvin in 0 dc [dict get $bias $corner vin] ac 1\n"
         append deck ".control\n[acline $freq]let yin = -i(vin)\nlet yre = real(yin)\nlet yim = imag(yin)\n"
@@ -297,7 +239,7 @@ foreach corner $corners {
     foreach k {1 2} name {M1 M2} gate [list [dict get $bias $corner vin] [dict get $bias $corner vg2]] {
         set device [dict get $devices $name]
         set map [list [dict get $device d] drain$k [dict get $device g] gate$k]
-        append deck "[instance $name $device $map]\nvgate$k gate$k 0 dc $gate ac 1\n"
+        append deck "[ketch::spice::instance $name $device $map]\nvgate$k gate$k 0 dc $gate ac 1\n"
         append deck "vdrain$k drain$k 0 [dict get $bias $corner vn1]\nhsense$k sense$k 0 vdrain$k 1\n"
         append control "let gm$k = @n.x[string tolower $name].n[dict get $device model]\[gm\]\n"
     }
@@ -317,7 +259,7 @@ set alone {}
 foreach corner $corners {
     set folder [dict get $outputs channel-$corner]
     set temp [lindex [dict get $conditions $corner] 4]
-    set gm [values [file join $folder gm.txt] {gm1 gm2}]
+    set gm [ketch::spice::values [file join $folder gm.txt] {gm1 gm2}]
     foreach k {1 2} name {M1 M2} {
         lassign [noises [file join $folder drain$k.txt] onoise_spectrum] total elements
         set device [dict get $devices $name]
@@ -365,8 +307,8 @@ foreach corner $corners {
     foreach freq $frequencies {
         set name noise-$corner-[format %g [expr {$freq / 1e9}]]ghz
         set folder [dict get $outputs $name]
-        set gains [values [file join $folder loop.txt] {stage loop}]
-        set input [values [file join $folder input.txt] {zre zim}]
+        set gains [ketch::spice::values [file join $folder loop.txt] {stage loop}]
+        set input [ketch::spice::values [file join $folder input.txt] {zre zim}]
         lassign [noises [file join $folder noise.txt]] total elements
         set power [dict create]
         set split [dict create]
@@ -402,7 +344,7 @@ foreach corner $corners {
         lappend shares $line $row
 
         # channel term of the model against the same term built from the bench's own figures
-        set held [values [file join [dict get $outputs held-$corner-[format %g [expr {$freq / 1e9}]]ghz] held.txt] {yre yim gm}]
+        set held [ketch::spice::values [file join [dict get $outputs held-$corner-[format %g [expr {$freq / 1e9}]]ghz] held.txt] {yre yim gm}]
         set point [dict get $figures $corner]
         set omega [expr {2.0 * $ketch::core::pi * $freq}]
         set rf [dict get $figures rf]

@@ -4,57 +4,8 @@ configure {*}$argv
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require ketch
 
-# one instance line of a cell device, its nets renamed through map and vss taken as ground
-proc instance {name device {map {}}} {
-    set nets {}
-    set pins [expr {[dict exists $device d] ? {d g s b} : {p n}}]
-    foreach pin $pins {
-        set net [dict get $device $pin]
-        if {[dict exists $map $net]} {
-            set net [dict get $map $net]
-        }
-        lappend nets [expr {$net eq "vss" ? 0 : $net}]
-    }
-    set model [dict get $device model]
-    set sizes "w=[dict get $device w]u l=[dict get $device l]u"
-    switch -- $model {
-        sg13_lv_nmos - sg13_lv_pmos {
-            append sizes " ng=[dict get $device ng]"
-        }
-        rppd {
-            lappend nets 0
-            append sizes " b=[dict get $device b]"
-        }
-        cap_cmim {
-        }
-        default {
-            error "no instance line for model $model"
-        }
-    }
-    return "x[string tolower $name] [join $nets] $model $sizes"
-}
-
 proc deck {title corners temp body} {
     return "* $title\n[ketch::spice::models $corners]\n.option threads=1\n.temp $temp\n$body.end\n"
-}
-
-# name = number lines that ngspice's print left, every one asked for
-proc values {file names} {
-    if {![file exists $file]} {
-        error "no output $file"
-    }
-    set f [open $file r]
-    set text [read $f]
-    close $f
-    set result [dict create]
-    foreach name $names {
-        if {![regexp -line -- "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value]
-                || ![ketch::table::isnumber $value]} {
-            error "$file: no number for $name"
-        }
-        dict set result $name $value
-    }
-    return $result
 }
 
 # the testbenches of the sized stage 1
@@ -72,7 +23,7 @@ proc benches {figures cell o} {
     set body $supply
     foreach name {M2 M2R RB} {
         if {[dict exists $devices $name]} {
-            append body [instance $name [dict get $devices $name]]\n
+            append body [ketch::spice::instance $name [dict get $devices $name]]\n
         }
     }
     append body "vn1 n1 0 [dict get $tt vn1]\n"
@@ -83,7 +34,7 @@ proc benches {figures cell o} {
     set body $supply
     foreach name {M1 M2 M2R CC RB} {
         if {[dict exists $devices $name]} {
-            append body [instance $name [dict get $devices $name]]\n
+            append body [ketch::spice::instance $name [dict get $devices $name]]\n
         }
     }
     append body "vin in 0 dc [dict get $tt vgs1] ac 1\n"
@@ -101,7 +52,7 @@ proc benches {figures cell o} {
         set device [dict get $devices $name]
         set node [string tolower $name]
         set drive [expr {$name eq "CC" ? "dc 0 ac 1" : 0.1}]
-        append body "v$node $node 0 $drive\n[instance $name $device [list [dict get $device p] $node [dict get $device n] 0]]\n"
+        append body "v$node $node 0 $drive\n[ketch::spice::instance $name $device [list [dict get $device p] $node [dict get $device n] 0]]\n"
         if {$name eq "CC"} {
             append control "ac lin 1 1e6 1e6\nlet cc = real(imag(-i(vcc)) / (2 * pi * 1e6))\nprint cc >> passive.txt\n"
         } else {
@@ -113,9 +64,9 @@ proc benches {figures cell o} {
 
     # saturation
     set body "vsupply vdd 0 [dict get $o -vdd_slow]\n"
-    append body "[instance M1 [dict get $devices M1] {n1 drain1 in gate1}]\n"
+    append body "[ketch::spice::instance M1 [dict get $devices M1] {n1 drain1 in gate1}]\n"
     # M2's gate is g2 with current reuse and pb without
-    append body "[instance M2 [dict get $devices M2] {n1 drain2 g2 gate2 pb gate2}]\n"
+    append body "[ketch::spice::instance M2 [dict get $devices M2] {n1 drain2 g2 gate2 pb gate2}]\n"
     append body "vgate1 gate1 0 [dict get $ss vgs1]\nvdrain1 drain1 0 [dict get $ss vn1]\n"
     append body "vgate2 gate2 0 [expr {[dict get $o -vdd_slow] - [dict get $ss vgs2]}]\nvdrain2 drain2 0 [dict get $ss vn1]\n"
     append body ".control\nop\n"
@@ -151,7 +102,7 @@ proc simulated {bench names} {
     }
     foreach folder $::folders {
         if {[file tail $folder] eq $bench} {
-            return [values [file join $folder $bench.txt] $names]
+            return [ketch::spice::values [file join $folder $bench.txt] $names]
         }
     }
     error "no bench $bench in the batch"
@@ -188,12 +139,12 @@ puts $f "rf = 4.990529e+02\nrb = nan\ncc 1.3e-12"
 close $f
 
 test sized-values-1 {an output that ngspice did not leave fails} -body {
-    values [file join $scratch nosuch.txt] rf
+    ketch::spice::values [file join $scratch nosuch.txt] rf
 } -returnCodes error -match glob -result {no output */nosuch.txt}
 
 test sized-values-2 {every name asked for needs a number} -body {
-    list [values $garbled rf] [catch {values $garbled {rf rb}} message] $message \
-        [catch {values $garbled {cc}} message] $message
+    list [ketch::spice::values $garbled rf] [catch {ketch::spice::values $garbled {rf rb}} message] $message \
+        [catch {ketch::spice::values $garbled {cc}} message] $message
 } -match glob -result {{rf 4.990529e+02} 1 {*garbled.txt: no number for rb} 1 {*garbled.txt: no number for cc}}
 
 test sized-within-1 {both ends of a window, just inside and just past} -body {
@@ -201,14 +152,14 @@ test sized-within-1 {both ends of a window, just inside and just past} -body {
 } -result {{} {} {{x 0.999 is outside 1 to 2}} {{x 2.001 is outside 1 to 2}}}
 
 test sized-instance-1 {a cell device of a model with no instance line fails} -body {
-    instance D1 {model diodevdd_2kv p a n b w 1 l 1}
+    ketch::spice::instance D1 {model diodevdd_2kv p a n b w 1 l 1}
 } -returnCodes error -result {no instance line for model diodevdd_2kv}
 
 test sized-instance-2 {instance lines of a transistor, an rppd and a cap_cmim} -body {
-    list [instance M2 {model sg13_lv_pmos d n1 g g2 s vdd b vdd w 64.0 l 0.13 ng 32} {g2 gate2}] \
-        [instance RF {model rppd p in n n3 w 1.0 l 1.67 b 0}] \
-        [instance M1 {model sg13_lv_nmos d n1 g in s vss b vss w 104.0 l 0.13 ng 52}] \
-        [instance CC {model cap_cmim p in n g2 w 29.41 l 29.41}]
+    list [ketch::spice::instance M2 {model sg13_lv_pmos d n1 g g2 s vdd b vdd w 64.0 l 0.13 ng 32} {g2 gate2}] \
+        [ketch::spice::instance RF {model rppd p in n n3 w 1.0 l 1.67 b 0}] \
+        [ketch::spice::instance M1 {model sg13_lv_nmos d n1 g in s vss b vss w 104.0 l 0.13 ng 52}] \
+        [ketch::spice::instance CC {model cap_cmim p in n g2 w 29.41 l 29.41}]
 } -result {{xm2 n1 gate2 vdd vdd sg13_lv_pmos w=64.0u l=0.13u ng=32} {xrf in n3 0 rppd w=1.0u l=1.67u b=0} {xm1 n1 in 0 0 sg13_lv_nmos w=104.0u l=0.13u ng=52} {xcc in g2 cap_cmim w=29.41u l=29.41u}}
 
 test sized-mirror-1 {M2 carries i1 from the sized reference current through M2R} -body {

@@ -464,7 +464,7 @@ test table-accuracy-worst {each row's worst and the overall worst are the larges
 
 foreach {name arguments pattern} {
     option  {-bogus 1}          {*unknown option -bogus*}
-    pairs   {-lengths}          {*options come in pairs*}
+    pairs   {-lengths}          {*-lengths needs a value*}
     missing {-tables nowhere}   {*no table for sg13_lv_nmos at mos_tt:*nowhere/sg13_lv_nmos.mos_tt.tsv is missing*}
 } {
     test table-accuracy-$name "the accuracy study refuses: $name" -body {

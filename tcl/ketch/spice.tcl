@@ -58,6 +58,53 @@ proc ketch::spice::spiceinit {} {
     return $file
 }
 
+# a testbench line for a device of a cell, its nets renamed through map and vss as ground
+proc ketch::spice::instance {name device {map {}}} {
+    set pins [expr {[dict exists $device d] ? {d g s b} : {p n}}]
+    set nets [lmap pin $pins {
+        set net [dict get $device $pin]
+        if {[dict exists $map $net]} {
+            set net [dict get $map $net]
+        }
+        expr {$net eq "vss" ? 0 : $net}
+    }]
+    set model [dict get $device model]
+    set sizes "w=[dict get $device w]u l=[dict get $device l]u"
+    switch -- $model {
+        sg13_lv_nmos - sg13_lv_pmos {
+            append sizes " ng=[dict get $device ng]"
+        }
+        rppd {
+            lappend nets 0
+            append sizes " b=[dict get $device b]"
+        }
+        cap_cmim {
+        }
+        default {
+            error "no instance line for model $model"
+        }
+    }
+    return "x[string tolower $name] [join $nets] $model $sizes"
+}
+
+# the name = number lines that an ngspice print left in file, every name asked for
+proc ketch::spice::values {file names} {
+    if {![file exists $file]} {
+        error "no output $file"
+    }
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    set result [dict create]
+    foreach name $names {
+        if {![regexp -line -- "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![ketch::table::isnumber $value]} {
+            error "$file: no number for $name"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
 # lines that mean a run is void even when ngspice exits with 0
 proc ketch::spice::errorline {text} {
     foreach line [split $text \n] {
