@@ -882,7 +882,7 @@ set signalpath {{{port in} {M1 G} {RF P} {CC c0}} {{M1 D} {M2 D} {port n1}} {{RF
 # a stage-1 cell as ketch::core::cell makes it, from the sizes of the committed view
 proc corecell {reuse} {
     set options [ketch::core::options {}]
-    set figures [dict create w1 104.0 l1 0.13 ng1 52 w2 64.0 l2 0.13 ng2 32 rf_length 1.67 reuse $reuse \
+    set figures [dict create w1 104.0 l1 0.13 ng1 52 w2 64.0 l2 0.13 ng2 32 ng2r 2 rf_length 1.67 reuse $reuse \
         cc_side 29.41 rb_length 19.42]
     ketch::db reset
     ketch::db set cells lna_stage1 [ketch::core::cell $options $figures]
