@@ -148,12 +148,14 @@ test spice-batch-private {two batches at once each read their own runs} -setup {
             lappend runs [list $name $deck v.out]
         }
         set seen {}
-        foreach folder [ketch::spice::batch race $runs -jobs 3] {
+        set folders [ketch::spice::batch race $runs -jobs 3]
+        foreach folder $folders {
             set channel [open [file join $folder v.out]]
             lappend seen [format %g [lindex [split [string trim [read $channel]] \n] end end]]
             close $channel
         }
         puts "seen [lsort -unique $seen]"
+        puts "in [lsort -unique [lmap folder $folders {file tail [file dirname $folder]}]]"
     }
     close $f
 } -body {
@@ -170,8 +172,12 @@ test spice-batch-private {two batches at once each read their own runs} -setup {
         set text [read $pipe]
         set status [catch {close $pipe}]
         lappend results $status [regexp -inline -line {^seen .*$} $text]
+        regexp -line {^in (race-\d+)$} $text -> folder($pipe)
     }
-    list $results [llength [glob -nocomplain -directory [file join $shared runs] -types d race-*]]
+    # a process that ends first may have its folder cleared by the other, so the folders
+    # are compared as each process printed them, not counted afterwards
+    set names [lmap pipe $pipes {set folder($pipe)}]
+    list $results [llength [lsort -unique $names]]
 } -result {{0 {{seen 0.25}} 0 {{seen 0.75}}} 2}
 
 # simulation output
