@@ -172,11 +172,11 @@ test spice-batch-private {two batches at once each read their own runs} -setup {
         set text [read $pipe]
         set status [catch {close $pipe}]
         lappend results $status [regexp -inline -line {^seen .*$} $text]
-        regexp -line {^in (race-\d+)$} $text -> folder($pipe)
+        regexp -line {^in (race-\d+)$} $text -> printed($pipe)
     }
     # a process that ends first may have its folder cleared by the other, so the folders
     # are compared as each process printed them, not counted afterwards
-    set names [lmap pipe $pipes {set folder($pipe)}]
+    set names [lmap pipe $pipes {set printed($pipe)}]
     list $results [llength [lsort -unique $names]]
 } -result {{0 {{seen 0.25}} 0 {{seen 0.75}}} 2}
 
