@@ -10,11 +10,13 @@ Each figure below is wall time from one run on this project's development machin
 | tables, nmos and pmos with nine L columns at three corners, rppd and cap_cmim | `make tables` | 2 | 11.1 to 12.2 |
 | stage-1 sizing, placed and routed schematic, netlist | `make size` | 2 | 2.2 |
 | stage-1 layout in Magic | `make layout` (sizing included) | 2 | 2.7 |
-| tests | `make test` | 2 | 31.2 to 33.5 |
+| tests, summed from the per-file times that `make test` prints in `bash .ci/run` | `make test` | 2 | 124.9 |
 | of which the fresh mos_ss tables of both devices and their comparisons | `tclsh tests/table.test -match 'table-fresh-*'` | 2 | 1.2 to 1.3 |
 | of which the planted table faults, each on a copy with fresh tables | `tclsh tests/planted.test -match 'planted-table-*'` | 2 | 10.2 to 10.7 |
-| whole CI on a clean clone with an empty HOME | `bash .ci/run` | 8 | 31.7 |
-| whole CI, the same | `bash .ci/run` | 2 | 63.6 |
+| of which every planted fault (66 patches, one copy of the package each) and the harness tests | `tclsh tests/planted.test` | 2 | 86.6 |
+| of which the noise study at one point | `tclsh tests/noise.test` | 2 | 6.0 |
+| whole CI on a clean clone with an empty HOME | `bash .ci/run` | 8 | 112.3 |
+| whole CI, the same | `bash .ci/run` | 2 | 150.0 |
 
 ## Sign-off
 
