@@ -231,8 +231,7 @@ foreach corner $corners {
 # drain noise current of M1 and M2 alone at the loop's bias
 set top [lindex [dict get $o -band] 1]
 foreach corner $corners {
-    lassign [dict get $conditions $corner] mos res cap vdd temp
-    set point [dict get $figures $mos]
+    lassign [dict get $conditions $corner] mos - - vdd temp
     set deck "* channel noise of M1 and M2 alone, $corner\n[ketch::spice::models $mos]\n.option threads=1\n.temp $temp\n"
     append deck "vsupply vdd 0 $vdd\n"
     set control ".control\nop\n"

@@ -26,18 +26,6 @@ proc opvalues {file} {
     return $values
 }
 
-proc namevalues {file} {
-    set f [open $file r]
-    set values [dict create]
-    foreach line [split [read $f] \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    close $f
-    return $values
-}
-
 proc sources {device vgs vds {ac ""} {k ""}} {
     if {$device eq "sg13_lv_pmos"} {
         return "vg$k 0 g$k dc $vgs $ac\nvd$k 0 d$k $vds\n"
@@ -297,7 +285,7 @@ proc acmisses {device corner dir} {
     }
     append deck ".endc\n.end\n"
     set folder [run ac.$device.$corner $deck ft.txt]
-    set values [namevalues $folder/ft.txt]
+    set values [ketch::spice::values $folder/ft.txt {unity slope cgg cgd}]
 
     set ft [dict get $point ft]
     set share [expr {[dict get $point cgd_w] / [dict get $point cgg_w]}]
@@ -683,7 +671,7 @@ foreach {corner temp w l} {res_typ 27 2 7 res_wcs 85 0.8 15} {
         append deck "v1 p 0 0.1\nxr p 0 0 rppd w=${w}u l=${l}u\n"
         append deck ".control\nop\nlet r = 0.1 / -i(v1)\necho \"r = \$&r\" > r.txt\n.endc\n.end\n"
         set dir [run rppd.$corner $deck r.txt]
-        expr {[ratio [dict get $figures r] [dict get [namevalues $dir/r.txt] r]] < 0.02}
+        expr {[ratio [dict get $figures r] [dict get [ketch::spice::values $dir/r.txt r] r]] < 0.02}
     } -output "*done*" -match glob -result 1
 }
 
@@ -694,7 +682,7 @@ test table-cmim {a capacitor from the table against ngspice} -body {
     append deck ".control\nac lin 1 1e6 1e6\nlet c = real(imag(-i(v1)) / (2 * pi * 1e6))\n"
     append deck "echo \"c = \$&c\" > c.txt\n.endc\n.end\n"
     set dir [run cmim $deck c.txt]
-    expr {[ratio [dict get $figures c] [dict get [namevalues $dir/c.txt] c]] < 0.02}
+    expr {[ratio [dict get $figures c] [dict get [ketch::spice::values $dir/c.txt c] c]] < 0.02}
 } -output "*done*" -match glob -result 1
 
 test table-rppd-temp {temperature between rows, rising and falling columns} -body {
