@@ -569,3 +569,518 @@ proc ketch::core::report {figures} {
         ketch::say [format "%-30s %12s" "current reuse" no]
     }
 }
+
+# whole core: stages 2 and 3, M5, headers, decoupling and the CF bank
+
+namespace eval ketch::core {
+    # option, default, unit, kind of value, meaning
+    variable wholetable {
+        -i2          0.5e-3        A    positive     "stage-2 current at tt"
+        -i3          0.4e-3        A    positive     "stage-3 current at tt"
+        -i5          0.8e-3        A    positive     "current of M5 at tt, a replica of M4"
+        -gmid_out    8             1/V  positive     "gm/ID of M4 and M5"
+        -a2          2.2           V/V  positive     "stage-2 gain, gm of M3 times R2"
+        -rin_low     0.75          -    positive     "input resistance at the lower edge over Rs"
+        -iph         0.1e-3        A    positive     "header reference current at tt"
+        -lh          0.26          um   positive     "header length"
+        -gmid_h      12            1/V  positive     "gm/ID of the headers"
+        -decap       5             -    positive     "decoupling reactance at the lower edge, as a fraction of the load it grounds, inverted"
+        -decap_l     4.0           um   positive     "length of the MOS decoupling fingers"
+        -r2_width    1.0           um   positive     "width of R2"
+        -r3_width    2.0           um   positive     "width of R3"
+        -r5_width    4.0           um   positive     "width of R5"
+        -cf_unit     8e-15         F    positive     "CF bank unit"
+        -cf_bits     3             -    positive     "CF bank bits"
+        -cf_switch   2.0           um   positive     "switch width per CF unit"
+        -cload       200e-15       F    positive     "load at OUT"
+        -gain_margin 4             dB   nonnegative  "least predicted gain at ss above -gain, which sets R5"
+        -k_slow      1.3           -    positive     "header reference at ss over tt, until the bias gives its own"
+        -cdb_n       0.185e-15     F/um nonnegative  "nmos drain junction per um of width, PSP at VDS 0.6 V on 2 um fingers"
+        -cdb_p       0.162e-15     F/um nonnegative  "pmos drain junction per um of width, PSP at VSD 0.6 V on 2 um fingers"
+    }
+    foreach {option value unit kind meaning} $wholetable {
+        dict set defaults $option $value
+    }
+    append table " $wholetable"
+    unset option value unit kind meaning
+}
+
+# an rppd of the given length and width at a corner and temperature
+proc ketch::core::rppd_value {length width corner temp} {
+    set sheet [ketch::table rppd $corner -temp $temp]
+    expr {[dict get $sheet rsh] * $length / ($width + [dict get $sheet dw]) + 2.0 * [dict get $sheet rend] / $width}
+}
+
+proc ketch::core::cmim_value {side corner} {
+    set plate [ketch::table cmim $corner]
+    expr {[dict get $plate ca] * $side * $side + 4.0 * [dict get $plate cp] * $side}
+}
+
+# small-signal figures of a device of width w at a table point
+proc ketch::core::device {point width} {
+    dict create width $width id [expr {[dict get $point id_w] * $width}] vgs [dict get $point vgs] gmid [dict get $point gmid] \
+        gm [expr {[dict get $point gmid] * [dict get $point id_w] * $width}] gds [expr {[dict get $point gds_w] * $width}] \
+        cgg [expr {[dict get $point cgg_w] * $width}] cgd [expr {[dict get $point cgd_w] * $width}]
+}
+
+# the corners that the predictions are made at, with their passive corners
+proc ketch::core::corners {o} {
+    dict with o {}
+    dict create \
+        ${-typical} [dict create vdd ${-vdd} temp ${-temp} res ${-res_typical} cap ${-cap_typical}] \
+        ${-slow} [dict create vdd ${-vdd_slow} temp 85 res res_wcs cap cap_wcs]
+}
+
+# headers, reference diode and stage-2 and -3 devices at tt; R3 and R5 come later from the loop
+proc ketch::core::later {o stage1} {
+    dict with o {}
+    set typical ${-typical}
+    set vin [dict get $stage1 $typical vgs1]
+    set wf ${-wf}
+
+    # M4 and M5 at gm/ID -gmid_out, n2 at their VGS
+    set point [ketch::table lookup ${-nmos} $typical -L 0.13 -vds $vin -gmid ${-gmid_out}]
+    set ng4 [fingers [expr {${-i3} / [dict get $point id_w]}] $wf]
+    set ng5 [expr {max(2, 2 * round(${-i5} / ${-i3} * $ng4 / 2.0))}]
+    set n2 [dict get $point vgs]
+
+    # M3 at gm/ID -gmid_next, which set the level of n1 for stage 1
+    set point [ketch::table lookup ${-nmos} $typical -L 0.13 -vds $n2 -gmid ${-gmid_next}]
+    set ng3 [fingers [expr {${-i2} / [dict get $point id_w]}] $wf]
+    set m3 [device [at ${-nmos} $typical 0.13 $n2 id_w [expr {${-i2} / ($ng3 * $wf)}]] [expr {$ng3 * $wf}]]
+    set r2 [expr {${-a2} / [dict get $m3 gm]}]
+
+    # headers mirror the reference diode by whole fingers
+    set point [ketch::table lookup ${-pmos} $typical -L ${-lh} -vds 0.3 -gmid ${-gmid_h}]
+    set ngh [fingers [expr {${-iph} / [dict get $point id_w]}] $wf]
+    set ratio2 [expr {round(${-i2} / ${-iph})}]
+    set ratio3 [expr {round(${-i3} / ${-iph})}]
+    if {abs($ratio2 * ${-iph} - ${-i2}) > 1e-9 || abs($ratio3 * ${-iph} - ${-i3}) > 1e-9} {
+        error [format "ketch::lna core: stage currents %.4g and %.4g mA are not whole multiples of the header reference %.4g mA (-iph)" \
+            [expr {${-i2} * 1e3}] [expr {${-i3} * 1e3}] [expr {${-iph} * 1e3}]]
+    }
+    dict create ng3 $ng3 ng4 $ng4 ng5 $ng5 ngh $ngh ngp3 [expr {$ratio2 * $ngh}] ngp4 [expr {$ratio3 * $ngh}] \
+        r2 $r2 r2_length [rppd_length $r2 ${-r2_width} ${-res_typical} ${-temp}]
+}
+
+# operating point of every device at one corner; k scales the header reference
+proc ketch::core::operate {o stage1 sizes corner k} {
+    dict with o {}
+    set wf ${-wf}
+    set c [dict get [corners $o] $corner]
+    set vdd [dict get $c vdd]
+    set res [dict get $c res]
+    set temp [dict get $c temp]
+    set s1 [dict get $stage1 $corner]
+    set vin [dict get $s1 vgs1]
+    set vn1 [dict get $s1 vn1]
+    set op [dict create vdd $vdd vin $vin n1 $vn1 temp $temp]
+
+    foreach {name length width} [list R2 [dict get $sizes r2_length] ${-r2_width} R3 [dict get $sizes r3_length] ${-r3_width} \
+            R5 [dict get $sizes r5_length] ${-r5_width} RF [dict get $stage1 rf_length] ${-rf_width} RB [dict get $stage1 rb_length] ${-rb_width}] {
+        dict set op $name [rppd_value $length $width $res $temp]
+    }
+    dict set op CC [cmim_value [dict get $stage1 cc_side] [dict get $c cap]]
+
+    # stage 1 as sized
+    foreach {name device width length vds current} [list \
+            M1 ${-nmos} [dict get $stage1 w1] [dict get $stage1 l1] $vn1 ${-i1} \
+            M2 ${-pmos} [dict get $stage1 w2] [dict get $stage1 l2] [expr {$vdd - $vn1}] ${-i1}] {
+        set point [at $device $corner $length $vds id_w [expr {$current / $width}]]
+        dict set op $name [dict merge [device $point $width] [dict create vds $vds]]
+    }
+    set w2r [expr {[dict get $stage1 ng2r] * $wf}]
+    set vsg [dict get $op M2 vgs]
+    dict set op M2R [dict merge [device [at ${-pmos} $corner [dict get $stage1 l2] $vsg vgs $vsg] $w2r] [dict create vds $vsg]]
+
+    # stage 3, whose drain is the input level
+    set w4 [expr {[dict get $sizes ng4] * $wf}]
+    set i3 [expr {${-i3} * $k}]
+    dict set op M4 [dict merge [device [at ${-nmos} $corner 0.13 $vin id_w [expr {$i3 / $w4}]] $w4] [dict create vds $vin]]
+    set n2 [dict get $op M4 vgs]
+    dict set op n2 $n2
+
+    # stage 2, whose drain is n2
+    set w3 [expr {[dict get $sizes ng3] * $wf}]
+    set i2 [expr {${-i2} * $k}]
+    dict set op M3 [dict merge [device [at ${-nmos} $corner 0.13 $n2 id_w [expr {$i2 / $w3}]] $w3] [dict create vds $n2]]
+
+    # M5 at the VGS of M4, its drain below R5
+    set w5 [expr {[dict get $sizes ng5] * $wf}]
+    set vout [expr {$vdd - 0.8 * [dict get $op M4 id] * $w5 / $w4 * [dict get $op R5]}]
+    for {set step 0} {$step < 20} {incr step} {
+        set m5 [device [at ${-nmos} $corner 0.13 [expr {max($vout, 0.05)}] vgs $n2] $w5]
+        set next [expr {$vdd - [dict get $m5 id] * [dict get $op R5]}]
+        if {abs($next - $vout) < 1e-5} {
+            break
+        }
+        set vout [expr {0.5 * ($vout + $next)}]
+    }
+    dict set op M5 [dict merge $m5 [dict create vds $vout]]
+    dict set op out $vout
+
+    # headers and their reference
+    set ngh [dict get $sizes ngh]
+    set wh [expr {$ngh * $wf}]
+    set iph [expr {${-iph} * $k}]
+    set vsg 0.6
+    for {set step 0} {$step < 20} {incr step} {
+        set point [at ${-pmos} $corner ${-lh} $vsg id_w [expr {$iph / $wh}]]
+        if {abs([dict get $point vgs] - $vsg) < 1e-5} {
+            break
+        }
+        set vsg [dict get $point vgs]
+    }
+    dict set op PHR [dict merge [device $point $wh] [dict create vds $vsg]]
+    dict set op h2 [expr {$n2 + $i2 * [dict get $op R2]}]
+    dict set op h3 [expr {$vin + $i3 * [dict get $op R3]}]
+    foreach {name fingers node current} [list P3 [dict get $sizes ngp3] h2 $i2 P4 [dict get $sizes ngp4] h3 $i3] {
+        set width [expr {$fingers * $wf}]
+        set vsd [expr {$vdd - [dict get $op $node]}]
+        if {$vsd < 0.05} {
+            error [format "ketch::lna core: header %s has %.0f mV across it at %s (%s at %.3f V)" $name [expr {$vsd * 1e3}] $corner $node [dict get $op $node]]
+        }
+        dict set op $name [dict merge [device [at ${-pmos} $corner ${-lh} $vsd id_w [expr {$current / $width}]] $width] [dict create vds $vsd]]
+    }
+    return $op
+}
+
+# the small-signal network of the core at one operating point, CF at code
+proc ketch::core::network {o sizes op code} {
+    dict with o {}
+    set kt [expr {1.380649e-23 * (273.15 + [dict get $op temp])}]
+    set elements {}
+    set mos {
+        M1 n1 in 0   M2 n1 g2 0   M2R pb pb 0   M3 n2 n1 0   M4 n3 n2 0   M5 out n2 0
+    }
+    foreach {name drain gate source} $mos {
+        set d [dict get $op $name]
+        lappend elements [list gm $name $drain $source $gate $source [dict get $d gm]] \
+            [list g $name.ds $drain $source [dict get $d gds]] \
+            [list c $name.gs $gate $source [expr {[dict get $d cgg] - [dict get $d cgd]}]] \
+            [list noise $name.ch $drain $source [expr {4.0 * $kt * ${-gamma} * [dict get $d gm]}]]
+        if {$drain ne $gate} {
+            lappend elements [list c $name.gd $gate $drain [dict get $d cgd]]
+        }
+        set junction [expr {[string match M2* $name] ? ${-cdb_p} : ${-cdb_n}}]
+        lappend elements [list c $name.db $drain 0 [expr {$junction * [dict get $d width]}]]
+    }
+    foreach {name node} {P3 h2 P4 h3} {
+        set d [dict get $op $name]
+        lappend elements [list g $name.ds $node 0 [dict get $d gds]] \
+            [list c $name.gd $node 0 [dict get $d cgd]] \
+            [list noise $name.ch $node 0 [expr {4.0 * $kt * ${-gamma} * [dict get $d gm]}]]
+    }
+    foreach {name a b} {RF in n3 RB pb g2 R2 h2 n2 R3 h3 n3 R5 out 0} {
+        set g [expr {1.0 / [dict get $op $name]}]
+        lappend elements [list g $name $a $b $g] [list noise $name $a $b [expr {4.0 * $kt * $g}]]
+    }
+    lappend elements [list c CC in g2 [dict get $op CC]] \
+        [list c C2 h2 0 [dict get $sizes c2]] [list c C3 h3 0 [dict get $sizes c3]] \
+        [list c load out 0 ${-cload}]
+    set cf [expr {$code * ${-cf_unit}}]
+    if {$cf > 0} {
+        lappend elements [list c CF in 0 $cf]
+    }
+    return $elements
+}
+
+# gain, noise figure, S11 and input impedance at each frequency
+proc ketch::core::respond {o network frequencies} {
+    set figures {}
+    foreach freq $frequencies {
+        dict set figures $freq [ketch::linear::port $network $freq in out [dict get $o -rs]]
+    }
+    return $figures
+}
+
+proc ketch::core::worst {figures key pick} {
+    set values [lmap {freq point} $figures {dict get $point $key}]
+    tcl::mathfunc::$pick {*}$values
+}
+
+# the decoupling that keeps a resistor's far end at ground at the lower edge, as MOS fingers
+proc ketch::core::decap {o resistance} {
+    dict with o {}
+    variable pi
+    set low [lindex ${-band} 0]
+    set capacitance [expr {${-decap} / (2.0 * $pi * $low * $resistance)}]
+    set point [ketch::table lookup ${-nmos} ${-typical} -L 0.52 -vds 0.05 -gmid 4]
+    set perarea [expr {[dict get $point cgg_w] / 0.52}]
+    set fingers [expr {max(2, 2 * int(ceil($capacitance / ($perarea * ${-wf} * ${-decap_l}) / 2.0)))}]
+    dict create c [expr {$fingers * $perarea * ${-wf} * ${-decap_l}}] ng $fingers
+}
+
+# a value between low and high where figure crosses target, figure rising with the value
+proc ketch::core::solve {script low high target what} {
+    set flow [uplevel 1 [list apply [list value $script] $low]]
+    set fhigh [uplevel 1 [list apply [list value $script] $high]]
+    if {($flow - $target) * ($fhigh - $target) > 0} {
+        error [format "ketch::lna core: %s cannot be met between %.4g and %.4g (%.4g to %.4g against %.4g)" $what $low $high $flow $fhigh $target]
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set fmiddle [uplevel 1 [list apply [list value $script] $middle]]
+        if {($fmiddle - $target) * ($flow - $target) > 0} {
+            set low $middle
+            set flow $fmiddle
+        } else {
+            set high $middle
+        }
+        if {$high / $low < 1.0001} {
+            break
+        }
+    }
+    expr {sqrt($low * $high)}
+}
+
+# the least rppd of a width that rppd_length draws
+proc ketch::core::shortest {width corner temp} {
+    expr {[rppd_value 0.51 $width $corner $temp] * 1.001}
+}
+
+# sizes of the later stages for a given R3 and R5, with their decoupling
+proc ketch::core::resize {o sizes r3 r5} {
+    dict with o {}
+    dict set sizes r3 $r3
+    dict set sizes r3_length [rppd_length $r3 ${-r3_width} ${-res_typical} ${-temp}]
+    dict set sizes r5 $r5
+    dict set sizes r5_length [rppd_length $r5 ${-r5_width} ${-res_typical} ${-temp}]
+    foreach {name r} [list 2 [dict get $sizes r2] 3 $r3] {
+        set cap [decap $o $r]
+        dict set sizes c$name [dict get $cap c]
+        dict set sizes ngc$name [dict get $cap ng]
+    }
+    return $sizes
+}
+
+# input impedance, S11 and gain without the noise, for the searches
+proc ketch::core::predict {o stage1 sizes corner k code frequencies {op {}}} {
+    if {$op eq ""} {
+        set op [operate $o $stage1 $sizes $corner $k]
+    }
+    set network [network $o $sizes $op $code]
+    set rs [dict get $o -rs]
+    set figures {}
+    foreach freq $frequencies {
+        set v [ketch::linear::solve $network $freq in]
+        lassign [dict get $v in] zr zi
+        lassign [dict get $v out] or oi
+        set reflection [expr {hypot($zr - $rs, $zi) / hypot($zr + $rs, $zi)}]
+        dict set figures $freq [dict create zin [list $zr $zi] s11_db [expr {20.0 * log10($reflection)}] \
+            gain_db [expr {20.0 * log10(hypot($or, $oi) / hypot($zr, $zi))}]]
+    }
+    return $figures
+}
+
+# stages 2 and 3, M5 and the CF code around a sized stage 1; scale holds the header reference at each corner over tt
+proc ketch::core::whole {o stage1 scale} {
+    dict with o {}
+    set typical ${-typical}
+    set slow ${-slow}
+    set low [lindex ${-band} 0]
+    set frequencies [frequencies ${-band}]
+    set middle [expr {2 ** (${-cf_bits} - 1)}]
+    set sizes [later $o $stage1]
+    set sizes [resize $o $sizes 200.0 150.0]
+
+    # R3 sets the loop gain, so the input resistance at the lower edge; both resistors
+    # stop where their header or M5 would have 0.3 V left at tt
+    set r3max [expr {(${-vdd} - [dict get $stage1 $typical vgs1] - 0.3) / ${-i3}}]
+    set r5max [expr {(${-vdd} - 0.3) / ${-i5}}]
+    set target [expr {${-rin_low} * ${-rs}}]
+    set r3 [solve {
+        upvar o o stage1 stage1 sizes sizes typical typical middle middle low low
+        set sizes [ketch::core::resize $o $sizes $value [dict get $sizes r5]]
+        set zin [dict get [ketch::core::predict $o $stage1 $sizes $typical 1.0 $middle $low] $low zin]
+        expr {-[lindex $zin 0]}
+    } [shortest ${-r3_width} ${-res_typical} ${-temp}] $r3max [expr {-$target}] "input resistance [format %.4g $target] ohm at [format %g $low] Hz"]
+    set sizes [resize $o $sizes $r3 [dict get $sizes r5]]
+
+    # R5 sets the gain to OUT, least at ss
+    set k [dict get $scale $slow ph]
+    set r5 [solve {
+        upvar o o stage1 stage1 sizes sizes slow slow k k middle middle frequencies frequencies
+        set sizes [ketch::core::resize $o $sizes [dict get $sizes r3] $value]
+        ketch::core::worst [ketch::core::predict $o $stage1 $sizes $slow $k $middle $frequencies] gain_db min
+    } [shortest ${-r5_width} ${-res_typical} ${-temp}] $r5max [expr {${-gain} + ${-gain_margin}}] "least gain [expr {${-gain} + ${-gain_margin}}] dB at $slow"]
+    set sizes [resize $o $sizes [dict get $sizes r3] $r5]
+
+    # CF code with the least worst S11 over the band at tt and ss
+    set ops {}
+    foreach corner [list $typical $slow] {
+        dict set ops $corner [operate $o $stage1 $sizes $corner [dict get $scale $corner ph]]
+    }
+    set codes {}
+    for {set code 0} {$code < 2 ** ${-cf_bits}} {incr code} {
+        set worst -Inf
+        foreach corner [list $typical $slow] {
+            set s11 [worst [predict $o $stage1 $sizes $corner {} $code $frequencies [dict get $ops $corner]] s11_db max]
+            set worst [expr {max($worst, $s11)}]
+        }
+        lappend codes [list $code $worst]
+    }
+    dict set sizes cf_code [lindex [lsort -real -index 1 [lsort -integer -index 0 $codes]] 0 0]
+    dict set sizes cf_codes $codes
+    return $sizes
+}
+
+# cells of the core and the CF bank in the database's form
+proc ketch::core::corecell {o stage1 sizes} {
+    dict with o {}
+    set wf ${-wf}
+    set n ${-nmos}
+    set p ${-pmos}
+    set devices [dict create \
+        stage1 [dict create model lna_stage1 in in n1 n1 n3 n3 pb pb vdd vdd vss vss] \
+        M3 [dict create model $n d n2 g n1 s vss b vss w [expr {[dict get $sizes ng3] * $wf}] l 0.13 ng [dict get $sizes ng3]] \
+        M4 [dict create model $n d n3 g n2 s vss b vss w [expr {[dict get $sizes ng4] * $wf}] l 0.13 ng [dict get $sizes ng4]] \
+        M5 [dict create model $n d out g n2 s vss b vss w [expr {[dict get $sizes ng5] * $wf}] l 0.13 ng [dict get $sizes ng5]] \
+        PHR [dict create model $p d ph g ph s vdd b vdd w [expr {[dict get $sizes ngh] * $wf}] l ${-lh} ng [dict get $sizes ngh]] \
+        P3 [dict create model $p d h2 g ph s vdd b vdd w [expr {[dict get $sizes ngp3] * $wf}] l ${-lh} ng [dict get $sizes ngp3]] \
+        P4 [dict create model $p d h3 g ph s vdd b vdd w [expr {[dict get $sizes ngp4] * $wf}] l ${-lh} ng [dict get $sizes ngp4]] \
+        R2 [dict create model rppd p h2 n n2 w ${-r2_width} l [dict get $sizes r2_length] b 0] \
+        R3 [dict create model rppd p h3 n n3 w ${-r3_width} l [dict get $sizes r3_length] b 0] \
+        R5 [dict create model rppd p vdd n out w ${-r5_width} l [dict get $sizes r5_length] b 0] \
+        C2 [dict create model $n d vss g h2 s vss b vss w [expr {[dict get $sizes ngc2] * $wf}] l ${-decap_l} ng [dict get $sizes ngc2]] \
+        C3 [dict create model $n d vss g h3 s vss b vss w [expr {[dict get $sizes ngc3] * $wf}] l ${-decap_l} ng [dict get $sizes ngc3]]]
+    dict create ports {in out pb ph vdd vss} nets {n1 n2 n3 h2 h3} devices $devices
+}
+
+# binary bank from in to vss, each unit capacitor repeated and switched to vss by its bit
+proc ketch::core::cfcell {o} {
+    dict with o {}
+    set side [cmim_side ${-cf_unit} ${-cap_typical}]
+    set devices {}
+    set ports in
+    set nets {}
+    for {set bit 0} {$bit < ${-cf_bits}} {incr bit} {
+        set weight [expr {2 ** $bit}]
+        lappend ports cf$bit
+        lappend nets x$bit
+        for {set unit 0} {$unit < $weight} {incr unit} {
+            dict set devices C${bit}_$unit [dict create model cap_cmim p in n x$bit w $side l $side]
+        }
+        dict set devices S$bit [dict create model ${-nmos} d x$bit g cf$bit s vss b vss \
+            w [expr {$weight * ${-cf_switch}}] l 0.13 ng [expr {max(1, int(ceil($weight * ${-cf_switch} / ${-wf})))}]]
+    }
+    lappend ports vss
+    dict create ports $ports nets $nets devices $devices
+}
+
+proc ketch::core::topcell {o} {
+    dict with o {}
+    set bank [dict create model lna_cfbank in in vss vss]
+    set ports {in out}
+    for {set bit 0} {$bit < ${-cf_bits}} {incr bit} {
+        dict set bank cf$bit cf$bit
+        lappend ports cf$bit
+    }
+    lappend ports vdd vss
+    dict create ports $ports nets {pb ph} devices [dict create \
+        core [dict create model lna_core in in out out pb pb ph ph vdd vdd vss vss] \
+        bias [dict create model lna_bias pb pb ph ph vdd vdd vss vss] \
+        cfbank $bank]
+}
+
+# |V(n3)/V(in)| falls 3 dB below its value at the lower edge
+proc ketch::core::bandwidth {o network} {
+    set low [lindex [dict get $o -band] 0]
+    set reference [forward $network $low]
+    set high 1e11
+    if {[forward $network $high] > $reference / sqrt(2.0)} {
+        return $high
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[forward $network $middle] > $reference / sqrt(2.0)} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {sqrt($low * $high)}
+}
+
+proc ketch::core::forward {network freq} {
+    set v [ketch::linear::solve $network $freq in]
+    lassign [dict get $v n3] ar ai
+    lassign [dict get $v in] br bi
+    expr {hypot($ar, $ai) / hypot($br, $bi)}
+}
+
+# predicted figures at tt and ss, margins of every device, supply current at every corner
+proc ketch::core::forecast {o stage1 sizes scale} {
+    dict with o {}
+    set frequencies [frequencies ${-band}]
+    set low [lindex ${-band} 0]
+    set code [dict get $sizes cf_code]
+    set result {}
+    foreach corner [list ${-typical} ${-slow}] {
+        set k [dict get $scale $corner ph]
+        set op [operate $o $stage1 $sizes $corner $k]
+        set network [network $o $sizes $op $code]
+        set figures [respond $o $network $frequencies]
+        set entry [dict create op $op]
+        foreach {freq point} $figures {
+            foreach key {gain_db nf_db s11_db} {
+                dict set entry $key $freq [dict get $point $key]
+            }
+        }
+        dict set entry rin [lindex [dict get $figures $low zin] 0]
+        dict set entry bandwidth [bandwidth $o $network]
+        set margins {}
+        foreach device {M1 M2 M2R M3 M4 M5 PHR P3 P4} {
+            set d [dict get $op $device]
+            dict set margins $device [expr {[dict get $d vds] - [vdsat [dict get $d gmid]]}]
+        }
+        dict set entry margins $margins
+        dict set result $corner $entry
+    }
+    return $result
+}
+
+# supply current at a corner from the two references and the bias block's own
+proc ketch::core::supply {o stage1 sizes scale corner} {
+    dict with o {}
+    set s [dict get $scale $corner]
+    set stage [expr {(${-i1} + [dict get $stage1 iref]) * [dict get $s pb]}]
+    set later [expr {(${-i2} + ${-i3} + ${-iph} + ${-i3} * [dict get $sizes ng5] / double([dict get $sizes ng4])) * [dict get $s ph]}]
+    expr {$stage + $later + [dict get $s own]}
+}
+
+proc ketch::core::saturation {o forecast} {
+    set slow [dict get $o -slow]
+    dict for {device margin} [dict get $forecast $slow margins] {
+        if {$margin < [dict get $o -margin]} {
+            error [format "ketch::lna core: %s saturation margin %.0f mV at %s is under %.0f mV" \
+                $device [expr {$margin * 1e3}] $slow [expr {[dict get $o -margin] * 1e3}]]
+        }
+    }
+}
+
+proc ketch::core::wholereport {o sizes forecast idd} {
+    set typical [dict get $o -typical]
+    set slow [dict get $o -slow]
+    ketch::say [format "%-30s %12s %12s" "whole core" $typical $slow]
+    foreach {label key} {gain gain_db "noise figure" nf_db S11 s11_db} {
+        foreach freq [frequencies [dict get $o -band]] {
+            ketch::say [format "%-30s %12.2f %12.2f  dB" "$label at [format %g [expr {$freq / 1e9}]] GHz" \
+                [dict get $forecast $typical $key $freq] [dict get $forecast $slow $key $freq]]
+        }
+    }
+    ketch::say [format "%-30s %12.1f %12.1f  ohm" "input resistance" [dict get $forecast $typical rin] [dict get $forecast $slow rin]]
+    ketch::say [format "%-30s %12.3g %12.3g  GHz" "loop bandwidth" \
+        [expr {[dict get $forecast $typical bandwidth] / 1e9}] [expr {[dict get $forecast $slow bandwidth] / 1e9}]]
+    foreach device [dict keys [dict get $forecast $typical margins]] {
+        ketch::say [format "%-30s %12.0f %12.0f  mV" "saturation margin of $device" \
+            [expr {[dict get $forecast $typical margins $device] * 1e3}] [expr {[dict get $forecast $slow margins $device] * 1e3}]]
+    }
+    dict for {corner current} $idd {
+        ketch::say [format "%-30s %12.3f  mA" "supply current at $corner" [expr {$current * 1e3}]]
+    }
+    foreach {label key unit scale} {R2 r2 ohm 1 R3 r3 ohm 1 R5 r5 ohm 1 "decoupling of h2" c2 pF 1e12 "decoupling of h3" c3 pF 1e12} {
+        ketch::say [format "%-30s %12.4g  %s" $label [expr {[dict get $sizes $key] * $scale}] $unit]
+    }
+    ketch::say [format "%-30s %12d  of [expr {2 ** [dict get $o -cf_bits] - 1}]" "CF code with the notch off" [dict get $sizes cf_code]]
+}
