@@ -12,14 +12,15 @@ namespace eval ketch::emit {
     }
 
     variable pinsymbols {in ipin out opin inout iopin}
+
+    # symbols of the cells that the present call draws, CELL.sym -> text
+    variable cellsymbols {}
 }
 
 proc ketch::emit {args} {
-    set options [ketch::options ketch::emit {-dir "" -cells "" -xschem "" -bench {}} $args]
+    variable emit::cellsymbols
+    set options [ketch::options ketch::emit {-dir "" -cells "" -xschem "" -bench {} -decks ""} $args]
     set given [lmap {key value} $args {set key}]
-    foreach bench [dict get $options -bench] {
-        error "ketch::emit: bench $bench has no writer yet; only cells are emitted"
-    }
 
     if {[ketch::db all] eq ""} {
         ketch::db load
@@ -48,12 +49,31 @@ proc ketch::emit {args} {
         }
     }
 
+    set benches {}
+    if {[ketch::db exists benches]} {
+        set benches [ketch::db get benches]
+        if {[catch {dict size $benches}]} {
+            error "design database: benches is not a dict"
+        }
+    }
+    foreach bench [dict get $options -bench] {
+        if {![dict exists $benches $bench]} {
+            error "ketch::emit: bench $bench is not in the design database (benches: [join [dict keys $benches] {, }])"
+        }
+    }
+
     set dir [dict get $options -dir]
     if {$dir eq ""} {
         set dir [ketch::build xschem]
     }
     set dir [file normalize $dir]
-    file mkdir $dir
+
+    # decks go beside the schematics when the folder is given, else into the build's benches
+    set decks [dict get $options -decks]
+    if {$decks eq ""} {
+        set decks [expr {"-dir" in $given ? $dir : [ketch::build benches]}]
+    }
+    set decks [file normalize $decks]
 
     # xschem finds the cell symbols of a top page only beside it
     set top [dict get $options -xschem]
@@ -67,31 +87,100 @@ proc ketch::emit {args} {
         }
     }
 
-    # check every cell before writing any
+    # check every cell and bench before writing any, children first
     set checked {}
     foreach name $names {
-        dict set checked $name [emit::check $name [dict get $all $name]]
+        emit::visit $name {} $names $all $dir checked
+    }
+    set tests {}
+    dict for {bench definition} $benches {
+        dict set tests $bench [emit::testbench $bench $definition $all]
+        emit::visit [dict get $tests $bench dut cell] {} $names $all $dir checked
+    }
+
+    set cellsymbols {}
+    dict for {name cell} $checked {
+        dict set cellsymbols $name.sym [emit::symbol $cell]
+    }
+    dict for {name cell} $checked {
+        if {$name ni $names && [emit::readtext [file join $dir $name.sym]] ne [dict get $cellsymbols $name.sym]} {
+            error "cell $name in $dir was written from another database; emit it in the same call"
+        }
     }
 
     # every drawing is made before any file is written
     set drawings {}
-    dict for {name cell} $checked {
-        dict set drawings $name [emit::schematic $cell]
+    foreach name $names {
+        dict set drawings $name [emit::schematic [dict get $checked $name]]
+    }
+    set pages {}
+    dict for {bench test} $tests {
+        dict set pages $bench [emit::benchpage $test [dict get $checked [dict get $test dut cell]]]
     }
 
+    file mkdir $dir
     set netlists {}
     dict for {name cell} $checked {
-        emit::write [file join $dir $name.sym] [emit::symbol $cell]
+        if {$name ni $names} {
+            continue
+        }
+        emit::write [file join $dir $name.sym] [dict get $cellsymbols $name.sym]
         emit::write [file join $dir $name.sch] [dict get $drawings $name]
-        dict set netlists $name [emit::netlist $dir $cell]
+        dict set netlists $name [emit::netlist $dir $cell $checked]
         ketch::say "emit: $name -> [dict get $netlists $name]"
     }
 
+    dict for {bench test} $tests {
+        set page [file join $dir bench_$bench.sch]
+        emit::write $page [dict get $pages $bench]
+        dict set netlists bench_$bench [emit::deck $page $decks $test $checked]
+        ketch::say "emit: bench $bench -> [dict get $netlists bench_$bench]"
+    }
+
     if {$top ne ""} {
-        emit::write $top [emit::top $checked]
+        emit::write $top [emit::top [dict filter $checked script {name cell} {expr {$name in $names}}]]
         ketch::say "emit: top $top"
     }
     return $netlists
+}
+
+# a cell after its children; a child outside the call must already be written in the folder
+proc ketch::emit::visit {name path names all dir checkedname} {
+    upvar 1 $checkedname checked
+    if {$name in $path} {
+        set loop [concat [lrange $path [lsearch $path $name] end] $name]
+        error "cell $name instantiates itself ([join $loop { -> }])"
+    }
+    if {[dict exists $checked $name]} {
+        return
+    }
+    if {![dict exists $all $name]} {
+        error "design database has no cell $name"
+    }
+    set cell [check $name [dict get $all $name] $all]
+    dict for {device spec} [dict get $cell devices] {
+        if {![dict get $spec cell]} {
+            continue
+        }
+        set child [dict get $spec model]
+        if {$child ni $names} {
+            foreach suffix {sym sch} {
+                if {![file exists [file join $dir $child.$suffix]]} {
+                    error "cell $name: device $device instantiates $child, which is neither emitted in this call nor written in $dir"
+                }
+            }
+        }
+        visit $child [concat $path $name] $names $all $dir checked
+    }
+    dict set checked $name $cell
+}
+
+proc ketch::emit::readtext {file} {
+    set channel [open $file r]
+    fconfigure $channel -translation lf -encoding utf-8
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 proc ketch::emit::name {text} {
@@ -121,7 +210,7 @@ proc ketch::emit::size {kind value} {
 
 # validation
 
-proc ketch::emit::check {name cell} {
+proc ketch::emit::check {name cell {cells {}}} {
     variable models
     if {![name $name]} {
         error "cell name '$name' is not a plain name"
@@ -200,8 +289,13 @@ proc ketch::emit::check {name cell} {
             error "cell $name: device $device has no model"
         }
         set model [dict get $spec model]
+        if {![dict exists $models $model] && [dict exists $cells $model]} {
+            dict set checked $device [instance $name $device $spec $nets [dict get $cells $model]]
+            lappend used {*}[dict values [dict get $checked $device connections]]
+            continue
+        }
         if {![dict exists $models $model]} {
-            error "cell $name: device $device has unknown model '$model' (known: [join [dict keys $models] {, }])"
+            error "cell $name: device $device has unknown model '$model' (known: [join [dict keys $models] {, }], or a cell of the database)"
         }
         set kind [dict get $models $model]
 
@@ -257,7 +351,7 @@ proc ketch::emit::check {name cell} {
         if {[dict exists $spec m] && [dict get $spec m] != 1} {
             error "cell $name: device $device has m=[dict get $spec m]; repeat the device instead"
         }
-        dict set checked $device [dict create model $model connections $connections sizes $sizes]
+        dict set checked $device [dict create model $model connections $connections sizes $sizes cell 0]
     }
 
     foreach port $ports {
@@ -315,6 +409,34 @@ proc ketch::emit::check {name cell} {
     dict create name $name ports $ports nets $nets directions $directions devices $checked place $place wires $wired
 }
 
+# a device that instantiates another cell: a net for each of its ports and nothing else
+proc ketch::emit::instance {name device spec nets child} {
+    set model [dict get $spec model]
+    if {[catch {dict get $child ports} ports] || ![llength $ports]} {
+        error "cell $name: device $device instantiates $model, which has no ports"
+    }
+    if {[dict exists $spec m]} {
+        error "cell $name: device $device ($model) has m=[dict get $spec m]; repeat the instance instead"
+    }
+    dict for {key net} $spec {
+        if {$key ne "model" && $key ni $ports} {
+            error "cell $name: device $device gives '$key', which is no port of $model (ports: $ports)"
+        }
+    }
+    set connections {}
+    foreach port $ports {
+        if {![dict exists $spec $port]} {
+            error "cell $name: device $device ($model) has no net for port $port"
+        }
+        set net [dict get $spec $port]
+        if {$net ni $nets} {
+            error "cell $name: device $device port $port is on net '$net', which is neither a port nor a net of the cell"
+        }
+        lappend connections $port $net
+    }
+    dict create model $model connections $connections sizes {} cell 1
+}
+
 # files
 
 proc ketch::emit::write {file text} {
@@ -368,11 +490,11 @@ proc ketch::emit::placement {cell} {
     foreach side {left right} x {-80 80} {
         set i 0
         foreach port [set $side] {
-            dict set places $port [list $x [expr {20 * $i - 10 * ($rows - 1)}]]
+            dict set places $port [list $x [expr {40 * $i - 20 * ($rows - 1)}]]
             incr i
         }
     }
-    list $places [expr {-10 * ($rows - 1) - 20}] [expr {10 * ($rows - 1) + 20}]
+    list $places [expr {-20 * ($rows - 1) - 20}] [expr {20 * ($rows - 1) + 20}]
 }
 
 proc ketch::emit::symbol {cell} {
@@ -429,8 +551,10 @@ namespace eval ketch::emit {
     variable gaps {40 50}
     variable clearance 3
 
-    # room for a label beside a pin that faces left or right
+    # room for a label beside a pin that faces left or right, more beside a cell symbol,
+    # whose pins are mostly labelled and face each other across the gap between columns
     variable reach 40
+    variable cellreach 80
 
     # xschem's own pin and label symbols: pins, body box and texts (string x y turn flip scale)
     variable stock {
@@ -448,8 +572,15 @@ namespace eval ketch::emit {
 proc ketch::emit::shape {symbol} {
     variable stock
     variable shapes
+    variable cellsymbols
     if {[dict exists $stock $symbol]} {
         return [dict get $stock $symbol]
+    }
+
+    # a cell symbol is read from the text that this call writes, never kept, as cells of
+    # one name differ between databases
+    if {[dict exists $cellsymbols $symbol]} {
+        return [outline $symbol [dict get $cellsymbols $symbol]]
     }
     if {[info exists shapes($symbol)]} {
         return $shapes($symbol)
@@ -461,7 +592,10 @@ proc ketch::emit::shape {symbol} {
     set channel [open $file r]
     set text [read $channel]
     close $channel
+    set shapes($symbol) [outline $file $text]
+}
 
+proc ketch::emit::outline {file text} {
     set pins {}
     set body {}
     set texts {}
@@ -518,9 +652,9 @@ proc ketch::emit::shape {symbol} {
         }
     }
     if {![dict size $pins]} {
-        error "kit symbol $file has no pins"
+        error "symbol $file has no pins"
     }
-    set shapes($symbol) [dict create pins $pins body $body texts $texts defaults $defaults]
+    dict create pins $pins body $body texts $texts defaults $defaults
 }
 
 # attribute defaults of a symbol, one a line in its template, quotes taken off
@@ -694,6 +828,16 @@ proc ketch::emit::items {cell} {
     set column 1
     dict for {device spec} [dict get $cell devices] {
         set model [dict get $spec model]
+        set spot [expr {[dict exists $place $device] ? [dict get $place $device] : [list $column 0]}]
+        if {[llength $spot] == 2} {
+            lappend spot 0 0
+        }
+        incr column
+        if {[dict get $spec cell]} {
+            dict set items $device [dict create symbol $model.sym attributes [dict create name x$device] \
+                nets [dict get $spec connections] spot $spot port 0 cell 1]
+            continue
+        }
         set kind [dict get $models $model]
         set connections [dict get $spec connections]
         set attributes [dict create name $device]
@@ -714,11 +858,6 @@ proc ketch::emit::items {cell} {
         foreach {terminal pin} [dict get $kind pins] {
             dict set nets $pin [dict get $connections $terminal]
         }
-        set spot [expr {[dict exists $place $device] ? [dict get $place $device] : [list $column 0]}]
-        if {[llength $spot] == 2} {
-            lappend spot 0 0
-        }
-        incr column
         dict set items $device [dict create symbol sg13g2_pr/[dict get $kind symbol] attributes $attributes \
             nets $nets spot $spot port 0]
     }
@@ -802,6 +941,7 @@ proc ketch::emit::arrange {items} {
     variable gaps
     variable grid
     variable reach
+    variable cellreach
     set xs {}
     set ys {}
     set centres {}
@@ -823,11 +963,12 @@ proc ketch::emit::arrange {items} {
 
         # room beside a pin on the left or right for its label
         if {![dict get $item port]} {
+            set room [expr {[dict exists $item cell] ? $cellreach : $reach}]
             foreach {pin point} [dict get $shape pins] {
                 lassign $point px py
                 switch -- [heading $point [dict get $shape body]] {
-                    0 {set box [cover $box [list $px $py [expr {$px + $reach}] $py]]}
-                    2 {set box [cover $box [list [expr {$px - $reach}] $py $px $py]]}
+                    0 {set box [cover $box [list $px $py [expr {$px + $room}] $py]]}
+                    2 {set box [cover $box [list [expr {$px - $room}] $py $px $py]]}
                 }
             }
         }
@@ -1292,6 +1433,18 @@ proc ketch::emit::schematic {cell} {
         }
     }
 
+    # labels of the unwired nets first, so that the wires keep clear of them
+    dict for {net group} $loose {
+        if {[dict exists $cell wires $net]} {
+            continue
+        }
+        foreach terminal $group {
+            set here [lindex $terminal 0]
+            tag $net $here [dict get $board outward $here]
+        }
+        dict unset loose $net
+    }
+
     # wired nets grow from their port, nearest pin first
     foreach net [dict keys [dict get $cell wires]] {
         if {![dict exists $terminals $net]} {
@@ -1336,7 +1489,7 @@ proc ketch::emit::schematic {cell} {
         }
     }
 
-    # the other nets, and wired pins that found no way, by labels
+    # wired pins that found no way, by labels
     dict for {net group} $loose {
         foreach terminal $group {
             set here [lindex $terminal 0]
@@ -1399,19 +1552,275 @@ proc ketch::emit::top {checked} {
     return "[header]K {}\nV {}\nS {}\nE {}\n[join $wires \n]\n[join $instances \n]\n"
 }
 
+# testbenches
+
+namespace eval ketch::emit {
+    # xschem's own element symbols and the first letter that SPICE gives each kind
+    variable elements {
+        vsource {symbol devices/vsource.sym letter v}
+        isource {symbol devices/isource.sym letter i}
+        res {symbol devices/res.sym letter r}
+        capa {symbol devices/capa.sym letter c}
+        ind {symbol devices/ind.sym letter l}
+    }
+}
+
+proc ketch::emit::plainnet {text} {
+    expr {$text eq "0" || [name $text]}
+}
+
+# a bench definition made plain: title, dut {cell nets}, elements, code
+proc ketch::emit::testbench {bench definition cells} {
+    variable elements
+    if {![name $bench]} {
+        error "bench name '$bench' is not a plain name"
+    }
+    if {[catch {dict size $definition}]} {
+        error "bench $bench is not a dict"
+    }
+    foreach key {title dut elements code} {
+        if {![dict exists $definition $key]} {
+            error "bench $bench has no $key"
+        }
+    }
+    dict for {key value} $definition {
+        if {$key ni {title dut elements code}} {
+            error "bench $bench has '$key', which is none of title, dut, elements, code"
+        }
+    }
+    set title [dict get $definition title]
+    if {[string trim $title] eq "" || [string first \n $title] >= 0} {
+        error "bench $bench: the title is not one line of text"
+    }
+
+    set dut [dict get $definition dut]
+    if {[catch {dict size $dut}] || ![dict exists $dut cell] || ![dict exists $dut nets] || [dict size $dut] != 2} {
+        error "bench $bench: dut is not {cell CELL nets {PORT NET ...}}"
+    }
+    set cell [dict get $dut cell]
+    if {![dict exists $cells $cell]} {
+        error "bench $bench: the dut $cell is not a cell of the database"
+    }
+    set ports [dict get $cells $cell ports]
+    set given [dict get $dut nets]
+    if {[catch {dict size $given}]} {
+        error "bench $bench: the dut nets are not a dict"
+    }
+    dict for {port net} $given {
+        if {$port ni $ports} {
+            error "bench $bench: the dut nets name '$port', which is no port of $cell"
+        }
+    }
+    set nets {}
+    foreach port $ports {
+        if {![dict exists $given $port]} {
+            error "bench $bench: the dut nets give no net for port $port of $cell"
+        }
+        set net [dict get $given $port]
+        if {![plainnet $net]} {
+            error "bench $bench: port $port is on '$net', which is not a plain net name"
+        }
+        dict set nets $port $net
+    }
+
+    set list [dict get $definition elements]
+    if {[catch {llength $list}] || ![llength $list]} {
+        error "bench $bench has no elements"
+    }
+    set names {xdut}
+    foreach element $list {
+        if {[catch {llength $element} count] || $count != 4} {
+            error "bench $bench: element '$element' is not {NAME KIND NETS VALUE}"
+        }
+        lassign $element name kind pair value
+        if {![dict exists $elements $kind]} {
+            error "bench $bench: element $name has kind '$kind' (known: [join [dict keys $elements] {, }])"
+        }
+        set letter [dict get $elements $kind letter]
+        if {![name $name] || [string tolower [string index $name 0]] ne $letter} {
+            error "bench $bench: element $name ($kind) must be a plain name starting with $letter"
+        }
+        if {[string tolower $name] in $names} {
+            error "bench $bench: element $name is listed twice or takes the dut's name"
+        }
+        lappend names [string tolower $name]
+        if {[catch {llength $pair} count] || $count != 2} {
+            error "bench $bench: element $name has nets '$pair', not two nets"
+        }
+        foreach net $pair {
+            if {![plainnet $net]} {
+                error "bench $bench: element $name is on '$net', which is not a plain net name"
+            }
+        }
+        if {[string trim $value] eq "" || [string first \n $value] >= 0 || $value ne [string trim $value]} {
+            error "bench $bench: element $name has value '$value', not one line of text"
+        }
+    }
+
+    set code [dict get $definition code]
+    if {[string trim $code] eq ""} {
+        error "bench $bench has no code"
+    }
+    dict create name $bench title $title dut [dict create cell $cell nets $nets] elements $list code $code
+}
+
+# an attribute value quoted for the property string, then for the braces of the .sch record
+proc ketch::emit::quoted {text} {
+    set property "\"[string map [list \\ \\\\ \" \\\"] $text]\""
+    string map [list \\ \\\\ \{ \\\{ \} \\\}] $property
+}
+
+# the dut with a label on each port, the elements in a row below with labels on their
+# nets, the code right of the row
+proc ketch::emit::benchpage {test cell} {
+    variable elements
+    set wires {}
+    set instances [list "C {[dict get $cell name].sym} 0 0 0 0 {name=xdut}"]
+    set label 0
+    lassign [placement $cell] places top bottom
+    dict for {port place} $places {
+        set net [dict get $test dut nets $port]
+        lassign [stub 0 0 $place $net] wire x y orientation
+        lappend wires $wire
+        lappend instances "C {devices/lab_pin.sym} $x $y $orientation {name=l[incr label] sig_type=std_logic lab=$net}"
+    }
+
+    set x -200
+    set y [expr {$bottom + 120}]
+    foreach element [dict get $test elements] {
+        lassign $element name kind pair value
+        set symbol [dict get $elements $kind symbol]
+        set attributes "name=$name value=[quoted $value] format=[quoted {@name @pinlist @value}]"
+        lappend instances "C {$symbol} $x $y 0 0 {$attributes}"
+        foreach net $pair pin {{0 -30} {0 30}} {
+            lassign [stub $x $y $pin $net] wire px py orientation
+            lappend wires $wire
+            lappend instances "C {devices/lab_pin.sym} $px $py $orientation {name=l[incr label] sig_type=std_logic lab=$net}"
+        }
+        incr x 120
+    }
+
+    set title [string map [list \\ \\\\ \{ \\\{ \} \\\}] [dict get $test title]]
+    lappend instances "T {$title} -200 [expr {$top - 80}] 0 0 0.4 0.4 {}"
+    lappend instances "C {devices/code_shown.sym} [expr {$x + 40}] $top 0 0 {name=s1 only_toplevel=true value=[quoted [dict get $test code]]}"
+    return "[header]K {}\nV {}\nS {}\nE {}\n[join $wires \n]\n[join $instances \n]\n"
+}
+
+# the deck of a testbench, its folder names taken out of xschem's path comments so that a
+# rebuild elsewhere gives the same bytes, checked against the definition
+proc ketch::emit::deck {page decks test cells} {
+    set bench [dict get $test name]
+    set deck [file join $decks $bench.sp]
+    set log [file join $decks $bench.xschem.log]
+    file mkdir $decks
+    file delete -force $deck
+    if {[catch {batch $log 0 -n -s -o $decks -N $bench.sp $page} message]} {
+        error "emit: deck of bench $bench: $message"
+    }
+    if {![file exists $deck]} {
+        error "emit: xschem wrote no deck for bench $bench, log $log"
+    }
+    set folder [file dirname $page]/
+    set lines {}
+    foreach line [split [readtext $deck] \n] {
+        if {[string match {\*\**} $line]} {
+            set line [string map [list $folder ""] $line]
+        }
+        lappend lines $line
+    }
+    write $deck [join $lines \n]
+    if {[catch {benchcompare $test $deck $cells} message]} {
+        error "emit: deck of bench $bench: $message (log $log)"
+    }
+    return $deck
+}
+
+# a deck line by line against its bench: title, dut, elements, code, the dut's subcircuits, .end
+proc ketch::emit::benchcompare {test file cells} {
+    set text [readtext $file]
+    set lines [split [string trimright $text \n] \n]
+    if {![string match {\**} [lindex $lines 0]]} {
+        error "$file does not start with a title line"
+    }
+    if {[string trim [lindex $lines end]] ne ".end"} {
+        error "$file does not end with .end"
+    }
+
+    # the code between xschem's markers, less the empty line on either side
+    set begin [lsearch -exact $lines "**** begin user architecture code"]
+    set end [lsearch -exact $lines "**** end user architecture code"]
+    if {$begin < 0 || $end < $begin} {
+        error "$file has no code block"
+    }
+    if {[lsearch -exact [lrange $lines $end+1 end] "**** begin user architecture code"] >= 0} {
+        error "$file holds more than one code block"
+    }
+    set code [lrange $lines $begin+1 $end-1]
+    if {[lindex $code 0] eq "" && [lindex $code end] eq ""} {
+        set code [lrange $code 1 end-1]
+    }
+    set wanted [split [dict get $test code] \n]
+    if {$code ne $wanted} {
+        foreach got $code want $wanted {
+            if {$got ne $want} {
+                error "$file: code line '$got', not '$want'"
+            }
+        }
+    }
+
+    set rest [concat [lrange $lines 1 $begin-1] [lrange $lines $end+1 end-1]]
+    lassign [blocks $file $rest] blocks outside
+    set cell [dict get $cells [dict get $test dut cell]]
+    set expected [list "xdut [join [dict values [dict get $test dut nets]]] [dict get $cell name]"]
+    foreach element [dict get $test elements] {
+        lassign $element name kind pair value
+        lappend expected "$name [join $pair] $value"
+    }
+    foreach line $outside {
+        if {$line ni $expected} {
+            error "$file: line '$line' is neither the dut nor an element of the bench"
+        }
+    }
+    foreach line $expected {
+        set count [llength [lsearch -all -exact $outside $line]]
+        if {$count != 1} {
+            error "$file holds '$line' $count times, not once"
+        }
+    }
+
+    set family [family $cell $cells]
+    foreach block [dict keys $blocks] {
+        if {$block ni $family} {
+            error "$file defines .subckt $block, which is neither [dict get $cell name] nor a cell below it"
+        }
+    }
+    foreach member $family {
+        if {![dict exists $blocks $member]} {
+            error "$file has no .subckt $member"
+        }
+        subcircuit $file [dict get $cells $member] {*}[dict get $blocks $member]
+    }
+    return [llength $outside]
+}
+
 # xschem
 
 # batch run with the kit's xschemrc and ketch on auto_path (--command {package require ketch});
 # HOME is a private folder with an empty .xschem, as xschem can exit 1 with no netlist
 # where HOME has none
 proc ketch::emit::xschem {log args} {
+    batch $log 1 {*}$args
+}
+
+# a testbench is netlisted as a top-level deck, a cell as a subcircuit
+proc ketch::emit::batch {log subcircuit args} {
     set program [auto_execok xschem]
     if {$program eq ""} {
         error "xschem not found on PATH ($::env(PATH))"
     }
     set rc [ketch::kitdir libs.tech xschem xschemrc]
     set preamble [join [list \
-        {set top_is_subckt 1} \
+        [list set top_is_subckt $subcircuit] \
         {set spiceprefix 1} \
         {set lvs_netlist 0} \
         {set undo_type memory} \
@@ -1455,7 +1864,7 @@ proc ketch::emit::xschem {log args} {
     return $text
 }
 
-proc ketch::emit::netlist {dir cell} {
+proc ketch::emit::netlist {dir cell {cells {}}} {
     set name [dict get $cell name]
     set netlist [file join $dir $name.spice]
     set log [file join $dir $name.xschem.log]
@@ -1466,21 +1875,16 @@ proc ketch::emit::netlist {dir cell} {
     if {![file exists $netlist]} {
         error "emit: xschem wrote no netlist for cell $name, log $log"
     }
-    if {[catch {compare $cell $netlist} message]} {
+    if {[catch {compare $cell $netlist $cells} message]} {
         error "emit: netlist of cell $name: $message (log $log)"
     }
     return $netlist
 }
 
-# the netlist's subcircuit, instance by instance, against the database
-proc ketch::emit::compare {cell file} {
-    variable models
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-
+# lines of a netlist with continuations joined
+proc ketch::emit::lines {file} {
     set lines {}
-    foreach line [split $text \n] {
+    foreach line [split [readtext $file] \n] {
         if {[string index $line 0] eq "+"} {
             if {![llength $lines]} {
                 error "$file starts with a continuation line"
@@ -1490,11 +1894,33 @@ proc ketch::emit::compare {cell file} {
             lappend lines $line
         }
     }
+    return $lines
+}
 
-    set name [dict get $cell name]
-    set found {}
-    set inside 0
-    set closed 0
+# the cell and every cell below it
+proc ketch::emit::family {cell cells} {
+    set family [list [dict get $cell name]]
+    dict for {device spec} [dict get $cell devices] {
+        if {[dict get $spec cell]} {
+            set child [dict get $spec model]
+            if {![dict exists $cells $child]} {
+                error "cell $child, which [dict get $cell name] instantiates, was not checked"
+            }
+            foreach member [family [dict get $cells $child] $cells] {
+                if {$member ni $family} {
+                    lappend family $member
+                }
+            }
+        }
+    }
+    return $family
+}
+
+# .subckt blocks of netlist lines, NAME -> {ports lines}, and the lines outside them
+proc ketch::emit::blocks {file lines} {
+    set blocks {}
+    set outside {}
+    set inside ""
     foreach line $lines {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
@@ -1503,30 +1929,72 @@ proc ketch::emit::compare {cell file} {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
-            if {$inside || $closed} {
-                error "$file holds more than one .subckt"
+            if {$inside ne ""} {
+                error "$file: .subckt [lindex $words 1] inside .subckt $inside"
             }
-            if {[lindex $words 1] ne $name} {
-                error "$file defines .subckt [lindex $words 1], not $name"
+            set inside [lindex $words 1]
+            if {[dict exists $blocks $inside]} {
+                error "$file holds .subckt $inside twice"
             }
-            if {[lrange $words 2 end] ne [dict get $cell ports]} {
-                error "$file: .subckt $name ports are '[lrange $words 2 end]', not '[dict get $cell ports]'"
-            }
-            set inside 1
+            dict set blocks $inside [list [lrange $words 2 end] {}]
             continue
         }
-        if {$first eq ".ends"} {
-            if {!$inside} {
-                error "$file: .ends without .subckt"
-            }
-            set inside 0
-            set closed 1
+        if {$first eq ".ends" && $inside ne ""} {
+            set inside ""
             continue
         }
-        if {!$inside} {
-            error "$file: line outside the subcircuit: $line"
+        if {$inside eq ""} {
+            lappend outside $line
+        } else {
+            dict set blocks $inside [list [lindex [dict get $blocks $inside] 0] \
+                [concat [lindex [dict get $blocks $inside] 1] [list $line]]]
         }
-        if {$first eq "" || [string index $first 0] ne "x"} {
+    }
+    if {$inside ne ""} {
+        error "$file has no complete .subckt $inside"
+    }
+    list $blocks $outside
+}
+
+# the netlist's subcircuits, each instance by instance, against the database: the cell's own
+# and one of each cell below it
+proc ketch::emit::compare {cell file {cells {}}} {
+    set name [dict get $cell name]
+    dict set cells $name $cell
+    lassign [blocks $file [lines $file]] blocks outside
+    if {[llength $outside]} {
+        error "$file: line outside the subcircuit: [lindex $outside 0]"
+    }
+    if {![dict exists $blocks $name]} {
+        error "$file has no complete .subckt $name"
+    }
+    set family [family $cell $cells]
+    foreach block [dict keys $blocks] {
+        if {$block ni $family} {
+            error "$file defines .subckt $block, which is neither $name nor a cell below it"
+        }
+    }
+    set count 0
+    foreach member $family {
+        if {![dict exists $blocks $member]} {
+            error "$file has no .subckt $member, which $name instantiates"
+        }
+        incr count [subcircuit $file [dict get $cells $member] {*}[dict get $blocks $member]]
+    }
+    return $count
+}
+
+proc ketch::emit::subcircuit {file cell ports lines} {
+    variable models
+    set name [dict get $cell name]
+    if {$ports ne [dict get $cell ports]} {
+        error "$file: .subckt $name ports are '$ports', not '[dict get $cell ports]'"
+    }
+    set found {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {[string index $first 0] ne "x"} {
             error "$file: not a kit device: $line"
         }
 
@@ -1540,21 +2008,33 @@ proc ketch::emit::compare {cell file} {
         lappend found $device
         set spec [dict get $cell devices $device]
         set model [dict get $spec model]
-        set kind [dict get $models $model]
 
         set expected {}
-        foreach {terminal pin} [dict get $kind pins] {
-            lappend expected [dict get $spec connections $terminal]
-        }
-        if {[dict exists $kind body]} {
-            lappend expected [dict get $spec connections body]
+        if {[dict get $spec cell]} {
+            set expected [dict values [dict get $spec connections]]
+        } else {
+            set kind [dict get $models $model]
+            foreach {terminal pin} [dict get $kind pins] {
+                lappend expected [dict get $spec connections $terminal]
+            }
+            if {[dict exists $kind body]} {
+                lappend expected [dict get $spec connections body]
+            }
         }
         set count [llength $expected]
         if {[lrange $words 1 $count] ne $expected} {
-            error "$file: $device nets are '[lrange $words 1 $count]', not '$expected'"
+            error "$file: $name $device nets are '[lrange $words 1 $count]', not '$expected'"
         }
         if {[lindex $words $count+1] ne $model} {
-            error "$file: $device model is '[lindex $words $count+1]', not $model"
+            error "$file: $name $device model is '[lindex $words $count+1]', not $model"
+        }
+
+        # an instance of a cell carries no parameter, m= least of all
+        if {[dict get $spec cell]} {
+            if {[llength $words] > $count + 2} {
+                error "$file: $name $device, an instance of $model, has '[lrange $words $count+2 end]' after the model"
+            }
+            continue
         }
         set parameters {}
         foreach word [lrange $words $count+2 end] {
@@ -1576,12 +2056,9 @@ proc ketch::emit::compare {cell file} {
             error "$file: $device has parameters '[dict keys $parameters]', expected '[dict keys $wanted]'"
         }
     }
-    if {!$closed} {
-        error "$file has no complete .subckt $name"
-    }
     foreach device [dict keys [dict get $cell devices]] {
         if {$device ni $found} {
-            error "$file: device $device is missing"
+            error "$file: $name device $device is missing"
         }
     }
     return [llength $found]

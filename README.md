@@ -17,7 +17,7 @@ ketch::emit
 |---|---|
 | `make` | the main job: tables, sizing, schematics and netlists, layout (`make build`) |
 | `make test` | the tests; the last line reads `N passed, N failed, N skipped` |
-| `make views` | copies the rebuilt tables and schematics over the committed ones |
+| `make views` | copies the rebuilt tables, schematics and bench decks over the committed ones |
 | `make signoff` | `signoff run signoff/lna.toml` |
 | `make wires` | wire resistance and input capacitance of lna_stage1 from the netlist that the last `signoff run` extracted |
 | `make xschem` | opens the emitted schematic of `CELL` (default lna_stage1) in xschem |
@@ -42,6 +42,8 @@ The sizing reads the committed tables in tables/, so that a design does not move
 | build/tables/ | the rebuilt gm/ID and passive tables |
 | build/design/lna.dict | the design database, a Tcl dict saved after each command |
 | build/xschem/ | schematics, symbols and netlists (CELL.sch, CELL.sym, CELL.spice) |
+| build/xschem/bench_NAME.sch | the testbench schematic of each bench in the database |
+| build/benches/ | the bench decks that xschem netlists from them (NAME.sp) |
 | build/mag/ | Magic cells, the ones that `signoff` reads |
 | build/gds/ | GDS of each drawn cell, for inspection |
 | build/runs/ | one folder for each step and process, with every ngspice deck, its .spiceinit and log |
