@@ -1702,6 +1702,8 @@ proc ketch::emit::benchpage {test cell} {
 
     set title [string map [list \\ \\\\ \{ \\\{ \} \\\}] [dict get $test title]]
     lappend instances "T {$title} -200 [expr {$top - 80}] 0 0 0.4 0.4 {}"
+    # xschem puts the code instance's own attributes in for @name, @value and the like, and
+    # keeps the backslash of an escaped @, so such a code is left to fail the deck's check
     lappend instances "C {devices/code_shown.sym} [expr {$x + 40}] $top 0 0 {name=s1 only_toplevel=true value=[quoted [dict get $test code]]}"
     return "[header]K {}\nV {}\nS {}\nE {}\n[join $wires \n]\n[join $instances \n]\n"
 }
