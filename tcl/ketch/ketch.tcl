@@ -198,7 +198,7 @@ proc ketch::db {op args} {
     }
 }
 
-foreach part {spice table core emit layout pex} {
+foreach part {spice table core emit layout pex bench} {
     set file [file join $ketch::home $part.tcl]
     if {[file exists $file]} {
         source $file
