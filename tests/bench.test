@@ -76,7 +76,7 @@ test bench-nf-85 {NF of the pad at 85 C, its own noise hotter than the 290 K sou
 
 # F = 1 + R2 Rs / |Zb|^2 at 290 K for a shunt branch Zb of R2 in series with a reactance
 proc shuntnf {f reactance} {
-    set x [expr {$reactance eq "c" ? 1 / (2 * $::pi * $f * 10e-12) : 2 * $::pi * $f * 3e-9}]
+    set x [expr {$reactance eq "c" ? 1 / (2 * $::pi * $f * 1e-12) : 2 * $::pi * $f * 3e-9}]
     expr {10 * log10(1 + 50.0 * 50 / (50.0 ** 2 + $x ** 2))}
 }
 
@@ -108,6 +108,23 @@ test bench-s11-worse-first {greatest S11 over settings, the worse setting first}
 test bench-s11-worse-last {greatest S11 over settings, the worse setting last} -body {
     set s11 [dict get [hand s11-last sp switched [list -settings [list $better $worse]]] s11_max_db]
     near s11_max_db $s11 [expr {20 * log10(1 / 3.0)}] 0.005
+} -result {}
+
+# Zin = 50 ohm in series with the 1 Mohm port, 2 pF and the 200 fF load, over the ten points of the band
+proc handseries {} {
+    set greatest -Inf
+    for {set point 0} {$point < 10} {incr point} {
+        set f [expr {$::low + $point * ($::high - $::low) / 9}]
+        lassign [cdiv {1 0} [list 1e-6 [expr {2 * $::pi * $f * 2.2e-12}]]] re im
+        set s11 [cabs [cdiv [list [expr {$re + 50 - 50}] $im] [list [expr {$re + 50 + 50}] $im]]]
+        set greatest [expr {max($greatest, 20 * log10($s11))}]
+    }
+    return $greatest
+}
+
+test bench-s11-open {S11 through a series resistor sees the 1 Mohm port at out} -body {
+    set s11 [dict get [hand s11-open sp series {-settings {{cf0 0 cf1 0 cf2 0}}}] s11_max_db]
+    near s11_max_db $s11 [handseries] 0.005
 } -result {}
 
 # with S12 = 0, mu = 1 / |S22|, S22 of 150 ohm parallel to the 200 fF load in a 50 ohm port
