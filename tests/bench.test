@@ -332,4 +332,12 @@ test bench-define-probe {a garbled probe fails} -body {
     ketch::bench::define startup -probes {{bias v(xdut.p)}}
 } -returnCodes error -result {ketch::bench::define: probe 'bias v(xdut.p)' is not {NAME EXPRESSION FLOOR}}
 
+test bench-define-taken {a probe named like one of the bench's own vectors fails} -body {
+    ketch::bench::define startup -probes {{ripple v(xdut.p) 0.3}}
+} -returnCodes error -result {ketch::bench::define: probe name ripple is taken by the bench itself}
+
+test bench-define-number {a garbled number fails} -body {
+    ketch::bench::define tran -pin -30dBm
+} -returnCodes error -result {ketch::bench::define: -pin must be a number, not '-30dBm'}
+
 cleanupTests

@@ -116,10 +116,26 @@ proc ketch::bench::check {o} {
             || [lindex $band 0] <= 0 || [lindex $band 0] >= [lindex $band 1]} {
         error "ketch::bench::define: -band must be two rising frequencies, not '$band'"
     }
+    foreach option {-points -ramp -stop -window -step -pin -spacing -settle} {
+        if {[dict exists $o $option] && ![ketch::table::isnumber [dict get $o $option]]} {
+            error "ketch::bench::define: $option must be a number, not '[dict get $o $option]'"
+        }
+    }
+    foreach option {-span -tones} {
+        if {[dict exists $o $option] && ([llength [dict get $o $option]] != 2
+                || ![ketch::table::isnumber [lindex [dict get $o $option] 0]] || ![ketch::table::isnumber [lindex [dict get $o $option] 1]])} {
+            error "ketch::bench::define: $option must be two frequencies, not '[dict get $o $option]'"
+        }
+    }
+
+    # probe names become vectors of the deck beside its own
     if {[dict exists $o -probes]} {
         foreach probe [dict get $o -probes] {
             if {[llength $probe] != 3 || ![regexp {^[a-z]\w*$} [lindex $probe 0]] || ![ketch::table::isnumber [lindex $probe 2]]} {
                 error "ketch::bench::define: probe '$probe' is not {NAME EXPRESSION FLOOR}"
+            }
+            if {[lindex $probe 0] in {idd last supply supply_current idd_end window ripple settled idd_ma}} {
+                error "ketch::bench::define: probe name [lindex $probe 0] is taken by the bench itself"
             }
         }
     }
