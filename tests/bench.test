@@ -178,6 +178,36 @@ test bench-gain-high-edge {least gain over the band, the high edge lower} -body 
     near gain_min_db $gain [handgain 8.806e-12] 0.01
 } -result {}
 
+# the ac sweep's own points, 20 a decade from 10 MHz, inside the band, and the two band edges
+proc handnotches {} {
+    set frequencies [list $::low $::high]
+    for {set k 0} {$k <= 60} {incr k} {
+        set f [expr {10e6 * 10 ** ($k / 20.0)}]
+        if {$f >= $::low && $f <= $::high} {
+            lappend frequencies $f
+        }
+    }
+    set least Inf
+    foreach f $frequencies {
+        set w [expr {2 * $::pi * $f}]
+        set admittance [list 0 [expr {$w * 200e-15}]]
+        foreach {r l c} {10 10e-9 2.533e-12 1 1e-9 0.6366e-12} {
+            lassign [cdiv {1 0} [list $r [expr {$w * $l - 1 / ($w * $c)}]]] re im
+            lassign $admittance yre yim
+            set admittance [list [expr {$yre + $re}] [expr {$yim + $im}]]
+        }
+        lassign [cdiv {1 0} $admittance] zre zim
+        set gain [cabs [cdiv [list $zre $zim] [list [expr {$zre + 100}] $zim]]]
+        set least [expr {min($least, 20 * log10($gain))}]
+    }
+    return $least
+}
+
+test bench-gain-inside {least gain at a notch inside the band, a deeper notch outside it left out} -body {
+    set gain [dict get [hand gain-inside ac notches {}] gain_min_db]
+    near gain_min_db $gain [handnotches] 0.01
+} -result {}
+
 # tran
 
 # Pin + (P_fund - P_im3) / 2 on each side through the tank's |H|, the worse side
@@ -283,7 +313,7 @@ test bench-run-none {a deck that prints no figure fails the run} -body {
 
 test bench-run-error {an ngspice error fails the run: the deck without the cell} -body {
     ketch::bench::run [writedeck nocell [ketch::bench::define op]]
-} -returnCodes error -match glob -result {bench deck */nocell.sp *}
+} -returnCodes error -match glob -result {bench deck */nocell.sp (run *, log *): ngspice failed*}
 
 test bench-run-missing {a missing deck fails the run} -body {
     ketch::bench::run [file join $decks nosuch.sp]
@@ -339,5 +369,9 @@ test bench-define-taken {a probe named like one of the bench's own vectors fails
 test bench-define-number {a garbled number fails} -body {
     ketch::bench::define tran -pin -30dBm
 } -returnCodes error -result {ketch::bench::define: -pin must be a number, not '-30dBm'}
+
+test bench-define-window {a tran step that does not divide the window fails} -body {
+    ketch::bench::define tran -step 30e-12
+} -returnCodes error -result {ketch::bench::define tran: -step 30e-12 does not divide the period of -spacing 10e6}
 
 cleanupTests

@@ -311,8 +311,12 @@ proc ketch::bench::tran {o} {
     # a window of exactly one period of the tone spacing on a uniform grid, where every
     # product is a whole number of cycles, so a plain correlation picks each line exactly
     set window [expr {1.0 / $spacing}]
+    set count [expr {round($window / $step)}]
+    if {abs($count * $step - $window) > 1e-6 * $window} {
+        error "ketch::bench::define tran: -step $step does not divide the period of -spacing $spacing"
+    }
     set lines [list [head] "tran $step [expr {$settle + $window}] $settle $step" "linearize v(out)" \
-        {let last = length(time) - 2} {let t = time[0,last]} {let y = v(out)[0,last]}]
+        "let t = time\[0,[expr {$count - 1}]\]" "let y = v(out)\[0,[expr {$count - 1}]\]"]
     foreach {name frequency} [list fundamental_low $low fundamental_high $high \
             product_low [format %.9g [expr {2 * $low - $high}]] product_high [format %.9g [expr {2 * $high - $low}]]] {
         lappend lines "let phase = 2 * pi * $frequency * t" \
