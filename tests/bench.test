@@ -127,13 +127,13 @@ test bench-s11-open {S11 through a series resistor sees the 1 Mohm port at out} 
     near s11_max_db $s11 [handseries] 0.005
 } -result {}
 
-# with S12 = 0, mu = 1 / |S22|, S22 of 150 ohm parallel to the 200 fF load in a 50 ohm port
-proc handmu {} {
+# with S12 = 0, mu = 1 / |S22|, S22 of rout parallel to the 200 fF load in a 50 ohm port
+proc handmu {{rout 150}} {
     set least Inf
     foreach f [list 10e6 20e9 {*}[lmap step [lrange [lsearch -all [lrepeat 2000 x] x] 1 end] {
         expr {10e6 * 2000 ** ($step / 2000.0)}
     }]] {
-        set z [cdiv {150 0} [list 1 [expr {2 * $::pi * $f * 150 * 200e-15}]]]
+        set z [cdiv [list $rout 0] [list 1 [expr {2 * $::pi * $f * $rout * 200e-15}]]]
         lassign $z re im
         set mu [expr {1 / [cabs [cdiv [list [expr {$re - 50}] $im] [list [expr {$re + 50}] $im]]]}]
         set least [expr {min($least, $mu)}]
@@ -144,6 +144,19 @@ proc handmu {} {
 test bench-mu {least mu of a unilateral two-port over 10 MHz to 20 GHz, 50 ohm ports} -body {
     set mu [dict get [hand mu sp mu {-settings {{cf0 0 cf1 0 cf2 0}}}] mu_min]
     near mu_min $mu [handmu] 1e-3
+} -result {}
+
+set open {cf0 0 cf1 0 cf2 0}
+set shunted {cf0 vdd cf1 0 cf2 0}
+
+test bench-mu-worse-first {least mu over settings, the worse setting first} -body {
+    set mu [dict get [hand mu-first sp mu-switched [list -settings [list $open] -stability [list $open $shunted]]] mu_min]
+    near mu_min $mu [expr {min([handmu 150], [handmu 75])}] 1e-3
+} -result {}
+
+test bench-mu-worse-last {least mu over settings, the worse setting last} -body {
+    set mu [dict get [hand mu-last sp mu-switched [list -settings [list $open] -stability [list $shunted $open]]] mu_min]
+    near mu_min $mu [expr {min([handmu 150], [handmu 75])}] 1e-3
 } -result {}
 
 # op
@@ -300,6 +313,10 @@ test bench-run-garbled {a garbled figure line fails the run} -body {
 test bench-run-inf {a figure printed as inf fails the run} -body {
     broken inf "let gain_max_db = log10(0)\nprint gain_max_db"
 } -returnCodes error -match glob -result {bench deck */inf.sp *: gain_max_db printed as -inf}
+
+test bench-run-vector {a deck that reads a vector it does not have fails the run} -body {
+    broken vector "print nosuch"
+} -returnCodes error -match glob -result {bench deck */vector.sp *: ngspice reported 'Warning from checkvalid: vector nosuch is not available or has zero length.'}
 
 test bench-run-twice {a figure printed twice fails the run} -body {
     broken twice "print gain_min_db"
