@@ -1,0 +1,325 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require ketch
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# both parts of a complex value within tolerance times its magnitude
+proc close {value expected tolerance} {
+    lassign $value a b
+    lassign $expected c d
+    set size [expr {hypot($c, $d)}]
+    expr {abs($a - $c) <= $tolerance * $size && abs($b - $d) <= $tolerance * $size}
+}
+
+proc figure {result key} {
+    dict get $result $key
+}
+
+set k 1.380649e-23
+
+# at 1/(2 pi 1e-9) Hz a 1 pF capacitor is -j1000 ohm
+set f1000 [expr {1.0 / (2.0 * 3.141592653589793 * 1e-9)}]
+
+# RC divider
+
+set divider {{g R in out 1e-3} {c C out 0 1e-12}}
+
+test linear-rc-1 {1 A into an RC divider: V(in) = 1000 - j1000, V(out) = -j1000} -body {
+    set v [ketch::linear::solve $divider $f1000 in]
+    list [close [dict get $v in] {1000 -1000} 1e-12] [close [dict get $v out] {0 -1000} 1e-12]
+} -result {1 1}
+
+test linear-rc-2 {RC divider at its corner: gain 1/(1 + j), 0.7071 at -45 degrees} -body {
+    set p [ketch::linear::port $divider $f1000 in out 50]
+    list [close [figure $p gain] {0.5 -0.5} 1e-12] \
+        [near [ketch::linear::magnitude [figure $p gain]] 0.707107 1e-6] \
+        [near [ketch::linear::phase [figure $p gain]] -45.0 1e-9] \
+        [near [figure $p gain_db] -3.0103 1e-5]
+} -result {1 1 1 1}
+
+# match
+
+test linear-s11-1 {100 ohm against 50 ohm: S11 = 1/3, -9.54 dB} -body {
+    set p [ketch::linear::port {{g R in 0 0.01}} 1e9 in in 50]
+    list [close [figure $p s11] [list [expr {1.0 / 3}] 0] 1e-12] [near [figure $p s11_db] -9.54243 1e-5] \
+        [close [figure $p zin] {100 0} 1e-12]
+} -result {1 1 1}
+
+test linear-s11-2 {50 ohm against 50 ohm: S11 below -60 dB} -body {
+    expr {[figure [ketch::linear::port {{g R in 0 0.02}} 1e9 in in 50] s11_db] < -60}
+} -result 1
+
+# s11 = (-50 - j1000) / (50 - j1000) = 0.995012 - j0.0997506
+test linear-s11-3 {a capacitor to ground has negative imaginary zin and S11 turning clockwise} -body {
+    set p [ketch::linear::port {{c C in 0 1e-12}} $f1000 in in 50]
+    list [close [figure $p zin] {0 -1000} 1e-12] [close [figure $p s11] {0.995012 -0.0997506} 1e-6] \
+        [near [ketch::linear::phase [figure $p s11]] -5.72481 1e-5]
+} -result {1 1 1}
+
+test linear-s11-4 {a 100 ohm input over a 50 ohm source of another value: S11 = 0 at RS = 100} -body {
+    expr {[figure [ketch::linear::port {{g R in 0 0.01}} 1e9 in in 100] s11_db] < -60}
+} -result 1
+
+# matched T attenuator of 6.0206 dB (K = 2): arms 50/3, shunt 200/3, noiseless 50 ohm load;
+# with every resistor at T, F = 1 + (L - 1) T / 290
+proc attenuator {temp} {
+    concat \
+        [ketch::linear::resistor R1 in m [expr {50.0 / 3}] $temp] \
+        [ketch::linear::resistor R2 m 0 [expr {200.0 / 3}] $temp] \
+        [ketch::linear::resistor R3 m out [expr {50.0 / 3}] $temp] \
+        {{g RL out 0 0.02}}
+}
+
+test linear-nf-1 {a matched attenuator at 290 K has NF equal to its loss, 6.0206 dB} -body {
+    set p [ketch::linear::port [attenuator 290] 1e9 in out 50]
+    list [near [figure $p nf_db] 6.0206 1e-5] [near [figure $p gain_db] -6.0206 1e-5] \
+        [expr {[figure $p s11_db] < -60}]
+} -result {1 1 1}
+
+# 1 + 3 * 358.15 / 290 = 4.705, 6.72560 dB
+test linear-nf-2 {the same attenuator at 85 C: NF = 10 log10(1 + (L - 1) 358.15 / 290)} -body {
+    near [figure [ketch::linear::port [attenuator 358.15] 1e9 in out 50] nf_db] 6.72560 1e-5
+} -result 1
+
+# shares of F - 1: R1 1/3, R2 and R3 4/3 each
+test linear-nf-3 {each noise source's share of F - 1} -body {
+    set shares [figure [ketch::linear::port [attenuator 290] 1e9 in out 50] noise]
+    list [dict keys $shares] [near [dict get $shares R1.n] 0.333333 1e-5] \
+        [near [dict get $shares R2.n] 1.333333 1e-5] [near [dict get $shares R3.n] 1.333333 1e-5]
+} -result {{R1.n R2.n R3.n} 1 1 1}
+
+test linear-nf-4 {a network without noise sources has 0 dB} -body {
+    figure [ketch::linear::port $divider $f1000 in out 50] nf_db
+} -result 0.0
+
+# a noise source written as B A, or split in two, gives the same figure
+test linear-nf-5 {noise between the same nodes in either order and split in two} -body {
+    set density [expr {4.0 * $k * 290 / (50.0 / 3)}]
+    set base [lrange [attenuator 290] 0 end-1]
+    set reversed [lreplace [attenuator 290] 1 1 [list noise R1.n m in $density]]
+    set split [concat [attenuator 290] [list [list noise X.n m in $density]]]
+    set p [ketch::linear::port $reversed 1e9 in out 50]
+    set q [ketch::linear::port $split 1e9 in out 50]
+    # the split network carries R1's noise twice: F = 4 + 1/3
+    list [near [figure $p nf_db] 6.0206 1e-5] [near [figure $q nf_db] [expr {10 * log10(4 + 1.0 / 3)}] 1e-6]
+} -result {1 1}
+
+# common source
+
+# gm 40 mS, gds 1 mS, RL 250 ohm: gain = -0.04 / 0.005 = -8;
+# at 290 K, F = 1 + gamma / (gm RS) + GL / (gm^2 RS) = 1 + 0.65 + 0.05 = 1.7, 2.30449 dB
+proc common_source {{cgg 0} {cgd 0}} {
+    concat [ketch::linear::mos M1 d g 0 0.04 1e-3 $cgg $cgd 1.3 290] [ketch::linear::resistor RL d 0 250 290]
+}
+
+test linear-cs-1 {common-source gain -gm/(gds + GL) = -8, inverting} -body {
+    set p [ketch::linear::port [common_source] 1e9 g d 50]
+    list [close [figure $p gain] {-8 0} 1e-12] [near [figure $p gain_db] 18.0618 1e-5]
+} -result {1 1}
+
+test linear-cs-2 {common-source NF from 4kT gamma gm and the load: 2.30449 dB} -body {
+    set p [ketch::linear::port [common_source] 1e9 g d 50]
+    list [near [figure $p nf_db] 2.30449 1e-5] [near [dict get [figure $p noise] M1.id] 0.65 1e-9] \
+        [near [dict get [figure $p noise] RL.n] 0.05 1e-9]
+} -result {1 1 1}
+
+test linear-cs-3 {a bare gate is an open input} -body {
+    figure [ketch::linear::port [common_source] 1e9 g d 50] zin
+} -result {Inf 0.0}
+
+# cgg 60 fF holding cgd 10 fF, G = 5 mS, 1 GHz:
+# yin = jw 50f + jw 10f (G + gm) / (G + jw 10f) = 7.10499e-6 + j8.79557e-4 S,
+# gain = (-gm + jw 10f) / (G + jw 10f) = -7.99858 + j0.113079
+test linear-cs-4 {Miller input admittance and gain of a stage with cgd} -body {
+    set p [ketch::linear::port [common_source 60e-15 10e-15] 1e9 g d 50]
+    list [close [figure $p yin] {7.10499e-6 8.79557e-4} 1e-5] [close [figure $p gain] {-7.99858 0.113079} 1e-5]
+} -result {1 1}
+
+# shunt feedback: A from a VCCS of A/Ro into Ro = 150 ohm, RF = 500 ohm;
+# Rin = (RF + Ro) / (1 + A), V(o)/V(in) = 1 - RF (1 + A) / (RF + Ro)
+proc feedback {gain} {
+    list [list gm A o 0 in 0 [expr {$gain / 150.0}]] [list g RO o 0 [expr {1.0 / 150}]] {g RF in o 2e-3}
+}
+
+test linear-feedback-1 {A = 12: Rin = 650 / 13 = 50 ohm, gain -9} -body {
+    set p [ketch::linear::port [feedback 12] 1e9 in o 50]
+    list [close [figure $p zin] {50 0} 1e-12] [close [figure $p gain] {-9 0} 1e-12] [expr {[figure $p s11_db] < -60}]
+} -result {1 1 1}
+
+test linear-feedback-2 {A = 10: Rin = 650 / 11 = 59.0909 ohm, gain -7.46154} -body {
+    set p [ketch::linear::port [feedback 10] 1e9 in o 50]
+    list [close [figure $p zin] {59.0909 0} 1e-6] [close [figure $p gain] {-7.46154 0} 1e-6]
+} -result {1 1}
+
+# transconductance sense
+
+test linear-gm-1 {gm x 0 c 0 draws G V(c) out of x: V(x) = -G / GX} -body {
+    set v [ketch::linear::solve {{g RC c 0 1} {gm G x 0 c 0 0.01} {g RX x 0 0.5}} 1e6 c]
+    list [close [dict get $v c] {1 0} 1e-12] [close [dict get $v x] {-0.02 0} 1e-12]
+} -result {1 1}
+
+test linear-gm-2 {gm 0 x c 0 pushes G V(c) into x} -body {
+    dict get [ketch::linear::solve {{g RC c 0 1} {gm G 0 x c 0 0.01} {g RX x 0 0.5}} 1e6 c] x
+} -result {0.02 0.0}
+
+# pivoting: a gyrator (G = 10 mS) loaded with 50 ohm has an empty diagonal at its input,
+# V(x) = 1/G = 100, V(in) = GL / G^2 = 200, whichever node comes first
+test linear-pivot-1 {a gyrator, input node first} -body {
+    set v [ketch::linear::solve {{gm A in 0 x 0 0.01} {gm B x 0 0 in 0.01} {g L x 0 0.02}} 1e9 in]
+    list [close [dict get $v in] {200 0} 1e-12] [close [dict get $v x] {100 0} 1e-12]
+} -result {1 1}
+
+test linear-pivot-2 {a gyrator, load node first} -body {
+    set v [ketch::linear::solve {{g L x 0 0.02} {gm B x 0 0 in 0.01} {gm A in 0 x 0 0.01}} 1e9 in]
+    list [close [dict get $v in] {200 0} 1e-12] [close [dict get $v x] {100 0} 1e-12]
+} -result {1 1}
+
+# a pivot 1e-13 below the largest admittance counts as zero
+
+test linear-singular-1 {a leak 1e-12 below the largest admittance is solved, leak first} -body {
+    dict get [ketch::linear::solve {{g B b 0 1e-12} {g A a 0 1}} 0 b] b
+} -result {1000000000000.0 0.0}
+
+test linear-singular-2 {a leak 1e-12 below the largest admittance is solved, leak last} -body {
+    dict get [ketch::linear::solve {{g A a 0 1} {g B b 0 1e-12}} 0 b] b
+} -result {1000000000000.0 0.0}
+
+test linear-singular-3 {a leak 1e-14 below the largest admittance is refused, leak first} -body {
+    ketch::linear::solve {{g B b 0 1e-14} {g A a 0 1}} 0 b
+} -returnCodes error -result {ketch::linear: singular network at 0 Hz, node b has no determined voltage (floating, or held only by current sources)}
+
+test linear-singular-4 {a leak 1e-14 below the largest admittance is refused, leak last} -body {
+    ketch::linear::solve {{g A a 0 1} {g B b 0 1e-14}} 0 b
+} -returnCodes error -match glob -result {*singular network at 0 Hz, node b*}
+
+test linear-singular-5 {a network of small admittances alone is solved} -body {
+    dict get [ketch::linear::solve {{g A a 0 1e-15}} 0 a] a
+} -result {1000000000000000.0 0.0}
+
+test linear-singular-6 {a floating pair of nodes is refused, naming the frequency} -body {
+    ketch::linear::solve {{g R in 0 0.01} {c C x y 1e-12}} 1e9 in
+} -returnCodes error -match glob -result {ketch::linear: singular network at 1e+09 Hz, node *}
+
+test linear-singular-7 {capacitors alone hold nothing at DC} -body {
+    ketch::linear::solve $divider 0 in
+} -returnCodes error -match glob -result {*singular network at 0 Hz, node *}
+
+test linear-singular-8 {a node held only by a noise source is floating} -body {
+    ketch::linear::port {{g R in 0 0.01} {noise N x 0 1e-20}} 1e9 in in 50
+} -returnCodes error -match glob -result {*singular network at 1e+09 Hz, node x*}
+
+# helpers
+
+# 4 k 290 1.3 0.04 = 8.32807e-22 A^2/Hz
+test linear-mos-1 {a MOS device: cgs = cgg - cgd, cgd gate to drain, gm, gds and 4kT gamma gm} -body {
+    set elements [ketch::linear::mos M1 d g s 0.04 1e-3 60e-15 10e-15 1.3 290]
+    list [lrange [lindex $elements 0] 0 3] [near [lindex $elements 0 4] 50e-15 1e-12] [lrange $elements 1 3] \
+        [lrange [lindex $elements 4] 0 3] [near [lindex $elements 4 4] 8.32807e-22 1e-5]
+} -result {{c M1.cgs g s} 1 {{c M1.cgd g d 1e-14} {gm M1.gm d s g s 0.04} {g M1.gds d s 0.001}} {noise M1.id d s} 1}
+
+test linear-mos-2 {the helper's default temperature is 27 C} -body {
+    near [lindex [ketch::linear::mos M1 d g s 0.04 1e-3 60e-15 10e-15 1.3] 4 4] [expr {4 * $k * 300.15 * 1.3 * 0.04}] 1e-12
+} -result 1
+
+test linear-mos-3 {cgg below cgd is refused} -body {
+    ketch::linear::mos M1 d g s 0.04 1e-3 10e-15 11e-15
+} -returnCodes error -result {ketch::linear: cgg of M1 (1e-14 F) is below its cgd (1.1e-14 F)}
+
+test linear-mos-4 {cgg equal to cgd leaves no gate-source capacitor} -body {
+    lindex [ketch::linear::mos M1 d g s 0.04 1e-3 10e-15 10e-15] 0
+} -result {c M1.cgs g s 0.0}
+
+# 1 / (gm + gds) = 1 / 41 mS = 24.3902 ohm
+test linear-mos-5 {a diode-connected device is 1 / (gm + gds) and keeps its cgs} -body {
+    set elements [ketch::linear::mos M1 d d 0 0.04 1e-3 60e-15 10e-15]
+    list [lmap element $elements {lindex $element 1}] \
+        [close [dict get [ketch::linear::solve $elements 1e6 d] d] {24.3902 0} 1e-5]
+} -result {{M1.cgs M1.gm M1.gds M1.id} 1}
+
+test linear-resistor-1 {a resistor is a conductance and 4kT/R} -body {
+    set elements [ketch::linear::resistor R1 a b 1000 290]
+    list [lindex $elements 0] [lrange [lindex $elements 1] 0 3] [near [lindex $elements 1 4] [expr {4 * $k * 290 / 1000}] 1e-12]
+} -result {{g R1 a b 0.001} {noise R1.n a b} 1}
+
+test linear-complex-1 {complex helpers} -body {
+    list [ketch::linear::add {1 2} {3 -5}] [ketch::linear::subtract {1 2} {3 -5}] \
+        [ketch::linear::multiply {1 2} {3 -5}] [ketch::linear::divide {13 1} {3 -5}] \
+        [ketch::linear::magnitude {3 -4}] [ketch::linear::phase {0 -2}] [ketch::linear::decibels {0 10}]
+} -result {{4 -3} {-2 7} {13 1} {1.0 2.0} 5.0 -90.0 20.0}
+
+test linear-complex-2 {division by zero is refused} -body {
+    ketch::linear::divide {1 0} {0 0}
+} -returnCodes error -result {ketch::linear: division by complex zero}
+
+# refusals
+
+foreach {name network pattern} {
+    kind      {{r R1 in 0 50}}                 {*element 'r R1 in 0 50' has unknown kind 'r' (known: c, g, gm, noise)}
+    words     {{g R1 in 0}}                    {*element 'g R1 in 0' needs 3 words after its name (node node value)}
+    gmwords   {{gm G1 in 0 in 0.01}}           {*element 'gm G1 in 0 in 0.01' needs 5 words*}
+    name      {{g 1R in 0 0.01}}               {*element 'g 1R in 0 0.01' has no name*}
+    twice     {{g R1 in 0 0.01} {g R1 in 0 0.02}} {*element name R1 is used twice}
+    node      {{g R1 in-1 0 0.01}}             {*node of R1 'in-1' is not a node name*}
+    spaced    {{g R1 {in x} 0 0.01}}           {*node of R1 'in x' is not a node name*}
+    leading   {{g R1 in 00 0.01}}              {*node of R1 '00' is not a node name*}
+    negative  {{g R1 in 0 -0.01}}              {*value of R1 '-0.01' is not a finite number of zero or more}
+    suffix    {{c C1 in 0 1p}}                 {*value of C1 '1p' is not a finite number*}
+    infinite  {{g R1 in 0 Inf}}                {*value of R1 'Inf' is not a finite number*}
+    nan       {{g R1 in 0 NaN}}                {*value of R1 'NaN' is not a finite number*}
+    gmneg     {{g R1 in 0 0.01} {gm G1 in 0 in 0 -0.01}} {*value of G1 '-0.01' is not a finite number*}
+    noiseneg  {{g R1 in 0 0.01} {noise N1 in 0 -1e-20}} {*value of N1 '-1e-20' is not a finite number*}
+    shorted   {{g R1 in 0 0.01} {c C1 in in 1e-12}} {*element 'c C1 in in 1e-12' has both ends on node in}
+    empty     {}                               {ketch::linear: empty network}
+} {
+    test linear-refuse-$name "a network is refused: $name" -body {
+        ketch::linear::solve $network 1e9 in
+    } -returnCodes error -match glob -result $pattern
+}
+
+test linear-refuse-zero {a value of exactly zero is accepted} -body {
+    dict get [ketch::linear::solve {{g R1 in 0 0.01} {c C1 in 0 0}} 1e9 in] in
+} -result {100.0 0.0}
+
+foreach {name arguments pattern} {
+    freq      {1GHz in}         {*frequency '1GHz' is not a finite number*}
+    negative  {-1e9 in}         {*frequency '-1e9' is not a finite number*}
+    ground    {1e9 0}           {*injection node is ground}
+    unknown   {1e9 x}           {*injection node x is not a node of the network}
+    garbled   {1e9 {in x}}      {*injection node 'in x' is not a node name*}
+} {
+    test linear-refuse-solve-$name "solve refuses: $name" -body {
+        ketch::linear::solve {{g R1 in 0 0.01}} {*}$arguments
+    } -returnCodes error -match glob -result $pattern
+}
+
+foreach {name arguments pattern} {
+    rszero    {1e9 in in 0}      {*source resistance '0' is not a finite number above zero}
+    rsneg     {1e9 in in -50}    {*source resistance '-50' is not a finite number above zero}
+    rsword    {1e9 in in fifty}  {*source resistance 'fifty' is not a finite number above zero}
+    outground {1e9 in 0 50}      {*output node is ground}
+    outnone   {1e9 in x 50}      {*output node x is not a node of the network}
+    innone    {1e9 x in 50}      {*input node x is not a node of the network}
+} {
+    test linear-refuse-port-$name "port refuses: $name" -body {
+        ketch::linear::port {{g R1 in 0 0.01}} {*}$arguments
+    } -returnCodes error -match glob -result $pattern
+}
+
+test linear-refuse-port-nosignal {an output that the source cannot reach has no noise figure} -body {
+    ketch::linear::port {{g R1 in 0 0.01} {g R2 out 0 0.01} {noise N out 0 1e-20}} 1e9 in out 50
+} -returnCodes error -result {ketch::linear: no signal reaches output node out at 1e+09 Hz, so the noise figure is undefined}
+
+test linear-refuse-mos {a helper refuses a garbled value} -body {
+    ketch::linear::mos M1 d g s 40m 1e-3 60e-15 10e-15
+} -returnCodes error -result {ketch::linear: gm of M1 '40m' is not a finite number of zero or more}
+
+test linear-refuse-temperature {a helper refuses a temperature of zero} -body {
+    ketch::linear::resistor R1 a b 50 0
+} -returnCodes error -result {ketch::linear: temperature of R1 '0' is not a finite number above zero}
+
+cleanupTests
