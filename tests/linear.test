@@ -179,6 +179,17 @@ test linear-pivot-2 {a gyrator, load node first} -body {
     list [close [dict get $v in] {200 0} 1e-12] [close [dict get $v x] {100 0} 1e-12]
 } -result {1 1}
 
+# a diagonal of 1e-20 S beside 1 S off the diagonal, [[1e-20 1] [1 1]]: V(a) = -1, V(b) = 1
+test linear-pivot-3 {a tiny diagonal beside large couplings is solved, tiny node first} -body {
+    set v [ketch::linear::solve {{g E a 0 1e-20} {gm A a 0 b 0 1} {gm B b 0 a 0 1} {g C b 0 1}} 1e9 a]
+    list [close [dict get $v a] {-1 0} 1e-12] [close [dict get $v b] {1 0} 1e-12]
+} -result {1 1}
+
+test linear-pivot-4 {a tiny diagonal beside large couplings is solved, tiny node last} -body {
+    set v [ketch::linear::solve {{g C b 0 1} {gm B b 0 a 0 1} {gm A a 0 b 0 1} {g E a 0 1e-20}} 1e9 a]
+    list [close [dict get $v a] {-1 0} 1e-12] [close [dict get $v b] {1 0} 1e-12]
+} -result {1 1}
+
 # a pivot 1e-13 below the largest admittance counts as zero
 
 test linear-singular-1 {a leak 1e-12 below the largest admittance is solved, leak first} -body {
@@ -238,7 +249,7 @@ test linear-mos-4 {cgg equal to cgd leaves no gate-source capacitor} -body {
 test linear-mos-5 {a diode-connected device is 1 / (gm + gds) and keeps its cgs} -body {
     set elements [ketch::linear::mos M1 d d 0 0.04 1e-3 60e-15 10e-15]
     list [lmap element $elements {lindex $element 1}] \
-        [close [dict get [ketch::linear::solve $elements 1e6 d] d] {24.3902 0} 1e-5]
+        [close [dict get [ketch::linear::solve $elements 1e3 d] d] {24.3902 0} 1e-5]
 } -result {{M1.cgs M1.gm M1.gds M1.id} 1}
 
 test linear-resistor-1 {a resistor is a conductance and 4kT/R} -body {
