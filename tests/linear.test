@@ -9,7 +9,7 @@ proc near {value expected tolerance} {
 }
 
 # both parts of a complex value within tolerance times its magnitude
-proc close {value expected tolerance} {
+proc alike {value expected tolerance} {
     lassign $value a b
     lassign $expected c d
     set size [expr {hypot($c, $d)}]
@@ -31,12 +31,12 @@ set divider {{g R in out 1e-3} {c C out 0 1e-12}}
 
 test linear-rc-1 {1 A into an RC divider: V(in) = 1000 - j1000, V(out) = -j1000} -body {
     set v [ketch::linear::solve $divider $f1000 in]
-    list [close [dict get $v in] {1000 -1000} 1e-12] [close [dict get $v out] {0 -1000} 1e-12]
+    list [alike [dict get $v in] {1000 -1000} 1e-12] [alike [dict get $v out] {0 -1000} 1e-12]
 } -result {1 1}
 
 test linear-rc-2 {RC divider at its corner: gain 1/(1 + j), 0.7071 at -45 degrees} -body {
     set p [ketch::linear::port $divider $f1000 in out 50]
-    list [close [figure $p gain] {0.5 -0.5} 1e-12] \
+    list [alike [figure $p gain] {0.5 -0.5} 1e-12] \
         [near [ketch::linear::magnitude [figure $p gain]] 0.707107 1e-6] \
         [near [ketch::linear::phase [figure $p gain]] -45.0 1e-9] \
         [near [figure $p gain_db] -3.0103 1e-5]
@@ -46,8 +46,8 @@ test linear-rc-2 {RC divider at its corner: gain 1/(1 + j), 0.7071 at -45 degree
 
 test linear-s11-1 {100 ohm against 50 ohm: S11 = 1/3, -9.54 dB} -body {
     set p [ketch::linear::port {{g R in 0 0.01}} 1e9 in in 50]
-    list [close [figure $p s11] [list [expr {1.0 / 3}] 0] 1e-12] [near [figure $p s11_db] -9.54243 1e-5] \
-        [close [figure $p zin] {100 0} 1e-12]
+    list [alike [figure $p s11] [list [expr {1.0 / 3}] 0] 1e-12] [near [figure $p s11_db] -9.54243 1e-5] \
+        [alike [figure $p zin] {100 0} 1e-12]
 } -result {1 1 1}
 
 test linear-s11-2 {50 ohm against 50 ohm: S11 below -60 dB} -body {
@@ -57,7 +57,7 @@ test linear-s11-2 {50 ohm against 50 ohm: S11 below -60 dB} -body {
 # s11 = (-50 - j1000) / (50 - j1000) = 0.995012 - j0.0997506
 test linear-s11-3 {a capacitor to ground has negative imaginary zin and S11 turning clockwise} -body {
     set p [ketch::linear::port {{c C in 0 1e-12}} $f1000 in in 50]
-    list [close [figure $p zin] {0 -1000} 1e-12] [close [figure $p s11] {0.995012 -0.0997506} 1e-6] \
+    list [alike [figure $p zin] {0 -1000} 1e-12] [alike [figure $p s11] {0.995012 -0.0997506} 1e-6] \
         [near [ketch::linear::phase [figure $p s11]] -5.72481 1e-5]
 } -result {1 1 1}
 
@@ -119,7 +119,7 @@ proc common_source {{cgg 0} {cgd 0}} {
 
 test linear-cs-1 {common-source gain -gm/(gds + GL) = -8, inverting} -body {
     set p [ketch::linear::port [common_source] 1e9 g d 50]
-    list [close [figure $p gain] {-8 0} 1e-12] [near [figure $p gain_db] 18.0618 1e-5]
+    list [alike [figure $p gain] {-8 0} 1e-12] [near [figure $p gain_db] 18.0618 1e-5]
 } -result {1 1}
 
 test linear-cs-2 {common-source NF from 4kT gamma gm and the load: 2.30449 dB} -body {
@@ -137,7 +137,7 @@ test linear-cs-3 {a bare gate is an open input} -body {
 # gain = (-gm + jw 10f) / (G + jw 10f) = -7.99858 + j0.113079
 test linear-cs-4 {Miller input admittance and gain of a stage with cgd} -body {
     set p [ketch::linear::port [common_source 60e-15 10e-15] 1e9 g d 50]
-    list [close [figure $p yin] {7.10499e-6 8.79557e-4} 1e-5] [close [figure $p gain] {-7.99858 0.113079} 1e-5]
+    list [alike [figure $p yin] {7.10499e-6 8.79557e-4} 1e-5] [alike [figure $p gain] {-7.99858 0.113079} 1e-5]
 } -result {1 1}
 
 # shunt feedback: A from a VCCS of A/Ro into Ro = 150 ohm, RF = 500 ohm;
@@ -148,19 +148,19 @@ proc feedback {gain} {
 
 test linear-feedback-1 {A = 12: Rin = 650 / 13 = 50 ohm, gain -9} -body {
     set p [ketch::linear::port [feedback 12] 1e9 in o 50]
-    list [close [figure $p zin] {50 0} 1e-12] [close [figure $p gain] {-9 0} 1e-12] [expr {[figure $p s11_db] < -60}]
+    list [alike [figure $p zin] {50 0} 1e-12] [alike [figure $p gain] {-9 0} 1e-12] [expr {[figure $p s11_db] < -60}]
 } -result {1 1 1}
 
 test linear-feedback-2 {A = 10: Rin = 650 / 11 = 59.0909 ohm, gain -7.46154} -body {
     set p [ketch::linear::port [feedback 10] 1e9 in o 50]
-    list [close [figure $p zin] {59.0909 0} 1e-6] [close [figure $p gain] {-7.46154 0} 1e-6]
+    list [alike [figure $p zin] {59.0909 0} 1e-6] [alike [figure $p gain] {-7.46154 0} 1e-6]
 } -result {1 1}
 
 # transconductance sense
 
 test linear-gm-1 {gm x 0 c 0 draws G V(c) out of x: V(x) = -G / GX} -body {
     set v [ketch::linear::solve {{g RC c 0 1} {gm G x 0 c 0 0.01} {g RX x 0 0.5}} 1e6 c]
-    list [close [dict get $v c] {1 0} 1e-12] [close [dict get $v x] {-0.02 0} 1e-12]
+    list [alike [dict get $v c] {1 0} 1e-12] [alike [dict get $v x] {-0.02 0} 1e-12]
 } -result {1 1}
 
 test linear-gm-2 {gm 0 x c 0 pushes G V(c) into x} -body {
@@ -171,23 +171,23 @@ test linear-gm-2 {gm 0 x c 0 pushes G V(c) into x} -body {
 # V(x) = 1/G = 100, V(in) = GL / G^2 = 200, whichever node comes first
 test linear-pivot-1 {a gyrator, input node first} -body {
     set v [ketch::linear::solve {{gm A in 0 x 0 0.01} {gm B x 0 0 in 0.01} {g L x 0 0.02}} 1e9 in]
-    list [close [dict get $v in] {200 0} 1e-12] [close [dict get $v x] {100 0} 1e-12]
+    list [alike [dict get $v in] {200 0} 1e-12] [alike [dict get $v x] {100 0} 1e-12]
 } -result {1 1}
 
 test linear-pivot-2 {a gyrator, load node first} -body {
     set v [ketch::linear::solve {{g L x 0 0.02} {gm B x 0 0 in 0.01} {gm A in 0 x 0 0.01}} 1e9 in]
-    list [close [dict get $v in] {200 0} 1e-12] [close [dict get $v x] {100 0} 1e-12]
+    list [alike [dict get $v in] {200 0} 1e-12] [alike [dict get $v x] {100 0} 1e-12]
 } -result {1 1}
 
 # a diagonal of 1e-20 S beside 1 S off the diagonal, [[1e-20 1] [1 1]]: V(a) = -1, V(b) = 1
 test linear-pivot-3 {a tiny diagonal beside large couplings is solved, tiny node first} -body {
     set v [ketch::linear::solve {{g E a 0 1e-20} {gm A a 0 b 0 1} {gm B b 0 a 0 1} {g C b 0 1}} 1e9 a]
-    list [close [dict get $v a] {-1 0} 1e-12] [close [dict get $v b] {1 0} 1e-12]
+    list [alike [dict get $v a] {-1 0} 1e-12] [alike [dict get $v b] {1 0} 1e-12]
 } -result {1 1}
 
 test linear-pivot-4 {a tiny diagonal beside large couplings is solved, tiny node last} -body {
     set v [ketch::linear::solve {{g C b 0 1} {gm B b 0 a 0 1} {gm A a 0 b 0 1} {g E a 0 1e-20}} 1e9 a]
-    list [close [dict get $v a] {-1 0} 1e-12] [close [dict get $v b] {1 0} 1e-12]
+    list [alike [dict get $v a] {-1 0} 1e-12] [alike [dict get $v b] {1 0} 1e-12]
 } -result {1 1}
 
 # a pivot 1e-13 below the largest admittance counts as zero
@@ -224,6 +224,87 @@ test linear-singular-8 {a node held only by a noise source is floating} -body {
     ketch::linear::port {{g R in 0 0.01} {noise N x 0 1e-20}} 1e9 in in 50
 } -returnCodes error -match glob -result {*singular network at 1e+09 Hz, node x*}
 
+# a three-stage loop against ngspice
+
+# stage 1 with its Miller cgd and a noisy current source, stages 2 and 3 with loads and node
+# capacitance, RF back from n3; a loop gain near 10 matches about 51 ohm at 0.3 GHz
+proc loop {} {
+    concat \
+        [ketch::linear::mos M1 n1 in 0 60e-3 3e-3 400e-15 60e-15 1.3 300.15] \
+        {{g M2.gds n1 0 2e-3} {noise M2.id n1 0 2.0e-22} {c C1 n1 0 50e-15}} \
+        [ketch::linear::mos M3 n2 n1 0 10e-3 1e-3 100e-15 15e-15 1.3 300.15] \
+        [ketch::linear::resistor R2 n2 0 100 300.15] {{c C2 n2 0 80e-15}} \
+        [ketch::linear::mos M4 n3 n2 0 40e-3 2e-3 200e-15 30e-15 1.3 300.15] \
+        [ketch::linear::resistor R3 n3 0 25 300.15] {{c C3 n3 0 150e-15}} \
+        [ketch::linear::resistor RF n3 in 550 300.15]
+}
+
+# the network as an ngspice deck: g as a noiseless resistor, gm as a G element, and each noise
+# source as a G element driven by a 1 ohm resistor of its own, whose 4kT at 290 K it scales
+proc deck {network freqs} {
+    set k 1.380649e-23
+    set lines [list "* linear solver against ngspice" ".option threads=1" ".temp 16.85" \
+        "vs src 0 dc 0 ac 1" "rs src in 50"]
+    foreach element $network {
+        set words [lassign $element kind name]
+        set id [string map {. _} $name]
+        switch -- $kind {
+            g {
+                lassign $words a b value
+                lappend lines "r$id $a $b [expr {1.0 / $value}] noisy=0"
+            }
+            c {
+                lassign $words a b value
+                lappend lines "c$id $a $b $value"
+            }
+            gm {
+                lappend lines "g$id [join $words]"
+            }
+            noise {
+                lassign $words a b density
+                lappend lines "r$id x$id 0 1" "g$id $a $b x$id 0 [expr {sqrt($density / (4.0 * $k * 290.0))}]"
+            }
+        }
+    }
+    lappend lines .control "set numdgt=10"
+    set names {}
+    foreach freq $freqs tag {a b c} {
+        lappend lines "ac lin 1 $freq $freq"
+        foreach node {in n3} {
+            lappend lines "let re_${node}_$tag = real(v($node))" "let im_${node}_$tag = imag(v($node))"
+            lappend names re_${node}_$tag im_${node}_$tag
+        }
+        lappend lines "print [join [lrange $names end-3 end]] > ac_$tag.txt"
+        lappend lines "noise v(n3) vs lin 1 $freq $freq" "print onoise_spectrum > noise_$tag.txt"
+    }
+    lappend lines .endc .end
+    list [join $lines \n] $names
+}
+
+test linear-spice-1 {zin, gain and NF of a three-stage loop at 0.3, 1 and 3 GHz against ngspice} -body {
+    set freqs {0.3e9 1e9 3e9}
+    lassign [deck [loop] $freqs] text names
+    set outputs {}
+    foreach tag {a b c} {
+        lappend outputs ac_$tag.txt noise_$tag.txt
+    }
+    set folder [lindex [ketch::spice::batch test-linear [list [list loop $text $outputs]] -jobs 1] 0]
+    set result {}
+    foreach freq $freqs tag {a b c} {
+        set v [ketch::spice::values [file join $folder ac_$tag.txt] [lsearch -all -inline $names *_$tag]]
+        set vin [list [dict get $v re_in_$tag] [dict get $v im_in_$tag]]
+        set vout [list [dict get $v re_n3_$tag] [dict get $v im_n3_$tag]]
+        set onoise [dict get [ketch::spice::values [file join $folder noise_$tag.txt] onoise_spectrum] onoise_spectrum]
+        set zin [ketch::linear::divide [ketch::linear::multiply {50 0} $vin] [ketch::linear::subtract {1 0} $vin]]
+        set gain [ketch::linear::divide $vout $vin]
+        set nf [expr {10 * log10($onoise ** 2 / (4 * $::k * 290 * 50 * [ketch::linear::magnitude $vout] ** 2))}]
+        set p [ketch::linear::port [loop] $freq in n3 50]
+        lappend result [alike [figure $p zin] $zin 1e-6] [alike [figure $p gain] $gain 1e-6] \
+            [expr {abs([figure $p nf_db] - $nf) < 1e-4}]
+    }
+    return $result
+} -result {1 1 1 1 1 1 1 1 1}
+
 # helpers
 
 # 4 k 290 1.3 0.04 = 8.32807e-22 A^2/Hz
@@ -249,7 +330,7 @@ test linear-mos-4 {cgg equal to cgd leaves no gate-source capacitor} -body {
 test linear-mos-5 {a diode-connected device is 1 / (gm + gds) and keeps its cgs} -body {
     set elements [ketch::linear::mos M1 d d 0 0.04 1e-3 60e-15 10e-15]
     list [lmap element $elements {lindex $element 1}] \
-        [close [dict get [ketch::linear::solve $elements 1e3 d] d] {24.3902 0} 1e-5]
+        [alike [dict get [ketch::linear::solve $elements 1e3 d] d] {24.3902 0} 1e-5]
 } -result {{M1.cgs M1.gm M1.gds M1.id} 1}
 
 test linear-resistor-1 {a resistor is a conductance and 4kT/R} -body {
