@@ -190,22 +190,22 @@ test linear-pivot-4 {a tiny diagonal beside large couplings is solved, tiny node
     list [alike [dict get $v a] {-1 0} 1e-12] [alike [dict get $v b] {1 0} 1e-12]
 } -result {1 1}
 
-# a pivot 1e-13 below the largest admittance counts as zero
+# a pivot of 1e-13 times the largest admittance or less counts as zero
 
-test linear-singular-1 {a leak 1e-12 below the largest admittance is solved, leak first} -body {
-    dict get [ketch::linear::solve {{g B b 0 1e-12} {g A a 0 1}} 0 b] b
-} -result {1000000000000.0 0.0}
+test linear-singular-1 {a leak just above 1e-13 of the largest admittance is solved, leak first} -body {
+    near [lindex [dict get [ketch::linear::solve {{g B b 0 1.1e-13} {g A a 0 1}} 0 b] b] 0] [expr {1 / 1.1e-13}] 1e-12
+} -result 1
 
-test linear-singular-2 {a leak 1e-12 below the largest admittance is solved, leak last} -body {
-    dict get [ketch::linear::solve {{g A a 0 1} {g B b 0 1e-12}} 0 b] b
-} -result {1000000000000.0 0.0}
+test linear-singular-2 {a leak just above 1e-13 of the largest admittance is solved, leak last} -body {
+    near [lindex [dict get [ketch::linear::solve {{g A a 0 1} {g B b 0 1.1e-13}} 0 b] b] 0] [expr {1 / 1.1e-13}] 1e-12
+} -result 1
 
-test linear-singular-3 {a leak 1e-14 below the largest admittance is refused, leak first} -body {
-    ketch::linear::solve {{g B b 0 1e-14} {g A a 0 1}} 0 b
+test linear-singular-3 {a leak of exactly 1e-13 of the largest admittance is refused, leak first} -body {
+    ketch::linear::solve {{g B b 0 1e-13} {g A a 0 1}} 0 b
 } -returnCodes error -result {ketch::linear: singular network at 0 Hz, node b has no determined voltage (floating, or held only by current sources)}
 
-test linear-singular-4 {a leak 1e-14 below the largest admittance is refused, leak last} -body {
-    ketch::linear::solve {{g A a 0 1} {g B b 0 1e-14}} 0 b
+test linear-singular-4 {a leak of exactly 1e-13 of the largest admittance is refused, leak last} -body {
+    ketch::linear::solve {{g A a 0 1} {g B b 0 1e-13}} 0 b
 } -returnCodes error -match glob -result {*singular network at 0 Hz, node b*}
 
 test linear-singular-5 {a network of small admittances alone is solved} -body {
