@@ -275,7 +275,7 @@ proc ketch::linear::gauss {matrix columns nodes freq} {
     return $solutions
 }
 
-# a right-hand side with +1 at node plus and -1 at node minus
+# a right-hand side driving amount into node plus and out of node minus
 proc ketch::linear::injection {nodes plus {minus 0} {amount 1.0}} {
     lmap name $nodes {
         expr {$name eq $plus ? [list $amount 0.0] : $name eq $minus ? [list [expr {-$amount}] 0.0] : {0.0 0.0}}
