@@ -346,11 +346,23 @@ proc ketch::core::size {args} {
         dict set best rb_length [rppd_length ${-rb} ${-rb_width} ${-res_typical} ${-temp}]
     }
 
+    # the bias block, then the later stages around stage 1
+    set bias [ketch::bias::size -ipb [dict get $best iref] -iph ${-iph}]
+    set scale [scales $o [dict get $bias predict]]
+    set sizes [whole $o $best $scale]
+    set forecast [forecast $o $best $sizes $scale]
+    saturation $o $forecast
+    set idd [currents $o $best $sizes $scale]
+
     ketch::db set core options $o
-    ketch::db set core predict $best
+    ketch::db set core predict [dict merge $best [dict create whole $sizes forecast $forecast idd_corners $idd]]
     ketch::db set cells lna_stage1 [cell $o $best]
+    ketch::db set cells lna_core [corecell $o $best $sizes]
+    ketch::db set cells lna_cfbank [cfcell $o]
+    ketch::db set cells lna_top [topcell $o]
     ketch::db save
     report $best
+    wholereport $o $sizes $forecast $idd
     return $best
 }
 
@@ -594,7 +606,7 @@ namespace eval ketch::core {
         -cf_switch   2.0           um   positive     "switch width per CF unit"
         -cload       200e-15       F    positive     "load at OUT"
         -gain_margin 4             dB   nonnegative  "least predicted gain at ss above -gain, which sets R5"
-        -k_slow      1.3           -    positive     "header reference at ss over tt, until the bias gives its own"
+        -idd_max     8.7e-3        A    positive     "bound on the supply current at every corner, hot included"
         -cdb_n       0.185e-15     F/um nonnegative  "nmos drain junction per um of width, PSP at VDS 0.6 V on 2 um fingers"
         -cdb_p       0.162e-15     F/um nonnegative  "pmos drain junction per um of width, PSP at VSD 0.6 V on 2 um fingers"
     }
@@ -676,11 +688,15 @@ proc ketch::core::operate {o stage1 sizes corner k} {
     set vn1 [dict get $s1 vn1]
     set op [dict create vdd $vdd vin $vin n1 $vn1 temp $temp]
 
-    foreach {name length width} [list R2 [dict get $sizes r2_length] ${-r2_width} R3 [dict get $sizes r3_length] ${-r3_width} \
-            R5 [dict get $sizes r5_length] ${-r5_width} RF [dict get $stage1 rf_length] ${-rf_width} RB [dict get $stage1 rb_length] ${-rb_width}] {
+    set resistors [list R2 [dict get $sizes r2_length] ${-r2_width} R3 [dict get $sizes r3_length] ${-r3_width} \
+        R5 [dict get $sizes r5_length] ${-r5_width} RF [dict get $stage1 rf_length] ${-rf_width}]
+    if {[dict get $stage1 reuse]} {
+        lappend resistors RB [dict get $stage1 rb_length] ${-rb_width}
+        dict set op CC [cmim_value [dict get $stage1 cc_side] [dict get $c cap]]
+    }
+    foreach {name length width} $resistors {
         dict set op $name [rppd_value $length $width $res $temp]
     }
-    dict set op CC [cmim_value [dict get $stage1 cc_side] [dict get $c cap]]
 
     # stage 1 as sized
     foreach {name device width length vds current} [list \
@@ -750,13 +766,18 @@ proc ketch::core::network {o sizes op code} {
     dict with o {}
     set kt [expr {1.380649e-23 * (273.15 + [dict get $op temp])}]
     set elements {}
-    set mos {
-        M1 n1 in 0   M2 n1 g2 0   M2R pb pb 0   M3 n2 n1 0   M4 n3 n2 0   M5 out n2 0
-    }
+    set reuse [dict exists $op CC]
+    set g2 [expr {$reuse ? "g2" : "pb"}]
+    set mos [list M1 n1 in 0   M2 n1 $g2 0   M2R pb pb 0   M3 n2 n1 0   M4 n3 n2 0   M5 out n2 0]
     foreach {name drain gate source} $mos {
         set d [dict get $op $name]
-        lappend elements [list gm $name $drain $source $gate $source [dict get $d gm]] \
-            [list g $name.ds $drain $source [dict get $d gds]] \
+        if {$drain eq $gate} {
+            lappend elements [list g $name $drain $source [expr {[dict get $d gm] + [dict get $d gds]}]]
+        } else {
+            lappend elements [list gm $name $drain $source $gate $source [dict get $d gm]] \
+                [list g $name.ds $drain $source [dict get $d gds]]
+        }
+        lappend elements \
             [list c $name.gs $gate $source [expr {[dict get $d cgg] - [dict get $d cgd]}]] \
             [list noise $name.ch $drain $source [expr {4.0 * $kt * ${-gamma} * [dict get $d gm]}]]
         if {$drain ne $gate} {
@@ -771,12 +792,16 @@ proc ketch::core::network {o sizes op code} {
             [list c $name.gd $node 0 [dict get $d cgd]] \
             [list noise $name.ch $node 0 [expr {4.0 * $kt * ${-gamma} * [dict get $d gm]}]]
     }
-    foreach {name a b} {RF in n3 RB pb g2 R2 h2 n2 R3 h3 n3 R5 out 0} {
-        set g [expr {1.0 / [dict get $op $name]}]
-        lappend elements [list g $name $a $b $g] [list noise $name $a $b [expr {4.0 * $kt * $g}]]
+    set resistors {RF in n3 R2 h2 n2 R3 h3 n3 R5 out 0}
+    if {$reuse} {
+        lappend resistors RB pb g2
+        lappend elements [list c CC in g2 [dict get $op CC]]
     }
-    lappend elements [list c CC in g2 [dict get $op CC]] \
-        [list c C2 h2 0 [dict get $sizes c2]] [list c C3 h3 0 [dict get $sizes c3]] \
+    foreach {name a b} $resistors {
+        set g [expr {1.0 / [dict get $op $name]}]
+        lappend elements [list g $name $a $b $g] [list noise $name.n $a $b [expr {4.0 * $kt * $g}]]
+    }
+    lappend elements [list c C2 h2 0 [dict get $sizes c2]] [list c C3 h3 0 [dict get $sizes c3]] \
         [list c load out 0 ${-cload}]
     set cf [expr {$code * ${-cf_unit}}]
     if {$cf > 0} {
@@ -1083,4 +1108,42 @@ proc ketch::core::wholereport {o sizes forecast idd} {
         ketch::say [format "%-30s %12.4g  %s" $label [expr {[dict get $sizes $key] * $scale}] $unit]
     }
     ketch::say [format "%-30s %12d  of [expr {2 ** [dict get $o -cf_bits] - 1}]" "CF code with the notch off" [dict get $sizes cf_code]]
+}
+
+# each reference at each corner over its typical value, and the bias block's own current;
+# the core's predictions take a corner's own supply, the supply current row 1.2 V
+proc ketch::core::scales {o bias} {
+    set names [dict create tt tt ss ss ff ff hot hot [dict get $o -typical] tt [dict get $o -slow] ss]
+    set supplies [dict create tt [dict get $o -vdd] ss [dict get $o -vdd_slow] ff 1.26 hot 1.14]
+    set typical [dict get $bias tt [format %g [dict get $o -vdd]]]
+    set scale {}
+    dict for {name corner} $names {
+        if {$name eq $corner} {
+            set supply [dict get $o -vdd]
+        } else {
+            set supply [dict get $supplies $corner]
+        }
+        set key [format %g $supply]
+        if {![dict exists $bias $corner $key]} {
+            error "ketch::lna core: the bias block gives no prediction at $corner and $key V"
+        }
+        set figures [dict get $bias $corner $key]
+        dict set scale $name [dict create pb [expr {[dict get $figures ipb] / [dict get $typical ipb]}] \
+            ph [expr {[dict get $figures iph] / [dict get $typical iph]}] own [dict get $figures own]]
+    }
+    return $scale
+}
+
+# supply current at every corner of the specification at 1.2 V, against the bound of the plan
+proc ketch::core::currents {o stage1 sizes scale} {
+    set idd {}
+    foreach corner {tt ss ff hot} {
+        set current [supply $o $stage1 $sizes $scale $corner]
+        if {$current > [dict get $o -idd_max]} {
+            error [format "ketch::lna core: supply current %.3f mA at %s is over %.3f mA (-idd_max)" \
+                [expr {$current * 1e3}] $corner [expr {[dict get $o -idd_max] * 1e3}]]
+        }
+        dict set idd $corner $current
+    }
+    return $idd
 }
