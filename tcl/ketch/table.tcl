@@ -77,6 +77,36 @@ proc ketch::table::kitversion {files} {
     list $text [join $sums {, }]
 }
 
+# a table at its corner's own temperature is named by the corner, any other by CORNER.TEMP
+proc ketch::table::tablename {corner temp} {
+    variable cornertemp
+    if {[dict exists $cornertemp $corner] && abs([dict get $cornertemp $corner] - $temp) < 1e-9} {
+        return $corner
+    }
+    return $corner.[rounded $temp]
+}
+
+# corner and temperature of a table name, the temperature empty where the corner has none
+proc ketch::table::splitname {name} {
+    variable cornertemp
+    set dot [string first . $name]
+    if {$dot < 0} {
+        if {[dict exists $cornertemp $name]} {
+            return [list $name [dict get $cornertemp $name]]
+        }
+        return [list $name ""]
+    }
+    set corner [string range $name 0 $dot-1]
+    set temp [string range $name $dot+1 end]
+    if {$corner eq ""} {
+        error "table name $name: no corner before the temperature"
+    }
+    if {![isnumber $temp]} {
+        error "table name $name: '$temp' after the corner is not a temperature in C"
+    }
+    list $corner $temp
+}
+
 proc ketch::table::writetable {file text} {
     file mkdir [file dirname $file]
     set tmp $file.tmp
@@ -193,9 +223,9 @@ proc ketch::table::buildmos {settings dir jobs} {
     # one deck per corner, every L and VDS in parallel on one VGS sweep
     set runs {}
     foreach corner $corners {
-        set name $device.$corner
+        set name $device.[tablename $corner [dict get $temps $corner]]
         lappend runs [list $name [mosdeck $device $corner [dict get $temps $corner] \
-            $lengths $drains $wf] [list $name.out]]
+            $lengths $drains $wf] [list $device.$corner.out]]
     }
     set folders [ketch::spice::batch table $runs -jobs $jobs]
 
@@ -220,7 +250,7 @@ proc ketch::table::buildmos {settings dir jobs} {
         foreach row $rows {
             append text [join $row \t]\n
         }
-        dict set texts $name $text
+        dict set texts $device.[tablename $corner [dict get $temps $corner]] $text
     }
 
     writeall $dir $texts
@@ -555,7 +585,15 @@ proc ketch::table::load {device corner args} {
     if {$dir eq ""} {
         set dir [ketch::path tables]
     }
-    set file [file normalize [file join $dir $device.$corner.tsv]]
+    lassign [splitname $corner] base temp
+    if {$kind ne "mos" && $base ne $corner} {
+        error "no table for $device at $corner: $device tables hold every temperature, so name the corner alone"
+    }
+    set name $base
+    if {$temp ne ""} {
+        set name [tablename $base $temp]
+    }
+    set file [file normalize [file join $dir $device.$name.tsv]]
     if {![file exists $file]} {
         error "no table for $device at $corner: $file is missing"
     }
@@ -563,12 +601,12 @@ proc ketch::table::load {device corner args} {
     if {[dict exists $cache $file] && [dict get $cache $file stamp] eq $stamp} {
         return [dict get $cache $file table]
     }
-    set table [parse $file $kind $device $corner]
+    set table [parse $file $kind $device $base $temp [expr {$name ne $base}]]
     dict set cache $file [dict create stamp $stamp table $table]
     return $table
 }
 
-proc ketch::table::parse {file kind device corner} {
+proc ketch::table::parse {file kind device corner {temp ""} {named 0}} {
     variable columns
     set names [dict get $columns $kind]
     set f [open $file r]
@@ -617,6 +655,14 @@ proc ketch::table::parse {file kind device corner} {
     foreach {key value} [list device $device corner $corner] {
         if {![dict exists $meta $key] || [dict get $meta $key] ne $value} {
             error "$file: comment lines do not name $key $value"
+        }
+    }
+
+    # a temperature line must agree with the name, and a name that carries a temperature needs one
+    if {$temp ne "" && ([dict exists $meta temp] || $named)} {
+        if {![dict exists $meta temp] || ![isnumber [dict get $meta temp]]
+                || abs([dict get $meta temp] - $temp) > 1e-6} {
+            error "$file: comment lines do not name temp [rounded $temp]"
         }
     }
     if {$kind eq "mos"} {
