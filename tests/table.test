@@ -203,8 +203,12 @@ test table-readdata-missing {no simulation output} -body {
 # corner temperatures of the specification, kept apart from the generator's own list
 set cornertemps {mos_tt 27 mos_ss 85}
 
+# a table name CORNER.TEMP simulates the corner at TEMP C
 proc deckhead {title corner} {
-    return "* $title\n[ketch::spice::models $corner]\n.option threads=1\n.temp [dict get $::cornertemps $corner]\n"
+    if {![regexp {^(mos_[a-z]+)\.(-?[0-9]+)$} $corner -> corner temp]} {
+        set temp [dict get $::cornertemps $corner]
+    }
+    return "* $title\n[ketch::spice::models $corner]\n.option threads=1\n.temp $temp\n"
 }
 
 proc boundmisses {label figures direct bounds} {
@@ -348,6 +352,113 @@ foreach device {sg13_lv_nmos sg13_lv_pmos} {
     test table-fresh-ac-$device "fresh $device table against an AC run at mos_ss" -body {
         acmisses $device mos_ss [freshtables]
     } -output "*done*" -match glob -result {}
+}
+
+# the hot corner, mos_ff at 85 C beside the mos_ff table at its own -40 C
+
+proc hottables {} {
+    set dir [file join $::scratch hot]
+    if {[info exists ::hotbuilt]} {
+        return $dir
+    }
+    file delete -force $dir
+    set saved [array get ::env KETCH_BUILD]
+    set ::env(KETCH_BUILD) [file join $::scratch build]
+    try {
+        foreach device {sg13_lv_nmos sg13_lv_pmos} {
+            ketch::table build -dev $device -L {0.13 0.15} -vds 0.6 -corners mos_ff -dir $dir
+            ketch::table build -dev $device -L {0.13 0.15} -vds 0.6 -corners mos_ff -temp 85 -dir $dir
+        }
+    } finally {
+        unset ::env(KETCH_BUILD)
+        array set ::env $saved
+    }
+    set ::hotbuilt 1
+    return $dir
+}
+
+test table-hot-build {a build at 85 C is filed as mos_ff.85 and leaves the -40 C table} -body {
+    set dir [hottables]
+    set result [list [lsort [glob -tails -directory $dir *.tsv]]]
+    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        foreach name {mos_ff mos_ff.85} {
+            set table [ketch::table load $device $name -dir $dir]
+            lappend result [file tail [dict get $table file]] [dict get $table meta corner] \
+                [dict get $table meta temp] [string match "* -temp 85 *" [dict get $table meta generator]]
+        }
+    }
+    set result
+} -output "*done*" -match glob -result {{sg13_lv_nmos.mos_ff.85.tsv sg13_lv_nmos.mos_ff.tsv sg13_lv_pmos.mos_ff.85.tsv sg13_lv_pmos.mos_ff.tsv} sg13_lv_nmos.mos_ff.tsv mos_ff -40 0 sg13_lv_nmos.mos_ff.85.tsv mos_ff 85 1 sg13_lv_pmos.mos_ff.tsv mos_ff -40 0 sg13_lv_pmos.mos_ff.85.tsv mos_ff 85 1}
+
+test table-hot-committed {the committed hot tables name mos_ff and 85 C and share the grid of mos_ff} -body {
+    set result {}
+    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        set hot [ketch::table load $device mos_ff.85]
+        set cold [ketch::table load $device mos_ff]
+        lappend result [file tail [dict get $hot file]] [dict get $hot meta corner] [dict get $hot meta temp] \
+            [expr {[dict get $hot lengths] eq [dict get $cold lengths]}] \
+            [expr {[dict get $hot drains] eq [dict get $cold drains]}]
+    }
+    set result
+} -result {sg13_lv_nmos.mos_ff.85.tsv mos_ff 85 1 1 sg13_lv_pmos.mos_ff.85.tsv mos_ff 85 1 1}
+
+foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    test table-hot-op-$device "committed $device table at mos_ff.85 against an operating point at mos_ff and 85 C" -body {
+        opmisses $device mos_ff.85 "" {{0.13 0.6}}
+    } -output "*done*" -match glob -result {}
+
+    test table-hot-fresh-$device "fresh $device table at mos_ff.85 against operating points at mos_ff and 85 C" -body {
+        opmisses $device mos_ff.85 [hottables] {{0.13 0.6} {0.15 0.6}}
+    } -output "*done*" -match glob -result {}
+}
+
+# at equal gm/ID the device is further into strong inversion at -40 C, where the thermal
+# voltage is smaller and the mobility larger, so ID/W is higher there and so is VGS,
+# the threshold being higher at low temperature as well
+test table-hot-direction {mos_ff at -40 C against mos_ff.85, committed tables} -body {
+    set result {}
+    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        set cold [ketch::table lookup $device mos_ff -L 0.13 -vds 0.6 -gmid 12]
+        set hot [ketch::table lookup $device mos_ff.85 -L 0.13 -vds 0.6 -gmid 12]
+        lappend result [expr {[dict get $cold id_w] > [dict get $hot id_w]}] \
+            [expr {[dict get $cold vgs] > [dict get $hot vgs]}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test table-hot-names {the corner's own temperature names the plain table, and the temperature is read as a number} -body {
+    lmap name {mos_ff mos_ff.-40 mos_ff.85 mos_ff.85.0 mos_ff.+85} {
+        file tail [dict get [ketch::table load sg13_lv_nmos $name] file]
+    }
+} -result {sg13_lv_nmos.mos_ff.tsv sg13_lv_nmos.mos_ff.tsv sg13_lv_nmos.mos_ff.85.tsv sg13_lv_nmos.mos_ff.85.tsv sg13_lv_nmos.mos_ff.85.tsv}
+
+foreach {name corner message} {
+    unit   mos_ff.85C {table name mos_ff.85C: '85C' after the corner is not a temperature in C}
+    word   mos_ff.hot {table name mos_ff.hot: 'hot' after the corner is not a temperature in C}
+    empty  mos_ff.    {table name mos_ff.: '' after the corner is not a temperature in C}
+    corner .85        {table name .85: no corner before the temperature}
+} {
+    test table-hot-garbled-$name "a garbled table name: $corner" -body {
+        ketch::table lookup sg13_lv_nmos $corner -L 0.13 -vds 0.6 -gmid 12
+    } -returnCodes error -result $message
+}
+
+test table-hot-missing {a temperature that has no table} -body {
+    ketch::table lookup sg13_lv_nmos mos_ff.125 -L 0.13 -vds 0.6 -gmid 12
+} -returnCodes error -match glob -result {no table for sg13_lv_nmos at mos_ff.125: */tables/sg13_lv_nmos.mos_ff.125.tsv is missing}
+
+test table-hot-passive {a passive table holds every temperature and takes no temperature in its name} -body {
+    ketch::table rppd res_typ.85 -temp 85
+} -returnCodes error -result {no table for rppd at res_typ.85: rppd tables hold every temperature, so name the corner alone}
+
+foreach {name corner pattern} {
+    wrongtemp mos_tt.85 {*wrongtemp/sg13_lv_nmos.mos_tt.85.tsv: comment lines do not name temp 85}
+    notemp    mos_tt.85 {*notemp/sg13_lv_nmos.mos_tt.85.tsv: comment lines do not name temp 85}
+    plaintemp mos_tt    {*plaintemp/sg13_lv_nmos.mos_tt.tsv: comment lines do not name temp 27}
+} {
+    test table-hot-$name "a temperature line that disagrees with the name: $name" -body {
+        ketch::table load sg13_lv_nmos $corner -dir [file join $cases $name]
+    } -returnCodes error -match glob -result $pattern
 }
 
 # lookups between L columns against operating points at the VGS they return,
