@@ -37,6 +37,10 @@ Each file in tests/cases/planted is a deliberate fault written as a patch, with 
 
 The sizing reads the committed tables in tables/, so that a design does not move when the simulator is rebuilt. `make` also rebuilds the tables into build/tables, and `signoff` compares them byte for byte with the committed ones, as it does the schematics.
 
+A gm/ID table swept at its corner's own temperature in the specification (27 C at mos_tt, 85 C at mos_ss, -40 C at mos_ff) is named DEVICE.CORNER.tsv, for example sg13_lv_nmos.mos_ss.tsv. A table swept at any other temperature (`ketch::table build -temp`) is named DEVICE.CORNER.TEMP.tsv, with TEMP a plain number in C, so that it never replaces the corner's own table. The hot corner reads sg13_lv_nmos.mos_ff.85.tsv and sg13_lv_pmos.mos_ff.85.tsv, which hold mos_ff at 85 C on the same L and VDS grid as the others. Their comment lines name corner mos_ff and temp 85.
+
+`ketch::table lookup` and `ketch::table load` take CORNER.TEMP in place of the corner (`mos_ff.85`), while `mos_ff` alone keeps meaning -40 C. A CORNER.TEMP at the corner's own temperature (`mos_ff.-40`) reads the plain table. A temperature part that is not a number, a table that is missing and a temperature line that disagrees with the name are refused, and the message names the table. The rppd and cap_cmim tables hold -40, 27 and 85 C in one file for each corner, so their names carry no temperature.
+
 | path | holds |
 |---|---|
 | build/tables/ | the rebuilt gm/ID and passive tables |
@@ -51,7 +55,7 @@ The sizing reads the committed tables in tables/, so that a design does not move
 
 ## State
 
-Built so far: the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff with nine L columns from 0.13 to 0.52 um, the rppd and cap_cmim tables, the stage-1 sizing with RF, and the stage-1 cell lna_stage1 as a placed and wired schematic and as layout, extracted with wire resistance. The rest of the LNA and every specification row stand in signoff/pending with their reasons. Stage-1 results in doc/ give the sized figures against ngspice and the extracted wiring, and Stage-1 noise in an ideal loop sets the sizing's noise prediction against the sized stage in the loop that the model assumes (`tclsh design/noise_study.tcl`).
+Built so far: the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff with nine L columns from 0.13 to 0.52 um, and at mos_ff and 85 C for the hot corner, the rppd and cap_cmim tables, the stage-1 sizing with RF, and the stage-1 cell lna_stage1 as a placed and wired schematic and as layout, extracted with wire resistance. The rest of the LNA and every specification row stand in signoff/pending with their reasons. Stage-1 results in doc/ give the sized figures against ngspice and the extracted wiring, and Stage-1 noise in an ideal loop sets the sizing's noise prediction against the sized stage in the loop that the model assumes (`tclsh design/noise_study.tcl`).
 
 ## Tools
 
