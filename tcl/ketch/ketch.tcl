@@ -198,7 +198,7 @@ proc ketch::db {op args} {
     }
 }
 
-foreach part {spice table core emit layout pex} {
+foreach part {spice table core bias emit layout pex} {
     set file [file join $ketch::home $part.tcl]
     if {[file exists $file]} {
         source $file
