@@ -55,7 +55,7 @@ proc simulated {run} {
     foreach folder $::folders {
         if {[file tail $folder] eq $run} {
             set kind [lindex [split $run -] 1]
-            set names [expr {$kind eq "op" ? {ipb iph total own iptat ictat vy istart inject} : {vy_op total_op vy_end total_end vs_end}}]
+            set names [expr {$kind eq "op" ? {ipb iph total own iptat ictat vy istart inject vpb vph margin_pb margin_ph} : {vy_op total_op vy_end total_end vs_end}}]
             return [ketch::spice::values [file join $folder $kind.txt] $names]
         }
     }

@@ -10,7 +10,7 @@ namespace eval ketch::bias {
         -l          0.5        um   positive  "length of the cell and output devices"
         -wp         4          um   positive  "width of the diode MP1"
         -wn         4          um   positive  "width of MN1 to MN4 and of MP3, MP4"
-        -wc         8          um   positive  "width of MP5 and MN5, the copy of the VGS/R current"
+        -wc         16         um   positive  "width of MN5, which takes the VGS/R current through MP5"
         -r_width    0.5        um   positive  "width of R1 and R2"
         -wf         2.0        um   positive  "finger width, as the tables are drawn"
         -pb_load    {4 0.13}   um   load      "width and length of M2R"
@@ -48,6 +48,12 @@ proc ketch::bias::options {arguments} {
     set o [ketch::options "ketch::bias::size" $defaults $arguments]
     foreach {option default unit kind meaning} $table {
         check $option [dict get $o $option] $unit $kind
+    }
+    foreach model {-nmos -pmos} {
+        set wf [dict get [ketch::table load [dict get $o $model] mos_tt] meta wf]
+        if {abs([dict get $o -wf] - $wf) > 1e-9} {
+            error "ketch::bias::size: -wf [dict get $o -wf] um differs from the $wf um fingers that the [dict get $o $model] table is drawn with"
+        }
     }
     return $o
 }
@@ -99,7 +105,7 @@ proc ketch::bias::at {device corner length vds figure target} {
     set low 1.0
     set high 45.0
     set point ""
-    while {$high - $low > 1e-5} {
+    while {$high - $low > 2e-4} {
         set middle [expr {0.5 * ($low + $high)}]
         if {[catch {ketch::table lookup $device $corner -L $length -vds $vds -gmid $middle} found]} {
             if {[string match "*above the weak-inversion maximum*" $found]} {
@@ -271,7 +277,7 @@ proc ketch::bias::size {args} {
     lassign [ctat $o $mos $r2_drawn] ictat
     set gates [dict create \
         pd [dict get [diode ${-nmos} $mos ${-l} $iptat ${-wn}] vgs] \
-        c [dict get [diode ${-nmos} $mos ${-l} [expr {$ictat * ${-wc} / ${-wn}}] ${-wc}] vgs]]
+        c [dict get [diode ${-nmos} $mos ${-l} $ictat ${-wc}] vgs]]
     foreach {port target load} [list pb ${-ipb} ${-pb_load} ph ${-iph} ${-ph_load}] {
         set drain [level $o $mos ${-vdd} $load $target]
         foreach {gate part} [list pd ${-share} c [expr {1.0 - ${-share}}]] {
@@ -312,8 +318,8 @@ proc ketch::bias::predict {o cell r1_length r2_length sinks} {
             set i1 [lindex [pair $o $mos $vdd $iptat $r1] 1]
             set gates [dict create \
                 pd [dict get [diode ${-nmos} $mos ${-l} $iptat ${-wn}] vgs] \
-                c [dict get [diode ${-nmos} $mos ${-l} [expr {$ictat * ${-wc} / ${-wn}}] ${-wc}] vgs]]
-            set figures [dict create iptat $iptat ictat $ictat own [expr {$iptat + $i1 + (2.0 + ${-wc} / ${-wn}) * $ictat}] probe $vgs3]
+                c [dict get [diode ${-nmos} $mos ${-l} $ictat ${-wc}] vgs]]
+            set figures [dict create iptat $iptat ictat $ictat own [expr {$iptat + $i1 + 3.0 * $ictat}] probe $vgs3]
             foreach {port load} [list pb ${-pb_load} ph ${-ph_load}] {
                 # the load's level moves with the current it carries, so both are settled together
                 set total [dict get $o -i$port]
@@ -396,7 +402,7 @@ proc ketch::bias::cell {o r1_length r2_length sinks} {
     dict set d R2 [dict create model rppd p y n vss w ${-r_width} l $r2_length b 0]
     dict set d MP3 [mos $o -pmos z z vdd vdd ${-wn} ${-l}]
     dict set d MP4 [mos $o -pmos x z vdd vdd ${-wn} ${-l}]
-    dict set d MP5 [mos $o -pmos c z vdd vdd ${-wc} ${-l}]
+    dict set d MP5 [mos $o -pmos c z vdd vdd ${-wn} ${-l}]
     dict set d MN5 [mos $o -nmos c c vss vss ${-wc} ${-l}]
 
     # sinks
@@ -477,6 +483,10 @@ proc ketch::bias::benches {cell kind {o {}}} {
         let vy = v(xbias.y)
         let istart = @n.xbias.xms4.nsg13_lv_pmos[ids]
         let inject = @n.xbias.xms7.nsg13_lv_nmos[ids] + @n.xbias.xms8.nsg13_lv_nmos[ids]
+        let vpb = v(pb)
+        let vph = v(ph)
+        let margin_pb = min(vpb - @n.xbias.xmb1.nsg13_lv_nmos[vdss], vpb - @n.xbias.xmb2.nsg13_lv_nmos[vdss])
+        let margin_ph = min(vph - @n.xbias.xmh1.nsg13_lv_nmos[vdss], vph - @n.xbias.xmh2.nsg13_lv_nmos[vdss])
     }
     set runs {}
     dict for {name corner} $corners {
@@ -485,7 +495,7 @@ proc ketch::bias::benches {cell kind {o {}}} {
         set own [dict get $corner vdd]
         if {$kind eq "op"} {
             foreach vdd [lsort -unique -real [list [dict get $o -vdd] $own]] {
-                set deck "${head}vsupply vdd 0 $vdd\n.control\nop\n$currents\nprint ipb iph total own iptat ictat vy istart inject > $kind.txt\n.endc\n.end\n"
+                set deck "${head}vsupply vdd 0 $vdd\n.control\nop\n$currents\nprint ipb iph total own iptat ictat vy istart inject vpb vph margin_pb margin_ph > $kind.txt\n.endc\n.end\n"
                 lappend runs [list $kind-$name-[format %g $vdd] $deck $kind.txt]
             }
             continue
@@ -508,7 +518,7 @@ proc ketch::bias::results {folders} {
     foreach folder $folders {
         set run [file tail $folder]
         set kind [lindex [split $run -] 0]
-        set names [expr {$kind eq "op" ? {ipb iph total own iptat ictat vy istart inject} : {vy_op total_op vy_end total_end vs_end}}]
+        set names [expr {$kind eq "op" ? {ipb iph total own iptat ictat vy istart inject vpb vph margin_pb margin_ph} : {vy_op total_op vy_end total_end vs_end}}]
         dict set results $run [ketch::spice::values [file join $folder $kind.txt] $names]
     }
     return $results
