@@ -159,9 +159,10 @@ test bias-limits-5 {own current just over 0.2 mA at tt} -body {
     ketch::bias::limits $ketch::bias::defaults [figures 1.0 1.0 1.0 0.06 0.2001e-3]
 } -returnCodes error -result {ketch::bias::size: the block's own current 0.2001 mA at tt is over 0.2 mA (-own_max)}
 
-test bias-limits-6 {the sizing refuses a bound below its own prediction} -body {
-    ketch::bias::size -own_max 0.1e-3
-} -returnCodes error -match glob -result {ketch::bias::size: the block's own current 0.13* mA at tt is over 0.1 mA (-own_max)}
+# the default sizing predicts 0.1043 mA of its own at tt
+test bias-limits-6 {the sizing refuses a bound just below its own prediction} -body {
+    ketch::bias::size -own_max 0.104e-3
+} -returnCodes error -result {ketch::bias::size: the block's own current 0.1043 mA at tt is over 0.104 mA (-own_max)}
 
 # options
 
