@@ -82,7 +82,7 @@ test bias-sim-1 {the cell without its leakage shunts against the table predictio
     return $result
 } -result {}
 
-# the four shunts (MK1 to MK4, L = 10 um) lie outside the tables and take about 9% of each output at tt
+# the four shunts (MK1 to MK4, L = 10 um) lie outside the tables and take about 8% of each output at tt
 test bias-sim-2 {the cell as sized against the table prediction at tt} -body {
     set run [simulated cell-op-tt-1.2]
     set result {}

@@ -366,7 +366,7 @@ proc ketch::bias::limits {o predict} {
             }
         }
     }
-    # pb sits lowest against its current, and ph's margin is reported only
+    # only the margin of pb is bounded, and that of ph is reported
     set slow [dict get $predict ss [format %g [dict get $corners ss vdd]]]
     if {[dict get $slow margin_pb] < [dict get $o -margin]} {
         error [format "ketch::bias::size: the pb sinks have %.0f mV of saturation margin at ss, under %.0f mV (-margin)" \
@@ -413,15 +413,17 @@ proc ketch::bias::cell {o r1_length r2_length sinks} {
         }
     }
 
-    # leakage shunts: without them the cells leave the zero state on leakage alone at tt,
-    # so a cell without its start-up branch would still start
+    # leakage shunts
+    # they hold the zero state at tt, ss and ff, because the cells otherwise leave it on leakage
+    # during the supply ramp and a cell without its start-up branch would still start
     dict set d MK1 [mos $o -nmos pd vdd vss vss 0.15 10]
     dict set d MK2 [mos $o -nmos x vdd vss vss 0.15 10]
     dict set d MK3 [mos $o -pmos pa vss vdd vdd 0.15 10]
     dict set d MK4 [mos $o -pmos z vss vdd vdd 0.15 10]
 
-    # start-up: s is held high by a long pmos chain until both cells conduct; MS5 senses pd,
-    # the lowest gate of the two cells, so it is made wide for the cold fast corner
+    # start-up
+    # s is held high by a long pmos chain until both cells conduct. MS5 senses pd, the lowest
+    # gate of the two cells, and is made wide for the cold fast corner.
     dict set d MS1 [mos $o -pmos s vss s1 vdd 0.15 10]
     dict set d MS2 [mos $o -pmos s1 vss s2 vdd 0.15 10]
     dict set d MS3 [mos $o -pmos s2 vss s3 vdd 0.15 10]
