@@ -38,7 +38,7 @@ if {[catch {
     foreach {label subject kind} [list cell $cell op bare $bare op cell $cell startup] {
         foreach run [ketch::bias::benches $subject $kind] {
             lassign $run name deck outputs
-            if {[string match *-tt* $name]} {
+            if {[string match *-tt* $name] || ($label eq "cell" && [string match op-*-1.2 $name])} {
                 lappend runs [list $label-$name $deck $outputs]
             }
         }
@@ -108,6 +108,17 @@ test bias-sim-5 {the cell starts from a 1 us supply ramp at tt} -body {
     set run [simulated cell-startup-tt]
     concat [within "v(y) at 5 us over its operating point" [expr {[dict get $run vy_end] / [dict get $run vy_op]}] 0.99 1.01] \
         [within "output at 5 us over its operating point" [expr {[dict get $run total_end] / [dict get $run total_op]}] 0.99 1.01]
+} -result {}
+
+# the idd row is taken at 1.2 V at every corner, and the core's mirrors follow these outputs
+test bias-corner-1 {the summed output at every corner at 1.2 V stays within 1.2 times its tt value} -body {
+    set typical [dict get [simulated cell-op-tt-1.2] total]
+    set result {}
+    foreach corner {ss ff hot} {
+        set ratio [expr {[dict get [simulated cell-op-$corner-1.2] total] / $typical}]
+        lappend result {*}[within "$corner over tt" $ratio [expr {1.0 / 1.2}] 1.2]
+    }
+    return $result
 } -result {}
 
 # hand figures
