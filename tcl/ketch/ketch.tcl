@@ -198,7 +198,7 @@ proc ketch::db {op args} {
     }
 }
 
-foreach part {spice table linear core emit layout pex bench} {
+foreach part {spice table linear core bias emit layout pex bench} {
     set file [file join $ketch::home $part.tcl]
     if {[file exists $file]} {
         source $file
