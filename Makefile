@@ -29,7 +29,8 @@ layout: size
 views:
 	cp build/tables/*.tsv tables/
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
-	$(if $(wildcard build/benches/*.sp),mkdir -p benches && cp build/benches/*.sp benches/)
+	mkdir -p benches
+	cp build/benches/*.sp benches/
 
 test:
 	$(TCLSH) tests/all.tcl

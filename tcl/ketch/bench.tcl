@@ -442,3 +442,42 @@ proc ketch::bench::figures {text where} {
     }
     return $result
 }
+
+# the benches that signoff/lna.toml names, set from the design database
+proc ketch::bench::standard {} {
+    set predict [ketch::db get core predict]
+    set options [ketch::db get core options]
+    set bits [dict get $options -cf_bits]
+    set controls [lmap bit [lrange {0 1 2 3 4 5 6 7} 0 $bits-1] {set bit cf$bit}]
+    set ports [concat in out $controls vdd vss]
+    set common [list -ports $ports -controls $controls -band [dict get $options -band] \
+        -rs [dict get $options -rs] -load [dict get $options -cload]]
+
+    # notch off: the CF code that the sizing assigned
+    set code [dict get $predict whole cf_code]
+    set off [dict create]
+    set bit 0
+    foreach control $controls {
+        dict set off $control [expr {($code >> $bit) & 1 ? "vdd" : 0}]
+        incr bit
+    }
+
+    # each self-biased cell by the voltage across its resistor, held above half its sized value
+    set bias [ketch::db get bias predict]
+    set typical [dict get $bias tt [format %g [dict get $options -vdd]]]
+    set ctat [dict get $bias probe value]
+    set ptat [expr {[dict get $typical iptat] * [dict get $bias r1]}]
+    set probes [list \
+        [list vgsr "v(xdut.xbias.[dict get $bias probe net])" [expr {0.5 * $ctat}]] \
+        [list beta "v(vdd,xdut.xbias.pr)" [expr {0.5 * $ptat}]]]
+
+    set benches [dict create]
+    dict set benches op [define op {*}$common]
+    dict set benches ac [define ac {*}$common -setting $off]
+    dict set benches sp [define sp {*}$common -settings [list $off]]
+    dict set benches noise [define noise {*}$common -setting $off]
+    dict set benches startup [define startup {*}$common -setting $off -probes $probes]
+    dict set benches tran [define tran {*}$common -setting $off]
+    ketch::db set benches $benches
+    return [dict keys $benches]
+}

@@ -5,7 +5,8 @@ namespace eval ketch::bias {
         -iph        0.1e-3     A    positive  "current sunk from ph (PHR)"
         -iptat      9e-6       A    positive  "current of the beta multiplier"
         -ictat      28e-6      A    positive  "current of the VGS/R cell"
-        -share      0.15       -    fraction  "part of each output taken from the beta multiplier"
+        -share      0.15       -    fraction  "part of pb taken from the beta multiplier"
+        -share_ph   0.15       -    part      "part of ph taken from the beta multiplier"
         -k          8          -    ratio     "width ratio of the beta-multiplier pair"
         -l          0.5        um   positive  "length of the cell and output devices"
         -wp         4          um   positive  "width of the diode MP1"
@@ -28,14 +29,14 @@ namespace eval ketch::bias {
     }
     unset option value unit kind meaning
 
-    # corner, MOS, resistors, capacitors, temperature, own supply; the MOS tables exist at the first three
+    # corner, MOS table, resistors, capacitors, temperature, own supply; hot reads the mos_ff table swept at 85 C
     variable corners {
         tt  {mos mos_tt res res_typ cap cap_typ temp 27 vdd 1.2}
         ss  {mos mos_ss res res_wcs cap cap_wcs temp 85 vdd 1.14}
         ff  {mos mos_ff res res_bcs cap cap_bcs temp -40 vdd 1.26}
-        hot {mos mos_ff res res_bcs cap cap_bcs temp 85 vdd 1.14}
+        hot {mos mos_ff.85 res res_bcs cap cap_bcs temp 85 vdd 1.14}
     }
-    variable tabled {tt ss ff}
+    variable tabled {tt ss ff hot}
 
     # the probe: v(y) is the VGS/R cell's current times R2
     variable probe y
@@ -62,7 +63,7 @@ proc ketch::bias::check {option value unit kind} {
     set what "ketch::bias::size: $option"
     set suffix [expr {$unit eq "-" ? "" : " $unit"}]
     switch -- $kind {
-        positive - nonneg - fraction - ratio {
+        positive - nonneg - fraction - part - ratio {
             if {![ketch::table::isnumber $value]} {
                 error "$what must be a number, not '$value'"
             }
@@ -74,6 +75,9 @@ proc ketch::bias::check {option value unit kind} {
             }
             if {$kind eq "fraction" && ($value <= 0 || $value >= 1)} {
                 error "$what must lie between 0 and 1, not $value"
+            }
+            if {$kind eq "part" && ($value < 0 || $value > 1)} {
+                error "$what must lie from 0 to 1, not $value"
             }
             if {$kind eq "ratio" && $value <= 1} {
                 error "$what must be above 1, not $value"
@@ -278,9 +282,12 @@ proc ketch::bias::size {args} {
     set gates [dict create \
         pd [dict get [diode ${-nmos} $mos ${-l} $iptat ${-wn}] vgs] \
         c [dict get [diode ${-nmos} $mos ${-l} $ictat ${-wc}] vgs]]
-    foreach {port target load} [list pb ${-ipb} ${-pb_load} ph ${-iph} ${-ph_load}] {
+    foreach {port target load share} [list pb ${-ipb} ${-pb_load} ${-share} ph ${-iph} ${-ph_load} ${-share_ph}] {
         set drain [level $o $mos ${-vdd} $load $target]
-        foreach {gate part} [list pd ${-share} c [expr {1.0 - ${-share}}]] {
+        foreach {gate part} [list pd $share c [expr {1.0 - $share}]] {
+            if {$part <= 0.0} {
+                continue
+            }
             set density [expr {[current ${-nmos} $mos ${-l} [dict get $gates $gate] $drain 1.0]}]
             set width [expr {round($part * $target / $density * 100.0) / 100.0}]
             dict set sinks $port $gate $width
@@ -348,7 +355,6 @@ proc ketch::bias::predict {o cell r1_length r2_length sinks} {
         }
     }
     dict set result probe [dict create net $probe resistor R2 value [dict get $result tt [format %g ${-vdd}] probe]]
-    dict set result hot "no MOS table at mos_ff and 85 C"
     return $result
 }
 
@@ -433,8 +439,9 @@ proc ketch::bias::cell {o r1_length r2_length sinks} {
     dict set d MS7 [mos $o -nmos pa s vss vss 0.3 4]
     dict set d MS8 [mos $o -nmos z s vss vss 0.3 4]
 
+    set sinkrow [lsearch -all -inline -regexp [dict keys $d] {^M[BH][0-9]+$}]
     dict create ports {pb ph vdd vss} nets {pa pd pr x y z c s s1 s2 s3 m} devices $d \
-        rows {{MP1 MP2 MP3 MP4 MP5} {R1 R2} {MN1 MN2 MN3 MN4 MN5} {MB1 MB2 MH1 MH2} {MK1 MK2 MK3 MK4} {MS1 MS2 MS3 MS4 MS5 MS6 MS7 MS8}}
+        rows [list {MP1 MP2 MP3 MP4 MP5} {R1 R2} {MN1 MN2 MN3 MN4 MN5} $sinkrow {MK1 MK2 MK3 MK4} {MS1 MS2 MS3 MS4 MS5 MS6 MS7 MS8}]
 }
 
 # the cell as a subcircuit for ngspice, its vss taken as ground
@@ -492,7 +499,7 @@ proc ketch::bias::benches {cell kind {o {}}} {
     }
     set runs {}
     dict for {name corner} $corners {
-        set head "* lna_bias $kind at $name\n[ketch::spice::models [list [dict get $corner mos] [dict get $corner res] [dict get $corner cap]]]\n"
+        set head "* lna_bias $kind at $name\n[ketch::spice::models [list [lindex [split [dict get $corner mos] .] 0] [dict get $corner res] [dict get $corner cap]]]\n"
         append head ".option threads=1\n.temp [dict get $corner temp]\n$common"
         set own [dict get $corner vdd]
         if {$kind eq "op"} {

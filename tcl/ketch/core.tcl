@@ -9,7 +9,7 @@ namespace eval ketch::core {
         -vdd         1.2           V    positive     "supply at the typical corner"
         -ibudget     8e-3          A    positive     "bound on the summed current of what is sized"
         -gain        15            dB   positive     "gain target to the output, which M5 is sized against"
-        -i1          3.0e-3        A    positive     "stage-1 current"
+        -i1          4.0e-3        A    positive     "stage-1 current"
         -a0          12            V/V  positive     "loop gain at low frequency"
         -ro3         150           ohm  nonnegative  "output resistance of stage 3"
         -a1          3             V/V  nonnegative  "stage-1 gain taken as the Miller factor"
@@ -24,9 +24,10 @@ namespace eval ketch::core {
         -lp          {0.13 0.26}   um   lengths      "pmos lengths to try"
         -gmid_n      {6 20 0.5}    1/V  steps        "nmos gm/ID first, last and step"
         -gmid_p      {4 12 0.5}    1/V  steps        "pmos gm/ID first, last and step"
-        -gmid_next   12            1/V  positive     "gm/ID of the stage-2 input, which sets the level of n1"
+        -gmid_next   10            1/V  positive     "gm/ID of the stage-2 input, which sets the level of n1"
         -reuse       {0 1}         -    choices      "current reuse to try: 0 without, 1 with"
         -cc_ratio    8             -    positive     "coupling capacitor over the gate load of M2"
+        -cc_side     30.0          um   positive     "largest side of the coupling capacitor, the kit's cap_cmim limit"
         -rb          10e3          ohm  positive     "bias resistor to the gate of M2"
         -rb_width    0.5           um   positive     "width of RB"
         -rf_width    1.0           um   positive     "width of RF"
@@ -347,7 +348,11 @@ proc ketch::core::size {args} {
     }
 
     # the bias block, then the later stages around stage 1
-    set bias [ketch::bias::size -ipb [dict get $best iref] -iph ${-iph}]
+    # the sinks see the core's own reference diodes
+    set headers [later $o $best]
+    set bias [ketch::bias::size -ipb [dict get $best iref] -iph ${-iph} \
+        -pb_load [list [expr {[dict get $best ng2r] * ${-wf}}] [dict get $best l2]] \
+        -ph_load [list [expr {[dict get $headers ngh] * ${-wf}}] ${-lh}]]
     set scale [scales $o [dict get $bias predict]]
     set sizes [whole $o $best $scale]
     set forecast [forecast $o $best $sizes $scale]
@@ -456,7 +461,7 @@ proc ketch::core::combine {o rf reuse m1 m2} {
     # coupling capacitor from the source's gate load at typical
     set gate [dict get $m2 ${-typical}]
     set cg2 [expr {[dict get $gate cgg] + [dict get $gate cgd] * ${-a1}}]
-    set cc [expr {$reuse ? ${-cc_ratio} * $cg2 : 0.0}]
+    set cc [expr {$reuse ? min(${-cc_ratio} * $cg2, [cmim_value ${-cc_side} ${-cap_typical}]) : 0.0}]
     dict set figures cc $cc
     set rb [expr {$reuse ? ${-rb} : Inf}]
 
@@ -587,15 +592,15 @@ proc ketch::core::report {figures} {
 namespace eval ketch::core {
     # option, default, unit, kind of value, meaning
     variable wholetable {
-        -i2          0.5e-3        A    positive     "stage-2 current at tt"
+        -i2          0.6e-3        A    positive     "stage-2 current at tt"
         -i3          0.4e-3        A    positive     "stage-3 current at tt"
-        -i5          0.8e-3        A    positive     "current of M5 at tt, a replica of M4"
+        -i5          0.7e-3        A    positive     "current of M5 at tt, a replica of M4"
         -gmid_out    8             1/V  positive     "gm/ID of M4 and M5"
-        -a2          2.2           V/V  positive     "stage-2 gain, gm of M3 times R2"
+        -a2          1.6           V/V  positive     "stage-2 gain, gm of M3 times R2"
         -rin_low     0.75          -    positive     "input resistance at the lower edge over Rs"
         -iph         0.1e-3        A    positive     "header reference current at tt"
         -lh          0.26          um   positive     "header length"
-        -gmid_h      12            1/V  positive     "gm/ID of the headers"
+        -gmid_h      14            1/V  positive     "gm/ID of the headers"
         -decap       5             -    positive     "decoupling reactance at the lower edge, as a fraction of the load it grounds, inverted"
         -decap_l     4.0           um   positive     "length of the MOS decoupling fingers"
         -r2_width    1.0           um   positive     "width of R2"
@@ -605,7 +610,7 @@ namespace eval ketch::core {
         -cf_bits     3             -    positive     "CF bank bits"
         -cf_switch   2.0           um   positive     "switch width per CF unit"
         -cload       200e-15       F    positive     "load at OUT"
-        -gain_margin 4             dB   nonnegative  "least predicted gain at ss above -gain, which sets R5"
+        -gain_margin 5             dB   nonnegative  "least predicted gain at ss above -gain, which sets R5"
         -idd_max     8.7e-3        A    positive     "bound on the supply current at every corner, hot included"
         -cdb_n       0.185e-15     F/um nonnegative  "nmos drain junction per um of width, PSP at VDS 0.6 V on 2 um fingers"
         -cdb_p       0.162e-15     F/um nonnegative  "pmos drain junction per um of width, PSP at VSD 0.6 V on 2 um fingers"

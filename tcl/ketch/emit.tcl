@@ -49,6 +49,10 @@ proc ketch::emit {args} {
         }
     }
 
+    # every bench that the sign-off configuration names comes with the whole LNA
+    if {[ketch::db exists cells lna_top] && [ketch::db exists core predict whole]} {
+        ketch::bench::standard
+    }
     set benches {}
     if {[ketch::db exists benches]} {
         set benches [ketch::db get benches]
