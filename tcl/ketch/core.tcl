@@ -1079,13 +1079,19 @@ proc ketch::core::supply {o stage1 sizes scale corner} {
     expr {$stage + $later + [dict get $s own]}
 }
 
+# the device with the least margin at ss is named
 proc ketch::core::saturation {o forecast} {
     set slow [dict get $o -slow]
+    set worst ""
     dict for {device margin} [dict get $forecast $slow margins] {
-        if {$margin < [dict get $o -margin]} {
-            error [format "ketch::lna core: %s saturation margin %.0f mV at %s is under %.0f mV" \
-                $device [expr {$margin * 1e3}] $slow [expr {[dict get $o -margin] * 1e3}]]
+        if {$worst eq "" || $margin < $least} {
+            set worst $device
+            set least $margin
         }
+    }
+    if {$least < [dict get $o -margin]} {
+        error [format "ketch::lna core: %s saturation margin %.0f mV at %s is under %.0f mV" \
+            $worst [expr {$least * 1e3}] $slow [expr {[dict get $o -margin] * 1e3}]]
     }
 }
 
