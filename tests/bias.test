@@ -142,10 +142,15 @@ test bias-hand-3 {fingers no wider than -wf} -body {
 
 # limits, on figures made up for the purpose
 
-proc figures {tt ss ff margin own} {
+# hot takes the typical total unless given
+proc figures {tt ss ff margin own {hot {}}} {
+    if {$hot eq ""} {
+        set hot $tt
+    }
     dict create tt [dict create 1.2 [dict create total $tt own $own]] \
         ss [dict create 1.2 [dict create total $ss] 1.14 [dict create total [expr {0.5 * $ss}] margin_pb $margin]] \
-        ff [dict create 1.2 [dict create total $ff] 1.26 [dict create total [expr {2.0 * $ff}]]]
+        ff [dict create 1.2 [dict create total $ff] 1.26 [dict create total [expr {2.0 * $ff}]]] \
+        hot [dict create 1.2 [dict create total $hot] 1.14 [dict create total [expr {0.5 * $hot}]]]
 }
 
 test bias-limits-1 {a spread just inside 1.2 at both ends passes} -body {

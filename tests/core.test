@@ -98,7 +98,7 @@ test core-cmim-1 {the CC side and a small plate against hand figures} -body {
 
 test core-options-1 {an unknown option is refused} -body {
     ketch::lna core -bogus 1
-} -returnCodes error -match glob -result {ketch::lna core: unknown option -bogus (known: -a0, -a1, -band, *, -vdd_slow, -wf)}
+} -returnCodes error -match glob -result {ketch::lna core: unknown option -bogus (known: -a0, -a1, -a2, -band, *, -vdd_slow, -wf)}
 
 # options: each bound from both sides, on the checks alone
 foreach {name arguments pattern} {
@@ -151,7 +151,7 @@ test core-options-table {every option has a default, a unit, a kind and a meanin
         }
     }
     list $faults [expr {[llength $ketch::core::table] / 5}] [dict size $ketch::core::defaults]
-} -result {{} 34 34}
+} -result {{} 57 57}
 
 test core-band-1 {noise frequencies: band edges with 1 GHz only where it lies inside} -body {
     list [ketch::core::frequencies {300e6 3e9}] [ketch::core::frequencies {1.5e9 3e9}] \
@@ -185,7 +185,7 @@ test core-tables-edges {the table's own first and last L pass} -body {
 } -result {}
 
 test core-levels-1 {the supply must leave M2 a VDS inside the table, just past and just inside} -body {
-    set level [dict get [ketch::table lookup sg13_lv_nmos mos_tt -L 0.13 -vds 0.6 -gmid 12] vgs]
+    set level [dict get [ketch::table lookup sg13_lv_nmos mos_tt -L 0.13 -vds 0.6 -gmid 10] vgs]
     set low [expr {$level + 0.0499}]
     set high [expr {$level + 0.0501}]
     list [catch {ketch::core::levels [ketch::core::options [list -vdd $low]]} message] \
@@ -369,11 +369,12 @@ test core-size-1 {sizing at ss and 1.14 V refuses stacks without the margin aske
     ketch::lna core -margin 0.5
 } -returnCodes error -match glob -result {*no stage-1 size meets the limits*fail the saturation margin*saturation margin * mV at mos_* is under 500 mV*}
 
+# a target other than the default, with its 5 dB margin inside the 20.91 dB that R5 can reach at ss
 test core-size-2 {the chosen size meets its limits at both corners} -body {
     ketch::db reset
-    set figures [ketch::lna core -gain 16.5]
+    set figures [ketch::lna core -gain 15.5]
     set faults {}
-    if {[ketch::db get core predict gain_target_db] != 16.5} {
+    if {[ketch::db get core predict gain_target_db] != 15.5} {
         lappend faults "gain target"
     }
     if {[dict get $figures objective] != [dict get $figures mos_ss nf_db 3e9]} {
@@ -392,10 +393,12 @@ test core-size-2 {the chosen size meets its limits at both corners} -body {
     list $faults [file exists [ketch::dbfile]] [ketch::db exists cells lna_stage1 devices M1]
 } -result {{} 1 1}
 
+# M2R at its own diode point (VGS = VDS = 0.7833 V, L 0.13 um) reads 48.64 uA/um in the pmos table,
+# so its 4 um carry 0.1946 mA and the sized current is 4 + 0.1946 = 4.195 mA
 test core-size-4 {-ibudget under the sized current stops the sizing and names both figures} -body {
     ketch::db reset
-    ketch::lna core -ibudget 3.19e-3
-} -returnCodes error -match glob -result {ketch::lna core: the sized current 3.197 mA (stage 1 3 mA, mirror reference 0.1968 mA) is over the budget of 3.19 mA (-ibudget)}
+    ketch::lna core -ibudget 4.19e-3
+} -returnCodes error -match glob -result {ketch::lna core: the sized current 4.195 mA (stage 1 4 mA, mirror reference 0.1946 mA) is over the budget of 4.19 mA (-ibudget)}
 
 test core-size-5 {a refusal leaves the saved database as it was} -body {
     set file [ketch::dbfile]
@@ -408,7 +411,7 @@ test core-size-5 {a refusal leaves the saved database as it was} -body {
     ketch::db set marker 1
     foreach arguments {
         {-ibudget 0} {-gain -15} {-band {3e9 300e6}} {-ln {0.13 2}} {-rs {}} {-rs fifty} {-vdd 0} {-vdd 2}
-        {-ibudget 3.19e-3}
+        {-ibudget 4.19e-3}
     } {
         if {![catch {ketch::lna core {*}$arguments}]} {
             lappend before "accepted $arguments"
@@ -439,8 +442,8 @@ test core-op-1 {M1's current, gm and gate capacitance at the predicted bias} -bo
         regexp -line -- "${pattern}\\s*=\\s*(\\S+)" $text -> value($name)
     }
     set cgg [expr {$value(cgg) + $value(cgsol) + $value(cgdol)}]
-    # overlap per um falls with the finger count, so the four-finger table reads about 8% high at 52 fingers
-    list [near $value(current) 3.0e-3 0.02] [near $value(gm) [dict get $point gm1] 0.02] \
+    # overlap per um falls with the finger count, so the four-finger table reads about 8% high at 42 fingers
+    list [near $value(current) 4.0e-3 0.02] [near $value(gm) [dict get $point gm1] 0.02] \
         [near $cgg [dict get $point cgg1] 0.12] [expr {[dict get $point cgg1] >= $cgg}]
 } -result {1 1 1 1}
 
@@ -454,9 +457,9 @@ proc sized {} {
     return $::sized
 }
 
-# M2 of 32 fingers over M2R's 2 is 16, and 3 mA / 16 = 0.1875 mA. M2R's drain sits at M2's VGS of
-# 0.7854 V where M2's sits at 1.2 - 0.5487 = 0.6513 V, and M2's gds / ID at its own point (0.4065 /V
-# in the table) raises the reference by 0.4065 x 0.1341 = 5.45% to 0.19772 mA to first order
+# M2 of 44 fingers over M2R's 2 is 22, and 4 mA / 22 = 0.18182 mA. M2R's drain sits at M2's VGS of
+# 0.7833 V where M2's sits at 1.2 - 0.6026 = 0.5974 V, and M2's gds / ID at its own point (0.4322 /V
+# in the table) raises the reference by 0.4322 x 0.1859 = 8.03% to 0.19643 mA to first order
 test core-sized-mirror {the mirror ratio and reference current against the sized cell} -body {
     lassign [sized] figures devices
     set point [dict get $figures mos_tt]
@@ -466,8 +469,8 @@ test core-sized-mirror {the mirror ratio and reference current against the sized
     set ratio [expr {[dict get $devices M2 ng] / [dict get $devices M2R ng]}]
     list [dict get $figures ratio] $ratio [expr {[dict get $devices M2 w] / [dict get $devices M2R w]}] \
         [expr {[dict get $devices M2 l] == [dict get $devices M2R l]}] [format %.4f $step] \
-        [near [dict get $figures iref] [expr {3e-3 / $ratio * (1.0 + $step)}] 0.01]
-} -result {16 16 16.0 1 0.0545 1}
+        [near [dict get $figures iref] [expr {4e-3 / $ratio * (1.0 + $step)}] 0.01]
+} -result {22 22 22.0 1 0.0803 1}
 
 # the drawn lengths read back through the table's own R within half a 0.01 um step
 test core-sized-resistors {RF and RB lengths in the sized cell against hand figures} -body {
@@ -482,14 +485,16 @@ test core-sized-resistors {RF and RB lengths in the sized cell against hand figu
     list [dict get $figures rf_length] [dict get $figures rb_length] {*}$back
 } -result {1.67 19.42 1.67 1 19.42 1}
 
+# eight times M2's gate load passes the kit's largest plate, so CC is the 30 um plate at cap_typ:
+# 1.5 x 30^2 + 4 x 0.04 x 30 = 1350 + 4.8 = 1354.8 fF
 test core-sized-cc {the CC plate is the least square side, in 0.01 um steps, that carries CC} -body {
     lassign [sized] figures devices
     set side [dict get $figures cc_side]
     set cc [dict get $figures cc]
-    list $side [dict get $devices CC w] [dict get $devices CC l] [near $cc 1.302e-12 1e-3] \
+    list $side [dict get $devices CC w] [dict get $devices CC l] [near $cc 1.3548e-12 1e-3] \
         [expr {[dict get [ketch::table cmim cap_typ -w $side -l $side] c] >= $cc}] \
         [expr {[dict get [ketch::table cmim cap_typ -w [expr {$side - 0.01}] -l [expr {$side - 0.01}]] c] < $cc}]
-} -result {29.41 29.41 29.41 1 1 1}
+} -result {30.0 30.0 30.0 1 1 1}
 
 # margin = VDS - 2 / (gm/ID), with VDS of M2 the supply less n1
 test core-sized-margins {saturation margins of M1 and M2 at both corners from their own bias} -body {
