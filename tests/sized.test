@@ -177,14 +177,14 @@ test sized-mirror-2 {M2R's gate sits at the predicted VGS of M2} -body {
 test sized-gain-1 {unloaded stage gain at 200 MHz against the predicted gain} -body {
     set gain [figure [option -typical] gain_unloaded]
     set point [simulated gain {gain phase}]
-    # the prediction multiplies cgd2 by -a1, but the unloaded stage multiplies it by its own gain of 14,
-    # which drops the share of gm2 from 0.89 to 0.69 here. The four-finger tables read gds 5% high and offset most of that.
+    # the prediction multiplies cgd2 by -a1, but the unloaded stage multiplies it by its own gain of 12.6,
+    # which drops the share of gm2 from 0.86 to 0.70 here with CC at 6.0 times M2's gate load.
     concat [within "gain" [dict get $point gain] [expr {0.95 * $gain}] [expr {1.05 * $gain}]] \
         [within "phase from 180 degrees" [expr {180.0 - abs([dict get $point phase])}] 0 5]
 } -result {}
 
-# lengths round to 0.01 um, which is 1.3 ohm on RF and 2.5 ohm on RB, and the side of CC rounds up
-# by at most 0.07%. The end terms (14% of RF, 1.4% of RB) and the perimeter (0.36% of CC) lie well outside.
+# lengths round to 0.01 um, which is 1.3 ohm on RF and 2.5 ohm on RB, and CC is the whole 30 um plate.
+# The end terms (14% of RF, 1.4% of RB) and the perimeter (0.35% of CC) lie well outside.
 test sized-passive-1 {RF as drawn against the matched value} -body {
     set rf [figure rf]
     within "RF" [dict get [simulated passive rf] rf] [expr {0.997 * $rf}] [expr {1.003 * $rf}]
@@ -201,7 +201,7 @@ test sized-passive-3 {CC as drawn against the sized coupling capacitance} -body 
 } -result {}
 
 # PSP's vdss takes velocity saturation and moderate inversion, where 2 / (gm/ID) is the square-law
-# overdrive, so vdss comes out 10% under it at gm/ID 8.4 and 20% under it at 4.4
+# overdrive, so vdss comes out 16% under it at gm/ID 6.8 and 22% under it at 4.4
 foreach {index device} {1 M1 2 M2} {
     test sized-margin-$index "$device's saturation margin at the slow corner against PSP's vdss" -body {
         set point [figure [option -slow]]
