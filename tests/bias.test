@@ -167,6 +167,11 @@ test bias-limits-3 {a spread just past 1.2 downward, low at ss or at ff} -body {
         [catch {ketch::bias::limits $ketch::bias::defaults [figures 1.0 1.0 0.8332 0.06 0.1e-3]} two] $two
 } -result {1 {ketch::bias::size: the summed output at ss is 0.833 times its typical value, beyond 1.2 (-spread)} 1 {ketch::bias::size: the summed output at ff is 0.833 times its typical value, beyond 1.2 (-spread)}}
 
+test bias-limits-7 {a spread just past 1.2 at hot alone, high and low} -body {
+    list [catch {ketch::bias::limits $ketch::bias::defaults [figures 1.0 1.0 1.0 0.06 0.1e-3 1.2001]} one] $one \
+        [catch {ketch::bias::limits $ketch::bias::defaults [figures 1.0 1.0 1.0 0.06 0.1e-3 0.8332]} two] $two
+} -result {1 {ketch::bias::size: the summed output at hot is 1.200 times its typical value, beyond 1.2 (-spread)} 1 {ketch::bias::size: the summed output at hot is 0.833 times its typical value, beyond 1.2 (-spread)}}
+
 test bias-limits-4 {pb sink margin just under 50 mV at ss} -body {
     ketch::bias::limits $ketch::bias::defaults [figures 1.0 1.0 1.0 0.049 0.1e-3]
 } -returnCodes error -result {ketch::bias::size: the pb sinks have 49 mV of saturation margin at ss, under 50 mV (-margin)}
