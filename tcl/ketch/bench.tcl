@@ -474,7 +474,7 @@ proc ketch::bench::standard {} {
     set benches [dict create]
     dict set benches op [define op {*}$common]
     dict set benches ac [define ac {*}$common -setting $off]
-    dict set benches sp [define sp {*}$common -settings [list $off]]
+    dict set benches sp [define sp {*}$common -settings [list $off] -stability [codes $controls]]
     dict set benches noise [define noise {*}$common -setting $off]
     dict set benches startup [define startup {*}$common -setting $off -probes $probes]
     dict set benches tran [define tran {*}$common -setting $off]

@@ -612,6 +612,7 @@ namespace eval ketch::core {
         -cload       200e-15       F    positive     "load at OUT"
         -gain_margin 5             dB   nonnegative  "least predicted gain at ss above -gain, which sets R5"
         -idd_max     8.7e-3        A    positive     "bound on the supply current at every corner, hot included"
+        -s11_max     -11           dB   number       "bound on the predicted S11 over the band at tt and ss, every CF code"
         -cdb_n       0.185e-15     F/um nonnegative  "nmos drain junction per um of width, PSP at VDS 0.6 V on 2 um fingers"
         -cdb_p       0.162e-15     F/um nonnegative  "pmos drain junction per um of width, PSP at VSD 0.6 V on 2 um fingers"
     }
@@ -952,6 +953,14 @@ proc ketch::core::whole {o stage1 scale} {
     }
     dict set sizes cf_code [lindex [lsort -real -index 1 [lsort -integer -index 0 $codes]] 0 0]
     dict set sizes cf_codes $codes
+
+    # every code must keep the match, since the notch settings take them all
+    foreach pair $codes {
+        lassign $pair code worst
+        if {$worst > ${-s11_max}} {
+            error [format "ketch::lna core: predicted S11 %.2f dB with CF code %d is over %.2f dB (-s11_max)" $worst $code ${-s11_max}]
+        }
+    }
     return $sizes
 }
 
