@@ -391,4 +391,24 @@ test bench-define-window {a tran step that does not divide the window fails} -bo
     ketch::bench::define tran -step 30e-12
 } -returnCodes error -result {ketch::bench::define tran: -step 30e-12 does not divide the period of -spacing 10e6}
 
+# the input sits at the loop's DC level, so a port or source may reach it only through a capacitor
+proc touching {definition net} {
+    set found {}
+    foreach element [dict get $definition elements] {
+        lassign $element name kind nets
+        if {$net in $nets} {
+            lappend found $kind
+        }
+    }
+    return $found
+}
+
+test bench-dcblock-1 {every element on in is a capacitor, in every bench that drives in} -body {
+    lmap bench {ac sp noise startup tran} {touching [ketch::bench::define $bench] in}
+} -result {capa capa capa capa capa}
+
+test bench-dcblock-2 {the output port of the sp bench reaches out through a capacitor too} -body {
+    lsort [touching [ketch::bench::define sp] out]
+} -result {capa capa}
+
 cleanupTests

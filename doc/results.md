@@ -1,6 +1,66 @@
-# Stage-1 results
+# Core results
 
-## Sized figures against ngspice
+## Whole core on the schematic
+
+The core is three inverting stages in one loop closed by RF, with M5 driving OUT outside the loop, the bias block lna_bias and the CF bank lna_cfbank, all sized by `ketch::lna core` with its defaults and the arguments of design/lna.tcl. Stages 2 and 3 take their current from PMOS headers P3 and P4, mirrored from the diode PHR that the bias block sinks. Each header feeds a node (h2, h3) that a thin-oxide nmos capacitor holds at ground above 0.3 GHz, and the stage's load resistor (R2, R3) runs from that node to the drain. The header's noise and output resistance are therefore shunted, and the stage gain is gm times the rppd load. M5 is a replica of M4 at the same gate voltage and carries twice its fingers. Its load R5 runs straight to vdd, because a header in series with M5 would leave OUT without a DC level.
+
+| cell | device | model | W / L (um), fingers | between | at tt |
+|---|---|---|---|---|---|
+| lna_stage1 | M1 | sg13_lv_nmos | 84 / 0.13, 42 | n1, in, vss | 4 mA, gm/ID 7.5 |
+| lna_stage1 | M2, M2R | sg13_lv_pmos | 88 / 0.13, 44 and 4 / 0.13, 2 | n1, g2, vdd and pb | mirror of 22 from 0.195 mA |
+| lna_stage1 | RF, RB, CC | rppd, rppd, cap_cmim | 1 x 1.67, 0.5 x 19.42, 30 x 30 | in to n3, pb to g2, in to g2 | 500 ohm, 10 kohm, 1.355 pF |
+| lna_core | M3 | sg13_lv_nmos | 28 / 0.13, 14 | n2, n1, vss | 0.6 mA, gm/ID 10 |
+| lna_core | M4, M5 | sg13_lv_nmos | 12 / 0.13, 6 and 20 / 0.13, 10 | n3 and out, n2, vss | 0.4 mA, gm/ID 8 |
+| lna_core | PHR, P3, P4 | sg13_lv_pmos | 56, 336 and 224 / 0.26, 28, 168 and 112 | ph, h2 and h3 | 0.1, 0.6 and 0.4 mA, gm/ID 14 |
+| lna_core | R2, R3, R5 | rppd | 1 x 0.76, 2 x 2.31, 4 x 3.67 | h2 to n2, h3 to n3, vdd to out | 266, 333 and 256 ohm |
+| lna_core | C2, C3 | sg13_lv_nmos, gate on h2 and h3 | 220 and 176 / 4, 110 and 88 | to vss | 10.1 and 8.1 pF |
+| lna_cfbank | C0_0 to C2_3, S0 to S2 | cap_cmim, sg13_lv_nmos | 2.26 x 2.26 units, 1, 2 and 4 of them; switches 2, 4 and 8 / 0.13 | in to vss | 8 fF a unit, code 0 with the notch off |
+| lna_bias | beta multiplier, VGS/R cell, sinks, start-up | sg13_lv_nmos, sg13_lv_pmos, rppd | L 0.5 but the start-up pull-down | pb, ph | 0.195 and 0.1 mA out, 0.10 mA own |
+
+Stage 1 takes 4 mA, 1 mA more than the first sizing, because raising it improved noise and S11 at once (below). The level of n1 is the VGS of M3 at gm/ID 10, where M3 loads n1 with 35 fF against 55 fF at gm/ID 12. R3 is found by the sizing so that the predicted input resistance at 0.3 GHz and tt is 0.75 Rs, and R5 so that the least predicted gain at ss is 20 dB.
+
+### Rows
+
+`signoff run signoff/lna.toml` on the design of this commit's parent (sizing and emitted views as committed) simulated each row on the schematic of lna_top at its corners. Its spec/values.csv gives:
+
+| row | limit | tt | ss | ff | hot | aim |
+|---|---|---|---|---|---|---|
+| idd (mA at 1.2 V, greatest over the eight CF codes) | at most 9 | 5.652 | 5.150 | 6.121 | 6.526 | hot below 8.5, met |
+| gain (dB, least over 0.3 to 3 GHz) | at least 14 | 22.17 | 19.38 | 24.54 | | above 16, met |
+| s11 (dB, greatest over 0.3 to 3 GHz, notch off) | at most -10 | -16.05 | -12.84 | -11.90 | | below -12, missed at ff by 0.10 dB |
+| nf (dB, greatest over 0.3 to 3 GHz) | at most 4.5 | 2.983 | 3.829 | 2.340 | | below 3.5 at ss, missed by 0.33 dB |
+| startup (settled) | 1 | 1 | 1 | 1 | 1 | |
+| stability_mu (least mu to 20 GHz, eight CF codes) | at least 1 | 1.184 | 1.166 | 1.203 | 1.200 | |
+| iip3, stretch (dBm) | above -15 | -28.86 | -28.67 | -28.76 | | missed |
+
+The same figures come from `signoff sim signoff/lna.toml BENCH --schematic` for op, ac, sp and startup. For noise that command stops with "the deck of bench noise never uses {f1}", because the stretch row nf_penalty sets f1 on the noise bench, so the nf figures are those of the whole run. The highest supply current is 1.155 times the tt figure, inside the 1.2 of the bias requirement.
+
+### Predictions against the schematic
+
+The sizing prints its predictions from a small-signal network of the core (every device's gm, gds, cgg and cgd from the tables at its own operating point at tt and ss, a drain junction of 0.185 fF/um on nmos and 0.162 fF/um on pmos, channel noise with gamma 1.3, the resistors' own noise), solved by `ketch::linear`. Set against the rows above:
+
+| figure | predicted tt | simulated tt | predicted ss | simulated ss |
+|---|---|---|---|---|
+| least gain over the band, dB | 22.99 | 22.17 | 19.99 | 19.38 |
+| greatest NF over the band, dB | 3.17 | 2.98 | 4.01 | 3.83 |
+| greatest S11 over the band, dB | -14.23 (0.3 GHz) | -16.05 | -13.77 (3 GHz) | -12.84 |
+| supply current at 1.2 V, mA | 6.065 | 5.652 | 5.612 | 5.150 |
+
+The prediction of the supply current runs 7 to 9% high at tt, ss and ff because the bias block's sinks deliver about 8% less than its table prediction (its leakage shunts are not in the prediction), and 2% low at hot. The noise prediction runs high by about 0.2 dB, which is the gamma of 1.3 against the 0.67 that PSP gives for M1 (Stage-1 noise in an ideal loop, Results).
+
+### Design choices and what they cost
+
+The loop gain moves with the corner. At tt the input resistance at 0.3 GHz comes out near 37 ohm, at ff lower and at ss near 57 ohm predicted, while at 3 GHz the loop's poles raise the resistance at every corner. The worst S11 is therefore at 0.3 GHz at ff and at 3 GHz at ss, and R3 is set between them. A mirror from the beta multiplier alone for the headers (`-share_ph 1`) was tried in the sizing and gave the same input resistance at ss (57.7 against 56.8 ohm predicted), because the rppd at ss and 85 C offsets the rise of the current, so the headers take the flat mix of the bias block.
+
+The noise figure at ss and 3 GHz is set by stage 1. In the network at ss and 3 GHz, M1 and M2 give 1.0 of F - 1, stage 2 (M3 and R2) 0.35 and the output stage (M5 and R5) 0.23 in the first sizing at 3 mA. Trial sizings with more current in stage 2 (0.8 mA) or a higher stage-2 gain (-a2 2.2 to 2.4), each emitted and run through the op, ac, sp and noise benches with `ketch::bench::run` at tt, ss and ff from a script that is not kept, took NF at ss down by 0.2 to 0.3 dB, but loaded n1 and n2 and took S11 at ss to -10.0 to -10.6 dB. Stage 1 at 4 mA improved both (NF at ss 3.83 dB, S11 at ss -12.84 dB), which is what the design takes. The remaining aims (NF 3.5 dB at ss, S11 -12 dB at ff) would need more stage-1 gm at the same input capacitance, which is the stage-1 noise work left in the ketch:core pending row.
+
+The two-tone IIP3 of -28.9 dBm follows from a gain of 22 to 28 dB at 1 GHz into an output that swings about vdd - 0.26 V. It is a stretch row and was not designed for.
+
+The coupling capacitor of current reuse would be 1.8 pF at a ratio of 8 to M2's gate load, which needs a 34.7 um plate, over the kit's 30 um limit of cap_cmim (Magic's generator refuses it). The sizing holds CC to the largest plate, 1.355 pF, and M2 keeps 0.86 of its gm as signal.
+
+## Stage 1
+
+### Sized figures against ngspice
 
 The sizing of stage 1 with its default options (`ketch::lna core`) is compared at one point each with a direct simulation of the sized devices, on the kit's models at mos_tt, res_typ and cap_typ at 27 C, and at mos_ss at the corner's own temperature for the saturation margins. The figures come from `tclsh tests/sized.test`, which leaves its decks and outputs in build/runs/test-sized-PID.
 
@@ -19,7 +79,7 @@ M2R's drain sits at its own VSG, 0.13 V above the drain of M2, so the reference 
 
 Each comparison fails on a copy of the package with a planted fault (tests/cases/planted/sized-*.patch): the reference read at M2's drain voltage, the gain without gds2, gm2 without its share, rppd without its end terms, cap_cmim without its perimeter, the margin with the sign of vdsat swapped and vdsat as 1 / (gm/ID).
 
-## Input wiring
+### Input wiring
 
 The input net of lna_stage1 (the gates of M1, the head of RF, the top plate of CC and the port in) is drawn as a bus between the two rows. The bus is Metal2 over its whole width with Metal3 and Metal4 above it, held 0.5 um back from the M1 row because the drains there are on n1 and carry the stage gain. Via arrays join the three metals along the whole length. The port label in is a square at the left end of the bus, where the input arrives and where an 8 by 8 via stack from Metal4 to TopMetal1 (4 by 4 TopVia1 cuts) reaches the top plate of CC. Each end of RF reaches Metal2 through its own two Via1 cuts and an array of 4 by 4 cuts beside the head, and the port n3 is labelled on the array at the tail.
 
@@ -33,7 +93,7 @@ Both buses take the width of the longer one. The width is found from trial cells
 
 A ring of ptap on vss, 0.6 um wide, encloses the M1 row, its rail and the bus above it, 0.8 um away from the rail ends and from the bus. Its bottom side lies along the underside of the vss rail, and its metal1 joins the rail along that side and at both rail ends. The row keeps its own taps under the rail.
 
-## Series resistance
+### Series resistance
 
 Each figure is the resistance between the port node and a device terminal in the network of wire resistors that Magic extracts with `parasitics = "rc"`. `tclsh design/wires.tcl` reads build/signoff/lna/netlists/lna_stage1.spice, builds the nodal conductance matrix of the net with the port node as reference and solves it for every terminal that a device of the given model has on the net. The farthest gate of M1 is the greatest of its 52 gate terminals.
 
@@ -71,7 +131,7 @@ The change to g2 described below leaves every figure of this table as it is, to 
 
 The hand checks below place Magic's port node at the centre of the label. The old label covered the whole 0.3 um arm, so the figures before are taken from the middle of the arm, about 18 um from its left end. Taken from the left end, where the port now is, the old arm alone was 37 um on 0.3 um Metal2, about 123 squares or 10.8 ohm, which is the figure of finding T5 (design review of the architecture, Later rounds).
 
-## Series resistance of g2
+### Series resistance of g2
 
 The net g2 has no port, so its figures are taken from the terminal of CC on g2 (its bottom plate), which Magic places at the centre of the capacitor. `tclsh design/wires.tcl` solves the network of g2 with that node as reference for the 32 gate terminals of M2. The poly contact of each finger is 15.0 ohm, as on M1.
 
@@ -94,7 +154,7 @@ drc, lvs and pex pass on lna_stage1 both before and after. The area goes from 25
 
 The wiring of g2 reaches the output through gm2 and is referred to the input by the signal transconductance, so it stands in series with the source as R (gm2 / gm_signal)^2. With gm2 = 15.1 mS and gm_signal = 40.6 mS at tt the factor is 0.138, and the 34.5 to 37.8 ohm of wiring before the change stood for about 5 ohm, about 0.1 on the noise factor, where NF at ss is the binding figure of the core (design review of the architecture, Later rounds, T10). The 0.62 to 0.81 ohm after the change stands for about 0.1 ohm, 0.002 on the noise factor.
 
-## Hand check
+### Hand check
 
 The path before the change from in to the top plate of CC is counted by hand against the extracted 34.60 ohm, with the values of the kit's Magic extraction rules (ihp-sg13g2-extract.tech, typical corner).
 
@@ -124,7 +184,7 @@ The sum is 2.7% under the extraction. The count leaves out the row of 19 Via1 cu
 
 After the change the same count gives 0.66 to 0.84 ohm of wiring to the farthest gate against 0.81 ohm extracted: 0.04 ohm of plate, 0.02 ohm of tab (1.05 um at 4.52 um wide), 0.09 ohm for the 100 Via4 cuts, up to 0.18 ohm for the Via3 and Via2 arrays of the stack (none where the current stays on Metal4 and Metal3), 0.32 ohm for 25.52 um of the three strips (6.95 um of metal side by side), 0.07 ohm along the far segment with its metal1 and 0.11 ohm for the Via1 array of 80 cuts under it.
 
-## Wiring capacitance of the input
+### Wiring capacitance of the input
 
 The wiring capacitance of in by the net on the other side, from the same runs of `tclsh design/wires.tcl`, and in the last column with g2 drawn as a bus:
 
@@ -140,7 +200,7 @@ The wiring capacitance of in by the net on the other side, from the same runs of
 
 The change adds 9.3 fF to the 590 fF that the stage-1 input sees, most of it to vss from the wider Metal2 and the metal1 over the gate contacts. The 1.8 fF added to n1 lies across M1 from gate to drain and is multiplied by the stage-1 gain, which is 13.7 at 0.3 GHz with n1 unloaded (design review of the architecture, Later rounds, T1), so it stands for about 27 fF of open-loop input capacitance. Most of it comes from the Metal3 and Metal4 strips of the bus, which run 27 um along the Metal3 drain strap of M1 at 1.03 um. A trial build of a 2.8 um bus gave 7.55 fF to n1 with the strips and 6.16 fF without them (same commands). Another trial build with `businset 1.0` in tcl/ketch/layout.tcl and the same commands needed a 3.0 um bus and cut the coupling to n1 by only 0.35 fF, so the strips stay 0.5 um back. signoff's lna_stage1.wiring_fF for the whole cell goes from 91.3 to 102.7 fF, and to 110.2 fF with the g2 bus (`signoff run signoff/lna.toml`). The g2 bus takes 0.24 fF of in's coupling to n1 and 1.0 fF of its coupling to vss, and adds 1.26 fF between in and g2, which lies across CC.
 
-## Wiring capacitance of g2
+### Wiring capacitance of g2
 
 The wiring capacitance of g2 by the net on the other side, from the runs of `tclsh design/wires.tcl` given under Series resistance of g2:
 
@@ -156,7 +216,7 @@ The wiring capacitance of g2 by the net on the other side, from the runs of `tcl
 
 Because g2 follows in through CC, the 1.08 fF added to n1, which lies across M2 from gate to drain, is multiplied by the stage-1 gain like the coupling of in to n1 and stands for about 16 fF of open-loop input capacitance. The 6.4 fF added to vss, vdd, pb and the floating piece loads g2 against CC and reaches the input in series with CC, as about 6 fF. The 1.26 fF to in adds to CC.
 
-## Limits of the extraction
+### Limits of the extraction
 
 - The kit's Magic rules give gate poly no sheet resistance, so the distributed resistance of each gate finger is not in the extracted netlist. Only the contact cut is.
 - Magic gives Via1 to Via4 9 ohm a cut. The kit's LibreLane configuration uses 2 ohm for Via1 and 0.4 ohm for TopVia1, so the via parts of the figures above are likely pessimistic.
