@@ -468,11 +468,23 @@ proc ketch::core::combine {o rf reuse m1 m2} {
     foreach {corner vdd} [list ${-typical} ${-vdd} ${-slow} ${-vdd_slow}] {
         set p1 [dict get $m1 $corner]
         set p2 [dict get $m2 $corner]
-        set cg2 [expr {[dict get $p2 cgg] + [dict get $p2 cgd] * ${-a1}}]
-        set share [expr {$reuse ? $cc / ($cc + $cg2) : 0.0}]
+        # the input's share of gm2 and its capacitance take the Miller factor -a1, as the fixed input budget does;
+        # the unloaded gain takes cgd of M2 times the stage's own gain, which itself depends on the share
         set gm1 [dict get $p1 gm]
         set gm2 [dict get $p2 gm]
+        set load [expr {[dict get $p1 gds] + [dict get $p2 gds]}]
+        set cg2 [expr {[dict get $p2 cgg] + [dict get $p2 cgd] * ${-a1}}]
+        set share [expr {$reuse ? $cc / ($cc + $cg2) : 0.0}]
         set signal [expr {$gm1 + $share * $gm2}]
+        set unloaded [expr {$signal / $load}]
+        for {set step 0} {$reuse && $step < 20} {incr step} {
+            set own [expr {$cc / ($cc + [dict get $p2 cgg] + [dict get $p2 cgd] * $unloaded)}]
+            set next [expr {($gm1 + $own * $gm2) / $load}]
+            if {abs($next - $unloaded) < 1e-6 * $next} {
+                break
+            }
+            set unloaded $next
+        }
         set cin [expr {[cin [dict get $p1 cgg] [dict get $p1 cgd] ${-a1} ${-cpad} ${-cwire} ${-cf_max}] + $share * $cg2}]
         set nf {}
         foreach freq [frequencies ${-band}] {
@@ -480,7 +492,7 @@ proc ketch::core::combine {o rf reuse m1 m2} {
         }
         dict set figures $corner [dict create vdd $vdd vn1 [dict get $p1 vds] vgs1 [dict get $p1 vgs] vgs2 [dict get $p2 vgs] \
             gmid1 [dict get $p1 gmid] gmid2 [dict get $p2 gmid] gm1 $gm1 gm2 $gm2 gm_signal $signal ft1 [dict get $p1 ft] \
-            gain_unloaded [expr {$signal / ([dict get $p1 gds] + [dict get $p2 gds])}] share $share \
+            gain_unloaded $unloaded share $share \
             cgg1 [dict get $p1 cgg] cin $cin margin_m1 [dict get $p1 margin] margin_m2 [dict get $p2 margin] nf_db $nf]
 
         if {[dict get $figures fault] ne ""} {

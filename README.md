@@ -55,7 +55,7 @@ A gm/ID table swept at its corner's own temperature in the specification (27 C a
 
 ## State
 
-Built so far: the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff with nine L columns from 0.13 to 0.52 um, and at mos_ff and 85 C for the hot corner, the rppd and cap_cmim tables, the stage-1 sizing with RF, and the stage-1 cell lna_stage1 as a placed and wired schematic and as layout, extracted with wire resistance. The rest of the LNA and every specification row stand in signoff/pending with their reasons. Stage-1 results in doc/ give the sized figures against ngspice and the extracted wiring, and Stage-1 noise in an ideal loop sets the sizing's noise prediction against the sized stage in the loop that the model assumes (`tclsh design/noise_study.tcl`).
+Built so far: the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff with nine L columns from 0.13 to 0.52 um, and at mos_ff and 85 C for the hot corner, the rppd and cap_cmim tables, and the whole core sized by `ketch::lna core`: stage 1 with RF, stages 2 and 3, M5, the bias block lna_bias and the CF bank lna_cfbank, with predictions of gain, noise figure, S11, supply current and margins from a small-signal network of the core (`ketch::linear`). `ketch::emit` writes lna_stage1, lna_core, lna_bias, lna_cfbank and lna_top (without A1) as schematics, and the op, ac, sp, noise, startup and tran benches as xschem testbenches netlisted into benches/. The rows idd, gain, s11 with the notch off, nf, startup and the project's stability_mu are met on the schematic at every corner they name. lna_stage1 is the only cell drawn, and is extracted with wire resistance. What is not met or not built stands in signoff/pending with its reason. Core results in doc/ give the rows, the predictions against simulation and the stage-1 wiring, and Stage-1 noise in an ideal loop sets the stage-1 noise model against the sized stage in the loop that the model assumes (`tclsh design/noise_study.tcl`).
 
 ## Tools
 

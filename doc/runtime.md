@@ -8,7 +8,7 @@ Each figure below is wall time from one run on this project's development machin
 |---|---|---|---|
 | whole build from an empty build folder | `make build` | 2 | 13.6 |
 | tables, nmos and pmos with nine L columns at three corners, rppd and cap_cmim | `make tables` | 2 | 11.1 to 12.2 |
-| stage-1 sizing, placed and routed schematic, netlist | `make size` | 2 | 2.2 |
+| whole-core sizing with the bias block, schematics, netlists and six bench decks | `make size` | 2 | 15.9 |
 | stage-1 layout in Magic | `make layout` (sizing included) | 2 | 2.7 |
 | tests, summed from the per-file times that `make test` prints in `bash .ci/run` | `make test` | 2 | 124.9 |
 | of which the fresh mos_ss tables of both devices and their comparisons | `tclsh tests/table.test -match 'table-fresh-*'` | 2 | 1.2 to 1.3 |
@@ -26,7 +26,19 @@ Each figure below is wall time from one run on this project's development machin
 | of which drc, as signoff reports it | | 2 | 9 to 10 |
 | of which lvs | | 2 | 1 to 4 |
 | of which pex | | 2 | 5 to 6 |
-| whole run | `signoff run signoff/lna.toml` | 2 | 9.6 |
+| whole run, the rows on the schematic of lna_top included | `signoff run signoff/lna.toml` | 2 | 107.4 |
+
+## Benches on the schematic
+
+Each row is `taskset -c 0,1 signoff sim signoff/lna.toml BENCH --schematic`, which runs the bench at every corner its rows name, two decks at a time. The tran bench is a 20,000-step transient of 10 ps at each of three corners and takes most of the whole run. The noise bench cannot be run this way (Core results, Rows), and takes about 0.2 s a corner in `ketch::bench::run`.
+
+| bench | corners | cores | seconds |
+|---|---|---|---|
+| op, eight CF codes by alter | tt, ss, ff, hot | 2 | 1.7 |
+| ac | tt, ss, ff | 2 | 1.1 |
+| sp, notch off and mu over eight CF codes to 20 GHz | tt, ss, ff, hot | 2 | 2.6 |
+| startup, 5 us | tt, ss, ff, hot | 2 | 8.1 |
+| tran, two tones | tt, ss, ff | 2 | 91.9 |
 
 The checks run side by side, so the parts add up to more than the whole.
 
