@@ -468,11 +468,23 @@ proc ketch::core::combine {o rf reuse m1 m2} {
     foreach {corner vdd} [list ${-typical} ${-vdd} ${-slow} ${-vdd_slow}] {
         set p1 [dict get $m1 $corner]
         set p2 [dict get $m2 $corner]
-        set cg2 [expr {[dict get $p2 cgg] + [dict get $p2 cgd] * ${-a1}}]
-        set share [expr {$reuse ? $cc / ($cc + $cg2) : 0.0}]
+        # the input's share of gm2 and its capacitance take the Miller factor -a1, as the fixed input budget does;
+        # the unloaded gain takes cgd of M2 times the stage's own gain, which itself depends on the share
         set gm1 [dict get $p1 gm]
         set gm2 [dict get $p2 gm]
+        set load [expr {[dict get $p1 gds] + [dict get $p2 gds]}]
+        set cg2 [expr {[dict get $p2 cgg] + [dict get $p2 cgd] * ${-a1}}]
+        set share [expr {$reuse ? $cc / ($cc + $cg2) : 0.0}]
         set signal [expr {$gm1 + $share * $gm2}]
+        set unloaded [expr {$signal / $load}]
+        for {set step 0} {$reuse && $step < 20} {incr step} {
+            set own [expr {$cc / ($cc + [dict get $p2 cgg] + [dict get $p2 cgd] * $unloaded)}]
+            set next [expr {($gm1 + $own * $gm2) / $load}]
+            if {abs($next - $unloaded) < 1e-6 * $next} {
+                break
+            }
+            set unloaded $next
+        }
         set cin [expr {[cin [dict get $p1 cgg] [dict get $p1 cgd] ${-a1} ${-cpad} ${-cwire} ${-cf_max}] + $share * $cg2}]
         set nf {}
         foreach freq [frequencies ${-band}] {
@@ -480,7 +492,7 @@ proc ketch::core::combine {o rf reuse m1 m2} {
         }
         dict set figures $corner [dict create vdd $vdd vn1 [dict get $p1 vds] vgs1 [dict get $p1 vgs] vgs2 [dict get $p2 vgs] \
             gmid1 [dict get $p1 gmid] gmid2 [dict get $p2 gmid] gm1 $gm1 gm2 $gm2 gm_signal $signal ft1 [dict get $p1 ft] \
-            gain_unloaded [expr {$signal / ([dict get $p1 gds] + [dict get $p2 gds])}] share $share \
+            gain_unloaded $unloaded share $share \
             cgg1 [dict get $p1 cgg] cin $cin margin_m1 [dict get $p1 margin] margin_m2 [dict get $p2 margin] nf_db $nf]
 
         if {[dict get $figures fault] ne ""} {
@@ -612,6 +624,7 @@ namespace eval ketch::core {
         -cload       200e-15       F    positive     "load at OUT"
         -gain_margin 5             dB   nonnegative  "least predicted gain at ss above -gain, which sets R5"
         -idd_max     8.7e-3        A    positive     "bound on the supply current at every corner, hot included"
+        -s11_max     -11           dB   number       "bound on the predicted S11 over the band at tt and ss, every CF code"
         -cdb_n       0.185e-15     F/um nonnegative  "nmos drain junction per um of width, PSP at VDS 0.6 V on 2 um fingers"
         -cdb_p       0.162e-15     F/um nonnegative  "pmos drain junction per um of width, PSP at VSD 0.6 V on 2 um fingers"
     }
@@ -952,6 +965,14 @@ proc ketch::core::whole {o stage1 scale} {
     }
     dict set sizes cf_code [lindex [lsort -real -index 1 [lsort -integer -index 0 $codes]] 0 0]
     dict set sizes cf_codes $codes
+
+    # every code must keep the match, since the notch settings take them all
+    foreach pair $codes {
+        lassign $pair code worst
+        if {$worst > ${-s11_max}} {
+            error [format "ketch::lna core: predicted S11 %.2f dB with CF code %d is over %.2f dB (-s11_max)" $worst $code ${-s11_max}]
+        }
+    }
     return $sizes
 }
 
