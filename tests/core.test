@@ -151,7 +151,7 @@ test core-options-table {every option has a default, a unit, a kind and a meanin
         }
     }
     list $faults [expr {[llength $ketch::core::table] / 5}] [dict size $ketch::core::defaults]
-} -result {{} 57 57}
+} -result {{} 58 58}
 
 test core-band-1 {noise frequencies: band edges with 1 GHz only where it lies inside} -body {
     list [ketch::core::frequencies {300e6 3e9}] [ketch::core::frequencies {1.5e9 3e9}] \
@@ -299,7 +299,8 @@ test core-reuse-1 {current reuse adds the source's share of gm and gate load} -b
 # gm_signal = 25 + 0.87671 * 15 = 38.151 mS, gm_noise 40 mS, cin = 110 + 90 + 160 + 0.87671 * 90 = 438.90 fF,
 # (2 pi 3e9 438.90e-15 50)^2 = 0.17111, 1.3 * 0.04 / (0.038151^2 * 50) = 0.71454,
 # F = 1 + 0.1 + 50 / 10e3 + 0.71454 * (1.21 + 0.17111) = 2.09186, 3.2053 dB
-# unloaded gain 38.151 mS / (2 + 2) mS = 9.5377
+# the unloaded gain puts M2's cgd at the stage's own gain A in place of 3:
+# A = (25 + 15 s) / 4 with s = 640 / (640 + 60 + 10 A), so 10 A^2 + 637.5 A - 6775 = 0 and A = 9.27734
 test core-reuse-2 {noise and gain with current reuse at ss against hand figures} -body {
     set o [ketch::core::options {}]
     set figures [ketch::core::combine $o 500.0 1 [device {100e-15 110e-15} 30e-15 0.3 0.3 {0.03 0.025}] \
@@ -307,7 +308,7 @@ test core-reuse-2 {noise and gain with current reuse at ss against hand figures}
     set slow [dict get $figures mos_ss]
     list [near [dict get $slow share] 0.876712 1e-5] [near [dict get $slow gm_signal] 0.0381507 1e-5] \
         [near [dict get $slow cin] 438.904e-15 1e-5] [near [expr {pow(10, [dict get $slow nf_db 3e9] / 10)}] 2.09186 1e-5] \
-        [near [dict get $slow gain_unloaded] 9.5377 1e-4] [near [dict get $figures objective] 3.2053 1e-4]
+        [near [dict get $slow gain_unloaded] 9.27734 1e-5] [near [dict get $figures objective] 3.2053 1e-4]
 } -result {1 1 1 1 1 1}
 
 # the objective is NF at ss at the upper edge: one size quieter at tt, the other at ss;
