@@ -64,7 +64,8 @@ test noise-match {Re Zin of the bench against the source resistance} -body {
 test noise-gain {stage gain and loop gain of the bench against -a1 and -a0} -body {
     set a1 [dict get $options -a1]
     set a0 [dict get $options -a0]
-    concat [within "stage gain" [dict get [point] stage] [expr {0.995 * $a1}] [expr {1.005 * $a1}]] \
+    # the load is solved from two runs, so the stage gain lands on -a1 to the printed three places
+    concat [within "stage gain" [dict get [point] stage] [expr {0.999 * $a1}] [expr {1.001 * $a1}]] \
         [within "loop gain" [dict get [point] loop] [expr {0.995 * $a0}] [expr {1.005 * $a0}]]
 } -result {}
 
