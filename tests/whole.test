@@ -401,15 +401,19 @@ proc predicted {} {
         idd [expr {[design core predict idd_corners tt] * 1e3}]
 }
 
-test whole-sim-1 {gain at 1 GHz, V/V, within a factor of 2 of ngspice} -body {
-    factor "gain at 1 GHz" [dict get [point] gain_1g] [dict get [predicted] gain] 2
+# the tighter bounds hold where the small-signal model is close: gain, noise, input resistance and current
+test whole-sim-1 {gain at 1 GHz, V/V, within a factor of 2 and within 30% of ngspice} -body {
+    set measured [dict get [point] gain_1g]
+    set predicted [dict get [predicted] gain]
+    concat [factor "gain at 1 GHz" $measured $predicted 2] [factor "gain at 1 GHz" $measured $predicted 1.3]
 } -result {}
 
-test whole-sim-2 {noise factor at 1 GHz and its excess over 1 within a factor of 2 of ngspice} -body {
+# F lies between 1 and 2 on both sides, so its excess over 1 is compared as well
+test whole-sim-2 {noise factor at 1 GHz within a factor of 2, and its excess over 1 within 30%, of ngspice} -body {
     set measured [dict get [point] f_1g]
     set predicted [dict get [predicted] factor]
     concat [factor "noise factor at 1 GHz" $measured $predicted 2] \
-        [factor "noise factor less one at 1 GHz" [expr {$measured - 1}] [expr {$predicted - 1}] 2]
+        [factor "noise factor less one at 1 GHz" [expr {$measured - 1}] [expr {$predicted - 1}] 1.3]
 } -result {}
 
 test whole-sim-3 {|S11| at 3 GHz within a factor of 2 of ngspice} -body {
