@@ -97,4 +97,98 @@ test scripts-2.5 {the wire script on a missing netlist prints one line} -body {
     script design/wires.tcl [list [file join $work none.spice]]
 } -match glob -result [list 1 [list "design/wires.tcl: *none.spice*"]]
 
+# the bench decks that the sign-off configuration names
+proc benchdecks {toml} {
+    if {![file readable $toml]} {
+        error "no configuration at $toml"
+    }
+    set f [open $toml]
+    set lines [split [read $f] \n]
+    close $f
+    set benches 0
+    set decks {}
+    set inside 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set inside [expr {$line eq {[[bench]]}}]
+            incr benches $inside
+            continue
+        }
+        if {$inside && [regexp {^deck\s*=} $line]} {
+            if {![regexp {^deck\s*=\s*"([^"]+)"\s*$} $line -> deck]} {
+                error "$toml: unparsed deck line '$line'"
+            }
+            lappend decks $deck
+        }
+    }
+    if {!$benches} {
+        error "$toml names no \[\[bench\]\]"
+    }
+    if {[llength $decks] != $benches} {
+        error "$toml: [expr {$benches - [llength $decks]}] of $benches \[\[bench\]\] entries name no deck"
+    }
+    return $decks
+}
+
+# each named deck in the committed benches/ and in the build's benches/
+proc deckcheck {toml build} {
+    set missing {}
+    foreach deck [benchdecks $toml] {
+        foreach file [list [file join $::root $deck] [file join $build benches [file tail $deck]]] {
+            if {![file isfile $file]} {
+                lappend missing $file
+            }
+        }
+    }
+    if {[llength $missing]} {
+        error "decks named in $toml are missing: [join $missing {, }]"
+    }
+    llength [benchdecks $toml]
+}
+
+set toml [file join $root signoff lna.toml]
+set tomltext ""
+if {[file readable $toml]} {
+    set f [open $toml]
+    set tomltext [read $f]
+    close $f
+}
+
+test scripts-3.1 {each deck that signoff/lna.toml names is in benches/ and in the build after the sizing script} -body {
+    lassign [script design/lna.tcl {}] status lines
+    if {$status} {
+        error "design/lna.tcl failed: [join $lines \n]"
+    }
+    deckcheck $toml [file join $work build]
+} -result 6
+
+test scripts-3.2 {a copy of the configuration that names a deck the build lacks fails and names it} -body {
+    set copy [file join $work named.toml]
+    set f [open $copy w]
+    puts $f "$tomltext\n\[\[bench\]\]\nname = \"ghost\"\ndeck = \"benches/ghost.sp\""
+    close $f
+    deckcheck $copy [file join $work build]
+} -returnCodes error -match glob -result "decks named in * are missing: [file join $root benches ghost.sp], [file join $work build benches ghost.sp]"
+
+test scripts-3.3 {a configuration with no bench fails} -body {
+    set copy [file join $work nobench.toml]
+    set f [open $copy w]
+    puts $f [regsub -all {\[\[bench\]\]} $tomltext {[[stage]]}]
+    close $f
+    deckcheck $copy [file join $work build]
+} -returnCodes error -match glob -result {* names no \[\[bench\]\]}
+
+test scripts-3.4 {a bench whose deck line is garbled fails} -body {
+    set copy [file join $work garbled.toml]
+    set f [open $copy w]
+    puts $f "$tomltext\n\[\[bench\]\]\nname = \"ghost\"\ndeck = benches/ghost.sp"
+    close $f
+    deckcheck $copy [file join $work build]
+} -returnCodes error -match glob -result {*: unparsed deck line 'deck = benches/ghost.sp'}
+
+test scripts-3.5 {a missing configuration fails} -body {
+    deckcheck [file join $work none.toml] [file join $work build]
+} -returnCodes error -match glob -result {no configuration at */none.toml}
+
 cleanupTests
