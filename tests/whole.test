@@ -248,9 +248,10 @@ test whole-decap-2 {the decoupling meets -decap / (2 pi f R) and a pair of finge
     set result
 } -result {1 1 1 1}
 
-test whole-decap-3 {a resistance so large that two fingers are more than enough gives two} -body {
-    dict get [ketch::core::decap [design core options] 1e9] ng
-} -result 2
+# ceil already gives one pair for any capacitance above zero, so the floor acts at zero alone
+test whole-decap-3 {a resistance that asks for no decoupling still gets two fingers, as a large one does} -body {
+    list [dict get [ketch::core::decap [design core options] Inf] ng] [dict get [ketch::core::decap [design core options] 1e9] ng]
+} -result {2 2}
 
 test whole-solve-1 {solve on a rising figure: value squared reaches 25 at 5} -body {
     near [ketch::core::solve {expr {$value * $value}} 1.0 100.0 25.0 "square"] 5.0 1e-4
