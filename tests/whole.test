@@ -91,6 +91,13 @@ test whole-margin-1 {headers at a low gm/ID leave P3 and P4 short at ss, and P4,
         [catch {ketch::core::saturation [dict get $run o] [dict get $run forecast]} message] $message
 } -result {1 1 1 {ketch::lna core: P4 saturation margin -79 mV at mos_ss is under 50 mV}}
 
+test whole-margin-5 {a larger R2 as well puts P3 below P4, and P3 is named} -body {
+    set run [rewhole -gmid_h 6 -a2 3]
+    set margins [dict get $run forecast mos_ss margins]
+    list [expr {[dict get $margins P3] < [dict get $margins P4]}] [expr {[dict get $margins P4] < 0.05}] \
+        [catch {ketch::core::saturation [dict get $run o] [dict get $run forecast]} message] $message
+} -result {1 1 1 {ketch::lna core: P3 saturation margin -264 mV at mos_ss is under 50 mV}}
+
 test whole-margin-2 {a bound just above the least margin at ss names its device, M2, and one just below passes} -body {
     set o [design core options]
     set forecast [design core predict forecast]
