@@ -159,6 +159,22 @@ test whole-idd-2 {a hot corner that draws the most is refused at hot} -body {
         [catch {ketch::core::currents $o $stage1 $sizes $scale} message] $message
 } -match glob -result {1 1 {ketch::lna core: supply current * mA at hot is over * mA (-idd_max)}}
 
+test whole-idd-4 {with two corners over the bound, the one that draws more is named, in both orders} -body {
+    set o [design core options]
+    set stage1 [design core predict]
+    set sizes [design core predict whole]
+    set result {}
+    foreach {slow fast} {1.30 1.31 1.31 1.30} {
+        set scale [scale]
+        dict set scale ss [dict create pb $slow ph 1.0 own 0.1e-3]
+        dict set scale ff [dict create pb $fast ph 1.0 own 0.1e-3]
+        dict set o -idd_max [ketch::core::supply $o $stage1 $sizes [scale] tt]
+        catch {ketch::core::currents $o $stage1 $sizes $scale} message
+        lappend result [lindex $message 7]
+    }
+    set result
+} -result {ff ss}
+
 # stage 1 and its reference 4.2 mA at twice, later stages 0.6 + 0.4 + 0.1 + 0.4 * 10 / 6 mA at three times:
 # 8.4 + 5.3 = 13.7 mA, with 0.05 mA of the bias block's own
 test whole-idd-3 {the supply current at a corner against a hand figure} -body {

@@ -1167,15 +1167,19 @@ proc ketch::core::scales {o bias} {
 }
 
 # supply current at every corner of the specification at 1.2 V, against the bound of the plan
+# the corner that draws the most is the one named
 proc ketch::core::currents {o stage1 sizes scale} {
     set idd {}
+    set worst tt
     foreach corner {tt ss ff hot} {
-        set current [supply $o $stage1 $sizes $scale $corner]
-        if {$current > [dict get $o -idd_max]} {
-            error [format "ketch::lna core: supply current %.3f mA at %s is over %.3f mA (-idd_max)" \
-                [expr {$current * 1e3}] $corner [expr {[dict get $o -idd_max] * 1e3}]]
+        dict set idd $corner [supply $o $stage1 $sizes $scale $corner]
+        if {[dict get $idd $corner] > [dict get $idd $worst]} {
+            set worst $corner
         }
-        dict set idd $corner $current
+    }
+    if {[dict get $idd $worst] > [dict get $o -idd_max]} {
+        error [format "ketch::lna core: supply current %.3f mA at %s is over %.3f mA (-idd_max)" \
+            [expr {[dict get $idd $worst] * 1e3}] $worst [expr {[dict get $o -idd_max] * 1e3}]]
     }
     return $idd
 }
