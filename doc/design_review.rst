@@ -39,7 +39,7 @@ First review
      - A constant-gm bias rises 1.3 to 1.4 times from tt to mos_ff with res_bcs at 85 C, which takes a 7.8 mA design to 10.3 to 11 mA.
      - high
      - The hot corner is locked for the idd and startup rows, the tt budget is 7.5 mA and the bias mixes rising and falling currents.
-     - Not built yet: the idd row at all four corners, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
+     - The idd row at all four corners on the schematic of lna_top (greatest 6.53 mA at hot, 1.155 times tt; Core results, Rows), tests/bias.test (bias-corner-1 simulates the block's output at ss, ff and hot within 1.2 times tt, bias-limits-1 to 7 the sizing's spread bound), tests/whole.test (whole-idd-1 to 4, the sizing's bound on the supply current at every corner). Not built yet: the row after extraction.
    * - R6
      - Doubling RF cannot fail the gain row, and a larger RF raises the loop gain so that S11 may pass at mid-band.
      - high
@@ -49,7 +49,7 @@ First review
      - A start-up rule that compares with the run's own final value prints settled = 1 for a bias that stays at zero current.
      - high
      - The bench compares with its operating-point current and requires the bias reference above half its operating value.
-     - Not built yet: the startup bench and its test on a copy without the start-up branch, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
+     - The startup row at all four corners on the schematic, tests/whole.test (whole-startup-2: the start-up branch removed from a copy, which is sized and emitted again, prints settled = 0 at tt, ss, ff and hot; whole-startup-1: the real design prints 1), tests/bench.test (the bench method on hand circuits, a probe at 0.49 and 0.51 of its floor and of its operating value), tests/bias.test (bias-zero-1 and 2). At hot the copy without the branch starts by itself in the transient, and 0 comes from the operating-point checks alone.
    * - R8
      - With the LSB unit halved, recalibration keeps the error within 0.75 LSB, so the rejection row may still pass.
      - medium
@@ -59,12 +59,12 @@ First review
      - The designer's emit line named only ac, noise, sp and tran, so op, cal and startup had no bench.
      - medium
      - Emit writes every bench that signoff/lna.toml names.
-     - Not built yet: the test that each named deck exists after ``make build``, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
+     - ``ketch::emit`` defines and writes every bench that the configuration names (``ketch::bench::standard``), tests/scripts.test (scripts-3.1 to 3.5: each deck named by [[bench]] is in benches/ and in the build after the sizing script, and a missing one fails), and signoff's rebuilt check on benches/*.sp.
    * - R10
      - 5.4 pF of MIM decoupling on a stage-1 header dropped gm at 0.3 GHz from 90 to 48 mS and gain from 15 to 9.6 dB.
      - high
      - Stage 1 has no header, and the remaining headers use thin-oxide MOS capacitors with MIM above.
-     - Not built yet: the gain and nf rows at 0.3 GHz, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
+     - The gain and nf rows over 0.3 to 3 GHz on the schematic (least gain 19.4 dB and greatest NF 3.83 dB, both at ss; Core results, Rows), with h2 and h3 held by thin-oxide nmos capacitors of 10.1 and 8.1 pF sized for an admittance five times that of R2 and R3 at 0.3 GHz, tests/whole.test (whole-decap-1 to 3). Not built yet: the rows after extraction.
    * - R11
      - 40 samples at 3 f1 with 32 codes took 24 minutes on two cores, and the whole CI run about 81.
      - high
@@ -74,7 +74,7 @@ First review
      - A 50 ohm port to ground at an input that sits near 0.55 V draws 11 mA and collapses the bias.
      - medium
      - Every bench reaches the input through an ideal DC block.
-     - Not built yet: the sp bench's operating point printed beside S11, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
+     - tests/bench.test (bench-dcblock-1 and 2: every element on in, and the sp bench's output port, is a capacitor, caught by a planted fault), and the s11 and op rows at every corner on the schematic. The sp bench does not print its operating point.
    * - R13
      - M1 and M2 are of opposite types and cannot share an interdigitated row.
      - low
@@ -134,17 +134,17 @@ The third round followed the first landing of stage 1. It drew on an independent
      - Stage 1 with n1 unloaded has a gain of 13.7 at 0.3 GHz, so its open-loop input capacitance is 1.12 pF against the 0.43 pF predicted for the devices with a Miller factor of 3. S11 passed at tt only because the loop's phase lag cancels much of it.
      - high
      - The sizing predicts the input admittance from A(jw) with the poles at n1, N2 and N3 and the real stage gains, and limits the predicted S11 (under -11 dB at 0.3, 1 and 3 GHz, tt and ss, every CF code) instead of a capacitance.
-     - Not built yet: a test of the admittance model against a simulated closed loop at one point, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic", and verify's Rin and S11 at 3 GHz (ketch:core and ketch:verify in signoff/pending).
+     - In part: the sizing predicts S11, gain, NF and Rin from a small-signal network of the whole core (``ketch::core::network`` solved by ``ketch::linear``) and refuses a predicted S11 over -11 dB at any CF code. tests/whole.test compares it with ngspice on the emitted schematic at tt (whole-sim-1 to 5: gain, noise factor and Rin within 30%, \|S11\| at 3 GHz within a factor of 2, the model reading 0.065 against 0.105), and tests/linear.test the solver with ngspice on a three-stage loop. Open: stage 1 is still picked by the fixed input-capacitance budget with a Miller factor of 3 (ketch:core in signoff/pending), and verify's Rin and S11 at 3 GHz (ketch:verify).
    * - T2
      - PMOS diode loads tied to the input level drew 0.17 and 0.21 mA in stage 3 and M5 at ss and 2.37 and 2.96 mA at ff. At ss the simulated core gave S11 of -6.3 dB, gain of 11.0 dB and NF of 4.6 dB, and at ff 9.02 mA for the core alone.
      - high
      - Stages 2 and 3 and M5 take mirrored currents from the bias block.
-     - Not built yet: the idd, gain, s11 and nf rows at ss, ff and hot, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
+     - Stages 2 and 3 take their current from PMOS headers mirrored from the bias block into decoupled nodes, and M5 follows M4 at the same gate voltage. The idd, gain, s11 and nf rows at tt, ss, ff and hot on the schematic (Core results, Rows). Not built yet: the rows after extraction.
    * - T3
      - With the source removed, a charge kick at the input rang at 2.1 to 3.3 GHz with a damping ratio of 0.47 to 0.59, and 0.35 with more loop gain. The 50 ohm rows cannot see it, because the loop gain with 50 ohm is below one.
      - medium
      - mu_min of at least 1 over 10 MHz to 20 GHz and an open-input damping ratio of at least 0.3, as rows of the project's own configuration at every corner and CF code.
-     - Not built yet: the second sweep of the sp bench and the stability bench, with the benches of the whole core (ketch:emit in signoff/pending).
+     - In part: the sp bench's second sweep prints mu_min over the eight CF codes, and the project row stability_mu is met on the schematic at every corner (least 1.166 at ss). Not built yet: the stability bench and the row stability_damping (lna:spec:stability_damping in signoff/pending).
    * - T4
      - Linear interpolation in L gave fT up to 46% and ID/W up to 24% away from direct operating points between the columns 0.13 and 0.26 um, while on a column every figure agreed within 2%.
      - medium
@@ -164,12 +164,12 @@ The third round followed the first landing of stage 1. It drew on an independent
      - At 7.5 mA and 1.2 times that at hot the budget sat exactly at 9 mA without the stage at X (about 0.4 mA at tt and 0.5 mA at hot), which put hot near 9.5 mA.
      - high
      - The budget holds the stage at X and totals 7.0 mA at tt. The sizing re-derives it from the devices and fails above 8.7 mA at any corner.
-     - In part: ``ketch::lna core -ibudget`` bounds the summed current of what is sized and names both figures (tests/core.test, core-budget-1, core-budget-2 and core-size-4). Not built yet: the table over every block and corner and the idd row at hot, in the work "Whole core sized by ketch, with its benches and their tests, on the schematic".
+     - ``ketch::lna core`` prints the supply current at tt, ss, ff and hot from the bias block's prediction of each reference and fails above -idd_max (8.7 mA), naming the corner that draws the most (tests/whole.test, whole-idd-1 to 4). The idd row at hot on the schematic gives 6.53 mA without A1. Not built yet: A1's share of the table.
    * - T8
      - An ideal DC block starts uncharged and holds the input near 0 V for milliseconds through about 600 ohm, so a correct design printed settled = 0. A constant-gm branch stuck at zero draws under 5% of the total and passed the supply-current test.
      - medium
      - The start-up bench uses a 100 pF coupling capacitor, and the operating-point current of every self-biased cell must be above half its sized value.
-     - Not built yet: the start-up test on a copy without the start-up branch and one with the constant-gm branch held off (lna:spec:startup* in signoff/pending).
+     - The startup bench couples the source through 100 pF and requires each self-biased cell of the bias block (the VGS/R cell through v(y), the beta multiplier through the drop across R1) above half its sized value, tests/whole.test (whole-startup-2), tests/bench.test (the floors just past and just inside). Not built yet: the constant-gm branch of the stage at X, with A1.
    * - T9
      - S11 runs over 129 settings, not 97, and the mu sweep and the stability bench had no line in the time budget, which took CI past 60 minutes on two cores.
      - medium
@@ -179,4 +179,4 @@ The third round followed the first landing of stage 1. It drew on an independent
      - A simulated core on the landed stage 1 with mirrored currents met S11, gain, current and mu at tt, ss and ff but reached NF of 4.77 dB at tt and 6.12 dB at ss (3 GHz). Its current sources had about the gm of the devices they loaded, and a resistor that halved the stage-1 gain doubled the weight of stage 2's noise.
      - high
      - The sizing predicts every stage's noise at ss and 3 GHz, current sources included, holds the later stages under 0.5 dB together, keeps stage-1 gain high and raises stage-1 current first.
-     - Not built yet: the nf row at ss on the schematic and after extraction, and verify's NF at ss and 3 GHz (lna:spec:nf* and ketch:verify in signoff/pending). The stage-1 term alone is set against the sized stage in an ideal loop by ``tclsh design/noise_study.tcl`` (Stage-1 noise in an ideal loop), whose bench tests/noise.test runs at one point. The model reads 0.75 dB above that loop at ss and 3 GHz.
+     - In part: the sizing predicts every stage's noise from the network and prints what stages 2 and 3 and the output stage add. The nf row is met on the schematic (3.83 dB at ss), but the later stages take 1.15 dB of the predicted 4.01 dB at ss and 3 GHz, over the 0.5 dB of the fix. Four trial sizings that gave stage 2 more current or gain took NF at ss down by 0.2 to 0.3 dB and S11 at ss to -10.0 to -10.6 dB (Core results, Design choices), and stage-1 current was raised to 4 mA instead. Open in ketch:core (signoff/pending), with the nf row after extraction and verify's NF at ss and 3 GHz.

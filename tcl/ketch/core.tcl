@@ -837,6 +837,18 @@ proc ketch::core::respond {o network frequencies} {
     return $figures
 }
 
+# what stages 2 and 3 and the output stage add to the noise figure, in dB
+proc ketch::core::later_noise {point} {
+    set factor [expr {pow(10.0, [dict get $point nf_db] / 10.0)}]
+    set later 0.0
+    dict for {source share} [dict get $point noise] {
+        if {[regexp {^(M3|M4|M5|P3|P4|R2|R3|R5)\.} $source]} {
+            set later [expr {$later + $share}]
+        }
+    }
+    expr {10.0 * log10($factor / ($factor - $later))}
+}
+
 proc ketch::core::worst {figures key pick} {
     set values [lmap {freq point} $figures {dict get $point $key}]
     tcl::mathfunc::$pick {*}$values
@@ -1077,6 +1089,7 @@ proc ketch::core::forecast {o stage1 sizes scale} {
             foreach key {gain_db nf_db s11_db} {
                 dict set entry $key $freq [dict get $point $key]
             }
+            dict set entry later_db $freq [later_noise $point]
         }
         dict set entry rin [lindex [dict get $figures $low zin] 0]
         dict set entry bandwidth [bandwidth $o $network]
@@ -1120,7 +1133,7 @@ proc ketch::core::wholereport {o sizes forecast idd} {
     set typical [dict get $o -typical]
     set slow [dict get $o -slow]
     ketch::say [format "%-30s %12s %12s" "whole core" $typical $slow]
-    foreach {label key} {gain gain_db "noise figure" nf_db S11 s11_db} {
+    foreach {label key} {gain gain_db "noise figure" nf_db "noise of the later stages" later_db S11 s11_db} {
         foreach freq [frequencies [dict get $o -band]] {
             ketch::say [format "%-30s %12.2f %12.2f  dB" "$label at [format %g [expr {$freq / 1e9}]] GHz" \
                 [dict get $forecast $typical $key $freq] [dict get $forecast $slow $key $freq]]

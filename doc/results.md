@@ -60,22 +60,24 @@ The coupling capacitor of current reuse would be 1.8 pF at a ratio of 8 to M2's 
 
 ## Stage 1
 
+The wiring sections below, from Input wiring to Limits of the extraction, were made on the 3 mA stage 1 of commit bea1b65 (M1 104 um, M2 64 um) and have not been made again for the present 4 mA stage 1 (M1 84 um, M2 88 um). signoff's drc, lvs and pex pass on the present lna_stage1, whose area is 2353.5 um^2.
+
 ### Sized figures against ngspice
 
 The sizing of stage 1 with its default options (`ketch::lna core`) is compared at one point each with a direct simulation of the sized devices, on the kit's models at mos_tt, res_typ and cap_typ at 27 C, and at mos_ss at the corner's own temperature for the saturation margins. The figures come from `tclsh tests/sized.test`, which leaves its decks and outputs in build/runs/test-sized-PID.
 
 | figure | sized | ngspice | test window |
 |---|---|---|---|
-| M2 current with iref = 0.1968 mA into pb, n1 at 0.549 V | 3 mA | 2.9980 mA | 1% |
-| VSG of M2R | 0.7854 V | 0.7848 V | 3 mV |
-| unloaded gain of stage 1 at 200 MHz, n1 held through 1 MH | 14.13 | 13.61, phase 178.2 degrees | 5%, 5 degrees |
+| M2 current with iref = 0.1946 mA into pb, n1 at 0.603 V | 4 mA | 3.9890 mA | 1% |
+| VSG of M2R | 0.7833 V | 0.7827 V | 3 mV |
+| unloaded gain of stage 1 at 200 MHz, n1 held through 1 MH | 12.98 | 12.60, phase 178.7 degrees | 5%, 5 degrees |
 | RF, 1 um by 1.67 um | 500 ohm | 499.05 ohm | 0.3% |
 | RB, 0.5 um by 19.42 um | 10 kohm | 10001.7 ohm | 0.1% |
-| CC, 29.41 um square | 1.3015 pF | 1.3021 pF | -0.02% to 0.1% |
-| vdsat of M1 at mos_ss, 2 / (gm/ID) against PSP's vdss | 0.2376 V | 0.2132 V | ratio 0.75 to 1.0 |
-| vdsat of M2 at mos_ss | 0.4525 V | 0.3597 V | ratio 0.75 to 1.0 |
+| CC, 30.0 um square | 1.3548 pF | 1.3548 pF | -0.02% to 0.1% |
+| vdsat of M1 at mos_ss, 2 / (gm/ID) against PSP's vdss | 0.2924 V | 0.2447 V | ratio 0.75 to 1.0 |
+| vdsat of M2 at mos_ss | 0.4575 V | 0.3585 V | ratio 0.75 to 1.0 |
 
-M2R's drain sits at its own VSG, 0.13 V above the drain of M2, so the reference is read from the pmos table at that drain voltage and M2's VGS, and comes out 5% above i1 over the finger ratio of 16. Taken as i1 / 16, M2 carried 2.8645 mA in the same testbench. The gain agrees to 3.7% because two larger errors cancel in part. The sizing multiplies cgd2 by the Miller factor -a1 of 3, where the unloaded stage multiplies it by its own gain of 14 and the share of gm2 falls from 0.89 to 0.69. The four-finger tables read gds1 + gds2 about 5% above the simulated devices (2.87 against 2.73 mS, taken while M2 carried 2.86 mA). PSP's vdss takes velocity saturation and moderate inversion into account, so it comes out 10% (M1) and 20% (M2) under the square-law 2 / (gm/ID), and the predicted margins are on the safe side.
+M2R's drain sits at its own VSG, 0.18 V above the drain of M2, so the reference is read from the pmos table at that drain voltage and M2's VGS, and comes out 7% above i1 over the finger ratio of 22. The unloaded gain puts cgd of M2 at the stage's own gain in M2's share of the input (0.70 at 12.6), while the input capacitance budget and the noise model still take the Miller factor -a1 of 3 (share 0.86). With the coupling capacitor held to the kit's 30 um plate, CC is 6.0 times M2's gate load rather than 8, so that difference no longer hides, and the gain computed with the factor of 3 read 13.95, 9.6% over ngspice. PSP's vdss takes velocity saturation and moderate inversion into account, so it comes out 16% (M1) and 22% (M2) under the square-law 2 / (gm/ID), and the predicted margins are on the safe side.
 
 Each comparison fails on a copy of the package with a planted fault (tests/cases/planted/sized-*.patch): the reference read at M2's drain voltage, the gain without gds2, gm2 without its share, rppd without its end terms, cap_cmim without its perimeter, the margin with the sign of vdsat swapped and vdsat as 1 / (gm/ID).
 
