@@ -92,7 +92,7 @@ test whole-margin-1 {headers at a low gm/ID leave P3 and P4 short at ss, and P4,
 } -result {1 1 1 {ketch::lna core: P4 saturation margin -79 mV at mos_ss is under 50 mV}}
 
 test whole-margin-5 {a larger R2 as well puts P3 below P4, and P3 is named} -body {
-    set run [rewhole -gmid_h 6 -a2 3]
+    set run [rewhole -gmid_h 6 -a2 3 -s11_max 0]
     set margins [dict get $run forecast mos_ss margins]
     list [expr {[dict get $margins P3] < [dict get $margins P4]}] [expr {[dict get $margins P4] < 0.05}] \
         [catch {ketch::core::saturation [dict get $run o] [dict get $run forecast]} message] $message
@@ -313,7 +313,8 @@ proc pickcode {s11} {
         dict create 3e8 [dict create s11_db $low] 3e9 [dict create s11_db $high]
     }
     try {
-        set sizes [ketch::core::whole [design core options] [design core predict] [scale]]
+        # the pick is tested apart from the S11 bound, which every made-up code here would pass
+        set sizes [ketch::core::whole [dict merge [design core options] {-s11_max 0}] [design core predict] [scale]]
     } finally {
         rename ketch::core::solve {}
         rename ketch::core::predict {}
@@ -333,6 +334,42 @@ proc codes {rule} {
     }
     return $result
 }
+
+test whole-s11-1 {a bound just under the worst code's predicted S11 names that code, one just over passes} -body {
+    sized
+    set codes [design core predict whole cf_codes]
+    lassign [lindex [lsort -real -decreasing -index 1 $codes] 0] code worst
+    set result [list [catch {rewhole -s11_max [expr {$worst - 0.01}]} message] $message]
+    lappend result [catch {rewhole -s11_max [expr {$worst + 0.01}]}]
+} -match glob -result {1 {ketch::lna core: predicted S11 * dB with CF code 7 is over * dB (-s11_max)} 0}
+
+test whole-s11-2 {of two codes over the bound, the worse is named, in both orders of the codes} -body {
+    sized
+    set result {}
+    foreach rule {{expr {$code == 2 ? -5 : ($code == 5 ? -8 : -20)}} {expr {$code == 5 ? -5 : ($code == 2 ? -8 : -20)}}} {
+        set ::rule $rule
+        rename ketch::core::solve ::realsolve
+        rename ketch::core::predict ::realpredict
+        proc ketch::core::solve {script low high target what} {
+            set sizes [design core predict whole]
+            dict get $sizes [expr {[string match "input resistance*" $what] ? "r3" : "r5"}]
+        }
+        proc ketch::core::predict {o stage1 sizes corner k code frequencies {op {}}} {
+            set value [apply [list code $::rule] $code]
+            dict create 3e8 [dict create s11_db $value] 3e9 [dict create s11_db -30]
+        }
+        try {
+            catch {ketch::core::whole [design core options] [design core predict] [scale]} message
+        } finally {
+            rename ketch::core::solve {}
+            rename ketch::core::predict {}
+            rename ::realsolve ketch::core::solve
+            rename ::realpredict ketch::core::predict
+        }
+        lappend result [lindex $message 9]
+    }
+    set result
+} -result {2 5}
 
 test whole-cf-1 {the code with the least worst S11 wins, with S11 rising and falling with the code} -body {
     sized

@@ -978,12 +978,10 @@ proc ketch::core::whole {o stage1 scale} {
     dict set sizes cf_code [lindex [lsort -real -index 1 [lsort -integer -index 0 $codes]] 0 0]
     dict set sizes cf_codes $codes
 
-    # every code must keep the match, since the notch settings take them all
-    foreach pair $codes {
-        lassign $pair code worst
-        if {$worst > ${-s11_max}} {
-            error [format "ketch::lna core: predicted S11 %.2f dB with CF code %d is over %.2f dB (-s11_max)" $worst $code ${-s11_max}]
-        }
+    # every code must keep the match, since the notch settings take them all; the worst code is named
+    lassign [lindex [lsort -real -decreasing -index 1 $codes] 0] code worst
+    if {$worst > ${-s11_max}} {
+        error [format "ketch::lna core: predicted S11 %.2f dB with CF code %d is over %.2f dB (-s11_max)" $worst $code ${-s11_max}]
     }
     return $sizes
 }
