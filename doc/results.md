@@ -46,6 +46,18 @@ The sizing prints its predictions from a small-signal network of the core (every
 | greatest S11 over the band, dB | -14.23 (0.3 GHz) | -16.05 | -13.77 (3 GHz) | -12.84 |
 | supply current at 1.2 V, mA | 6.065 | 5.652 | 5.612 | 5.150 |
 
+tests/whole.test sets the same predictions against ngspice at single points at tt, on its own deck around the emitted netlist of lna_top (tests/cases/whole/point.sp), and bounds each within a factor of 2 and, where the model allows, within 30%:
+
+| figure at tt | predicted | ngspice | ratio | bound |
+|---|---|---|---|---|
+| gain at 1 GHz, V/V | 24.51 | 22.29 | 1.10 | 30% |
+| noise factor at 1 GHz, F - 1 | 0.918 | 0.843 | 1.09 | 30% |
+| \|S11\| at 3 GHz | 0.0646 | 0.105 | 0.62 | factor of 2 |
+| input resistance at 0.3 GHz, ohm | 37.4 | 41.8 | 0.89 | 30% |
+| supply current, mA | 6.065 | 5.652 | 1.07 | 20% |
+
+The reflection at 3 GHz is the weakest figure of the model, because it is the small difference of two nearly equal impedances and the model leaves out gate resistance, source and bulk junctions and the non-quasi-static delay of the wide stage-1 devices.
+
 The prediction of the supply current runs 7 to 9% high at tt, ss and ff because the bias block's sinks deliver about 8% less than its table prediction (its leakage shunts are not in the prediction), and 2% low at hot. The noise prediction runs high by about 0.2 dB, which is the gamma of 1.3 against the 0.67 that PSP gives for M1 (Stage-1 noise in an ideal loop, Results).
 
 ### Design choices and what they cost
