@@ -56,7 +56,7 @@ tests/whole.test sets the same predictions against ngspice at single points at t
 | input resistance at 0.3 GHz, ohm | 37.4 | 41.8 | 0.89 | 30% |
 | supply current, mA | 6.065 | 5.652 | 1.07 | 20% |
 
-The reflection at 3 GHz is the weakest figure of the model, because it is the small difference of two nearly equal impedances and the model leaves out gate resistance, source and bulk junctions and the non-quasi-static delay of the wide stage-1 devices.
+The reflection at 3 GHz is the weakest figure of the model. It is the small difference of two nearly equal impedances, so a few percent in the input impedance move it far, and the model has no gate resistance and no non-quasi-static delay of the devices. Which of these makes the difference was not run apart.
 
 The prediction of the supply current runs 7 to 9% high at tt, ss and ff because the bias block's sinks deliver about 8% less than its table prediction (its leakage shunts are not in the prediction), and 2% low at hot. The noise prediction runs high by about 0.2 dB, which is the gamma of 1.3 against the 0.67 that PSP gives for M1 (Stage-1 noise in an ideal loop, Results).
 
