@@ -613,7 +613,7 @@ namespace eval ketch::core {
         -iph         0.1e-3        A    positive     "header reference current at tt"
         -lh          0.26          um   positive     "header length"
         -gmid_h      14            1/V  positive     "gm/ID of the headers"
-        -decap       5             -    positive     "decoupling reactance at the lower edge, as a fraction of the load it grounds, inverted"
+        -decap       5             -    positive     "admittance of the decoupling at the lower edge over the conductance of the resistor it grounds"
         -decap_l     4.0           um   positive     "length of the MOS decoupling fingers"
         -r2_width    1.0           um   positive     "width of R2"
         -r3_width    2.0           um   positive     "width of R3"
