@@ -6,17 +6,18 @@ Each figure below is wall time from one run on this project's development machin
 
 | part | command | cores | seconds |
 |---|---|---|---|
-| whole build from an empty build folder | `make build` | 2 | 13.6 |
-| tables, nmos and pmos with nine L columns at three corners, rppd and cap_cmim | `make tables` | 2 | 11.1 to 12.2 |
+| whole build from an empty build folder | `make build` | 2 | 29.0 |
+| tables, nmos and pmos with nine L columns at three corners and at mos_ff and 85 C, rppd and cap_cmim | `make tables` | 2 | 12.9 |
 | whole-core sizing with the bias block, schematics, netlists and six bench decks | `make size` | 2 | 15.9 |
-| stage-1 layout in Magic | `make layout` (sizing included) | 2 | 2.7 |
-| tests, summed from the per-file times that `make test` prints in `bash .ci/run` | `make test` | 2 | 124.9 |
+| stage-1 layout in Magic | `make layout` (sizing included) | 2 | 16.6 |
+| tests, summed from the per-file times that `make test` prints in `bash .ci/run` | `make test` | 2 | 1333.2 |
 | of which the fresh mos_ss tables of both devices and their comparisons | `tclsh tests/table.test -match 'table-fresh-*'` | 2 | 1.2 to 1.3 |
 | of which the planted table faults, each on a copy with fresh tables | `tclsh tests/planted.test -match 'planted-table-*'` | 2 | 10.2 to 10.7 |
-| of which every planted fault (66 patches, one copy of the package each) and the harness tests | `tclsh tests/planted.test` | 2 | 86.6 |
-| of which the noise study at one point | `tclsh tests/noise.test` | 2 | 6.0 |
-| whole CI on a clean clone with an empty HOME | `bash .ci/run` | 8 | 112.3 |
-| whole CI, the same | `bash .ci/run` | 2 | 150.0 |
+| of which every planted fault (173 patches, one copy of the package each) and the harness tests | `tclsh tests/planted.test` | 2 | 1039.3 |
+| of which the whole-core tests, one sizing and emit shared by all, ngspice at tt and every corner for start-up | `tclsh tests/whole.test` | 2 | 89.6 |
+| of which the bias block against ngspice | `tclsh tests/bias.test` | 2 | 61.2 |
+| of which the noise study at one point | `tclsh tests/noise.test` | 2 | 30.7 |
+| whole CI on a clean clone with an empty HOME | `bash .ci/run` | 2 | 1472.9 |
 
 ## Sign-off
 
@@ -41,6 +42,8 @@ Each row is `taskset -c 0,1 signoff sim signoff/lna.toml BENCH --schematic`, whi
 | tran, two tones | tt, ss, ff | 2 | 91.9 |
 
 The checks run side by side, so the parts add up to more than the whole.
+
+Most of the planted run is the 34 whole-core faults, each of which sizes and emits the design again in its copy (about 16 s) before its tests run.
 
 ## Table build against one process a point
 
