@@ -21,7 +21,7 @@ Stage 1 takes 4 mA, 1 mA more than the first sizing, because raising it improved
 
 ### Rows
 
-`signoff run signoff/lna.toml` on the design of this commit's parent (sizing and emitted views as committed) simulated each row on the schematic of lna_top at its corners. Its spec/values.csv gives:
+`signoff run signoff/lna.toml` at commit b76cd48, after `make build`, simulated each row on the schematic of lna_top at its corners. Its spec/values.csv gives:
 
 | row | limit | tt | ss | ff | hot | aim |
 |---|---|---|---|---|---|---|
