@@ -637,13 +637,11 @@ namespace eval ketch::core {
 
 # an rppd of the given length and width at a corner and temperature
 proc ketch::core::rppd_value {length width corner temp} {
-    set sheet [ketch::table rppd $corner -temp $temp]
-    expr {[dict get $sheet rsh] * $length / ($width + [dict get $sheet dw]) + 2.0 * [dict get $sheet rend] / $width}
+    dict get [ketch::table rppd $corner -temp $temp -w $width -l $length] r
 }
 
 proc ketch::core::cmim_value {side corner} {
-    set plate [ketch::table cmim $corner]
-    expr {[dict get $plate ca] * $side * $side + 4.0 * [dict get $plate cp] * $side}
+    dict get [ketch::table cmim $corner -w $side -l $side] c
 }
 
 # small-signal figures of a device of width w at a table point
@@ -782,25 +780,16 @@ proc ketch::core::operate {o stage1 sizes corner k} {
 # the small-signal network of the core at one operating point, CF at code
 proc ketch::core::network {o sizes op code} {
     dict with o {}
-    set kt [expr {1.380649e-23 * (273.15 + [dict get $op temp])}]
+    set kelvin [expr {273.15 + [dict get $op temp]}]
+    set kt [expr {1.380649e-23 * $kelvin}]
     set elements {}
     set reuse [dict exists $op CC]
     set g2 [expr {$reuse ? "g2" : "pb"}]
     set mos [list M1 n1 in 0   M2 n1 $g2 0   M2R pb pb 0   M3 n2 n1 0   M4 n3 n2 0   M5 out n2 0]
     foreach {name drain gate source} $mos {
         set d [dict get $op $name]
-        if {$drain eq $gate} {
-            lappend elements [list g $name $drain $source [expr {[dict get $d gm] + [dict get $d gds]}]]
-        } else {
-            lappend elements [list gm $name $drain $source $gate $source [dict get $d gm]] \
-                [list g $name.ds $drain $source [dict get $d gds]]
-        }
-        lappend elements \
-            [list c $name.gs $gate $source [expr {[dict get $d cgg] - [dict get $d cgd]}]] \
-            [list noise $name.ch $drain $source [expr {4.0 * $kt * ${-gamma} * [dict get $d gm]}]]
-        if {$drain ne $gate} {
-            lappend elements [list c $name.gd $gate $drain [dict get $d cgd]]
-        }
+        lappend elements {*}[ketch::linear::mos $name $drain $gate $source [dict get $d gm] [dict get $d gds] \
+            [dict get $d cgg] [dict get $d cgd] ${-gamma} $kelvin]
         set junction [expr {[string match M2* $name] ? ${-cdb_p} : ${-cdb_n}}]
         lappend elements [list c $name.db $drain 0 [expr {$junction * [dict get $d width]}]]
     }
@@ -816,8 +805,7 @@ proc ketch::core::network {o sizes op code} {
         lappend elements [list c CC in g2 [dict get $op CC]]
     }
     foreach {name a b} $resistors {
-        set g [expr {1.0 / [dict get $op $name]}]
-        lappend elements [list g $name $a $b $g] [list noise $name.n $a $b [expr {4.0 * $kt * $g}]]
+        lappend elements {*}[ketch::linear::resistor $name $a $b [dict get $op $name] $kelvin]
     }
     lappend elements [list c C2 h2 0 [dict get $sizes c2]] [list c C3 h3 0 [dict get $sizes c3]] \
         [list c load out 0 ${-cload}]
