@@ -454,13 +454,7 @@ proc ketch::bench::standard {} {
         -rs [dict get $options -rs] -load [dict get $options -cload]]
 
     # notch off: the CF code that the sizing assigned
-    set code [dict get $predict whole cf_code]
-    set off [dict create]
-    set bit 0
-    foreach control $controls {
-        dict set off $control [expr {($code >> $bit) & 1 ? "vdd" : 0}]
-        incr bit
-    }
+    set off [lindex [codes $controls] [dict get $predict whole cf_code]]
 
     # each self-biased cell by the voltage across its resistor, held above half its sized value
     set bias [ketch::db get bias predict]

@@ -499,7 +499,7 @@ proc ketch::bias::benches {cell kind {o {}}} {
     }
     set runs {}
     dict for {name corner} $corners {
-        set head "* lna_bias $kind at $name\n[ketch::spice::models [list [lindex [split [dict get $corner mos] .] 0] [dict get $corner res] [dict get $corner cap]]]\n"
+        set head "* lna_bias $kind at $name\n[ketch::spice::models [list [lindex [ketch::table::splitname [dict get $corner mos]] 0] [dict get $corner res] [dict get $corner cap]]]\n"
         append head ".option threads=1\n.temp [dict get $corner temp]\n$common"
         set own [dict get $corner vdd]
         if {$kind eq "op"} {
