@@ -897,23 +897,12 @@ proc ketch::core::resize {o sizes r3 r5} {
     return $sizes
 }
 
-# input impedance, S11 and gain without the noise, for the searches
+# input impedance, S11, gain and noise at one corner, for the searches
 proc ketch::core::predict {o stage1 sizes corner k code frequencies {op {}}} {
     if {$op eq ""} {
         set op [operate $o $stage1 $sizes $corner $k]
     }
-    set network [network $o $sizes $op $code]
-    set rs [dict get $o -rs]
-    set figures {}
-    foreach freq $frequencies {
-        set v [ketch::linear::solve $network $freq in]
-        lassign [dict get $v in] zr zi
-        lassign [dict get $v out] or oi
-        set reflection [expr {hypot($zr - $rs, $zi) / hypot($zr + $rs, $zi)}]
-        dict set figures $freq [dict create zin [list $zr $zi] s11_db [expr {20.0 * log10($reflection)}] \
-            gain_db [expr {20.0 * log10(hypot($or, $oi) / hypot($zr, $zi))}]]
-    }
-    return $figures
+    respond $o [network $o $sizes $op $code] $frequencies
 }
 
 # stages 2 and 3, M5 and the CF code around a sized stage 1; scale holds the header reference at each corner over tt
