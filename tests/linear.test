@@ -167,6 +167,37 @@ test linear-gm-2 {gm 0 x c 0 pushes G V(c) into x} -body {
     dict get [ketch::linear::solve {{g RC c 0 1} {gm G 0 x c 0 0.01} {g RX x 0 0.5}} 1e6 c] x
 } -result {0.02 0.0}
 
+# transcapacitance sense, at 1/(2 pi 1e-9) Hz where 1 pF is 1 mS
+
+test linear-cm-1 {cm x 0 c 0 draws j omega C V(c) out of x: V(x) = -j 0.002} -body {
+    set v [ketch::linear::solve {{g RC c 0 1} {cm C x 0 c 0 1e-12} {g RX x 0 0.5}} $f1000 c]
+    list [alike [dict get $v c] {1 0} 1e-12] [alike [dict get $v x] {0 -0.002} 1e-12]
+} -result {1 1}
+
+test linear-cm-2 {a negative transcapacitance pushes the current into x} -body {
+    alike [dict get [ketch::linear::solve {{g RC c 0 1} {cm C x 0 c 0 -1e-12} {g RX x 0 0.5}} $f1000 c] x] {0 0.002} 1e-12
+} -result 1
+
+test linear-cm-3 {a transcapacitance carries nothing at DC} -body {
+    dict get [ketch::linear::solve {{g RC c 0 1} {cm C x 0 c 0 1e-12} {g RX x 0 0.5}} 0 c] x
+} -result {0.0 0.0}
+
+# 1e-16 / f A^2/Hz across the 50 ohm source: F - 1 = 1e-16 50 / (4 k 290 f), 0.312197 at 1 MHz
+test linear-flicker-1 {flicker noise falls as 1/f: shares 0.312197 at 1 MHz and 0.0312197 at 10 MHz} -body {
+    set network {{g R in 0 1} {flicker N in 0 1e-16}}
+    set low [dict get [figure [ketch::linear::port $network 1e6 in in 50] noise] N]
+    set high [dict get [figure [ketch::linear::port $network 1e7 in in 50] noise] N]
+    list [near $low 0.312197 1e-5] [near $high 0.0312197 1e-5]
+} -result {1 1}
+
+test linear-flicker-2 {flicker noise has no finite density at 0 Hz} -body {
+    ketch::linear::port {{g R in 0 1} {flicker N in 0 1e-16}} 0 in in 50
+} -returnCodes error -result {ketch::linear: flicker noise N has no finite density at 0 Hz}
+
+test linear-flicker-3 {a flicker density of zero is accepted at 0 Hz} -body {
+    dict get [figure [ketch::linear::port {{g R in 0 1} {flicker N in 0 0}} 0 in in 50] noise] N
+} -result 0.0
+
 # pivoting: a gyrator (G = 10 mS) loaded with 50 ohm has an empty diagonal at its input,
 # V(x) = 1/G = 100, V(in) = GL / G^2 = 200, whichever node comes first
 test linear-pivot-1 {a gyrator, input node first} -body {
@@ -305,6 +336,114 @@ test linear-spice-1 {zin, gain and NF of a three-stage loop at 0.3, 1 and 3 GHz 
     return $result
 } -result {1 1 1 1 1 1 1 1 1}
 
+# one sg13_lv_nmos against ngspice
+
+# W 8 um, L 0.13 um, ng 4 at mos_tt and 27 C, vgs = vds = 0.6 V, the source and bulk grounded.
+# Copy a has its gate driven and copy b its drain, the other terminal AC-grounded by its own
+# source, for the four Y-parameters. Copy c has its gate behind a noiseless 50 ohm and its
+# drain held by a source whose current a CCVS of 1 ohm turns into the noise output.
+proc devicedeck {freqs} {
+    set device "sg13_lv_nmos w=8u l=0.13u ng=4"
+    set lines [list "* transistor against ngspice" [ketch::spice::models mos_tt] ".temp 27" \
+        "vga ga 0 dc 0.6 ac 1" "vda da 0 dc 0.6 ac 0" "xa da ga 0 0 $device" \
+        "vgb gb 0 dc 0.6 ac 0" "vdb db 0 dc 0.6 ac 1" "xb db gb 0 0 $device" \
+        "vgc sc 0 dc 0.6 ac 1" "rsc sc gc 50 noisy=0" "vdc dc 0 dc 0.6" "hc out 0 vdc 1" "xc dc gc 0 0 $device" \
+        .control "set num_threads=1" "set numdgt=10" op]
+    foreach quantity $::quantities {
+        lappend lines "let $quantity = @n.xa.nsg13_lv_nmos\[$quantity\]"
+    }
+    lappend lines "print [join $::quantities] > op.txt"
+    set outputs op.txt
+    foreach freq $freqs {
+        set tag [format %g $freq]
+        lappend lines "ac lin 1 $freq $freq"
+        foreach {y source} {y11 vga y21 vda y12 vgb y22 vdb} {
+            lappend lines "let re_$y = -real(i($source))" "let im_$y = -imag(i($source))"
+        }
+        lappend lines "print re_y11 im_y11 re_y21 im_y21 re_y12 im_y12 re_y22 im_y22 > ac_$tag.txt" \
+            "noise v(out) vgc lin 1 $freq $freq" "print onoise_spectrum > noise_$tag.txt"
+        lappend outputs ac_$tag.txt noise_$tag.txt
+    }
+    lappend lines .endc .end
+    list [join $lines \n] $outputs
+}
+
+set quantities {gm gds cgg cgd cdg cgsol cgdol rg sid sfl cjd}
+set devicefreqs {1e6 1e9 3e9}
+
+# the run folder, made once for both tests
+proc devicerun {} {
+    if {![info exists ::devicefolder]} {
+        lassign [devicedeck $::devicefreqs] text outputs
+        set ::devicefolder [lindex [ketch::spice::batch test-linear-device [list [list device $text $outputs]] -jobs 1] 0]
+    }
+    return $::devicefolder
+}
+
+# the device's own op figures as transistor takes them, the overlap added to cgg, cgd and cdg,
+# with its drain junction as a capacitor of its own
+proc devicenetwork {} {
+    set op [ketch::spice::values [file join [devicerun] op.txt] $::quantities]
+    dict with op {}
+    set figures [dict create gm $gm gds $gds cgg [expr {$cgg + $cgsol + $cgdol}] cgd [expr {$cgd + $cgdol}] \
+        cdg [expr {$cdg + $cgdol}] sid $sid sfl $sfl rg $rg t 300.15]
+    concat [ketch::linear::transistor M1 d g 0 $figures] [list [list c M1.db d 0 $cjd]]
+}
+
+# Y from Z, whose columns are the node voltages for 1 A into g and into d
+proc admittances {network freq} {
+    set zg [ketch::linear::solve $network $freq g]
+    set zd [ketch::linear::solve $network $freq d]
+    set z11 [dict get $zg g]
+    set z21 [dict get $zg d]
+    set z12 [dict get $zd g]
+    set z22 [dict get $zd d]
+    set det [ketch::linear::subtract [ketch::linear::multiply $z11 $z22] [ketch::linear::multiply $z12 $z21]]
+    dict create \
+        y11 [ketch::linear::divide $z22 $det] y12 [ketch::linear::divide [ketch::linear::multiply {-1 0} $z12] $det] \
+        y21 [ketch::linear::divide [ketch::linear::multiply {-1 0} $z21] $det] y22 [ketch::linear::divide $z11 $det]
+}
+
+# each part within tolerance of its own size, so that Re Y11 (rg) and the small Im Y12 count
+proc parts {value expected tolerance} {
+    lassign $value a b
+    lassign $expected c d
+    expr {abs($a - $c) <= $tolerance * abs($c) && abs($b - $d) <= $tolerance * abs($d)}
+}
+
+test linear-device-1 {Y-parameters of transistor from the op figures against ngspice ac at 1 and 3 GHz, each part within 1e-3} -body {
+    set network [devicenetwork]
+    set result {}
+    foreach freq {1e9 3e9} {
+        set names [concat {*}[lmap y {y11 y21 y12 y22} {list re_$y im_$y}]]
+        set spice [ketch::spice::values [file join [devicerun] ac_[format %g $freq].txt] $names]
+        set solved [admittances $network $freq]
+        foreach y {y11 y21 y12 y22} {
+            lappend result [parts [dict get $solved $y] [list [dict get $spice re_$y] [dict get $spice im_$y]] 1e-3]
+        }
+    }
+    return $result
+} -result {1 1 1 1 1 1 1 1}
+
+# the short-circuit drain noise: a noiseless 1e4 S on the drain turns it into a voltage, and
+# the shares of F - 1 times 4 k 290 RS |V(d)|^2 give it back
+test linear-device-2 {drain noise of transistor against ngspice noise at 1 MHz and 1 GHz, within 1e-3} -body {
+    set network [concat [devicenetwork] {{g short d 0 1e4}}]
+    set result {}
+    foreach freq {1e6 1e9} {
+        set spice [dict get [ketch::spice::values [file join [devicerun] noise_[format %g $freq].txt] onoise_spectrum] onoise_spectrum]
+        set p [ketch::linear::port $network $freq g d 50]
+        set vout [expr {[ketch::linear::magnitude [figure $p gain]] * [ketch::linear::magnitude [ketch::linear::add {1 0} [figure $p s11]]] / 2}]
+        set excess 0.0
+        foreach share [dict values [figure $p noise]] {
+            set excess [expr {$excess + $share}]
+        }
+        set current [expr {$excess * 4 * $k * 290 * 50 * $vout ** 2 * 1e8}]
+        lappend result [near $current [expr {$spice ** 2}] 1e-3]
+    }
+    return $result
+} -result {1 1}
+
 # helpers
 
 # 4 k 290 1.3 0.04 = 8.32807e-22 A^2/Hz
@@ -333,6 +472,118 @@ test linear-mos-5 {a diode-connected device is 1 / (gm + gds) and keeps its cgs}
         [alike [dict get [ketch::linear::solve $elements 1e3 d] d] {24.3902 0} 1e-5]
 } -result {{M1.cgs M1.gm M1.gds M1.id} 1}
 
+# transistor
+
+# common source on 10 ohm of degeneration, gm 40 mS, gds 1 mS, RL 250 ohm, all at 290 K:
+# D = 1 + gm RD + gds (RL + RD) = 1.66, gain -gm RL / D = -6.02410; the noise at the drain over
+# 4 k 290 RS gm^2 gives the shares sid: 0.624394, sfl / f: 0.780493 at 1 MHz,
+# RD: RD (gm + gds)^2 / (RS gm^2) = 0.210125 and RL: (1 + (gm + gds) RD)^2 / (RL RS gm^2) = 0.099405
+proc degenerated {figures} {
+    concat [ketch::linear::transistor M1 d g s [dict merge {gm 0.04 gds 1e-3 cgg 0 cgd 0 t 290} $figures]] \
+        [ketch::linear::resistor RD s 0 10 290] [ketch::linear::resistor RL d 0 250 290]
+}
+
+test linear-transistor-1 {gain of a degenerated stage, -gm RL / (1 + gm RD + gds (RL + RD))} -body {
+    alike [figure [ketch::linear::port [degenerated {}] 1e6 g d 50] gain] {-6.024096 0} 1e-6
+} -result 1
+
+test linear-transistor-2 {noise of a degenerated stage, channel and flicker from drain to source, 4.33676 dB} -body {
+    set p [ketch::linear::port [degenerated {sid 8e-22 sfl 1e-15}] 1e6 g d 50]
+    set shares [figure $p noise]
+    list [near [dict get $shares M1.id] 0.624394 1e-5] [near [dict get $shares M1.flicker] 0.780493 1e-5] \
+        [near [dict get $shares RD.n] 0.210125 1e-5] [near [dict get $shares RL.n] 0.099405 1e-5] \
+        [near [figure $p nf_db] 4.336765 1e-6]
+} -result {1 1 1 1 1}
+
+test linear-transistor-3 {flicker of the degenerated stage at 10 MHz is a tenth, 3.03622 dB} -body {
+    set p [ketch::linear::port [degenerated {sid 8e-22 sfl 1e-15}] 1e7 g d 50]
+    list [near [dict get [figure $p noise] M1.flicker] 0.0780493 1e-5] [near [figure $p nf_db] 3.036222 1e-6]
+} -result {1 1}
+
+# cdg 10 pF beside cgd 0 at omega = 1e9: the drain current is (gm - j omega cdg) vgs, so
+# gain = -(gm - j 0.01) RL / (1 + (gm - j 0.01) RD + gds (RL + RD)) = -6.09271 + j1.13899
+test linear-transistor-4 {transcapacitance from drain to source, driven by gate to source} -body {
+    alike [figure [ketch::linear::port [degenerated {cdg 10e-12}] $f1000 g d 50] gain] {-6.092710 1.138993} 1e-6
+} -result 1
+
+# a drain junction of 4 pF to ground: RL becomes ZL = RL || 1/(j omega 4p),
+# gain = -gm ZL / (1 + gm RD + gds (ZL + RD)) = -3.49938 + j2.97236
+test linear-transistor-5 {a junction capacitor on the drain to ground} -body {
+    set network [concat [degenerated {}] {{c M1.db d 0 4e-12}}]
+    alike [figure [ketch::linear::port $network $f1000 g d 50] gain] {-3.499378 2.972363} 1e-6
+} -result 1
+
+# rg 20 ohm before cgs 5 pF and cgd 1 pF, G = gds + 1/RL = 5 mS, omega = 1e9:
+# yi = j omega cgs + j omega cgd (G + gm) / (G + j omega cgd), zin = rg + 1/yi = 29.1371 - j72.0812,
+# gain = (-gm + j omega cgd) / (G + j omega cgd) / (yi zin) = -6.50319 + j3.38932;
+# rg in series with the source has the share rg / RS = 0.4 at every frequency
+proc gated {} {
+    concat [ketch::linear::transistor M1 d g 0 {gm 0.04 gds 1e-3 cgg 6e-12 cgd 1e-12 rg 20 t 290}] \
+        [ketch::linear::resistor RL d 0 250 290]
+}
+
+test linear-transistor-6 {gate resistance before every gate element: input impedance and gain} -body {
+    set p [ketch::linear::port [gated] $f1000 g d 50]
+    list [alike [figure $p zin] {29.137056 -72.081218} 1e-6] [alike [figure $p gain] {-6.503191 3.389318} 1e-6]
+} -result {1 1}
+
+test linear-transistor-7 {gate resistance noise in series with the gate, rg / RS = 0.4} -body {
+    list [near [dict get [figure [ketch::linear::port [gated] $f1000 g d 50] noise] M1.rg.n] 0.4 1e-9] \
+        [near [dict get [figure [ketch::linear::port [gated] 1e6 g d 50] noise] M1.rg.n] 0.4 1e-9]
+} -result {1 1}
+
+test linear-transistor-8 {the elements of a transistor with every figure} -body {
+    set elements [ketch::linear::transistor M1.a d g s {gm 0.04 gds 1e-3 cgg 60e-15 cgd 10e-15 cdg 25e-15 sid 1e-22 sfl 1e-16 rg 10 t 290}]
+    list [lmap element $elements {lrange $element 0 end-1}] [near [lindex $elements 5 end] -15e-15 1e-12] \
+        [near [lindex $elements 1 end] [expr {4 * $k * 290 / 10}] 1e-12]
+} -result {{{g M1.a.rg g M1_a_gate} {noise M1.a.rg.n g M1_a_gate} {c M1.a.cgs M1_a_gate s} {c M1.a.cgd M1_a_gate d} {gm M1.a.gm d s M1_a_gate s} {cm M1.a.cm d s M1_a_gate s} {g M1.a.gds d s} {noise M1.a.id d s} {flicker M1.a.flicker d s}} 1 1}
+
+test linear-transistor-9 {without cdg, sfl and rg a transistor is the mos helper, 4 k T gamma gm at 300.15 K and 1.3} -body {
+    expr {[ketch::linear::transistor M1 d g s {gm 0.04 gds 1e-3 cgg 60e-15 cgd 10e-15}] eq [ketch::linear::mos M1 d g s 0.04 1e-3 60e-15 10e-15 1.3 300.15]}
+} -result 1
+
+test linear-transistor-10 {rg of zero leaves the gate elements on G, rg of 1 mohm moves them} -body {
+    set none [ketch::linear::transistor M1 d g s {gm 0.04 gds 1e-3 cgg 60e-15 cgd 10e-15 rg 0}]
+    set small [ketch::linear::transistor M1 d g s {gm 0.04 gds 1e-3 cgg 60e-15 cgd 10e-15 rg 1e-3}]
+    list [lindex $none 0 2] [lindex $small 2 2]
+} -result {g M1_gate}
+
+test linear-transistor-11 {cdg equal to cgd adds no transcapacitance, a hair above it does} -body {
+    set equal [ketch::linear::transistor M1 d g s {gm 0.04 gds 1e-3 cgg 60e-15 cgd 10e-15 cdg 10e-15}]
+    set above [ketch::linear::transistor M1 d g s {gm 0.04 gds 1e-3 cgg 60e-15 cgd 10e-15 cdg 10.001e-15}]
+    list [lsearch -index 0 $equal cm] [lsearch -index 0 $above cm]
+} -result {-1 3}
+
+test linear-transistor-12 {a diode-connected transistor with rg keeps cgd from the internal gate to the drain} -body {
+    lmap element [ketch::linear::transistor M1 d d 0 {gm 0.04 gds 1e-3 cgg 60e-15 cgd 10e-15 rg 10}] {lrange $element 0 end-1}
+} -result {{g M1.rg d M1_gate} {noise M1.rg.n d M1_gate} {c M1.cgs M1_gate 0} {c M1.cgd M1_gate d} {gm M1.gm d 0 M1_gate 0} {g M1.gds d 0} {noise M1.id d 0}}
+
+set base {gm 0.04 gds 1e-3 cgg 60e-15 cgd 10e-15}
+foreach {name figures message} [list \
+    word      [dict merge $base {gm 40m}]       {ketch::linear: gm of M1 '40m' is not a finite number of zero or more} \
+    infinite  [dict merge $base {gds Inf}]      {ketch::linear: gds of M1 'Inf' is not a finite number of zero or more} \
+    cdg       [dict merge $base {cdg -Inf}]     {ketch::linear: cdg of M1 '-Inf' is not a finite number} \
+    cdgword   [dict merge $base {cdg 1f}]       {ketch::linear: cdg of M1 '1f' is not a finite number} \
+    sid       [dict merge $base {sid NaN}]      {ketch::linear: sid of M1 'NaN' is not a finite number of zero or more} \
+    sfl       [dict merge $base {sfl -1e-16}]   {ketch::linear: sfl of M1 '-1e-16' is not a finite number of zero or more} \
+    rg        [dict merge $base {rg ten}]       {ketch::linear: rg of M1 'ten' is not a finite number of zero or more} \
+    t         [dict merge $base {t 0}]          {ketch::linear: temperature of M1 '0' is not a finite number above zero} \
+    gamma     [dict merge $base {gamma {}}]     {ketch::linear: gamma of M1 '' is not a finite number of zero or more} \
+    both      [dict merge $base {sid 1e-22 gamma 1}] {ketch::linear: figures of M1 give both sid and gamma} \
+    missing   [dict remove $base cgd]           {ketch::linear: figures of M1 lack cgd} \
+    unknown   [dict merge $base {cgs 50e-15}]   {ketch::linear: figures of M1 have unknown key 'cgs' (known: gm, gds, cgg, cgd, cdg, sid, sfl, rg, gamma, t)} \
+    odd       {gm 0.04 gds}                     {ketch::linear: figures of M1 'gm 0.04 gds' are not a dict} \
+    cgg       [dict merge $base {cgg 9e-15}]    {ketch::linear: cgg of M1 (9e-15 F) is below its cgd (1e-14 F)} \
+] {
+    test linear-refuse-transistor-$name "a transistor refuses garbled figures: $name" -body {
+        ketch::linear::transistor M1 d g s $figures
+    } -returnCodes error -result $message
+}
+
+test linear-refuse-transistor-gate {an internal gate node that is also a terminal is refused} -body {
+    ketch::linear::transistor M1 M1_gate g s [dict merge $base {rg 10}]
+} -returnCodes error -result {ketch::linear: internal gate node M1_gate of M1 is also one of its terminals}
+
 test linear-resistor-1 {a resistor is a conductance and 4kT/R} -body {
     set elements [ketch::linear::resistor R1 a b 1000 290]
     list [lindex $elements 0] [lrange [lindex $elements 1] 0 3] [near [lindex $elements 1 4] [expr {4 * $k * 290 / 1000}] 1e-12]
@@ -351,7 +602,7 @@ test linear-complex-2 {division by zero is refused} -body {
 # refusals
 
 foreach {name network pattern} {
-    kind      {{r R1 in 0 50}}                 {*element 'r R1 in 0 50' has unknown kind 'r' (known: c, g, gm, noise)}
+    kind      {{r R1 in 0 50}}                 {*element 'r R1 in 0 50' has unknown kind 'r' (known: c, cm, flicker, g, gm, noise)}
     words     {{g R1 in 0}}                    {*element 'g R1 in 0' needs 3 words after its name (node node value)}
     gmwords   {{gm G1 in 0 in 0.01}}           {*element 'gm G1 in 0 in 0.01' needs 5 words*}
     name      {{g 1R in 0 0.01}}               {*element 'g 1R in 0 0.01' has no name*}
@@ -361,6 +612,11 @@ foreach {name network pattern} {
     leading   {{g R1 in 00 0.01}}              {*node of R1 '00' is not a node name*}
     negative  {{g R1 in 0 -0.01}}              {*value of R1 '-0.01' is not a finite number of zero or more}
     suffix    {{c C1 in 0 1p}}                 {*value of C1 '1p' is not a finite number*}
+    cmwords   {{g R1 in 0 0.01} {cm C1 in 0 in 1e-15}} {*element 'cm C1 in 0 in 1e-15' needs 5 words*}
+    cminf     {{g R1 in 0 0.01} {cm C1 in 0 in 0 Inf}} {*value of C1 'Inf' is not a finite number}
+    cmnan     {{g R1 in 0 0.01} {cm C1 in 0 in 0 NaN}} {*value of C1 'NaN' is not a finite number}
+    cmword    {{g R1 in 0 0.01} {cm C1 in 0 in 0 1f}}  {*value of C1 '1f' is not a finite number}
+    flicker   {{g R1 in 0 0.01} {flicker N1 in 0 -1e-16}} {*value of N1 '-1e-16' is not a finite number of zero or more}
     infinite  {{g R1 in 0 Inf}}                {*value of R1 'Inf' is not a finite number*}
     nan       {{g R1 in 0 NaN}}                {*value of R1 'NaN' is not a finite number*}
     gmneg     {{g R1 in 0 0.01} {gm G1 in 0 in 0 -0.01}} {*value of G1 '-0.01' is not a finite number*}

@@ -11,11 +11,17 @@ namespace eval ketch::linear {
 
     # what follows the name in each kind of element
     variable kinds {
-        g     {node node value}
-        c     {node node value}
-        gm    {node node node node value}
-        noise {node node value}
+        g       {node node value}
+        c       {node node value}
+        gm      {node node node node value}
+        cm      {node node node node signed}
+        noise   {node node value}
+        flicker {node node value}
     }
+
+    # figures of a transistor, those it must have and those it may have
+    variable required {gm gds cgg cgd}
+    variable optional {cdg sid sfl rg gamma t}
 
     # a pivot this far below the largest admittance counts as zero
     variable tiny 1e-13
@@ -76,6 +82,14 @@ proc ketch::linear::number {what value {above 0}} {
     expr {double($value)}
 }
 
+# a transcapacitance may be negative
+proc ketch::linear::signed {what value} {
+    if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+        error "ketch::linear: $what '$value' is not a finite number"
+    }
+    expr {double($value)}
+}
+
 proc ketch::linear::node {what name} {
     if {![regexp {^(0|[1-9][0-9]*|[A-Za-z_][A-Za-z0-9_]*)$} $name]} {
         error "ketch::linear: $what '$name' is not a node name (0 for ground, a positive integer, or a letter or _ followed by letters, digits or _)"
@@ -111,10 +125,16 @@ proc ketch::linear::nodes {network} {
 
         set ends {}
         foreach word $words role $form {
-            if {$role eq "node"} {
-                lappend ends [node "node of $name" $word]
-            } else {
-                number "value of $name" $word
+            switch -- $role {
+                node {
+                    lappend ends [node "node of $name" $word]
+                }
+                signed {
+                    signed "value of $name" $word
+                }
+                default {
+                    number "value of $name" $word
+                }
             }
         }
         foreach {plus minus} $ends {
@@ -163,14 +183,16 @@ proc ketch::linear::admittance {network nodes freq} {
                     }
                 }
             }
-            gm {
+            gm - cm {
                 # current leaves OUTP into the element and enters OUTN
                 lassign $words p n cp cn value
+                set part [expr {$kind eq "gm" ? "re" : "im"}]
+                set y [expr {$kind eq "gm" ? double($value) : $omega * $value}]
                 foreach {r k sign} [list $p $cp 1 $p $cn -1 $n $cp -1 $n $cn 1] {
                     set r [dict get $index $r]
                     set k [dict get $index $k]
                     if {$r >= 0 && $k >= 0} {
-                        lset re $r $k [expr {[lindex $re $r $k] + $sign * $value}]
+                        lset $part $r $k [expr {[lindex [set $part] $r $k] + $sign * $y}]
                     }
                 }
             }
@@ -329,8 +351,11 @@ proc ketch::linear::port {network freq in out rs} {
     set pairs {}
     foreach element $network {
         lassign $element kind name a b density
-        if {$kind ne "noise"} {
+        if {$kind ni {noise flicker}} {
             continue
+        }
+        if {$kind eq "flicker" && $freq == 0 && $density > 0} {
+            error "ketch::linear: flicker noise $name has no finite density at 0 Hz"
         }
         if {![dict exists $pairs [list $a $b]] && ![dict exists $pairs [list $b $a]]} {
             dict set pairs [list $a $b] [llength $columns]
@@ -367,8 +392,11 @@ proc ketch::linear::port {network freq in out rs} {
     set excess 0.0
     foreach element $network {
         lassign $element kind name a b density
-        if {$kind ne "noise"} {
+        if {$kind ni {noise flicker}} {
             continue
+        }
+        if {$kind eq "flicker"} {
+            set density [expr {$density == 0 ? 0.0 : $density / $freq}]
         }
         if {[dict exists $pairs [list $a $b]]} {
             set column [dict get $pairs [list $a $b]]
@@ -389,34 +417,90 @@ proc ketch::linear::port {network freq in out rs} {
 
 # elements
 
-# cgg holds cgd once, so the gate-source capacitor is cgg - cgd
-proc ketch::linear::mos {name d g s gm gds cgg cgd {gamma {}} {t {}}} {
+# cgg holds cgd once, so the gate-source capacitor is cgg - cgd. The capacitance matrix is
+# not reciprocal: the drain takes -j omega cdg from the gate where the gate takes -j omega cgd
+# from the drain, so a transcapacitance of cgd - cdg from drain to source makes up the difference.
+proc ketch::linear::transistor {name d g s figures} {
     variable boltzmann
-    if {$gamma eq ""} {
-        set gamma $ketch::linear::gamma
+    variable required
+    variable optional
+    if {[catch {dict size $figures}]} {
+        error "ketch::linear: figures of $name '$figures' are not a dict"
     }
-    if {$t eq ""} {
-        set t $ketch::linear::temp
+    foreach key [dict keys $figures] {
+        if {$key ni [concat $required $optional]} {
+            error "ketch::linear: figures of $name have unknown key '$key' (known: [join [concat $required $optional] {, }])"
+        }
     }
-    foreach what {gm gds cgg cgd gamma} {
-        set $what [number "$what of $name" [set $what]]
+    foreach key $required {
+        if {![dict exists $figures $key]} {
+            error "ketch::linear: figures of $name lack $key"
+        }
+        set $key [number "$key of $name" [dict get $figures $key]]
     }
-    set t [number "temperature of $name" $t 1]
     if {$cgg < $cgd} {
         error "ketch::linear: cgg of $name ($cgg F) is below its cgd ($cgd F)"
     }
+    set cdg $cgd
+    if {[dict exists $figures cdg]} {
+        set cdg [signed "cdg of $name" [dict get $figures cdg]]
+    }
+    set t $ketch::linear::temp
+    if {[dict exists $figures t]} {
+        set t [number "temperature of $name" [dict get $figures t] 1]
+    }
+    if {[dict exists $figures sid] && [dict exists $figures gamma]} {
+        error "ketch::linear: figures of $name give both sid and gamma"
+    }
+    if {[dict exists $figures sid]} {
+        set sid [number "sid of $name" [dict get $figures sid]]
+    } else {
+        set gamma $ketch::linear::gamma
+        if {[dict exists $figures gamma]} {
+            set gamma [number "gamma of $name" [dict get $figures gamma]]
+        }
+        set sid [expr {4.0 * $boltzmann * $t * $gamma * $gm}]
+    }
+
+    # every gate element hangs on the far side of rg
+    set elements {}
+    set gate $g
+    if {[dict exists $figures rg] && [number "rg of $name" [dict get $figures rg]] > 0} {
+        set gate [node "internal gate of $name" [string map {. _} $name]_gate]
+        if {$gate in [list $d $g $s]} {
+            error "ketch::linear: internal gate node $gate of $name is also one of its terminals"
+        }
+        lappend elements {*}[resistor $name.rg $g $gate [dict get $figures rg] $t]
+    }
 
     # a diode-connected device has its cgd shorted, so it is left out
-    set elements {}
-    foreach {part a b value} [list cgs $g $s [expr {$cgg - $cgd}] cgd $g $d $cgd] {
+    foreach {part a b value} [list cgs $gate $s [expr {$cgg - $cgd}] cgd $gate $d $cgd] {
         if {$a ne $b} {
             lappend elements [list c $name.$part $a $b $value]
         }
     }
+    lappend elements [list gm $name.gm $d $s $gate $s $gm]
+    if {$cdg != $cgd} {
+        lappend elements [list cm $name.cm $d $s $gate $s [expr {$cgd - $cdg}]]
+    }
     lappend elements \
-        [list gm $name.gm $d $s $g $s $gm] \
         [list g $name.gds $d $s $gds] \
-        [list noise $name.id $d $s [expr {4.0 * $boltzmann * $t * $gamma * $gm}]]
+        [list noise $name.id $d $s $sid]
+    if {[dict exists $figures sfl]} {
+        lappend elements [list flicker $name.flicker $d $s [number "sfl of $name" [dict get $figures sfl]]]
+    }
+    return $elements
+}
+
+proc ketch::linear::mos {name d g s gm gds cgg cgd {gamma {}} {t {}}} {
+    set figures [dict create gm $gm gds $gds cgg $cgg cgd $cgd]
+    if {$gamma ne ""} {
+        dict set figures gamma $gamma
+    }
+    if {$t ne ""} {
+        dict set figures t $t
+    }
+    transistor $name $d $g $s $figures
 }
 
 proc ketch::linear::resistor {name a b ohms {t {}}} {
