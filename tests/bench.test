@@ -159,6 +159,56 @@ test bench-mu-worse-last {least mu over settings, the worse setting last} -body 
     near mu_min $mu [expr {min([handmu 150], [handmu 75])}] 1e-3
 } -result {}
 
+proc cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc cadd {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar + $br}] [expr {$ai + $bi}]
+}
+
+proc csub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar - $br}] [expr {$ai - $bi}]
+}
+
+# Edwards-Sinsky mu of mu-feedback.spice with the 200 fF load, at the points of both stability sweeps:
+# S from the admittance matrix in 50 ohm, mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21
+proc handfeedback {} {
+    set frequencies [list 10e6 10.005e9 20e9]
+    for {set k 0} {10e6 * 10 ** ($k / 20.0) <= 20e9} {incr k} {
+        lappend frequencies [expr {10e6 * 10 ** ($k / 20.0)}]
+    }
+    set least Inf
+    foreach f $frequencies {
+        set y11 [list [expr {50 * (1 / 300.0 + 1 / 500.0)}] 0]
+        set y12 [list [expr {-50 / 500.0}] 0]
+        set y21 [list [expr {50 * (0.04 - 1 / 500.0)}] 0]
+        set y22 [list [expr {50 * (1 / 200.0 + 1 / 500.0)}] [expr {50 * 2 * $::pi * $f * 200e-15}]]
+        set cross [cmul $y12 $y21]
+        set d [csub [cmul [cadd {1 0} $y11] [cadd {1 0} $y22]] $cross]
+        set s11 [cdiv [cadd [cmul [csub {1 0} $y11] [cadd {1 0} $y22]] $cross] $d]
+        set s22 [cdiv [cadd [cmul [cadd {1 0} $y11] [csub {1 0} $y22]] $cross] $d]
+        set s12 [cdiv [cmul {-2 0} $y12] $d]
+        set s21 [cdiv [cmul {-2 0} $y21] $d]
+        set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+        lassign $s11 re im
+        set mu [expr {(1 - [cabs $s11] ** 2) / ([cabs [csub $s22 [cmul $delta [list $re [expr {-$im}]]]]] + [cabs [cmul $s12 $s21]])}]
+        set least [expr {min($least, $mu)}]
+    }
+    return $least
+}
+
+test bench-mu-feedback {least mu of a two-port that passes signal backwards, within 1% of its S-parameters} -body {
+    set mu [dict get [hand mu-feedback sp mu-feedback {-settings {{cf0 0 cf1 0 cf2 0}}}] mu_min]
+    near mu_min $mu [handfeedback] [expr {0.01 * [handfeedback]}]
+} -result {}
+
 # op
 
 test bench-op-greater-first {greatest supply current over settings, the greater first} -body {
