@@ -21,6 +21,7 @@ if {[llength [dict get $settings -columns]]} {
     dict set settings -tables $dir
 }
 
+set quantities {ids gm fug sid sfl cdg cgdol rg}
 set gmids {sg13_lv_nmos {6 8 10 12 14 16 18 20} sg13_lv_pmos {4 5 6 7 8 9 10 11 12}}
 set drains {0.3 0.45 0.6 0.75 0.9}
 
@@ -81,7 +82,7 @@ foreach device {sg13_lv_nmos sg13_lv_pmos} {
                         append deck "vg$k g$k 0 $vgs\nvd$k d$k 0 $vds\n"
                     }
                     append deck "xm$k d$k g$k 0 0 $device w=8u l=${length}u ng=4\n"
-                    foreach quantity {ids gm fug} {
+                    foreach quantity $quantities {
                         lappend vectors "@n.xm$k.n$device\[$quantity\]"
                     }
                     lappend list [list $length $vds $gmid $point]
@@ -94,38 +95,53 @@ foreach device {sg13_lv_nmos sg13_lv_pmos} {
             continue
         }
         append deck ".control\nop\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-        append deck "wrdata $name.out [join $vectors]\n.endc\n.end\n"
-        lappend runs [list $name $deck [list $name.out]]
+
+        # wrdata refuses some 10000 vectors, so the points are written in parts
+        set parts {}
+        for {set first 0} {$first < [llength $vectors]} {incr first 4000} {
+            set part $name.[llength $parts].out
+            append deck "wrdata $part [join [lrange $vectors $first [expr {$first + 3999}]]]\n"
+            lappend parts $part
+        }
+        append deck ".endc\n.end\n"
+        lappend runs [list $name $deck $parts]
         dict set points $name [list $list $refused]
     }
 }
 
 set folders [ketch::spice::batch accuracy $runs]
 
-set figures {id_w gmid ft}
+set figures {id_w gmid ft sid_w sfl_w cdg_w rgw}
 set overall [dict create]
 set pointfile {}
 if {[dict get $settings -points] ne ""} {
     set pointfile [open [dict get $settings -points] w]
 }
 foreach run $runs folder $folders {
-    set name [lindex $run 0]
+    lassign $run name - parts
     lassign [split $name .] device corner
     lassign [dict get $points $name] list refused
-    set f [open [file join $folder $name.out] r]
-    set lines [split [string trim [read $f]] \n]
-    close $f
-    set values [lrange [lindex $lines 1] 1 end]
-    if {[llength $values] != 3 * [llength $list]} {
+    set values {}
+    foreach part $parts {
+        set f [open [file join $folder $part] r]
+        set lines [split [string trim [read $f]] \n]
+        close $f
+        lappend values {*}[lrange [lindex $lines 1] 1 end]
+    }
+    if {[llength $values] != [llength $quantities] * [llength $list]} {
         error "$name: [llength $values] values for [llength $list] points"
     }
     set worst [dict create]
-    foreach entry $list {ids gm fug} $values {
+    foreach entry $list $quantities $values {
         lassign $entry length vds gmid point
         set ids [expr {abs($ids)}]
         set gm [expr {abs($gm)}]
         set errors [list [ratio [dict get $point id_w] [expr {$ids / 8.0}]] \
-            [ratio [dict get $point gmid] [expr {$gm / $ids}]] [ratio [dict get $point ft] $fug]]
+            [ratio [dict get $point gmid] [expr {$gm / $ids}]] [ratio [dict get $point ft] $fug] \
+            [ratio [dict get $point sid_w] [expr {abs($sid) / 8.0}]] \
+            [ratio [dict get $point sfl_w] [expr {abs($sfl) / 8.0}]] \
+            [ratio [dict get $point cdg_w] [expr {abs($cdg + $cgdol) / 8.0}]] \
+            [ratio [dict get $point rgw] [expr {abs($rg) * 8.0}]]]
         foreach figure $figures error $errors {
             worse worst $figure $error $length $vds $gmid
             worse overall $figure $error $device $corner $length $vds $gmid
@@ -137,7 +153,7 @@ foreach run $runs folder $folders {
     set line [format "%-13s %-6s %4d points %3d refused" $device $corner [llength $list] $refused]
     foreach figure $figures {
         lassign [dict get $worst $figure] error length vds gmid
-        append line [format "  %-4s %+6.1f%% (L %s, VDS %s, gm/ID %s)" $figure [expr {100 * $error}] $length $vds $gmid]
+        append line [format "  %-5s %+6.1f%% (L %s, VDS %s, gm/ID %s)" $figure [expr {100 * $error}] $length $vds $gmid]
     }
     puts $line
 }
@@ -146,6 +162,6 @@ if {$pointfile ne ""} {
 }
 foreach figure [dict keys $overall] {
     lassign [dict get $overall $figure] error device corner length vds gmid
-    puts [format "worst %-4s %+6.1f%% at %s %s, L %s um, VDS %s V, gm/ID %s" \
+    puts [format "worst %-5s %+6.1f%% at %s %s, L %s um, VDS %s V, gm/ID %s" \
         $figure [expr {100 * $error}] $device $corner $length $vds $gmid]
 }

@@ -148,7 +148,7 @@ The third round followed the first landing of stage 1. It drew on an independent
    * - T4
      - Linear interpolation in L gave fT up to 46% and ID/W up to 24% away from direct operating points between the columns 0.13 and 0.26 um, while on a column every figure agreed within 2%.
      - medium
-     - The default tables hold nine L columns from 0.13 to 0.52 um, at most 1.22 apart. Between columns VGS is interpolated linearly in log L and ID/W, fT, gm/gds, Cgg/W, Cgd/W and gds/W in log against log L, and a lookup between columns more than 1.25 apart is refused. Lookups on a column are unchanged. Over both devices, three corners, VDS 0.3 to 0.9 V and the gm/ID range of the sizing, the worst errors against direct operating points fell from 29% to 3.4% in ID/W, 10% to 3.2% in gm/ID and 55% to 6.3% in fT (``tclsh design/lookup_accuracy.tcl``).
+     - The default tables hold nine L columns from 0.13 to 0.52 um, at most 1.22 apart. Between columns VGS is interpolated linearly in log L and ID/W, fT, gm/gds, Cgg/W, Cgd/W and gds/W in log against log L, and a lookup between columns more than 1.25 apart is refused. Lookups on a column are unchanged. Over both devices, three corners, VDS 0.3 to 0.9 V and the gm/ID range of the sizing, the worst errors against direct operating points fell from 29% to 3.4% in ID/W, 10% to 3.2% in gm/ID and 55% to 6.3% in fT (``tclsh design/lookup_accuracy.tcl``). The drain noise, transcapacitance and gate resistance columns are interpolated the same way, with worst errors over the same points of 3.1% in sid_w, 5.9% in sfl_w, 5.6% in cdg_w and 0.04% in rgw.
      - tests/table.test: table-offgrid-sg13_lv_nmos and table-offgrid-sg13_lv_pmos (off-grid points at tt and ss against direct operating points), table-lookup-L, table-lookup-both and table-lookup-logvgs (the arithmetic by hand), table-lookup-span (the refusal just inside and just past 1.25).
    * - T5
      - The input of lna_stage1 ran 37 um on 0.3 um Metal2, about 120 squares or 12 ohm in series with the 50 ohm source, close to 1 dB of NF, and extraction without wire resistance did not show it.

@@ -198,6 +198,39 @@ test table-readdata-missing {no simulation output} -body {
     ketch::table::readdata [file join $scratch none.out] {a b} 2
 } -returnCodes error -match glob -result {simulation output */none.out is missing}
 
+# simulation output of one nmos at L = 0.13 um and VDS = 0.6 V on a sweep of two VGS points,
+# sfl being the figure of the second point
+proc onepoint {sfl} {
+    set names {}
+    foreach quantity {ids gm gds cgg cgd cgsol cgdol sid sfl cdg rg} {
+        lappend names "@n.xm0_0.nsg13_lv_nmos\[$quantity\]"
+    }
+    set text " v-sweep [join $names]\n"
+    foreach vgs {0 0.01} flicker [list 3e-16 $sfl] {
+        append text " $vgs 1e-4 1.2e-3 1e-4 3e-15 2e-17 4e-15 3.5e-15 2e-23 $flicker 1e-15 12.5\n"
+    }
+    writeout onepoint.out $text
+}
+
+test table-mosrows-columns {the four noise, transcapacitance and gate resistance columns of one point} -setup {
+    set sweep $ketch::table::sweep
+    set ketch::table::sweep {0 0.01 0.01}
+} -body {
+    set row [lindex [ketch::table::mosrows sg13_lv_nmos [onepoint 3e-16] 0.13 0.6 8.0] 0]
+    lrange $row 10 end
+} -cleanup {
+    set ketch::table::sweep $sweep
+} -result {2.5e-24 3.75e-17 5.625e-16 100}
+
+test table-mosrows-zero {a point without flicker noise fails the build} -setup {
+    set sweep $ketch::table::sweep
+    set ketch::table::sweep {0 0.01 0.01}
+} -body {
+    ketch::table::mosrows sg13_lv_nmos [onepoint 0] 0.13 0.6 8.0
+} -cleanup {
+    set ketch::table::sweep $sweep
+} -returnCodes error -match glob -result {*onepoint.out: no drain noise, transcapacitance or gate resistance at L = 0.13, VDS = 0.6, VGS = 0.01}
+
 # tables against a second simulation
 
 # corner temperatures of the specification, kept apart from the generator's own list
@@ -235,7 +268,7 @@ proc opmisses {device corner dir columns} {
         lappend points $point
         append deck [sources $device [format %.6f [dict get $point vgs]] $vds "" $k]
         append deck "xm$k d$k g$k 0 0 $device w=8u l=${length}u ng=4\n"
-        foreach quantity {ids gm gds cgg cgd cgsol cgdol fug} {
+        foreach quantity {ids gm gds cgg cgd cgsol cgdol fug sid sfl cdg rg} {
             lappend vectors "@n.xm$k.n$device\[$quantity\]"
         }
         incr k
@@ -249,7 +282,7 @@ proc opmisses {device corner dir columns} {
     }
 
     set misses {}
-    foreach column $columns point $points {ids gm gds cgg cgd cgsol cgdol fug} $values {
+    foreach column $columns point $points {ids gm gds cgg cgd cgsol cgdol fug sid sfl cdg rg} $values {
         set ids [expr {abs($ids)}]
         set gm [expr {abs($gm)}]
         set gds [expr {abs($gds)}]
@@ -260,9 +293,14 @@ proc opmisses {device corner dir columns} {
             ft $fug \
             cgg_w [expr {abs($cgg + $cgsol + $cgdol) / 8.0}] \
             cgd_w [expr {abs($cgd + $cgdol) / 8.0}] \
-            gds_w [expr {$gds / 8.0}]]
+            gds_w [expr {$gds / 8.0}] \
+            sid_w [expr {abs($sid) / 8.0}] \
+            sfl_w [expr {abs($sfl) / 8.0}] \
+            cdg_w [expr {abs($cdg + $cgdol) / 8.0}] \
+            rgw [expr {abs($rg) * 8.0}]]
         lappend misses {*}[boundmisses "$corner L [lindex $column 0] VDS [lindex $column 1]" $point $direct \
-            {id_w 0.02 gmid 0.02 gm_gds 0.02 ft 0.02 cgg_w 0.02 cgd_w 0.02 gds_w 0.02}]
+            {id_w 0.02 gmid 0.02 gm_gds 0.02 ft 0.02 cgg_w 0.02 cgd_w 0.02 gds_w 0.02
+             sid_w 0.02 sfl_w 0.02 cdg_w 0.02 rgw 0.02}]
     }
     return $misses
 }
@@ -271,6 +309,10 @@ proc opmisses {device corner dir columns} {
 # because the drain current of the first, driven from the gate, reads 25% to 45% higher.
 # Near fT the drain current also carries the gate-drain feedthrough, so |id/ig|
 # reaches 1 at ft / sqrt(1 - (cgd/cgg)^2), 11% above ft at L = 0.13 um.
+# The drain current driven from the gate also carries gm times the drop on rg, 5% of
+# cdg + cgdol at L = 0.13 um, so cdg + cgdol is read as cgg times the real part of -id / ig,
+# which rg leaves alone. Gate leakage adds to the real part of the gate impedance, 1.7% of
+# the pmos rg at 1 GHz and falling with the square of frequency, so rg is read at 10 GHz.
 proc acmisses {device corner dir} {
     set point [ketch::table lookup $device $corner -L 0.13 -vds 0.6 -gmid 12 -dir $dir]
     set vgs [format %.6f [dict get $point vgs]]
@@ -283,23 +325,54 @@ proc acmisses {device corner dir} {
     append deck "meas ac unity when h21=1\nlet slope = h21\[100\] * 1e9\n"
     append deck "let gate = i(vg)\nlet cgg = real(abs(imag(gate\[0\])) / (2 * pi * 1e8))\n"
     append deck "let feedback = i(vgn)\nlet cgd = real(abs(imag(feedback\[0\])) / (2 * pi * 1e8))\n"
+    append deck "let transfer = i(vd) / i(vg)\nlet cdg = real(-real(transfer\[0\]) * cgg)\n"
+    append deck "let impedance = -1 / gate\nlet rg = real(impedance\[200\])\n"
     append deck "echo \"unity = \$&unity\" > ft.txt\n"
-    foreach name {slope cgg cgd} {
+    foreach name {slope cgg cgd cdg rg} {
         append deck "echo \"$name = \$&$name\" >> ft.txt\n"
     }
     append deck ".endc\n.end\n"
     set folder [run ac.$device.$corner $deck ft.txt]
-    set values [ketch::spice::values $folder/ft.txt {unity slope cgg cgd}]
+    set values [ketch::spice::values $folder/ft.txt {unity slope cgg cgd cdg rg}]
+    dict set values transcap [expr {[dict get $values cdg] - [dict get $values cgd]}]
 
     set ft [dict get $point ft]
     set share [expr {[dict get $point cgd_w] / [dict get $point cgg_w]}]
     set figures [dict create slope $ft unity [expr {$ft / sqrt(1.0 - $share * $share)}] \
-        cgg [expr {8.0 * [dict get $point cgg_w]}] cgd [expr {8.0 * [dict get $point cgd_w]}]]
-    set misses [boundmisses "$corner L 0.13" $figures $values {slope 0.02 unity 0.10 cgg 0.02 cgd 0.02}]
+        cgg [expr {8.0 * [dict get $point cgg_w]}] cgd [expr {8.0 * [dict get $point cgd_w]}] \
+        transcap [expr {8.0 * ([dict get $point cdg_w] - [dict get $point cgd_w])}] \
+        rg [expr {[dict get $point rgw] / 8.0}]]
+    set misses [boundmisses "$corner L 0.13" $figures $values {slope 0.02 unity 0.10 cgg 0.02 cgd 0.02 transcap 0.02 rg 0.02}]
     if {!([dict get $values unity] < 1.5 * $ft)} {
         lappend misses "$corner L 0.13: unity gain at [dict get $values unity] Hz, past 1.5 ft"
     }
     return $misses
+}
+
+# drain noise of a lookup against a noise run of the same device, its drain current read
+# through a controlled source, at 10 Hz where flicker noise leads by six decades and at 10 GHz
+# where thermal noise leads. The noise of rg reaches the drain as 4 k T rg gm^2, 2.6% of sid
+# for the nmos at L = 0.13 um.
+proc noisemisses {device corner dir} {
+    set point [ketch::table lookup $device $corner -L 0.13 -vds 0.6 -gmid 12 -dir $dir]
+    set temp [dict get [ketch::table load $device $corner -dir $dir] meta temp]
+    set vgs [format %.6f [dict get $point vgs]]
+    set deck [deckhead "noise $device $corner" $corner]
+    append deck [sources $device $vgs 0.6 "ac 1"]
+    append deck "xm d g 0 0 $device w=8u l=0.13u ng=4\nhd out 0 vd 1\n"
+    append deck ".control\nnoise v(out) vg dec 1 10 1e10\nsetplot noise1\n"
+    append deck "let density = onoise_spectrum^2\nlet low = density\[0\]\nlet high = density\[9\]\n"
+    append deck "echo \"low = \$&low\" > noise.txt\necho \"high = \$&high\" >> noise.txt\n.endc\n.end\n"
+    set folder [run noise.$device.$corner $deck noise.txt]
+    set values [ketch::spice::values $folder/noise.txt {low high}]
+
+    set gm [expr {8.0 * [dict get $point gmid] * [dict get $point id_w]}]
+    set gate [expr {4.0 * 1.380649e-23 * ($temp + 273.15) * [dict get $point rgw] / 8.0 * $gm * $gm}]
+    set figures [dict create]
+    foreach {name freq} {low 10.0 high 1e10} {
+        dict set figures $name [expr {8.0 * ([dict get $point sid_w] + [dict get $point sfl_w] / $freq) + $gate}]
+    }
+    boundmisses "$corner L 0.13 noise" $figures $values {low 0.02 high 0.02}
 }
 
 foreach device {sg13_lv_nmos sg13_lv_pmos} {
@@ -308,9 +381,23 @@ foreach device {sg13_lv_nmos sg13_lv_pmos} {
     } -output "*done*" -match glob -result {}
 }
 
-test table-ft-ac {table fT against an AC current-gain run} -body {
+test table-ft-ac {table fT, capacitances and gate resistance against an AC run} -body {
     acmisses sg13_lv_nmos mos_tt ""
 } -output "*done*" -match glob -result {}
+
+foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    test table-noise-$device "$device drain noise against a noise run" -body {
+        noisemisses $device mos_tt ""
+    } -output "*done*" -match glob -result {}
+}
+
+# sid / (4 k T gm) is 2/3 for a long channel in saturation and 0.8 here at L = 0.13 um
+test table-noise-factor {nmos drain noise against 4 k T gm at gm/ID = 12 and 27 C} -body {
+    set point [ketch::table lookup sg13_lv_nmos mos_tt -L 0.13 -vds 0.6 -gmid 12]
+    set gm [expr {[dict get $point gmid] * [dict get $point id_w]}]
+    set factor [expr {[dict get $point sid_w] / (4.0 * 1.380649e-23 * 300.15 * $gm)}]
+    expr {$factor > 0.6 && $factor < 1.0 ? "within" : "factor $factor"}
+} -result within
 
 # a small table of each device at mos_ss, built once for the tests that read it
 proc freshtables {} {
@@ -351,6 +438,10 @@ foreach device {sg13_lv_nmos sg13_lv_pmos} {
 
     test table-fresh-ac-$device "fresh $device table against an AC run at mos_ss" -body {
         acmisses $device mos_ss [freshtables]
+    } -output "*done*" -match glob -result {}
+
+    test table-fresh-noise-$device "fresh $device table against a noise run at mos_ss" -body {
+        noisemisses $device mos_ss [freshtables]
     } -output "*done*" -match glob -result {}
 }
 
@@ -518,14 +609,14 @@ test table-accuracy-script {the accuracy study at one length and corner} -body {
     set output [exec [info nameofexecutable] $accuracy -lengths 0.19 -corners mos_tt]
     set rows [regexp -all -line {^sg13_lv_[np]mos\s+mos_tt\s+4[05] points\s+0 refused\s+id_w} $output]
     set within {}
-    foreach {figure bound} {id_w 5 gmid 5 ft 10} {
+    foreach {figure bound} {id_w 5 gmid 5 ft 10 sid_w 5 sfl_w 10 cdg_w 10 rgw 1} {
         if {![regexp -line "^worst $figure +(\\S+)% at" $output -> error]} {
             error "no worst $figure in:\n$output"
         }
         lappend within [expr {abs($error) < $bound}]
     }
     list $rows $within
-} -result {2 {1 1 1}}
+} -result {2 {1 1 1 1 1 1 1}}
 
 # the point of largest error magnitude, from a sort rather than the study's running pick
 proc largest {points column} {
@@ -543,7 +634,7 @@ test table-accuracy-worst {each row's worst and the overall worst are the larges
     set output [split [exec [info nameofexecutable] $accuracy -lengths {0.19 0.4} -corners mos_tt -points $file] \n]
     set points [split [string trim [readfile $file]] \n]
     set faults {}
-    foreach figure {id_w gmid ft} column {5 6 7} {
+    foreach figure {id_w gmid ft sid_w sfl_w cdg_w rgw} column {5 6 7 8 9 10 11} {
         set values [lmap point $points {lindex $point $column}]
         if {[tcl::mathfunc::min {*}$values] >= 0 || [tcl::mathfunc::max {*}$values] <= 0} {
             lappend faults "$figure errors all of one sign"
@@ -551,14 +642,14 @@ test table-accuracy-worst {each row's worst and the overall worst are the larges
         foreach device {sg13_lv_nmos sg13_lv_pmos} {
             set point [largest [lsearch -all -inline -index 0 $points $device] $column]
             lassign $point - - length vds gmid
-            set want [format "%-4s %+6.1f%% (L %s, VDS %s, gm/ID %s)" $figure [expr {100 * [lindex $point $column]}] $length $vds $gmid]
+            set want [format "%-5s %+6.1f%% (L %s, VDS %s, gm/ID %s)" $figure [expr {100 * [lindex $point $column]}] $length $vds $gmid]
             if {[string first "  $want" [lsearch -inline -glob $output "$device *"]] < 0} {
                 lappend faults "$device: $want"
             }
         }
         set point [largest $points $column]
         lassign $point device corner length vds gmid
-        set want [format "worst %-4s %+6.1f%% at %s %s, L %s um, VDS %s V, gm/ID %s" \
+        set want [format "worst %-5s %+6.1f%% at %s %s, L %s um, VDS %s V, gm/ID %s" \
             $figure [expr {100 * [lindex $point $column]}] $device $corner $length $vds $gmid]
         if {$want ni $output} {
             lappend faults $want
@@ -595,15 +686,16 @@ test table-lookup-vds {VDS between two columns, rising and falling columns} -bod
     set result
 } -result {0.45 3.125e-06 3.5e-16 12.5 17}
 
-# the columns lie 1.21 apart, so L = 0.11 sits halfway in log L and takes geometric means
+# the columns lie 1.21 apart, so L = 0.11 sits halfway in log L and takes geometric means,
+# and rgw, which goes as 1/L, comes out exactly 100 * 0.1 / 0.11
 test table-lookup-L {L between two columns, rising and falling columns} -body {
     set point [ketch::table lookup sg13_lv_nmos mos_tt -L 0.11 -vds 0.2 -gmid 17 -dir $good]
     set result {}
-    foreach key {vgs id_w gm_gds ft cgd_w} {
+    foreach key {vgs id_w gm_gds ft cgd_w sid_w sfl_w cdg_w rgw} {
         lappend result [format %.6g [dict get $point $key]]
     }
     set result
-} -result {0.45 1.76777e-06 17.3205 2e+10 5.65685e-16}
+} -result {0.45 1.76777e-06 17.3205 2e+10 5.65685e-16 2.44949e-24 2e-17 7.34847e-16 90.9091}
 
 # VDS linear in each column (4.375e-06 and 2.1875e-06, 17.5 and 52.5), then
 # t = ln(1.05) / ln(1.21) = 0.255955 of the way from L = 0.1 in log L
@@ -675,7 +767,11 @@ test table-lookup-real-edges {just past the committed nmos table} -body {
 # broken tables
 
 foreach {name pattern} {
-    columns    {*columns/sg13_lv_nmos.mos_tt.tsv line 14: 9 columns where 10 were expected}
+    columns    {*columns/sg13_lv_nmos.mos_tt.tsv line 14: 13 columns where 14 were expected}
+    lastcolumn {*lastcolumn/sg13_lv_nmos.mos_tt.tsv line 21: 13 columns where 14 were expected}
+    garbled    {*garbled/sg13_lv_nmos.mos_tt.tsv line 18: '4e-17e' is not a number}
+    oldcolumns {*oldcolumns/sg13_lv_nmos.mos_tt.tsv line 8: header 'L vds vgs id_w gmid gm_gds ft cgg_w cgd_w gds_w' is not 'L vds vgs id_w gmid gm_gds ft cgg_w cgd_w gds_w sid_w sfl_w cdg_w rgw'}
+    order      {*order/sg13_lv_nmos.mos_tt.tsv line 8: header '* sfl_w sid_w cdg_w rgw' is not '* sid_w sfl_w cdg_w rgw'}
     nan        {*nan/sg13_lv_nmos.mos_tt.tsv line 18: 'nan' is not a number}
     missingrow {*missingrow/sg13_lv_nmos.mos_tt.tsv line 14: VGS 0.5 where 0.4 was expected*}
     truncated  {*truncated/sg13_lv_nmos.mos_tt.tsv line 22: L = 0.3, VDS = 0.6 ends after 2 of 4 VGS rows (truncated)}

@@ -2,7 +2,7 @@ namespace eval ketch::table {
     variable mos {sg13_lv_nmos sg13_lv_pmos}
     variable passives {rppd cap_cmim}
     variable columns {
-        mos {L vds vgs id_w gmid gm_gds ft cgg_w cgd_w gds_w}
+        mos {L vds vgs id_w gmid gm_gds ft cgg_w cgd_w gds_w sid_w sfl_w cdg_w rgw}
         rppd {temp rsh rend dw}
         cap_cmim {temp ca cp}
     }
@@ -11,7 +11,8 @@ namespace eval ketch::table {
     variable extravds {0.05 0.1 0.2 1.2}
     variable sweep {0 1.2 0.01}
     variable fingers 4
-    variable logcolumns {id_w gm_gds ft cgg_w cgd_w gds_w}
+    variable quantities {ids gm gds cgg cgd cgsol cgdol sid sfl cdg rg}
+    variable logcolumns {id_w gm_gds ft cgg_w cgd_w gds_w sid_w sfl_w cdg_w rgw}
 
     # lookups interpolate only between L columns at most this ratio apart, because columns 1.3
     # apart put ID/W 4.8% off a direct operating point against a 5% bound, and 1.41 apart 6.5%
@@ -243,9 +244,11 @@ proc ketch::table::buildmos {settings dir jobs} {
         append text "# kit: $kit\n"
         append text "# models: $models\n"
         append text "# vgs: $sweep\n"
-        append text "# units: L um, vds V, vgs V, id_w A/um, gmid 1/V, ft Hz, cgg_w F/um, cgd_w F/um, gds_w S/um\n"
+        append text "# units: L um, vds V, vgs V, id_w A/um, gmid 1/V, ft Hz, cgg_w F/um, cgd_w F/um, gds_w S/um,\
+            sid_w A^2/Hz/um, sfl_w A^2/Hz/um at 1 Hz, cdg_w F/um, rgw ohm um\n"
         append text "# per um of total width w = ng * wf, vsb = 0, pmos as magnitudes\n"
         append text "# cgg_w and cgd_w hold the overlap terms, ft = gm / (2 pi (cgg + cgsol + cgdol))\n"
+        append text "# drain noise sid_w + sfl_w / f, cdg_w = (cdg + cgdol) / w, rgw = rg w\n"
         append text [join [dict get $columns mos] \t]\n
         foreach row $rows {
             append text [join $row \t]\n
@@ -271,6 +274,7 @@ proc ketch::table::instance {device i j} {
 proc ketch::table::mosdeck {device corner temp lengths drains wf} {
     variable sweep
     variable fingers
+    variable quantities
     set width [expr {$fingers * $wf}]
     set pmos [expr {$device eq "sg13_lv_pmos"}]
 
@@ -300,7 +304,7 @@ proc ketch::table::mosdeck {device corner temp lengths drains wf} {
         set j 0
         foreach vds $drains {
             append deck "xm${i}_$j d$j g 0 0 $device w=[rounded $width]u l=${length}u ng=$fingers\n"
-            foreach quantity {ids gm gds cgg cgd cgsol cgdol} {
+            foreach quantity $quantities {
                 lappend vectors "[instance $device $i $j]\[$quantity\]"
             }
             incr j
@@ -358,9 +362,9 @@ proc ketch::table::readdata {file names count} {
 
 proc ketch::table::mosrows {device file lengths drains width} {
     variable sweep
+    variable quantities
     lassign $sweep start stop step
     set count [expr {round(($stop - $start) / $step) + 1}]
-    set quantities {ids gm gds cgg cgd cgsol cgdol}
     set names {}
     for {set i 0} {$i < [llength $lengths]} {incr i} {
         for {set j 0} {$j < [llength $drains]} {incr j} {
@@ -384,14 +388,22 @@ proc ketch::table::mosrows {device file lengths drains width} {
                 if {abs([lindex $line 0] - $vgs) > 1e-6} {
                     error "$file: sweep point $k is at [lindex $line 0] V, not $vgs V"
                 }
-                lassign [lrange $line $first [expr {$first + 6}]] ids gm gds cgg cgd cgsol cgdol
+                lassign [lrange $line $first [expr {$first + [llength $quantities] - 1}]] \
+                    ids gm gds cgg cgd cgsol cgdol sid sfl cdg rg
                 set ids [expr {abs($ids)}]
                 set gm [expr {abs($gm)}]
                 set gds [expr {abs($gds)}]
                 set ctotal [expr {abs($cgg + $cgsol + $cgdol)}]
                 set cgdtotal [expr {abs($cgd + $cgdol)}]
+                set cdgtotal [expr {abs($cdg + $cgdol)}]
+                set sid [expr {abs($sid)}]
+                set sfl [expr {abs($sfl)}]
+                set rg [expr {abs($rg)}]
                 if {$ids <= 0 || $gds <= 0 || $ctotal <= 0} {
                     error "$file: no current, output conductance or gate capacitance at L = $length, VDS = $vds, VGS = $vgs"
+                }
+                if {$sid <= 0 || $sfl <= 0 || $cdgtotal <= 0 || $rg <= 0} {
+                    error "$file: no drain noise, transcapacitance or gate resistance at L = $length, VDS = $vds, VGS = $vgs"
                 }
                 lappend rows [list $length $vds [rounded $vgs] \
                     [rounded [expr {$ids / $width}]] \
@@ -400,7 +412,11 @@ proc ketch::table::mosrows {device file lengths drains width} {
                     [rounded [expr {$gm / (2 * $pi * $ctotal)}]] \
                     [rounded [expr {$ctotal / $width}]] \
                     [rounded [expr {$cgdtotal / $width}]] \
-                    [rounded [expr {$gds / $width}]]]
+                    [rounded [expr {$gds / $width}]] \
+                    [rounded [expr {$sid / $width}]] \
+                    [rounded [expr {$sfl / $width}]] \
+                    [rounded [expr {$cdgtotal / $width}]] \
+                    [rounded [expr {$rg * $width}]]]
                 incr k
             }
             incr j

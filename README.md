@@ -39,6 +39,26 @@ The sizing reads the committed tables in tables/, so that a design does not move
 
 A gm/ID table swept at its corner's own temperature in the specification (27 C at mos_tt, 85 C at mos_ss, -40 C at mos_ff) is named DEVICE.CORNER.tsv, for example sg13_lv_nmos.mos_ss.tsv. A table swept at any other temperature (`ketch::table build -temp`) is named DEVICE.CORNER.TEMP.tsv, with TEMP a plain number in C, so that it never replaces the corner's own table. The hot corner reads sg13_lv_nmos.mos_ff.85.tsv and sg13_lv_pmos.mos_ff.85.tsv, which hold mos_ff at 85 C on the same L and VDS grid as the others. Their comment lines name corner mos_ff and temp 85.
 
+A gm/ID table holds one row for each L, VDS and VGS of a four-finger device with source and bulk at ground, in the columns below. Figures are per um of total width w (ng times wf), pmos figures are magnitudes, and the comment lines above the header give the units again. A lookup between two L columns takes VGS as linear in log L and every figure after it as a power of L, so those figures are positive.
+
+| column | unit | holds |
+|---|---|---|
+| L | um | drawn length |
+| vds, vgs | V | drain and gate voltage |
+| id_w | A/um | drain current |
+| gmid | 1/V | gm / ID |
+| gm_gds | | gm / gds |
+| ft | Hz | gm / (2 pi cgg), with the overlap capacitances in cgg |
+| cgg_w | F/um | gate capacitance with both overlaps |
+| cgd_w | F/um | gate-drain capacitance with its overlap |
+| gds_w | S/um | output conductance |
+| sid_w | A^2/Hz/um | thermal drain noise current density (PSP's sid) |
+| sfl_w | A^2/Hz/um | flicker drain noise current density at 1 Hz (PSP's sfl), so the density at f is sfl_w w / f |
+| cdg_w | F/um | drain-gate transcapacitance with the overlap (PSP's cdg plus cgdol), so cdg_w - cgd_w is the intrinsic cdg - cgd |
+| rgw | ohm um | gate resistance times w (PSP's rg w) |
+
+The model's rg goes as 1/w at a given L whatever the number of fingers, so rgw / w is the gate resistance of a device of any width at that L.
+
 `ketch::table lookup` and `ketch::table load` take CORNER.TEMP in place of the corner (`mos_ff.85`), while `mos_ff` alone keeps meaning -40 C. A CORNER.TEMP at the corner's own temperature (`mos_ff.-40`) reads the plain table. A temperature part that is not a number, a table that is missing and a temperature line that disagrees with the name are refused, and the message names the table. The rppd and cap_cmim tables hold -40, 27 and 85 C in one file for each corner, so their names carry no temperature.
 
 | path | holds |
