@@ -23,7 +23,7 @@ proc within {label value low high} {
     list [format "%s %.6g is outside %.6g to %.6g" $label $value $low $high]
 }
 
-# the typical runs of the sized cell: as sized, without the leakage shunts, and its start-up
+# the sized cell at every corner and supply, the cell without its leakage shunts at tt, and its start-up at tt
 set failure ""
 if {[catch {
     ketch::db reset
@@ -38,7 +38,7 @@ if {[catch {
     foreach {label subject kind} [list cell $cell op bare $bare op cell $cell startup] {
         foreach run [ketch::bias::benches $subject $kind] {
             lassign $run name deck outputs
-            if {[string match *-tt* $name] || ($label eq "cell" && [string match op-*-1.2 $name])} {
+            if {($label eq "cell" && $kind eq "op") || [string match *-tt* $name]} {
                 lappend runs [list $label-$name $deck $outputs]
             }
         }
@@ -69,28 +69,44 @@ proc predicted {args} {
     dict get $::predict {*}$args
 }
 
+# corner and supply of every op run, both supplies of each corner
+proc supplies {} {
+    if {$::failure ne ""} {
+        error $::failure
+    }
+    set pairs {}
+    foreach corner {tt ss ff hot} {
+        foreach supply [dict keys [dict get $::predict $corner]] {
+            lappend pairs $corner $supply
+        }
+    }
+    return $pairs
+}
+
+# each simulated figure within a fraction of its prediction, at every corner and supply
+proc agree {bounds} {
+    set result {}
+    foreach {corner supply} [supplies] {
+        set run [simulated cell-op-$corner-$supply]
+        foreach {name key bound} $bounds {
+            set value [predicted $corner $supply $key]
+            lappend result {*}[within "$name at $corner, $supply V" [dict get $run $name] \
+                [expr {(1.0 - $bound) * $value}] [expr {(1.0 + $bound) * $value}]]
+        }
+    }
+    return $result
+}
+
 # sizing against ngspice
 
-# the tables interpolate ID/W to within 5% of a direct operating point
-test bias-sim-1 {the cell without its leakage shunts against the table prediction at tt} -body {
-    set run [simulated bare-op-tt-1.2]
-    set result {}
-    foreach name {ipb iph iptat ictat vy own} key {ipb iph iptat ictat probe own} {
-        set value [predicted tt 1.2 $key]
-        lappend result {*}[within $name [dict get $run $name] [expr {0.95 * $value}] [expr {1.05 * $value}]]
-    }
-    return $result
+# the sinks drawn in fingers narrower than the tables' 2 um carry up to 3.4% less per um,
+# which puts iph 1.1 to 1.4% under its prediction
+test bias-sim-1 {the cell with its shunts against the prediction at every corner and supply: ipb and iph within 1.5%, own within 3%} -body {
+    agree {ipb ipb 0.015 iph iph 0.015 own own 0.03}
 } -result {}
 
-# the four shunts (MK1 to MK4, L = 10 um) lie outside the tables and take about 8% of each output at tt
-test bias-sim-2 {the cell as sized against the table prediction at tt} -body {
-    set run [simulated cell-op-tt-1.2]
-    set result {}
-    foreach name {ipb iph} {
-        set value [predicted tt 1.2 $name]
-        lappend result {*}[within $name [dict get $run $name] [expr {0.88 * $value}] [expr {1.05 * $value}]]
-    }
-    return $result
+test bias-sim-2 {the currents of both cells, the start-up chain and v(y) against the prediction at every corner and supply, within 1%} -body {
+    agree {iptat iptat 0.01 ictat ictat 0.01 istart istart 0.01 vy probe 0.01}
 } -result {}
 
 test bias-sim-3 {the block's own current at tt stays under 0.2 mA} -body {
@@ -108,6 +124,37 @@ test bias-sim-5 {the cell starts from a 1 us supply ramp at tt} -body {
     set run [simulated cell-startup-tt]
     concat [within "v(y) at 5 us over its operating point" [expr {[dict get $run vy_end] / [dict get $run vy_op]}] 0.99 1.01] \
         [within "output at 5 us over its operating point" [expr {[dict get $run total_end] / [dict get $run total_op]}] 0.99 1.01]
+} -result {}
+
+# a prediction without the shunts would stand this far from the cell that has them
+test bias-sim-6 {without MK1 to MK4 the cell delivers 5 to 15% more than the prediction at tt} -body {
+    set run [simulated bare-op-tt-1.2]
+    set result {}
+    foreach name {ipb iph} {
+        lappend result {*}[within "$name over its prediction" [expr {[dict get $run $name] / [predicted tt 1.2 $name]}] 1.05 1.15]
+    }
+    return $result
+} -result {}
+
+# PSP's vdss of the sinks, which sit at gm/ID 12 to 23, lies 2 to 21% above the square law's
+# 2 / (gm/ID) and 4 to 12% under the 2 / (n gm/ID) + 2 UT of the prediction
+test bias-margin-1 {the predicted margins of pb and ph lie under the simulated ones at every corner and supply, vdss at 0.85 to 1 of the predicted vdsat} -body {
+    set result {}
+    foreach {corner supply} [supplies] {
+        set run [simulated cell-op-$corner-$supply]
+        foreach port {pb ph} {
+            set margin [predicted $corner $supply margin_$port]
+            set level [predicted $corner $supply v$port]
+            set where "margin_$port at $corner, $supply V"
+            if {$margin > [dict get $run margin_$port]} {
+                lappend result [format "%s: %.1f mV predicted over %.1f mV simulated" $where \
+                    [expr {$margin * 1e3}] [expr {[dict get $run margin_$port] * 1e3}]]
+            }
+            lappend result {*}[within "$where, vdss over the predicted vdsat" \
+                [expr {([dict get $run v$port] - [dict get $run margin_$port]) / ($level - $margin)}] 0.85 1.0]
+        }
+    }
+    return $result
 } -result {}
 
 # the idd row is taken at 1.2 V at every corner, and the core's mirrors follow these outputs
@@ -129,9 +176,13 @@ test bias-hand-1 {an rppd from the table} -body {
     format %.2f [ketch::bias::resistance res_typ 27 0.5 28.45]
 } -result 14587.27
 
-test bias-hand-2 {the VGS/R cell returns a current that puts VGS3 across R2} -body {
-    lassign [ketch::bias::ctat $ketch::bias::defaults mos_tt 14587.27] current vgs
-    within "current times R2 over VGS3" [expr {$current * 14587.27 / $vgs}] 0.9999 1.0001
+# KCL at x: MP4 delivers MN3's current and MK2's
+test bias-hand-2 {the VGS/R cell at R2 balances with MN3's table current at v(y) and v(x), and v(y) is the current times R2} -body {
+    set figures [ketch::bias::ctat $ketch::bias::defaults mos_tt 1.2 14587.27]
+    set mn3 [ketch::bias::current sg13_lv_nmos mos_tt 0.5 [dict get $figures y] [dict get $figures x] 4]
+    set mk2 [dict get [ketch::table shunt mos_tt -vgs 1.2 -vds [dict get $figures x]] nmos]
+    concat [within "MN3 over MP4 less MK2" [expr {$mn3 / ([dict get $figures mp4] - $mk2)}] 0.999 1.001] \
+        [within "v(y) over the current times R2" [expr {[dict get $figures y] / ([dict get $figures ictat] * 14587.27)}] 0.9999 1.0001]
 } -result {}
 
 # 16.62 um in fingers of at most 2 um is 9 fingers; 4 um is exactly 2
@@ -180,10 +231,10 @@ test bias-limits-5 {own current just over 0.2 mA at tt} -body {
     ketch::bias::limits $ketch::bias::defaults [figures 1.0 1.0 1.0 0.06 0.2001e-3]
 } -returnCodes error -result {ketch::bias::size: the block's own current 0.2001 mA at tt is over 0.2 mA (-own_max)}
 
-# the default sizing predicts 0.1043 mA of its own at tt
+# the default sizing predicts 0.1007 mA of its own at tt
 test bias-limits-6 {the sizing refuses a bound just below its own prediction} -body {
-    ketch::bias::size -own_max 0.104e-3
-} -returnCodes error -result {ketch::bias::size: the block's own current 0.1043 mA at tt is over 0.104 mA (-own_max)}
+    ketch::bias::size -own_max 0.1e-3
+} -returnCodes error -result {ketch::bias::size: the block's own current 0.1007 mA at tt is over 0.1 mA (-own_max)}
 
 # options
 
@@ -218,6 +269,44 @@ test bias-option-7 {a device of another kit} -body {
 test bias-option-8 {a negative margin} -body {
     ketch::bias::size -margin -0.001
 } -returnCodes error -result {ketch::bias::size: -margin must not be negative, not -0.001 V}
+
+# tables of another size
+
+# the committed shunt and follower tables copied into a folder of their own, with one line of one changed
+proc resized {name file from to} {
+    set dir [file join $::env(KETCH_BUILD) resized $name]
+    file delete -force $dir
+    file mkdir $dir
+    foreach table [glob -directory [file join $::root tables] shunt.*.tsv follower.*.tsv] {
+        file copy $table $dir
+    }
+    set path [file join $dir $file]
+    set text [readfile $path]
+    if {[string first $from $text] < 0} {
+        error "$file holds no '$from'"
+    }
+    set f [open $path w]
+    puts -nonewline $f [string map [list $from $to] $text]
+    close $f
+    return $dir
+}
+
+test bias-drawn-1 {the committed tables are drawn at the cell's sizes} -body {
+    ketch::bias::drawn $ketch::bias::defaults
+} -result {}
+
+test bias-drawn-2 {a shunt table of another length, or of another width, at one corner} -body {
+    list [catch {ketch::bias::drawn $ketch::bias::defaults [resized length shunt.mos_ss.tsv "# shunt: w 0.15 l 10 " "# shunt: w 0.15 l 9.99 "]} one] $one \
+        [catch {ketch::bias::drawn $ketch::bias::defaults [resized width shunt.mos_ff.85.tsv "# shunt: w 0.15 l 10 " "# shunt: w 0.16 l 10 "]} two] $two
+} -match glob -result {1 {ketch::bias::size: */length/shunt.mos_ss.tsv is drawn at w 0.15 l 9.99 um, not at w 0.15 l 10 um of the cell's shunts (ketch::table build -shunts)} 1 {ketch::bias::size: */width/shunt.mos_ff.85.tsv is drawn at w 0.16 l 10 um, not at w 0.15 l 10 um of the cell's shunts (ketch::table build -shunts)}}
+
+test bias-drawn-3 {the follower tables are drawn at another length than -l} -body {
+    ketch::bias::size -l 0.44
+} -returnCodes error -match glob -result {ketch::bias::size: */tables/follower.mos_tt.tsv is drawn at w 4 l 0.5 um, not at w 4 l 0.44 um of MN4 as -wn and -l give it (ketch::table build -follower)}
+
+test bias-drawn-4 {a shunt table without its size line} -body {
+    ketch::bias::drawn $ketch::bias::defaults [resized noline shunt.mos_tt.tsv "# shunt: w 0.15 l 10 ng 1\n" ""]
+} -returnCodes error -match glob -result {ketch::bias::size: */noline/shunt.mos_tt.tsv has no '# shunt: w W l L' line}
 
 # zero state
 

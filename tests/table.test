@@ -813,4 +813,149 @@ test table-rppd-notemp {rppd needs a temperature} -body {
     ketch::table rppd res_typ
 } -returnCodes error -result {ketch::table rppd: -temp is needed}
 
+# the bias cell's shunt and follower tables
+
+set sweep [file join $cases sweep]
+
+# vgs 0.9 lies halfway between the blocks, and vds 0.45 halfway between rows in each
+test table-sweep-lookup {a shunt between blocks and rows, a follower between rows} -body {
+    set shunt [ketch::table shunt mos_tt -vgs 0.9 -vds 0.45 -dir [file join $sweep good]]
+    set follower [ketch::table follower mos_tt -vsb 0.3 -dir [file join $sweep good]]
+    list [format %.6g [dict get $shunt nmos]] [format %.6g [dict get $shunt pmos]] [format %.6g [dict get $shunt chain]] \
+        [format %.6g [dict get $follower vgs]] [format %.6g [dict get $follower shift]]
+} -result {2e-06 5.75e-07 2e-07 0.49 0.04}
+
+# 1e-6 / 0.3 A/V from vds 0, 0.4e-6 / 0.3 A/V back from vds 1.2 at vgs 1.2
+test table-sweep-inside {lookups at and just inside each end} -body {
+    set good [file join $sweep good]
+    set result {}
+    foreach {vgs vds} {0.6 0 0.6 0.0001 1.2 1.2 1.2 1.1999 0.6 0.6 1.2 0} {
+        lappend result [format %.6g [dict get [ketch::table shunt mos_tt -vgs $vgs -vds $vds -dir $good] nmos]]
+    }
+    foreach vsb {0 0.0001 0.4 0.3999} {
+        lappend result [format %.6g [dict get [ketch::table follower mos_tt -vsb $vsb -dir $good] shift]]
+    }
+    set result
+} -result {0 3.33333e-10 4.4e-06 4.39987e-06 2e-06 0 0 1.5e-05 0.05 0.04999}
+
+foreach {name kind arguments message} {
+    vds-low     shunt    {-vgs 1.2 -vds -0.0001}   {shunt mos_tt: VDS = -0.0001 V is outside the table (0 to 1.2 V)}
+    vds-high    shunt    {-vgs 1.2 -vds 1.2001}    {shunt mos_tt: VDS = 1.2001 V is outside the table (0 to 1.2 V)}
+    vds-block   shunt    {-vgs 0.6 -vds 0.6001}    {shunt mos_tt: VDS = 0.6001 V is outside the table (0 to 0.6 V)}
+    vds-between shunt    {-vgs 0.9 -vds 0.9}       {shunt mos_tt: VDS = 0.9 V is outside the table (0 to 0.6 V)}
+    vgs-low     shunt    {-vgs 0.5999 -vds 0.3}    {shunt mos_tt: VGS = 0.5999 V is outside the table (0.6 to 1.2 V)}
+    vgs-high    shunt    {-vgs 1.2001 -vds 0.3}    {shunt mos_tt: VGS = 1.2001 V is outside the table (0.6 to 1.2 V)}
+    vsb-low     follower {-vsb -0.0001}            {follower mos_tt: VSB = -0.0001 V is outside the table (0 to 0.4 V)}
+    vsb-high    follower {-vsb 0.4001}             {follower mos_tt: VSB = 0.4001 V is outside the table (0 to 0.4 V)}
+} {
+    test table-sweep-past-$name "a lookup just past the table: $kind $arguments" -body {
+        ketch::table $kind mos_tt {*}$arguments -dir [file join $sweep good]
+    } -returnCodes error -result $message
+}
+
+foreach {name kind pattern} {
+    nan         shunt    {*/nan/shunt.mos_tt.tsv line 13: 'nan' is not a number}
+    columns     shunt    {*/columns/shunt.mos_tt.tsv line 14: 4 columns where 5 were expected}
+    missingrow  shunt    {*/missingrow/shunt.mos_tt.tsv line 14: vds 0.9 where 0.6 was expected (a row is missing or out of order)}
+    truncated   shunt    {*/truncated/shunt.mos_tt.tsv line 15: vgs = 1.2 ends at vds = 0.9, short of 1.2 (truncated)}
+    shortblock  shunt    {*/shortblock/shunt.mos_tt.tsv line 11: vgs = 0.6 ends at vds = 0.3, short of 0.6 (truncated)}
+    headeronly  shunt    {*/headeronly/shunt.mos_tt.tsv: header without rows (truncated)}
+    empty       shunt    {*/empty/shunt.mos_tt.tsv: empty}
+    cutline     shunt    {*/cutline/shunt.mos_tt.tsv: last line is cut off (no newline at the end)}
+    nostep      shunt    {*/nostep/shunt.mos_tt.tsv: no '# step: V' line}
+    followercut follower {*/followercut/follower.mos_tt.tsv line 10: the sweep ends at vsb = 0.2, short of 0.4 (truncated)}
+    missing     shunt    {no table for shunt at mos_tt: */missing/shunt.mos_tt.tsv is missing}
+} {
+    test table-sweep-broken-$name "a broken $kind table: $name" -body {
+        ketch::table::loadsweep $kind mos_tt -dir [file join $sweep $name]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test table-sweep-committed {the committed shunt and follower tables name the bias corners and hold every supply} -body {
+    set result {}
+    foreach name {mos_tt mos_ss mos_ff mos_ff.85} {
+        set shunt [ketch::table::loadsweep shunt $name]
+        set follower [ketch::table::loadsweep follower $name]
+        lappend result [file tail [dict get $shunt file]] [dict get $shunt meta corner] [dict get $shunt meta temp] \
+            [dict get $shunt keys] [dict get $follower meta corner] [dict get $follower meta temp]
+    }
+    set result
+} -result {shunt.mos_tt.tsv mos_tt 27 {1.14 1.2 1.26} mos_tt 27 shunt.mos_ss.tsv mos_ss 85 {1.14 1.2 1.26} mos_ss 85 shunt.mos_ff.tsv mos_ff -40 {1.14 1.2 1.26} mos_ff -40 shunt.mos_ff.85.tsv mos_ff 85 {1.14 1.2 1.26} mos_ff 85}
+
+foreach {name arguments message} {
+    dev     {-shunts -dev sg13_lv_nmos}   {ketch::table build: -dev does not apply to -shunts}
+    both    {-shunts -follower}           {ketch::table build: -shunts and -follower build different tables, so give one}
+    empty   {-follower -corners {}}       {ketch::table build: -corners is empty}
+    notemp  {-shunts -corners mos_sf}     {corner mos_sf has no temperature in the specification: name the table mos_sf.TEMP}
+    passive {-shunts -corners res_typ}    {corner res_typ is not a MOS corner}
+} {
+    test table-sweep-build-$name "a shunt or follower build refused: $name" -body {
+        ketch::table build {*}$arguments -dir [file join $scratch refused]
+    } -returnCodes error -result $message
+}
+
+# the shunt and follower tables at mos_ss, built once for the tests that read them
+proc freshsweeps {} {
+    set dir [file join $::scratch sweeps]
+    if {[info exists ::sweepsbuilt]} {
+        return $dir
+    }
+    file delete -force $dir
+    set saved [array get ::env KETCH_BUILD]
+    set ::env(KETCH_BUILD) [file join $::scratch build]
+    try {
+        ketch::table build -shunts -corners mos_ss -dir $dir
+        ketch::table build -follower -corners mos_ss -dir $dir
+    } finally {
+        unset ::env(KETCH_BUILD)
+        array set ::env $saved
+    }
+    set ::sweepsbuilt 1
+    return $dir
+}
+
+# each device of the cell's size wired on its own, half a table step off the rows
+test table-sweep-fresh-shunt {a fresh mos_ss shunt table against operating points of the shunts and the chain at two VDS} -body {
+    set dir [freshsweeps]
+    set deck [deckhead "shunts at mos_ss" mos_ss]
+    append deck "vsupply sup 0 1.14\n"
+    set size "w=0.15u l=10u ng=1"
+    set names {}
+    foreach vds {0.335 0.875} k {1 2} {
+        append deck "vn$k n$k 0 $vds\nxn$k n$k sup 0 0 sg13_lv_nmos $size\n"
+        append deck "vp$k p$k 0 [expr {1.14 - $vds}]\nxp$k p$k 0 sup sup sg13_lv_pmos $size\n"
+        append deck "vc$k c$k 0 [expr {1.14 - $vds}]\n"
+        append deck "xc${k}a c$k 0 c${k}1 sup sg13_lv_pmos $size\nxc${k}b c${k}1 0 c${k}2 sup sg13_lv_pmos $size\n"
+        append deck "xc${k}c c${k}2 0 c${k}3 sup sg13_lv_pmos $size\nxc${k}d c${k}3 0 sup sup sg13_lv_pmos $size\n"
+        lappend names nmos$k pmos$k chain$k
+    }
+    append deck ".control\nset num_threads=1\nop\n"
+    foreach k {1 2} {
+        append deck "let nmos$k = -i(vn$k)\nlet pmos$k = i(vp$k)\nlet chain$k = i(vc$k)\n"
+    }
+    append deck "print [join $names] > shunt.txt\n.endc\n.end\n"
+    set values [ketch::spice::values [file join [run shunt.mos_ss $deck shunt.txt] shunt.txt] $names]
+    set misses {}
+    foreach vds {0.335 0.875} k {1 2} {
+        set figures [ketch::table shunt mos_ss -vgs 1.14 -vds $vds -dir $dir]
+        lappend misses {*}[boundmisses "VDS $vds" $figures \
+            [dict create nmos [dict get $values nmos$k] pmos [dict get $values pmos$k] chain [dict get $values chain$k]] \
+            {nmos 0.002 pmos 0.002 chain 0.002}]
+    }
+    set misses
+} -output "*done*" -match glob -result {}
+
+# MN4 at vsb 0.35 and at its gate less the shift with its source at 0 carries the same current
+test table-sweep-fresh-follower {a fresh mos_ss follower table against operating points of MN4 with and without its source raised} -body {
+    set dir [freshsweeps]
+    set figures [ketch::table follower mos_ss -vsb 0.35 -dir $dir]
+    set vgs [dict get $figures vgs]
+    set deck [deckhead "follower at mos_ss" mos_ss]
+    append deck "vs1 s1 0 0.35\nvg1 g1 0 [expr {0.35 + $vgs}]\nvd1 d1 0 0.55\nxm1 d1 g1 s1 0 sg13_lv_nmos w=4u l=0.5u ng=2\n"
+    append deck "vg2 g2 0 [expr {$vgs - [dict get $figures shift]}]\nvd2 d2 0 0.2\nxm2 d2 g2 0 0 sg13_lv_nmos w=4u l=0.5u ng=2\n"
+    append deck ".control\nset num_threads=1\nop\nlet raised = -i(vd1)\nlet grounded = -i(vd2)\nprint raised grounded > follower.txt\n.endc\n.end\n"
+    set values [ketch::spice::values [file join [run follower.mos_ss $deck follower.txt] follower.txt] {raised grounded}]
+    boundmisses "vsb 0.35" $values {raised 28e-6 grounded 28e-6} {raised 0.002 grounded 0.002}
+} -output "*done*" -match glob -result {}
+
 cleanupTests

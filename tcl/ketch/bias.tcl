@@ -38,6 +38,10 @@ namespace eval ketch::bias {
     }
     variable tabled {tt ss ff hot}
 
+    # drawn size of the leakage shunts MK1 to MK4 and of each device of the start-up chain MS1 to MS4,
+    # at which the shunt tables are built
+    variable shunt {w 0.15 l 10}
+
     # the probe: v(y) is the VGS/R cell's current times R2
     variable probe y
     variable levels
@@ -56,7 +60,32 @@ proc ketch::bias::options {arguments} {
             error "ketch::bias::size: -wf [dict get $o -wf] um differs from the $wf um fingers that the [dict get $o $model] table is drawn with"
         }
     }
+    drawn $o
     return $o
+}
+
+# the shunt and follower tables of every corner must be drawn at the cell's own sizes
+proc ketch::bias::drawn {o {dir ""}} {
+    variable corners
+    variable shunt
+    set follower [dict create w [dict get $o -wn] l [dict get $o -l]]
+    dict for {name corner} $corners {
+        foreach {kind size what flag} [list shunt $shunt "the cell's shunts" -shunts follower $follower "MN4 as -wn and -l give it" -follower] {
+            set table [ketch::table::loadsweep $kind [dict get $corner mos] -dir $dir]
+            set file [dict get $table file]
+            set drawn [expr {[dict exists $table meta $kind] ? [dict get $table meta $kind] : ""}]
+            if {[catch {dict size $drawn}] || ![dict exists $drawn w] || ![dict exists $drawn l]
+                    || ![ketch::table::isnumber [dict get $drawn w]] || ![ketch::table::isnumber [dict get $drawn l]]} {
+                error "ketch::bias::size: $file has no '# $kind: w W l L' line"
+            }
+            foreach key {w l} {
+                if {abs([dict get $drawn $key] - [dict get $size $key]) > 1e-9} {
+                    error "ketch::bias::size: $file is drawn at w [dict get $drawn w] l [dict get $drawn l] um, not at\
+                        w [dict get $size w] l [dict get $size l] um of $what (ketch::table build $flag)"
+                }
+            }
+        }
+    }
 }
 
 proc ketch::bias::check {option value unit kind} {
@@ -109,23 +138,50 @@ proc ketch::bias::at {device corner length vds figure target} {
     set low 1.0
     set high 45.0
     set point ""
+
+    # halved until a table point lies on each side, then false position between them (Illinois rule)
+    # on the figure, taken in log for id_w
+    set flow ""
+    set fhigh ""
+    set last ""
     while {$high - $low > 2e-4} {
-        set middle [expr {0.5 * ($low + $high)}]
+        if {$flow ne "" && $fhigh ne ""} {
+            set middle [expr {$low + $flow * ($high - $low) / ($flow - $fhigh)}]
+        } else {
+            set middle [expr {0.5 * ($low + $high)}]
+        }
         if {[catch {ketch::table lookup $device $corner -L $length -vds $vds -gmid $middle} found]} {
             if {[string match "*above the weak-inversion maximum*" $found]} {
                 set high $middle
+                set fhigh ""
             } elseif {[string match "*below the least*" $found]} {
                 set low $middle
+                set flow ""
             } else {
                 error $found
             }
             continue
         }
         set point $found
-        if {[dict get $point $figure] > $target} {
+        set value [dict get $point $figure]
+        set distance [expr {$figure eq "id_w" ? log($value / $target) : $value - $target}]
+        if {abs($distance) < 1e-7} {
+            break
+        }
+        if {$distance > 0} {
             set low $middle
+            set flow $distance
+            if {$last eq "low" && $fhigh ne ""} {
+                set fhigh [expr {$fhigh / 2.0}]
+            }
+            set last low
         } else {
             set high $middle
+            set fhigh $distance
+            if {$last eq "high" && $flow ne ""} {
+                set flow [expr {$flow / 2.0}]
+            }
+            set last high
         }
     }
     if {$point eq "" || abs([dict get $point $figure] - $target) > 1e-3 * abs($target)} {
@@ -134,13 +190,22 @@ proc ketch::bias::at {device corner length vds figure target} {
     return $point
 }
 
-# VGS of a diode-connected device at a current, with its VDS equal to its VGS
-proc ketch::bias::diode {device corner length current width} {
+# VGS of a diode-connected device at a current, with its VDS equal to its VGS; leak, where given, is
+# a command that returns the current of a shunt at the diode's node, whose VDS is the diode's VGS,
+# and the diode carries the rest
+proc ketch::bias::diode {device corner length current width {leak {}}} {
     variable levels
     set key [list $device $corner $length]
     set vds [expr {[info exists levels($key)] ? $levels($key) : 0.9}]
     for {set step 0} {$step < 20} {incr step} {
-        set point [at $device $corner $length $vds id_w [expr {double($current) / $width}]]
+        set carried $current
+        if {[llength $leak]} {
+            set carried [expr {$current - [{*}$leak $vds]}]
+            if {$carried <= 0} {
+                error [format "ketch::bias::size: the shunt at a %s diode takes all of its %.3g A at %s" $device $current $corner]
+            }
+        }
+        set point [at $device $corner $length $vds id_w [expr {double($carried) / $width}]]
         set vgs [dict get $point vgs]
         if {abs($vgs - $vds) < 1e-4} {
             break
@@ -157,35 +222,140 @@ proc ketch::bias::current {device corner length vgs vds width} {
     expr {[dict get $point id_w] * $width}
 }
 
+# slope factor n from the weak-inversion peak of gm/ID, which is 1 / (n UT), in the table column
+# of L and VDS nearest to length and vds
+proc ketch::bias::slope {device corner length vds} {
+    set table [ketch::table load $device $corner]
+    set picks {}
+    foreach {list value} [list [dict get $table lengths] $length [dict get $table drains] $vds] {
+        lappend picks [lindex [lsort -real -index 1 [lmap item $list {list $item [expr {abs($item - $value)}]}]] 0 0]
+    }
+    set index [lsearch -exact [dict get $ketch::table::columns mos] gmid]
+    set peak [tcl::mathfunc::max {*}[lmap row [dict get $table blocks $picks] {lindex $row $index}]]
+    expr {1.0 / ([thermal [dict get $table meta temp]] * $peak)}
+}
+
+proc ketch::bias::thermal {temp} {
+    expr {8.617333e-5 * ($temp + 273.15)}
+}
+
+# saturation voltage at a table point through moderate inversion: the EKV form 2 UT sqrt(IC + 1/4) + 3 UT,
+# written with gm/ID, is 2 / (n gm/ID) + 2 UT. The square law 2 / (gm/ID) alone falls up to 20% under
+# PSP's vdss for the sinks, whose gm/ID lies from 12 to 23.
+proc ketch::bias::vdsat {device corner length point} {
+    set n [slope $device $corner $length [dict get $point vds]]
+    set temp [dict get [ketch::table load $device $corner] meta temp]
+    expr {2.0 / ($n * [dict get $point gmid]) + 2.0 * [thermal $temp]}
+}
+
 proc ketch::bias::resistance {corner temp width length} {
     dict get [ketch::table rppd $corner -temp $temp -w $width -l $length] r
 }
 
-# the VGS/R cell: I = VGS(MN3 at I) / R2, with MN3's drain at VGS3 + VGS4
-proc ketch::bias::ctat {o corner r2} {
-    dict with o {}
-    set current [expr {0.4 / $r2}]
-    for {set step 0} {$step < 40} {incr step} {
-        set follower [dict get [diode ${-nmos} $corner ${-l} $current ${-wn}] vgs]
-        set point [at ${-nmos} $corner ${-l} [expr {$follower + 0.4}] id_w [expr {$current / ${-wn}}]]
-        set vgs [dict get $point vgs]
-        set next [expr {$vgs / $r2}]
-        if {abs($next - $current) < 1e-4 * $current} {
-            break
-        }
-        set current $next
-    }
-    return [list $current $vgs]
+# current of a shunt (nmos or pmos) or of the start-up chain (chain) with its gate at the full supply
+proc ketch::bias::leak {corner vdd type vds} {
+    dict get [ketch::table shunt $corner -vgs $vdd -vds $vds] $type
 }
 
-# the beta multiplier: VSG1(I1) = VSG2(I) + I R1, where MN2 returns I1 from MN1's I at pa's level
-proc ketch::bias::pair {o corner vdd current r1} {
+# the root of a residual that falls as x rises: a bracket grown from guess in steps of 5%, then false
+# position inside it (Illinois rule); residual is a command that takes x and returns a dict holding residual
+proc ketch::bias::balance {residual guess tolerance what} {
+    set low $guess
+    set flow [dict get [{*}$residual $low] residual]
+    set high $low
+    set fhigh $flow
+    set factor [expr {$flow > 0 ? 1.05 : 1.0 / 1.05}]
+    for {set step 0} {$step < 40 && ($flow > 0) == ($fhigh > 0)} {incr step} {
+        set low $high
+        set flow $fhigh
+        set high [expr {$high * $factor}]
+        set fhigh [dict get [{*}$residual $high] residual]
+    }
+    if {($flow > 0) == ($fhigh > 0)} {
+        error [format "ketch::bias::size: %s has no balance between %.4g and %.4g" $what \
+            [expr {min($guess, $high)}] [expr {max($guess, $high)}]]
+    }
+    if {$low > $high} {
+        lassign [list $low $flow $high $fhigh] high fhigh low flow
+    }
+    set side 0
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {$low + $flow * ($high - $low) / ($flow - $fhigh)}]
+        set figures [{*}$residual $middle]
+        set value [dict get $figures residual]
+        if {abs($value) < $tolerance} {
+            break
+        }
+        if {$value > 0} {
+            set low $middle
+            set flow $value
+            if {$side > 0} {
+                set fhigh [expr {$fhigh / 2.0}]
+            }
+            set side 1
+        } else {
+            set high $middle
+            set fhigh $value
+            if {$side < 0} {
+                set flow [expr {$flow / 2.0}]
+            }
+            set side -1
+        }
+    }
+    dict set figures at $middle
+    return $figures
+}
+
+# the VGS/R cell at a current through MN4 and R2: MP3 carries it less MK4's current, MN4 follows x with
+# its source at y and its body at vss, and what MP4 delivers into x less MK2's current is MN3's
+proc ketch::bias::loop {o corner vdd r2 current} {
+    dict with o {}
+    set y [expr {$current * $r2}]
+    set vsg [dict get [diode ${-pmos} $corner ${-l} $current ${-wn} [list leak $corner $vdd pmos]] vgs]
+    set z [expr {$vdd - $vsg}]
+
+    # far from the balance MN4 or MP4 would have no drain voltage left, so each VDS is held at the table's least
+    set vgs4 [dict get [at ${-nmos} $corner ${-l} [expr {max(0.05, $z - $y)}] id_w [expr {$current / ${-wn}}]] vgs]
+    set x [expr {min($vdd - 0.05, $y + $vgs4 + [dict get [ketch::table follower $corner -vsb $y] shift])}]
+    set mn3 [current ${-nmos} $corner ${-l} $y $x ${-wn}]
+    set mp4 [current ${-pmos} $corner ${-l} $vsg [expr {$vdd - $x}] ${-wn}]
+    set mk2 [leak $corner $vdd nmos $x]
+    dict create residual [expr {($mp4 - $mk2 - $mn3) / $current}] y $y x $x z $z vsg $vsg mn3 $mn3 mp4 $mp4 mk2 $mk2 \
+        mk4 [leak $corner $vdd pmos $vsg]
+}
+
+# the VGS/R cell's current at R2
+proc ketch::bias::ctat {o corner vdd r2} {
+    set figures [balance [list ketch::bias::loop $o $corner $vdd $r2] [dict get $o -ictat] 2e-4 \
+        "the VGS/R cell at $corner and $vdd V"]
+    dict set figures ictat [dict get $figures at]
+    return $figures
+}
+
+# MP5 at MP3's VSG into the diode MN5, whose VGS is the gate c of the sinks
+proc ketch::bias::copy {o corner vdd vsg current} {
+    dict with o {}
+    set mp5 $current
+    for {set step 0} {$step < 20} {incr step} {
+        set c [dict get [diode ${-nmos} $corner ${-l} $mp5 ${-wc}] vgs]
+        set next [current ${-pmos} $corner ${-l} $vsg [expr {$vdd - $c}] ${-wn}]
+        if {abs($next - $mp5) < 1e-5 * $mp5} {
+            break
+        }
+        set mp5 $next
+    }
+    list $next $c
+}
+
+# the beta multiplier: VSG1(I1) = VSG2(I) + I R1, where MN1 carries I less MK1's current and MN2 returns
+# I1 from MN1's gate at pa's level, of which MP1 carries what MK3 leaves
+proc ketch::bias::pair {o corner vdd r1 current} {
     dict with o {}
     set wide [expr {${-k} * ${-wp}}]
-    set gate [dict get [diode ${-nmos} $corner ${-l} $current ${-wn}] vgs]
+    set gate [dict get [diode ${-nmos} $corner ${-l} $current ${-wn} [list leak $corner $vdd nmos]] vgs]
     set i1 $current
     for {set step 0} {$step < 20} {incr step} {
-        set vsg1 [dict get [diode ${-pmos} $corner ${-l} $i1 ${-wp}] vgs]
+        set vsg1 [dict get [diode ${-pmos} $corner ${-l} $i1 ${-wp} [list leak $corner $vdd pmos]] vgs]
         set next [current ${-nmos} $corner ${-l} $gate [expr {$vdd - $vsg1}] ${-wn}]
         if {abs($next - $i1) < 1e-4 * $i1} {
             break
@@ -197,48 +367,45 @@ proc ketch::bias::pair {o corner vdd current r1} {
     # a current far above the balance leaves MP2 no drain voltage, so its VDS is held at the table's least
     set vds [expr {max(0.05, $vdd - $drop - $gate)}]
     set vsg2 [dict get [at ${-pmos} $corner ${-l} $vds id_w [expr {$current / $wide}]] vgs]
-    list [expr {$vsg1 - $vsg2 - $drop}] $i1 $gate
+    dict create residual [expr {$vsg1 - $vsg2 - $drop}] i1 $next pd $gate vsg1 $vsg1 \
+        mk1 [leak $corner $vdd nmos $gate] mk3 [leak $corner $vdd pmos $vsg1]
 }
 
-# the current at which the pair balances, by false position on its residual (Illinois rule)
+# the current of MP2 and R1 at which the pair balances
 proc ketch::bias::ptat {o corner vdd r1} {
-    set low [expr {0.3 * [dict get $o -iptat]}]
-    set high [expr {3.0 * [dict get $o -iptat]}]
-    set flow [lindex [pair $o $corner $vdd $low $r1] 0]
-    set fhigh [lindex [pair $o $corner $vdd $high $r1] 0]
-    if {$flow <= 0 || $fhigh >= 0} {
-        error "ketch::bias::size: the beta multiplier at $corner has no balance between [format %.3g $low] and [format %.3g $high] A"
-    }
-    set side 0
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {$low + $flow * ($high - $low) / ($flow - $fhigh)}]
-        set residual [lindex [pair $o $corner $vdd $middle $r1] 0]
-        if {abs($residual) < 1e-5} {
-            break
-        }
-        if {$residual > 0} {
-            set low $middle
-            set flow $residual
-            if {$side > 0} {
-                set fhigh [expr {$fhigh / 2.0}]
-            }
-            set side 1
-        } else {
-            set high $middle
-            set fhigh $residual
-            if {$side < 0} {
-                set flow [expr {$flow / 2.0}]
-            }
-            set side -1
-        }
-    }
-    return $middle
+    set figures [balance [list ketch::bias::pair $o $corner $vdd $r1] [dict get $o -iptat] 1e-5 \
+        "the beta multiplier at $corner and $vdd V"]
+    dict set figures iptat [dict get $figures at]
+    return $figures
 }
 
 # level of a load's drain, the load being a PMOS diode at vdd
 proc ketch::bias::level {o corner vdd load current} {
     lassign $load width length
     expr {$vdd - [dict get [diode [dict get $o -pmos] $corner $length $current $width] vgs]}
+}
+
+# the cell's levels and currents at a MOS corner and supply, without the sinks; the start-up
+# chain runs from vdd to s, which MS5 and MS6 hold at vss once both cells conduct
+proc ketch::bias::solve {o corner vdd r1 r2} {
+    set cell [ctat $o $corner $vdd $r2]
+    dict unset cell residual
+    dict unset cell at
+    lassign [copy $o $corner $vdd [dict get $cell vsg] [expr {[dict get $cell ictat] - [dict get $cell mk4]}]] mp5 c
+    dict set cell c $c
+    dict set cell mp5 $mp5
+    set pair [ptat $o $corner $vdd $r1]
+    foreach key {iptat i1 pd vsg1 mk1 mk3} {
+        dict set cell $key [dict get $pair $key]
+    }
+    dict set cell istart [leak $corner $vdd chain $vdd]
+
+    # MP1 and MK3 carry what MN2 sinks, MP3 and MK4 what MN4 sinks
+    dict with cell {
+        set own [expr {$iptat + $i1 + $ictat + $mp4 + $mp5 + $istart}]
+    }
+    dict set cell own $own
+    return $cell
 }
 
 # sizing
@@ -252,17 +419,15 @@ proc ketch::bias::size {args} {
     set res [dict get $typical res]
     set temp [dict get $typical temp]
 
-    # VGS/R cell
-    set vgs3 [dict get [at ${-nmos} $mos ${-l} 0.8 id_w [expr {${-ictat} / ${-wn}}]] vgs]
-    set follower [dict get [diode ${-nmos} $mos ${-l} ${-ictat} ${-wn}] vgs]
-    set vgs3 [dict get [at ${-nmos} $mos ${-l} [expr {$vgs3 + $follower}] id_w [expr {${-ictat} / ${-wn}}]] vgs]
-    set r2 [expr {$vgs3 / ${-ictat}}]
+    # VGS/R cell: R2 at which the loop balances at -ictat
+    set r2 [dict get [balance [list ketch::bias::loopat $o $mos ${-vdd} ${-ictat}] [expr {0.4 / ${-ictat}}] 2e-4 \
+        "the VGS/R cell at ${-ictat} A"] at]
     set r2_length [ketch::core::rppd_length $r2 ${-r_width} $res $temp]
 
     # beta multiplier
     set r1 0.0
     for {set step 0} {$step < 20} {incr step} {
-        set residual [lindex [pair $o $mos ${-vdd} ${-iptat} $r1] 0]
+        set residual [dict get [pair $o $mos ${-vdd} $r1 ${-iptat}] residual]
         set r1 [expr {$r1 + $residual / ${-iptat}}]
         if {$r1 <= 0} {
             error "ketch::bias::size: the pair of ratio ${-k} leaves no voltage for R1 at ${-iptat} A"
@@ -277,11 +442,7 @@ proc ketch::bias::size {args} {
     set sinks {}
     set r1_drawn [resistance $res $temp ${-r_width} $r1_length]
     set r2_drawn [resistance $res $temp ${-r_width} $r2_length]
-    set iptat [ptat $o $mos ${-vdd} $r1_drawn]
-    lassign [ctat $o $mos $r2_drawn] ictat
-    set gates [dict create \
-        pd [dict get [diode ${-nmos} $mos ${-l} $iptat ${-wn}] vgs] \
-        c [dict get [diode ${-nmos} $mos ${-l} $ictat ${-wc}] vgs]]
+    set gates [solve $o $mos ${-vdd} $r1_drawn $r2_drawn]
     foreach {port target load share} [list pb ${-ipb} ${-pb_load} ${-share} ph ${-iph} ${-ph_load} ${-share_ph}] {
         set drain [level $o $mos ${-vdd} $load $target]
         foreach {gate part} [list pd $share c [expr {1.0 - $share}]] {
@@ -306,6 +467,10 @@ proc ketch::bias::size {args} {
     return [dict create cell $cell predict $predict]
 }
 
+proc ketch::bias::loopat {o corner vdd current r2} {
+    loop $o $corner $vdd $r2 $current
+}
+
 # the figures at every corner that has tables, at 1.2 V and at the corner's own supply
 proc ketch::bias::predict {o cell r1_length r2_length sinks} {
     variable corners
@@ -320,13 +485,12 @@ proc ketch::bias::predict {o cell r1_length r2_length sinks} {
         set r1 [resistance [dict get $corner res] $temp ${-r_width} $r1_length]
         set r2 [resistance [dict get $corner res] $temp ${-r_width} $r2_length]
         foreach vdd [lsort -unique -real [list ${-vdd} [dict get $corner vdd]]] {
-            set iptat [ptat $o $mos $vdd $r1]
-            lassign [ctat $o $mos $r2] ictat vgs3
-            set i1 [lindex [pair $o $mos $vdd $iptat $r1] 1]
-            set gates [dict create \
-                pd [dict get [diode ${-nmos} $mos ${-l} $iptat ${-wn}] vgs] \
-                c [dict get [diode ${-nmos} $mos ${-l} $ictat ${-wc}] vgs]]
-            set figures [dict create iptat $iptat ictat $ictat own [expr {$iptat + $i1 + 3.0 * $ictat}] probe $vgs3]
+            set gates [solve $o $mos $vdd $r1 $r2]
+            set figures [dict create]
+            foreach key {iptat ictat own istart} {
+                dict set figures $key [dict get $gates $key]
+            }
+            dict set figures probe [dict get $gates y]
             foreach {port load} [list pb ${-pb_load} ph ${-ph_load}] {
                 # the load's level moves with the current it carries, so both are settled together
                 set total [dict get $o -i$port]
@@ -346,7 +510,7 @@ proc ketch::bias::predict {o cell r1_length r2_length sinks} {
                 set least Inf
                 dict for {gate width} [dict get $sinks $port] {
                     set point [at ${-nmos} $mos ${-l} $drain vgs [dict get $gates $gate]]
-                    set least [expr {min($least, $drain - [ketch::core::vdsat [dict get $point gmid]])}]
+                    set least [expr {min($least, $drain - [vdsat ${-nmos} $mos ${-l} $point])}]
                 }
                 dict set figures margin_$port $least
             }
@@ -422,18 +586,20 @@ proc ketch::bias::cell {o r1_length r2_length sinks} {
     # leakage shunts
     # they hold the zero state at tt, ss and ff, because the cells otherwise leave it on leakage
     # during the supply ramp and a cell without its start-up branch would still start
-    dict set d MK1 [mos $o -nmos pd vdd vss vss 0.15 10]
-    dict set d MK2 [mos $o -nmos x vdd vss vss 0.15 10]
-    dict set d MK3 [mos $o -pmos pa vss vdd vdd 0.15 10]
-    dict set d MK4 [mos $o -pmos z vss vdd vdd 0.15 10]
+    variable shunt
+    set size [list [dict get $shunt w] [dict get $shunt l]]
+    dict set d MK1 [mos $o -nmos pd vdd vss vss {*}$size]
+    dict set d MK2 [mos $o -nmos x vdd vss vss {*}$size]
+    dict set d MK3 [mos $o -pmos pa vss vdd vdd {*}$size]
+    dict set d MK4 [mos $o -pmos z vss vdd vdd {*}$size]
 
     # start-up
     # s is held high by a long pmos chain until both cells conduct. MS5 senses pd, the lowest
     # gate of the two cells, and is made wide for the cold fast corner.
-    dict set d MS1 [mos $o -pmos s vss s1 vdd 0.15 10]
-    dict set d MS2 [mos $o -pmos s1 vss s2 vdd 0.15 10]
-    dict set d MS3 [mos $o -pmos s2 vss s3 vdd 0.15 10]
-    dict set d MS4 [mos $o -pmos s3 vss vdd vdd 0.15 10]
+    dict set d MS1 [mos $o -pmos s vss s1 vdd {*}$size]
+    dict set d MS2 [mos $o -pmos s1 vss s2 vdd {*}$size]
+    dict set d MS3 [mos $o -pmos s2 vss s3 vdd {*}$size]
+    dict set d MS4 [mos $o -pmos s3 vss vdd vdd {*}$size]
     dict set d MS5 [mos $o -nmos s pd m vss 16 0.13]
     dict set d MS6 [mos $o -nmos m x vss vss 8 0.13]
     dict set d MS7 [mos $o -nmos pa s vss vss 0.3 4]

@@ -124,7 +124,7 @@ proc ketch::table::build {args} {
     set settings [options build {
         -dev "" -L {} -vds {} -corners {mos_tt mos_ss mos_ff} -temp "" -wf 2
         -dir "" -jobs "" -kit ""
-    } $args -passives]
+    } $args {-passives -shunts -follower}]
     if {[dict get $settings -kit] eq ""} {
         dict set settings -kit $ketch::kit
     }
@@ -137,13 +137,33 @@ proc ketch::table::build {args} {
     if {$jobs eq ""} {
         set jobs [ketch::nproc]
     }
-    if {[dict get $settings -passives]} {
+    set flags [lmap flag {-passives -shunts -follower} {
+        if {![dict get $settings $flag]} continue
+        set flag
+    }]
+    if {[llength $flags] > 1} {
+        error "ketch::table build: [join $flags { and }] build different tables, so give one"
+    }
+    if {[llength $flags]} {
+        set flag [lindex $flags 0]
         foreach option {-dev -L -vds -temp} {
             if {[dict get $settings $option] ne ""} {
-                error "ketch::table build: $option does not apply to -passives"
+                error "ketch::table build: $option does not apply to $flag"
             }
         }
-        return [buildpassives $dir $jobs]
+        if {$flag eq "-passives"} {
+            return [buildpassives $dir $jobs]
+        }
+
+        # -corners names tables as the gm/ID tables do, and the bias cell's own are built unless it is given
+        set corners ""
+        if {[lsearch -exact $args -corners] >= 0} {
+            set corners [dict get $settings -corners]
+            if {![llength $corners]} {
+                error "ketch::table build: -corners is empty"
+            }
+        }
+        return [build[string range $flag 1 end] $corners $dir $jobs]
     }
     buildmos $settings $dir $jobs
 }
@@ -954,4 +974,414 @@ proc ketch::table::cmim {corner args} {
         dict set figures c $c
     }
     return $figures
+}
+
+# the bias cell's devices outside the gm/ID tables
+
+namespace eval ketch::table {
+    # columns of each kind, the column that keys a block (the gate voltage) and the swept column
+    variable sweeps {
+        shunt    {columns {vgs vds nmos pmos chain} block vgs swept vds}
+        follower {columns {vsb vgs shift} block "" swept vsb}
+    }
+    variable sweepstep 0.01
+
+    # MN4 sits at VDS 0.08 to 0.3 V in the cell, over which its shift at 0.4 V moves by 3 mV
+    variable followervds 0.2
+    variable followerstop 0.6
+
+    namespace export shunt follower
+}
+
+# table name, MOS corner and temperature of each table, the bias cell's own where none are named
+proc ketch::table::sweepcorners {names} {
+    if {![llength $names]} {
+        dict for {label corner} $ketch::bias::corners {
+            if {[dict get $corner mos] ni $names} {
+                lappend names [dict get $corner mos]
+            }
+        }
+    }
+    set result {}
+    foreach name $names {
+        lassign [splitname $name] corner temp
+        if {![string match mos_* $corner]} {
+            error "corner $corner is not a MOS corner"
+        }
+        ketch::spice::models [list $corner]
+        if {$temp eq ""} {
+            error "corner $corner has no temperature in the specification: name the table $corner.TEMP"
+        }
+        lappend result [list [tablename $corner $temp] $corner $temp]
+    }
+    return $result
+}
+
+proc ketch::table::sweephead {kind corner temp} {
+    set deck "* ketch table $kind $corner\n"
+    append deck [ketch::spice::models [list $corner]]\n
+    append deck ".option threads=1\n"
+    append deck ".temp $temp\n"
+}
+
+proc ketch::table::sweeptext {kind flag corner temp lines columns rows} {
+    lassign [kitversion {cornerMOSlv.lib sg13g2_moslv_mod.lib sg13g2_moslv_parm.lib}] kit models
+    set text ""
+    append text "# generator: ketch::table build $flag (tcl/ketch/table.tcl)\n"
+    append text "# device: $kind\n"
+    append text "# corner: $corner\n"
+    append text "# temp: [rounded $temp]\n"
+    append text "# kit: $kit\n"
+    append text "# models: $models\n"
+    foreach line $lines {
+        append text "# $line\n"
+    }
+    append text [join $columns \t]\n
+    foreach row $rows {
+        append text [join $row \t]\n
+    }
+    return $text
+}
+
+# shunts: the gate at each supply of the bias corners, VDS from 0 to the supply
+
+proc ketch::table::shuntsupplies {} {
+    set supplies [list [dict get $ketch::bias::defaults -vdd]]
+    dict for {label corner} $ketch::bias::corners {
+        lappend supplies [dict get $corner vdd]
+    }
+    lmap supply [lsort -real -unique $supplies] {rounded $supply}
+}
+
+proc ketch::table::shuntdeck {corner temp supplies} {
+    variable sweepstep
+    set o $ketch::bias::defaults
+    set size [list [dict get $ketch::bias::shunt w] [dict get $ketch::bias::shunt l]]
+    set lines {}
+
+    # one source sets VDS of all three: the nmos drain, and through unit followers the pmos drain and
+    # the bottom of the chain below the supply
+    lappend lines "vsupply sup 0 [lindex $supplies 0]" "vds v 0 0" "ep sup p v 0 1" "ec sup c0 v 0 1"
+    lappend lines [ketch::spice::instance mn [ketch::bias::mos $o -nmos v sup vss vss {*}$size]]
+    lappend lines [ketch::spice::instance mp [ketch::bias::mos $o -pmos p vss sup sup {*}$size]]
+    foreach k {1 2 3 4} {
+        set drain c[expr {$k - 1}]
+        set source [expr {$k == 4 ? "sup" : "c$k"}]
+        lappend lines [ketch::spice::instance mc$k [ketch::bias::mos $o -pmos $drain vss $source sup {*}$size]]
+    }
+
+    set deck [sweephead shunt $corner $temp]
+    append deck [join $lines \n]\n
+    append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    foreach supply $supplies {
+        append deck "alter vsupply dc = $supply\n"
+        append deck "dc vds 0 $supply $sweepstep\n"
+        append deck "let nmos = -i(vds)\nlet pmos = -i(ep)\nlet chain = -i(ec)\n"
+        append deck "wrdata shunt.$supply.out nmos pmos chain\n"
+    }
+    append deck ".endc\n.end\n"
+}
+
+proc ketch::table::buildshunts {names dir jobs} {
+    variable sweeps
+    variable sweepstep
+    set corners [sweepcorners $names]
+    set supplies [shuntsupplies]
+    set runs {}
+    foreach item $corners {
+        lassign $item name corner temp
+        lappend runs [list shunt.$name [shuntdeck $corner $temp $supplies] [lmap supply $supplies {set supply shunt.$supply.out}]]
+    }
+    set folders [ketch::spice::batch table $runs -jobs $jobs]
+
+    set w [dict get $ketch::bias::shunt w]
+    set l [dict get $ketch::bias::shunt l]
+    set ng [dict get [ketch::bias::mos $ketch::bias::defaults -nmos d g s b $w $l] ng]
+    set texts {}
+    foreach item $corners folder $folders {
+        lassign $item name corner temp
+        set rows {}
+        foreach supply $supplies {
+            set count [expr {round($supply / $sweepstep) + 1}]
+            set k 0
+            foreach line [readdata [file join $folder shunt.$supply.out] {nmos pmos chain} $count] {
+                set vds [expr {$k * $sweepstep}]
+                if {abs([lindex $line 0] - $vds) > 1e-6} {
+                    error "[file join $folder shunt.$supply.out]: sweep point $k is at [lindex $line 0] V, not [rounded $vds] V"
+                }
+                lappend rows [list $supply [rounded $vds] {*}[lmap value [lrange $line 1 end] {rounded $value}]]
+                incr k
+            }
+        }
+        set lines [list "shunt: w [rounded $w] l [rounded $l] ng $ng" "chain: 4" "step: $sweepstep" \
+            "units: vgs V, vds V, nmos A, pmos A, chain A" \
+            "the nmos with its gate at vgs, source and body at 0 and its drain at vds" \
+            "the pmos with its source and body at vgs, gate at 0 and drain at vgs - vds, as a magnitude" \
+            "the chain of four pmos of that size in series from vgs down to vgs - vds, gates at 0, bodies at vgs"]
+        dict set texts shunt.$name [sweeptext shunt -shunts $corner $temp $lines [dict get $sweeps shunt columns] $rows]
+    }
+    writeall $dir $texts
+}
+
+# follower: the rise of VGS with the source above the body, at the cell's drawn MN4 and its current
+
+proc ketch::table::followerdeck {corner temp} {
+    variable sweepstep
+    variable followervds
+    variable followerstop
+    set o $ketch::bias::defaults
+    set deck [sweephead follower $corner $temp]
+    append deck "vsb s 0 0\nvref r s $followervds\nifollower 0 d [dict get $o -ictat]\n"
+
+    # the gate follows the drain's distance from its reference, bounded to 0 to 2 V because an
+    # unbounded loop also settles with the gate far above the supply
+    append deck "bgate g 0 v = 1 + tanh(1e4 * (v(d) - v(r)))\n"
+    append deck [ketch::spice::instance mf [ketch::bias::mos $o -nmos d g s vss [dict get $o -wn] [dict get $o -l]]]\n
+    append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    append deck "dc vsb 0 $followerstop $sweepstep\n"
+    append deck "let vgs = v(g) - v(s)\nlet vds = v(d) - v(s)\n"
+    append deck "wrdata follower.out vgs vds\n"
+    append deck ".endc\n.end\n"
+}
+
+proc ketch::table::buildfollower {names dir jobs} {
+    variable sweeps
+    variable sweepstep
+    variable followervds
+    variable followerstop
+    set corners [sweepcorners $names]
+    set runs {}
+    foreach item $corners {
+        lassign $item name corner temp
+        lappend runs [list follower.$name [followerdeck $corner $temp] follower.out]
+    }
+    set folders [ketch::spice::batch table $runs -jobs $jobs]
+
+    set o $ketch::bias::defaults
+    set device [ketch::bias::mos $o -nmos d g s b [dict get $o -wn] [dict get $o -l]]
+    set count [expr {round($followerstop / $sweepstep) + 1}]
+    set texts {}
+    foreach item $corners folder $folders {
+        lassign $item name corner temp
+        set file [file join $folder follower.out]
+        set rows {}
+        set k 0
+        foreach line [readdata $file {vgs vds} $count] {
+            lassign $line vsb vgs vds
+            if {abs($vsb - $k * $sweepstep) > 1e-6} {
+                error "$file: sweep point $k is at $vsb V, not [rounded [expr {$k * $sweepstep}]] V"
+            }
+            if {abs($vds - $followervds) > 1e-3} {
+                error "$file: the drain sits at $vds V above the source at vsb = [rounded $vsb] V, not $followervds V"
+            }
+            if {$k == 0} {
+                set base $vgs
+            }
+            lappend rows [list [rounded [expr {$k * $sweepstep}]] [rounded $vgs] [rounded [expr {$vgs - $base}]]]
+            incr k
+        }
+        set lines [list "follower: w [rounded [dict get $device w]] l [rounded [dict get $device l]] ng [dict get $device ng]" \
+            "current: [rounded [dict get $o -ictat]]" "vds: $followervds" "vsb: 0 $followerstop $sweepstep" "step: $sweepstep" \
+            "units: vsb V, vgs V, shift V" \
+            "sg13_lv_nmos with its body at 0, its source at vsb and its drain vds above the source, at the current above" \
+            "shift is vgs less its value at vsb = 0"]
+        dict set texts follower.$name [sweeptext follower -follower $corner $temp $lines [dict get $sweeps follower columns] $rows]
+    }
+    writeall $dir $texts
+}
+
+# load
+
+proc ketch::table::loadsweep {kind corner args} {
+    variable cache
+    variable sweeps
+    set settings [options $kind [list -dir "" -kit $ketch::kit] $args]
+    ketch::checkkit [dict get $settings -kit]
+    if {![dict exists $sweeps $kind]} {
+        error "unknown table kind $kind: the bias cell's tables are [join [dict keys $sweeps] {, }]"
+    }
+    set dir [dict get $settings -dir]
+    if {$dir eq ""} {
+        set dir [ketch::path tables]
+    }
+    lassign [splitname $corner] base temp
+    set name $base
+    if {$temp ne ""} {
+        set name [tablename $base $temp]
+    }
+    set file [file normalize [file join $dir $kind.$name.tsv]]
+    if {![file exists $file]} {
+        error "no table for $kind at $corner: $file is missing"
+    }
+    set stamp [list [file mtime $file] [file size $file]]
+    if {[dict exists $cache $file] && [dict get $cache $file stamp] eq $stamp} {
+        return [dict get $cache $file table]
+    }
+    set table [parsesweep $file $kind $base $temp]
+    dict set cache $file [dict create stamp $stamp table $table]
+    return $table
+}
+
+proc ketch::table::parsesweep {file kind corner temp} {
+    variable sweeps
+    set names [dict get $sweeps $kind columns]
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    if {$text eq ""} {
+        error "$file: empty"
+    }
+    if {[string index $text end] ne "\n"} {
+        error "$file: last line is cut off (no newline at the end)"
+    }
+
+    set meta [dict create]
+    set header ""
+    set rows {}
+    set lineno 0
+    foreach line [split [string range $text 0 end-1] \n] {
+        incr lineno
+        if {$header eq ""} {
+            if {[string match #* $line]} {
+                if {[regexp {^#\s*([a-z]+):\s*(.*)$} $line -> key value]} {
+                    dict set meta $key [string trim $value]
+                }
+                continue
+            }
+            if {[split $line \t] ne $names} {
+                error "$file line $lineno: header '[join [split $line \t]]' is not '[join $names]'"
+            }
+            set header $line
+            continue
+        }
+        set values [split $line \t]
+        if {[llength $values] != [llength $names]} {
+            error "$file line $lineno: [llength $values] columns where [llength $names] were expected"
+        }
+        foreach value $values {
+            if {![isnumber $value]} {
+                error "$file line $lineno: '$value' is not a number"
+            }
+        }
+        lappend rows [list $lineno $values]
+    }
+    if {$header eq ""} {
+        error "$file: no header line"
+    }
+    if {![llength $rows]} {
+        error "$file: header without rows (truncated)"
+    }
+    foreach {key value} [list device $kind corner $corner] {
+        if {![dict exists $meta $key] || [dict get $meta $key] ne $value} {
+            error "$file: comment lines do not name $key $value"
+        }
+    }
+    if {$temp ne "" && (![dict exists $meta temp] || ![isnumber [dict get $meta temp]]
+            || abs([dict get $meta temp] - $temp) > 1e-6)} {
+        error "$file: comment lines do not name temp [rounded $temp]"
+    }
+    if {![dict exists $meta step] || ![isnumber [dict get $meta step]] || [dict get $meta step] <= 0} {
+        error "$file: no '# step: V' line"
+    }
+    set step [dict get $meta step]
+
+    # blocks of one gate voltage (one block where the kind has none), each swept from 0 in steps up to its end
+    set block [dict get $sweeps $kind block]
+    if {$block eq ""} {
+        set swept [dict get $sweeps $kind swept]
+        if {![dict exists $meta $swept] || [llength [dict get $meta $swept]] != 3
+                || ![isnumber [lindex [dict get $meta $swept] 1]]} {
+            error "$file: no '# $swept: start stop step' line"
+        }
+        set stop [lindex [dict get $meta $swept] 1]
+    }
+    set swept [dict get $sweeps $kind swept]
+    set keys {}
+    set blocks [dict create]
+    set key ""
+    set k 0
+    set last ""
+    foreach row $rows {
+        lassign $row lineno values
+        set next [expr {$block eq "" ? 0 : [lindex $values 0]}]
+        set x [lindex $values [expr {$block eq "" ? 0 : 1}]]
+        if {$key eq "" || $next != $key} {
+            if {$key ne ""} {
+                sweepend $file $lineno $block $key $swept $last [expr {$block eq "" ? $stop : $key}] $step
+                if {$next <= $key} {
+                    error "$file line $lineno: $block $next does not follow $key in rising order"
+                }
+            }
+            set key $next
+            lappend keys $key
+            set k 0
+        }
+        set expect [expr {$k * $step}]
+        if {abs($x - $expect) > 1e-6} {
+            error "$file line $lineno: $swept $x where [rounded $expect] was expected (a row is missing or out of order)"
+        }
+        dict lappend blocks $key $values
+        set last $x
+        incr k
+    }
+    sweepend $file $lineno $block $key $swept $last [expr {$block eq "" ? $stop : $key}] $step
+    dict create kind $kind corner $corner file $file meta $meta columns $names keys $keys blocks $blocks
+}
+
+proc ketch::table::sweepend {file lineno block key swept last stop step} {
+    if {abs($last - $stop) > 1e-6} {
+        set what [expr {$block eq "" ? "the sweep" : "$block = $key"}]
+        error "$file line $lineno: $what ends at $swept = $last, short of [rounded $stop] (truncated)"
+    }
+}
+
+# lookup, linear inside the table only
+
+proc ketch::table::sweeplookup {kind corner table key x} {
+    variable sweeps
+    set block [dict get $sweeps $kind block]
+    set swept [dict get $sweeps $kind swept]
+    set column [expr {$block eq "" ? 0 : 1}]
+    set sum [lmap name [dict get $table columns] {expr {0.0}}]
+    set picks [list [list 0 1.0]]
+    if {$block ne ""} {
+        set picks [bracket [dict get $table keys] $key [string toupper $block] V $kind $corner]
+    }
+    foreach pick $picks {
+        lassign $pick at weight
+        set rows [dict get $table blocks $at]
+        set values [lmap row $rows {lindex $row $column}]
+        foreach inner [bracket $values $x [string toupper $swept] V $kind $corner] {
+            lassign $inner value share
+            set row [lindex $rows [lsearch -exact -real $values $value]]
+            set sum [lmap total $sum item $row {expr {$total + $weight * $share * $item}}]
+        }
+    }
+    set result [dict create]
+    foreach name [dict get $table columns] value $sum {
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc ketch::table::shunt {corner args} {
+    set settings [options shunt {-vgs "" -vds "" -dir ""} $args]
+    foreach {option what} {-vgs VGS -vds VDS} {
+        if {[dict get $settings $option] eq ""} {
+            error "ketch::table shunt: $option is needed"
+        }
+        number $what [dict get $settings $option]
+    }
+    set table [loadsweep shunt $corner -dir [dict get $settings -dir]]
+    sweeplookup shunt $corner $table [dict get $settings -vgs] [dict get $settings -vds]
+}
+
+proc ketch::table::follower {corner args} {
+    set settings [options follower {-vsb "" -dir ""} $args]
+    if {[dict get $settings -vsb] eq ""} {
+        error "ketch::table follower: -vsb is needed"
+    }
+    number VSB [dict get $settings -vsb]
+    set table [loadsweep follower $corner -dir [dict get $settings -dir]]
+    sweeplookup follower $corner $table "" [dict get $settings -vsb]
 }
