@@ -138,20 +138,27 @@ proc solveload {first second} {
     expr {$slope / (1.0 / $a1 - $intercept)}
 }
 
+# drain noise densities of M1 and M2 as the sizing holds them
+proc model {point} {
+    dict create M1 [dict create sid [dict get $point sid1] sfl [dict get $point sfl1]] \
+        M2 [dict create sid [dict get $point sid2] sfl [dict get $point sfl2]]
+}
+
 # model terms of F - 1 by device, from the predicted figures
 proc predicted {corner freq} {
     global o figures rs
     set point [dict get $figures $corner]
     set rf [dict get $figures rf]
     set rb [expr {[dict get $figures reuse] ? [dict get $o -rb] : Inf}]
-    set gamma [dict get $o -gamma]
     set signal [dict get $point gm_signal]
     set shunt [expr {1.0 + double($rs) / $rf}]
     set reactive [expr {2.0 * $ketch::core::pi * $freq * [dict get $point cin] * $rs}]
-    set drain [expr {$gamma / ($signal * $signal * $rs) * ($shunt * $shunt + $reactive * $reactive)}]
-    set terms [dict create M1 [expr {$drain * [dict get $point gm1]}] M2 [expr {$drain * [dict get $point gm2]}] \
+    set drain [expr {1.0 / ($signal * $signal * $rs) * ($shunt * $shunt + $reactive * $reactive)}]
+    set devices [model $point]
+    set terms [dict create M1 [expr {$drain * [ketch::core::equivalent [list [dict get $devices M1]] $freq]}] \
+        M2 [expr {$drain * [ketch::core::equivalent [list [dict get $devices M2]] $freq]}] \
         M2R 0.0 RF [expr {double($rs) / $rf}] CC 0.0 RB [expr {double($rs) / $rb}]]
-    set factor [ketch::core::noise_factor $rs $rf $gamma $signal [expr {[dict get $point gm1] + [dict get $point gm2]}] \
+    set factor [ketch::core::noise_factor $rs $rf 1.0 $signal [ketch::core::equivalent [dict values $devices] $freq] \
         [dict get $point cin] $freq $rb]
     set sum [expr {1.0 + [tcl::mathop::+ {*}[dict values $terms]]}]
     if {abs($sum / $factor - 1.0) > 1e-9} {
@@ -351,7 +358,9 @@ foreach corner $corners {
         set bracket [expr {$shunt ** 2 + ($rs * [dict get $held yim]) ** 2}]
         foreach device {M1 M2} {
             lappend referred [format "%s %-5s %6.3f %6.3f %7.2f %7.2f %7.4f %7.4f %6.0f %6.0f %7.4f %7.4f %7.4f" \
-                [label $corner $freq] $device [dict get $o -gamma] [dict get $gammas $corner $device] \
+                [label $corner $freq] $device \
+                [expr {[ketch::core::equivalent [list [dict get [model $point] $device]] $freq] / [dict get $point [string tolower gm[string index $device 1]]]}] \
+                [dict get $gammas $corner $device] \
                 [expr {[dict get $point gm_signal] * 1e3}] [expr {[dict get $held gm] * 1e3}] \
                 [expr {1.0 + double($rs) / $rf}] $shunt \
                 [expr {[dict get $point cin] * 1e15}] [expr {[dict get $held yim] / $omega * 1e15}] [dict get $terms $device] \

@@ -105,6 +105,8 @@ foreach {name arguments pattern} {
     rs-zero       {-rs 0}                 {ketch::lna core: -rs must be above zero, not 0 ohm}
     rs-empty      {-rs {}}                {ketch::lna core: -rs must be a number (ohm), not ''}
     rs-word       {-rs fifty}             {ketch::lna core: -rs must be a number (ohm), not 'fifty'}
+    rs-infinite   {-rs 1e400}             {ketch::lna core: -rs must be a finite number (ohm), not 1e400}
+    gain-infinite {-gain -1e400}          {ketch::lna core: -gain must be a finite number (dB), not -1e400}
     vdd-zero      {-vdd 0}                {ketch::lna core: -vdd must be above zero, not 0 V}
     ibudget-zero  {-ibudget 0}            {ketch::lna core: -ibudget must be above zero, not 0 A}
     gain-negative {-gain -15}             {ketch::lna core: -gain must be above zero, not -15 dB}
@@ -136,12 +138,12 @@ test core-options-inside {values just inside each bound pass the checks} -body {
     set passed {}
     foreach arguments {
         {-rs 1e-9} {-ro3 0} {-margin 0} {-gain 1e-9} {-band {1e9 1.000001e9}}
-        {-gmid_n {6 6 0.5}} {-reuse 1} {-reuse {1 0}} {-a1 0} {-cpad 0}
+        {-gmid_n {6 6 0.5}} {-reuse 1} {-reuse {1 0}} {-a1 0} {-cpad 0} {-rs 1e300}
     } {
         lappend passed [expr {![catch {ketch::core::options $arguments}]}]
     }
     set passed
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 test core-options-table {every option has a default, a unit, a kind and a meaning} -body {
     set faults {}
@@ -158,11 +160,11 @@ test core-band-1 {noise frequencies: band edges with 1 GHz only where it lies in
         [ketch::core::frequencies {300e6 1e9}]
 } -result {{300e6 1e9 3e9} {1.5e9 3e9} {300e6 1e9}}
 
-test core-budget-1 {the summed current just under and just over -ibudget} -body {
-    set figures [dict create iref 0.2e-3]
-    list [ketch::core::budget [ketch::core::options {-i1 3e-3 -ibudget 3.2001e-3}] $figures] \
-        [catch {ketch::core::budget [ketch::core::options {-i1 3e-3 -ibudget 3.1999e-3}] $figures} message] $message
-} -match glob -result {0.0032 1 {ketch::lna core: the sized current 3.2 mA (stage 1 3 mA, mirror reference 0.2 mA) is over the budget of 3.2 mA (-ibudget)}}
+test core-budget-1 {the predicted supply current at tt and 1.2 V just under and just over -ibudget} -body {
+    set idd [dict create tt {1.2 6.2e-3} ss {1.14 5e-3 1.2 9e-3} hot {1.14 9.5e-3 1.2 9.9e-3}]
+    list [ketch::core::budget [ketch::core::options {-ibudget 6.2001e-3}] $idd] \
+        [catch {ketch::core::budget [ketch::core::options {-ibudget 6.1999e-3}] $idd} message] $message
+} -result {6.2e-3 1 {ketch::lna core: the predicted supply current 6.2 mA at tt and 1.2 V is over the budget of 6.2 mA (-ibudget)}}
 
 test core-budget-2 {stage 1 alone over -ibudget is refused before sizing} -body {
     ketch::core::against [ketch::core::options {-i1 3e-3 -ibudget 2.999e-3}]
@@ -203,11 +205,14 @@ test core-options-2 {an unknown part is refused} -body {
 
 # synthetic devices: a point each at typical and slow
 # cgg, cgd and gm take one value for both corners or a typical and a slow one
+# the drain noise is 4 k T0 1.3 gm without flicker, so that the noise factor is the one of gamma 1.3
 proc device {cgg cgd margin_typical margin_slow {gm 0.03}} {
     set entry [dict create l 0.13 ng 10 w 20.0]
     foreach corner {mos_tt mos_ss} side {0 end} margin [list $margin_typical $margin_slow] vdd {1.2 1.14} {
-        dict set entry $corner [dict create vdd $vdd vds 0.55 vgs 0.6 gmid 10.0 gm [lindex $gm $side] gds 0.002 \
-            cgg [lindex $cgg $side] cgd [lindex $cgd $side] ft 30e9 margin $margin]
+        set g [lindex $gm $side]
+        dict set entry $corner [dict create vdd $vdd vds 0.55 vgs 0.6 gmid 10.0 gm $g gds 0.002 \
+            cgg [lindex $cgg $side] cgd [lindex $cgd $side] ft 30e9 margin $margin \
+            sid [expr {4.0 * 1.380649e-23 * 290.0 * 1.3 * $g}] sfl 0.0]
     }
     return $entry
 }
@@ -394,12 +399,28 @@ test core-size-2 {the chosen size meets its limits at both corners} -body {
     list $faults [file exists [ketch::dbfile]] [ketch::db exists cells lna_stage1 devices M1]
 } -result {{} 1 1}
 
-# M2R at its own diode point (VGS = VDS = 0.7833 V, L 0.13 um) reads 48.64 uA/um in the pmos table,
-# so its 4 um carry 0.1946 mA and the sized current is 4 + 0.1946 = 4.195 mA
-test core-size-4 {-ibudget under the sized current stops the sizing and names both figures} -body {
-    ketch::db reset
-    ketch::lna core -ibudget 4.19e-3
-} -returnCodes error -match glob -result {ketch::lna core: the sized current 4.195 mA (stage 1 4 mA, mirror reference 0.1946 mA) is over the budget of 4.19 mA (-ibudget)}
+# the default sizing, once for the tests below
+proc sized {} {
+    if {![info exists ::sized]} {
+        ketch::db reset
+        set figures [ketch::lna core]
+        set ::sized [list $figures [ketch::db get cells lna_stage1 devices] [ketch::db get core predict idd_corners tt 1.2]]
+    }
+    return $::sized
+}
+
+# the whole sizing runs before the budget is known, so each case is a whole sizing
+test core-size-4 {-ibudget just under the predicted supply current stops the sizing and names both figures, just over passes} -body {
+    set idd [lindex [sized] 2]
+    set result {}
+    foreach factor {0.9999 1.0001} {
+        ketch::db reset
+        lappend result [catch {ketch::lna core -ibudget [expr {$idd * $factor}]} message]
+        lappend result [string match [format "ketch::lna core: the predicted supply current %.4g mA at tt and 1.2 V is over the budget of %.4g mA (-ibudget)" \
+            [expr {$idd * 1e3}] [expr {$idd * $factor * 1e3}]] $message]
+    }
+    set result
+} -result {1 1 0 0}
 
 test core-size-5 {a refusal leaves the saved database as it was} -body {
     set file [ketch::dbfile]
@@ -412,7 +433,7 @@ test core-size-5 {a refusal leaves the saved database as it was} -body {
     ketch::db set marker 1
     foreach arguments {
         {-ibudget 0} {-gain -15} {-band {3e9 300e6}} {-ln {0.13 2}} {-rs {}} {-rs fifty} {-vdd 0} {-vdd 2}
-        {-ibudget 4.19e-3}
+        {-rs 1e400} {-gain 1e400} {-ibudget 5e-3} {-gain 40}
     } {
         if {![catch {ketch::lna core {*}$arguments}]} {
             lappend before "accepted $arguments"
@@ -448,15 +469,6 @@ test core-op-1 {M1's current, gm and gate capacitance at the predicted bias} -bo
         [near $cgg [dict get $point cgg1] 0.12] [expr {[dict get $point cgg1] >= $cgg}]
 } -result {1 1 1 1}
 
-# the default sizing, once for the tests below
-proc sized {} {
-    if {![info exists ::sized]} {
-        ketch::db reset
-        set figures [ketch::lna core]
-        set ::sized [list $figures [ketch::db get cells lna_stage1 devices]]
-    }
-    return $::sized
-}
 
 # M2 of 44 fingers over M2R's 2 is 22, and 4 mA / 22 = 0.18182 mA. M2R's drain sits at M2's VGS of
 # 0.7833 V where M2's sits at 1.2 - 0.6026 = 0.5974 V, and M2's gds / ID at its own point (0.4322 /V

@@ -69,17 +69,16 @@ proc design {args} {
     ketch::db get {*}$args
 }
 
-proc scale {} {
-    ketch::core::scales [design core options] [design bias predict]
+proc bias {} {
+    design bias predict
 }
 
 # the whole core sized again around the saved stage 1 with options changed
 proc rewhole {args} {
     set o [dict merge [design core options] $args]
     set stage1 [design core predict]
-    set scale [scale]
-    set sizes [ketch::core::whole $o $stage1 $scale]
-    dict create o $o sizes $sizes forecast [ketch::core::forecast $o $stage1 $sizes $scale]
+    set sizes [ketch::core::whole $o $stage1 [bias]]
+    dict create o $o sizes $sizes forecast [ketch::core::forecast $o $stage1 $sizes [bias]]
 }
 
 # sizing refusals
@@ -133,57 +132,73 @@ test whole-margin-4 {a margin short at tt alone is not refused, because the boun
     ketch::core::saturation [design core options] [margins mos_tt {P3 0.01 M3 0.02}]
 } -result {}
 
-test whole-idd-1 {the supply current bound just under and just over the greatest corner, ff} -body {
+# the supply current at 1.2 V of every corner, and the greatest of them
+proc greatest {idd} {
+    set worst ""
+    dict for {corner supplies} $idd {
+        set current [dict get $supplies 1.2]
+        if {$worst eq "" || $current > $most} {
+            set worst $corner
+            set most $current
+        }
+    }
+    list $worst $most
+}
+
+test whole-idd-1 {the supply current bound just under and just over the greatest corner at 1.2 V} -body {
     set o [design core options]
     set stage1 [design core predict]
     set sizes [design core predict whole]
-    set idd [design core predict idd_corners]
-    set greatest [tcl::mathfunc::max {*}[dict values $idd]]
-    set result [list [expr {[dict get $idd ff] == $greatest}]]
-    dict set o -idd_max [expr {$greatest * 1.0001}]
-    lappend result [dict keys [ketch::core::currents $o $stage1 $sizes [scale]]]
-    dict set o -idd_max [expr {$greatest * 0.9999}]
-    lappend result [catch {ketch::core::currents $o $stage1 $sizes [scale]} message] $message
-} -match glob -result {1 {tt ss ff hot} 1 {ketch::lna core: supply current 6.607 mA at ff is over 6.60* mA (-idd_max)}}
+    lassign [greatest [design core predict idd_corners]] worst most
+    dict set o -idd_max [expr {$most * 1.0001}]
+    set result [list [dict keys [ketch::core::currents $o $stage1 $sizes [bias]]]]
+    dict set o -idd_max [expr {$most * 0.9999}]
+    lappend result [catch {ketch::core::currents $o $stage1 $sizes [bias]} message] \
+        [string match "ketch::lna core: supply current [format %.3f [expr {$most * 1e3}]] mA at $worst and 1.2 V is over * mA (-idd_max)" $message]
+} -result {{tt ss ff hot} 1 1}
+
+# the bias block's own current raised at one corner makes that corner draw the most
+proc raised {bias corner amount} {
+    dict set bias $corner 1.2 own [expr {[dict get $bias $corner 1.2 own] + $amount}]
+    return $bias
+}
 
 test whole-idd-2 {a hot corner that draws the most is refused at hot} -body {
     set o [design core options]
     set stage1 [design core predict]
     set sizes [design core predict whole]
-    set scale [scale]
-    dict set scale hot pb 1.2
-    set hot [ketch::core::supply $o $stage1 $sizes $scale hot]
-    set others [lmap corner {tt ss ff} {ketch::core::supply $o $stage1 $sizes $scale $corner}]
-    dict set o -idd_max [expr {$hot * 0.9999}]
-    list [expr {[tcl::mathfunc::max {*}$others] < $hot * 0.9999}] \
-        [catch {ketch::core::currents $o $stage1 $sizes $scale} message] $message
-} -match glob -result {1 1 {ketch::lna core: supply current * mA at hot is over * mA (-idd_max)}}
+    set bias [raised [bias] hot 2e-3]
+    lassign [greatest [ketch::core::currents [dict replace $o -idd_max 1.0] $stage1 $sizes $bias]] worst most
+    dict set o -idd_max [expr {$most * 0.9999}]
+    list $worst [catch {ketch::core::currents $o $stage1 $sizes $bias} message] $message
+} -match glob -result {hot 1 {ketch::lna core: supply current * mA at hot and 1.2 V is over * mA (-idd_max)}}
 
 test whole-idd-4 {with two corners over the bound, the one that draws more is named, in both orders} -body {
     set o [design core options]
     set stage1 [design core predict]
     set sizes [design core predict whole]
+    dict set o -idd_max [lindex [greatest [design core predict idd_corners]] 1]
     set result {}
-    foreach {slow fast} {1.30 1.31 1.31 1.30} {
-        set scale [scale]
-        dict set scale ss [dict create pb $slow ph 1.0 own 0.1e-3]
-        dict set scale ff [dict create pb $fast ph 1.0 own 0.1e-3]
-        dict set o -idd_max [ketch::core::supply $o $stage1 $sizes [scale] tt]
-        catch {ketch::core::currents $o $stage1 $sizes $scale} message
+    foreach {slow fast} {3.0e-3 3.1e-3 3.1e-3 3.0e-3} {
+        set bias [raised [raised [bias] ss $slow] ff $fast]
+        catch {ketch::core::currents $o $stage1 $sizes $bias} message
         lappend result [lindex $message 7]
     }
     set result
 } -result {ff ss}
 
-# stage 1 and its reference 4.2 mA at twice, later stages 0.6 + 0.4 + 0.1 + 0.4 * 10 / 6 mA at three times:
-# 8.4 + 5.3 = 13.7 mA, with 0.05 mA of the bias block's own
-test whole-idd-3 {the supply current at a corner against a hand figure} -body {
-    set o [design core options]
-    set stage1 [dict create iref 0.2e-3]
-    set sizes [dict create ng4 6 ng5 10]
-    set scale [dict create hot [dict create pb 2.0 ph 3.0 own 0.05e-3]]
-    near [ketch::core::supply $o $stage1 $sizes $scale hot] 13.75e-3 1e-9
+# 4 mA in stage 1, 0.2 and 0.1 mA in the two references, 0.6, 0.4 and 0.7 mA in stages 2 and 3
+# and M5, and 0.05 mA of the bias block's own: 6.05 mA
+test whole-idd-3 {the supply current of an operating point against a hand figure} -body {
+    set op [dict create ipb 0.2e-3 iph 0.1e-3 own 0.05e-3 M1 {id 9} M2 {id 4e-3} P3 {id 0.6e-3} P4 {id 0.4e-3} \
+        M3 {id 9} M4 {id 9} M5 {id 0.7e-3} PHR {id 9} M2R {id 9}]
+    near [ketch::core::supply $op] 6.05e-3 1e-12
 } -result 1
+
+test whole-idd-5 {every corner carries its current at 1.2 V and at its own supply} -body {
+    set idd [design core predict idd_corners]
+    lmap corner [dict keys $idd] {list $corner [dict keys [dict get $idd $corner]]}
+} -result {{tt 1.2} {ss {1.14 1.2}} {ff {1.2 1.26}} {hot {1.14 1.2}}}
 
 test whole-iph-1 {stage currents that are not whole multiples of -iph are refused, just past and just inside} -body {
     set o [design core options]
@@ -207,14 +222,14 @@ test whole-iph-2 {a stage-3 current of 0.45 mA on a 0.1 mA reference is refused}
 # the greatest gain at ss that R5 can give, read from the refusal of an unreachable one
 test whole-gain-1 {a gain margin past what the longest R5 gives is refused and the figure named, one just under it passes} -body {
     catch {rewhole -gain_margin 40} message
-    if {![regexp {least gain 55 dB at mos_ss cannot be met between \S+ and \S+ \(\S+ to (\S+) against 55\)} $message -> reach]} {
+    if {![regexp {^ketch::lna core: -gain 15 dB with -gain_margin 40 dB asks for 55.00 dB at ss, and the longest R5 \(\S+ ohm, which leaves M5 0.3 V at tt\) gives (\S+) dB$} $message -> reach]} {
         error "unexpected refusal: $message"
     }
     set result {}
     foreach step {0.05 -0.05} {
         set margin [expr {$reach - 15 + $step}]
         if {[catch {rewhole -gain_margin $margin} run]} {
-            lappend result [string match "ketch::lna core: least gain * dB at mos_ss cannot be met between *" $run]
+            lappend result [string match "ketch::lna core: -gain 15 dB with -gain_margin * dB asks for *" $run]
         } else {
             set gains [dict get $run forecast mos_ss gain_db]
             lappend result [expr {[tcl::mathfunc::min {*}[dict values $gains]] >= 15 + $margin - 0.01}]
@@ -222,6 +237,31 @@ test whole-gain-1 {a gain margin past what the longest R5 gives is refused and t
     }
     set result
 } -result {1 1}
+
+# what the shortest R5 gives, read from the sized core at a low target
+proc shortrun {gain} {
+    set said {}
+    rename ketch::say ::quiet
+    proc ketch::say {text} {lappend ::said $text}
+    set ::said {}
+    try {
+        set run [rewhole -gain $gain -gain_margin 0]
+    } finally {
+        rename ketch::say {}
+        rename ::quiet ketch::say
+    }
+    list $run $::said
+}
+
+test whole-gain-2 {a target under what the shortest R5 gives takes that R5 and says so, one just above it does not} -body {
+    lassign [shortrun 0.5] run said
+    set floor [tcl::mathfunc::min {*}[dict values [dict get $run forecast mos_ss gain_db]]]
+    set shortest [ketch::core::shortest 4.0 res_typ 27]
+    set result [list [dict get $run sizes r5_shortest] [expr {abs([dict get $run sizes r5] - $shortest) < 1e-9}] \
+        [llength [lsearch -all -glob $said "R5 is the shortest that is drawn*above -gain 0.5 dB*"]]]
+    lassign [shortrun [expr {$floor + 0.05}]] run said
+    lappend result [dict get $run sizes r5_shortest] [expr {[dict get $run sizes r5] > $shortest}] [llength $said]
+} -result {1 1 1 0 1 0}
 
 # helpers against hand figures
 
@@ -292,6 +332,16 @@ test whole-solve-4 {a target below the range of a falling figure is refused} -bo
     ketch::core::solve {expr {100.0 / $value}} 1.0 100.0 0.5 "ratio"
 } -returnCodes error -result {ketch::lna core: ratio cannot be met between 1 and 100 (100 to 1 against 0.5)}
 
+# F = 2 with later shares summing to 0.25: 10 log10(2 / 1.75) = 0.57992 dB; the early shares,
+# M2R's among them, are left out however large
+test whole-later-1 {the later-stage noise of a made-up point with one share of each kind} -body {
+    set made [dict create nf_db [expr {10.0 * log10(2.0)}] noise [dict create \
+        M1.id 0.3 M1.fl 0.05 M1.rg 0.02 M2.id 0.2 M2.fl 0.1 M2R.id 0.04 RF.n 0.01 RB.n 0.005 \
+        M3.id 0.05 M3.fl 0.01 M3.rg 0.01 M4.id 0.03 M4.fl 0.01 M5.id 0.04 M5.rg 0.01 \
+        P3.id 0.02 P3.fl 0.005 P4.id 0.02 P4.fl 0.005 R2.n 0.01 R3.n 0.01 R5.n 0.02]]
+    near [ketch::core::later_noise $made] 0.579919 1e-5
+} -result 1
+
 test whole-worst-1 {worst picks the least and the greatest over frequencies, unequal values in both orders} -body {
     set rising {3e8 {s11_db -20} 1e9 {s11_db -15} 3e9 {s11_db -12}}
     set falling {3e8 {s11_db -12} 1e9 {s11_db -15} 3e9 {s11_db -20}}
@@ -300,34 +350,52 @@ test whole-worst-1 {worst picks the least and the greatest over frequencies, une
 } -result {-12 -12 -20 -20}
 
 # the CF pick in whole, with the searches held at the sized R3 and R5 and S11 of each code given
-proc pickcode {s11} {
-    set ::given $s11
+# the searches of whole held at the sized R3 and R5, and predict replaced by script, while whole runs
+proc held {script body} {
+    set ::held $script
     rename ketch::core::solve ::realsolve
     rename ketch::core::predict ::realpredict
+    rename ketch::core::slowgain ::realslowgain
     proc ketch::core::solve {script low high target what} {
-        set sizes [design core predict whole]
-        dict get $sizes [expr {[string match "input resistance*" $what] ? "r3" : "r5"}]
+        dict get [design core predict whole] [expr {[string match "R3*" $what] ? "r3" : "r5"}]
     }
-    proc ketch::core::predict {o stage1 sizes corner k code frequencies {op {}}} {
-        lassign [dict get $::given $corner $code] low high
-        dict create 3e8 [dict create s11_db $low] 3e9 [dict create s11_db $high]
+    set ::gains {-Inf Inf}
+    proc ketch::core::slowgain {args} {
+        set ::gains [lassign $::gains gain]
+        return $gain
+    }
+    proc ketch::core::predict {o stage1 sizes bias corner code frequencies {op {}}} {
+        apply [list {corner code} $::held] $corner $code
     }
     try {
-        # the pick is tested apart from the S11 bound, which every made-up code here would pass
-        set sizes [ketch::core::whole [dict merge [design core options] {-s11_max 0}] [design core predict] [scale]]
+        uplevel 1 $body
     } finally {
-        rename ketch::core::solve {}
-        rename ketch::core::predict {}
+        foreach name {solve predict slowgain} {
+            rename ketch::core::$name {}
+        }
         rename ::realsolve ketch::core::solve
         rename ::realpredict ketch::core::predict
+        rename ::realslowgain ketch::core::slowgain
+    }
+}
+
+# the shortest R5 gives -Inf and the longest Inf, so that whole takes its R5 search, which is held
+proc pickcode {s11} {
+    set ::given $s11
+    held {
+        lassign [dict get $::given $corner $code] low high
+        dict create 3e8 [dict create s11_db $low gain_db 100] 3e9 [dict create s11_db $high gain_db 100]
+    } {
+        # the pick is tested apart from the S11 bound, which every made-up code here would pass
+        set sizes [ketch::core::whole [dict merge [design core options] {-s11_max 0}] [design core predict] [bias]]
     }
     dict get $sizes cf_code
 }
 
-# S11 at both corners and both frequencies from a rule of the code
+# S11 at each corner and both frequencies from a rule of the code
 proc codes {rule} {
     set result {}
-    foreach corner {mos_tt mos_ss} {
+    foreach corner {tt ss ff} {
         for {set code 0} {$code < 8} {incr code} {
             dict set result $corner $code [apply [list {code corner} $rule] $code $corner]
         }
@@ -348,23 +416,11 @@ test whole-s11-2 {of two codes over the bound, the worse is named, in both order
     set result {}
     foreach rule {{expr {$code == 2 ? -5 : ($code == 5 ? -8 : -20)}} {expr {$code == 5 ? -5 : ($code == 2 ? -8 : -20)}}} {
         set ::rule $rule
-        rename ketch::core::solve ::realsolve
-        rename ketch::core::predict ::realpredict
-        proc ketch::core::solve {script low high target what} {
-            set sizes [design core predict whole]
-            dict get $sizes [expr {[string match "input resistance*" $what] ? "r3" : "r5"}]
-        }
-        proc ketch::core::predict {o stage1 sizes corner k code frequencies {op {}}} {
+        held {
             set value [apply [list code $::rule] $code]
-            dict create 3e8 [dict create s11_db $value] 3e9 [dict create s11_db -30]
-        }
-        try {
-            catch {ketch::core::whole [design core options] [design core predict] [scale]} message
-        } finally {
-            rename ketch::core::solve {}
-            rename ketch::core::predict {}
-            rename ::realsolve ketch::core::solve
-            rename ::realpredict ketch::core::predict
+            dict create 3e8 [dict create s11_db $value gain_db 100] 3e9 [dict create s11_db -30 gain_db 100]
+        } {
+            catch {ketch::core::whole [design core options] [design core predict] [bias]} message
         }
         lappend result [lindex $message 9]
     }
@@ -379,15 +435,24 @@ test whole-cf-1 {the code with the least worst S11 wins, with S11 rising and fal
 test whole-cf-2 {a code good at tt alone loses to one fair at both corners} -body {
     sized
     list [pickcode [codes {
-        if {$code == 3} {return [list -30 [expr {$corner eq "mos_tt" ? -30 : -5}]]}
+        if {$code == 3} {return [list -30 [expr {$corner eq "tt" ? -30 : -5}]]}
         if {$code == 6} {return {-15 -15}}
         return {-10 -10}
     }]] [pickcode [codes {
-        if {$code == 6} {return [list -30 [expr {$corner eq "mos_ss" ? -30 : -5}]]}
+        if {$code == 6} {return [list -30 [expr {$corner eq "ss" ? -30 : -5}]]}
         if {$code == 3} {return {-15 -15}}
         return {-10 -10}
     }]]
 } -result {6 3}
+
+test whole-cf-6 {a code good at tt and ss but poor at ff loses to one fair at all three} -body {
+    sized
+    pickcode [codes {
+        if {$code == 5} {return [list -30 [expr {$corner eq "ff" ? -5 : -30}]]}
+        if {$code == 2} {return {-15 -15}}
+        return {-10 -10}
+    }]
+} -result 2
 
 test whole-cf-3 {a code good at the lower edge alone loses to one fair at both edges} -body {
     sized
@@ -441,6 +506,85 @@ test whole-topcell-2 {the database's lna_top and lna_cfbank are the ones the hel
     list [expr {[design cells lna_top] eq [ketch::core::topcell $o]}] [expr {[design cells lna_cfbank] eq [ketch::core::cfcell $o]}]
 } -result {1 1}
 
+# the stored predictions against ngspice at tt, ss and ff and 0.3, 1 and 3 GHz, by design/predictions.tcl
+# on this test's build; each listed miss is a figure outside its bound, with its cause
+set listed {}
+
+proc compared {} {
+    if {![info exists ::compared]} {
+        sized
+        set script [file join $::root design predictions.tcl]
+        if {[catch {exec [info nameofexecutable] $script 2>@1} output]} {
+            error "design/predictions.tcl failed: $output"
+        }
+        set rows {}
+        set summary ""
+        foreach line [split $output \n] {
+            if {[regexp {^(tt|ss|ff)\s+(\S+)\s+(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(ratio|ohm)\s+(\S+)\s+(ok|miss)$} $line -> corner freq figure predicted simulated error kind bound verdict]} {
+                lappend rows [dict create corner $corner freq $freq figure $figure predicted $predicted simulated $simulated \
+                    error $error kind $kind bound $bound verdict $verdict]
+            } elseif {[regexp {^(\d+) figures, (\d+) outside their bounds$} $line -> count misses]} {
+                set summary [list $count $misses]
+            }
+        }
+        if {$summary eq "" || [lindex $summary 0] != [llength $rows]} {
+            error "design/predictions.tcl gave [llength $rows] rows and the summary '$summary':\n$output"
+        }
+        set ::compared $rows
+    }
+    return $::compared
+}
+
+test whole-judge-1 {each ratio bound just inside and just past, above and below the simulated figure} -body {
+    set result {}
+    foreach {figure bound} {zre 0.10 gain 0.10 excess 0.10 s11 0.15 idd 0.10} {
+        foreach factor [list [expr {1 + $bound - 1e-6}] [expr {1 + $bound + 1e-6}] [expr {1 - $bound + 1e-6}] [expr {1 - $bound - 1e-6}]] {
+            lappend result [lindex [ketch::core::judge $figure [expr {20.0 * $factor}] 20.0] 3]
+        }
+    }
+    lsort -unique [lmap {a b c d} $result {list $a $b $c $d}]
+} -result {{ok miss ok miss}}
+
+test whole-judge-2 {Im Zin is held to 2 ohm either way, near zero and far from it} -body {
+    set result {}
+    foreach {predicted simulated} {5.999 4.0 6.001 4.0 -2.999 -1.0 -3.001 -1.0 -21.999 -20.0 -22.001 -20.0} {
+        lappend result [lrange [ketch::core::judge zim $predicted $simulated] 1 3]
+    }
+    set result
+} -result {{ohm 2.0 ok} {ohm 2.0 miss} {ohm 2.0 ok} {ohm 2.0 miss} {ohm 2.0 ok} {ohm 2.0 miss}}
+
+test whole-judge-3 {an unknown figure, a garbled or infinite value and a zero simulation fail} -body {
+    set result {}
+    foreach {figure predicted simulated} {nf 1 1 zre 1 abc gain Inf 1 gain 1 0} {
+        lappend result [catch {ketch::core::judge $figure $predicted $simulated} message] $message
+    }
+    set result
+} -result {1 {ketch::core::judge: no bound for nf (known: zre, zim, gain, excess, s11, idd)} 1 {ketch::core::judge: zre 'abc' is not a finite number} 1 {ketch::core::judge: gain 'Inf' is not a finite number} 1 {ketch::core::judge: simulated gain is zero}}
+
+test whole-match-1 {the comparison holds the supply current and five figures at three frequencies at each corner} -body {
+    set result {}
+    foreach corner {tt ss ff} {
+        set rows [lsearch -all -inline -index 1 [compared] $corner]
+        lappend result $corner [lsort -unique [lmap row $rows {dict get $row figure}]] [llength $rows]
+    }
+    set result
+} -result {tt {excess gain idd s11 zim zre} 16 ss {excess gain idd s11 zim zre} 16 ff {excess gain idd s11 zim zre} 16}
+
+test whole-match-2 {every figure lies within its bound but for the listed misses} -body {
+    set unlisted {}
+    foreach row [compared] {
+        set key "[dict get $row corner] [dict get $row freq] [dict get $row figure]"
+        if {[dict get $row verdict] eq "miss"} {
+            if {[dict exists $::listed $key]} {
+                puts "listed miss: $key, error [dict get $row error] against [dict get $row bound]: [dict get $::listed $key]"
+            } else {
+                lappend unlisted "$key: predicted [dict get $row predicted], simulated [dict get $row simulated]"
+            }
+        }
+    }
+    set unlisted
+} -result {}
+
 # predictions against ngspice on the emitted lna_top at tt
 
 proc point {} {
@@ -459,7 +603,7 @@ proc predicted {} {
         factor [expr {10 ** ([dict get $forecast nf_db 1e9] / 10.0)}] \
         reflection [expr {10 ** ([dict get $forecast s11_db 3e9] / 20.0)}] \
         rin [dict get $forecast rin] \
-        idd [expr {[design core predict idd_corners tt] * 1e3}]
+        idd [expr {[design core predict idd_corners tt 1.2] * 1e3}]
 }
 
 # the tighter bounds hold where the small-signal model is close: gain, noise, input resistance and current

@@ -1,5 +1,4 @@
 namespace eval ketch::core {
-    variable kT [expr {1.380649e-23 * 300.0}]
     variable pi 3.141592653589793
 
     # option, default, unit, kind of value, meaning
@@ -13,7 +12,6 @@ namespace eval ketch::core {
         -a0          12            V/V  positive     "loop gain at low frequency"
         -ro3         150           ohm  nonnegative  "output resistance of stage 3"
         -a1          3             V/V  nonnegative  "stage-1 gain taken as the Miller factor"
-        -gamma       1.3           -    positive     "channel noise factor"
         -cin_max     0.6e-12       F    positive     "input capacitance limit"
         -cpad        80e-15        F    nonnegative  "pad side of the input"
         -cwire       20e-15        F    nonnegative  "input wiring"
@@ -34,6 +32,8 @@ namespace eval ketch::core {
         -typical     mos_tt        -    corner       "typical MOS corner"
         -slow        mos_ss        -    corner       "slow MOS corner"
         -vdd_slow    1.14          V    positive     "supply at the slow corner"
+        -fast        mos_ff        -    corner       "fast MOS corner"
+        -vdd_fast    1.26          V    positive     "supply at the fast corner"
         -res_typical res_typ       -    name         "typical rppd corner"
         -cap_typical cap_typ       -    name         "typical cap_cmim corner"
         -temp        27            C    number       "temperature of the typical corner"
@@ -41,6 +41,10 @@ namespace eval ketch::core {
         -pmos        sg13_lv_pmos  -    device       "current source device"
     }
     variable defaults [dict create]
+
+    # bounds of the predictions against ngspice, as a ratio less one, and in ohm for Im Zin
+    variable bounds {zre 0.10 zim 2.0 gain 0.10 excess 0.10 s11 0.15 idd 0.10}
+
     foreach {option value unit kind meaning} $table {
         dict set defaults $option $value
     }
@@ -83,6 +87,16 @@ proc ketch::core::noise_factor {rs rf gamma gm_signal gm_noise cin freq {rb Inf}
           + $gamma * $gm_noise / ($gm_signal * $gm_signal * $rs) * ($shunt * $shunt + $reactive * $reactive)}
 }
 
+# the conductance whose 4 k T0 equals the summed drain noise of the devices at freq, channel and flicker,
+# so that it stands for gamma times gm in the noise factor with the source at 290 K
+proc ketch::core::equivalent {devices freq} {
+    set density 0.0
+    foreach device $devices {
+        set density [expr {$density + [dict get $device sid] + [dict get $device sfl] / double($freq)}]
+    }
+    expr {$density / (4.0 * $ketch::linear::boltzmann * $ketch::linear::t0)}
+}
+
 # gm1 that meets a noise factor at low frequency, stage 1 alone;
 # the factor is compared with the floor 1 + Rs/RF as one sum, because taking its two terms
 # off in turn leaves about 1e-16 at the floor and returns a gm1 near 4e14 S
@@ -109,8 +123,26 @@ proc ketch::core::db2 {x} {
 
 # table access
 
-# the table point where figure (id_w or vgs, both falling as gm/ID rises) meets target
+# the table point where figure (id_w or vgs, both falling as gm/ID rises) meets target, searched
+# between gm/ID 3 and 30 or the table's own ends where they lie inside; the searches repeat with
+# the same arguments while R5 and the CF code are found, so each answer is kept for its table
 proc ketch::core::at {device corner length vds figure target} {
+    variable found
+    set table [ketch::table load $device $corner]
+    set file [dict get $table file]
+    set key [list $file [file mtime $file] $length $vds $figure $target]
+    if {[info exists found] && [dict exists $found $key]} {
+        return [dict get $found $key]
+    }
+    set point [search $device $corner $length $vds $figure $target]
+    if {[info exists found] && [dict size $found] > 100000} {
+        set found {}
+    }
+    dict set found $key $point
+    return $point
+}
+
+proc ketch::core::search {device corner length vds figure target} {
     set names {id_w "current density" vgs VGS}
     set units {id_w A/um vgs V}
     if {![dict exists $names $figure]} {
@@ -119,11 +151,13 @@ proc ketch::core::at {device corner length vds figure target} {
     set low 3.0
     set high 30.0
     foreach end {low high} {
-        while {[catch {ketch::table lookup $device $corner -L $length -vds $vds -gmid [set $end]} point]} {
-            if {$end eq "low"} {
-                set low [expr {$low + 0.5}]
+        for {set step 0} {[catch {ketch::table lookup $device $corner -L $length -vds $vds -gmid [set $end]} point]} {incr step} {
+            if {$step < 4 && [regexp {above the weak-inversion maximum \(([^ ]+) at} $point -> most] && $end eq "high"} {
+                set high [expr {min($high, $most) * (1.0 - 1e-9)}]
+            } elseif {$step < 4 && [regexp {below the least in the table \(([^ ]+) at} $point -> least] && $end eq "low"} {
+                set low [expr {max($low, $least) * (1.0 + 1e-9)}]
             } else {
-                set high [expr {$high - 0.5}]
+                error "$device $corner: no table point at L = $length, VDS = $vds: $point"
             }
             if {$low >= $high} {
                 error "$device $corner: no table point at L = $length, VDS = $vds: $point"
@@ -131,20 +165,46 @@ proc ketch::core::at {device corner length vds figure target} {
         }
         set edge($end) $point
     }
-    if {$target > [dict get $edge(low) $figure] || $target < [dict get $edge(high) $figure]} {
+    set flow [dict get $edge(low) $figure]
+    set fhigh [dict get $edge(high) $figure]
+    if {$target > $flow || $target < $fhigh} {
         error "$device $corner: [dict get $names $figure] $target [dict get $units $figure] at L = $length, VDS = $vds lies outside the table\
-            ([dict get $edge(high) $figure] to [dict get $edge(low) $figure])"
+            ($fhigh to $flow)"
     }
+
+    # false position with the Illinois rule, on the log of a current density
+    set logs [expr {$figure eq "id_w"}]
+    set flow [expr {$logs ? log($flow / $target) : $flow - $target}]
+    set fhigh [expr {$logs ? log($fhigh / $target) : $fhigh - $target}]
+    if {$flow == 0} {
+        return $edge(low)
+    }
+    if {$fhigh == 0} {
+        return $edge(high)
+    }
+    set side 0
     for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {0.5 * ($low + $high)}]
+        set middle [expr {$low + $flow * ($high - $low) / ($flow - $fhigh)}]
         set point [ketch::table lookup $device $corner -L $length -vds $vds -gmid $middle]
-        if {[dict get $point $figure] > $target} {
+        set value [dict get $point $figure]
+        set residual [expr {$logs ? log($value / $target) : $value - $target}]
+        if {abs($residual) < 1e-9 || $high - $low < 1e-9} {
+            break
+        }
+        if {$residual > 0} {
             set low $middle
+            set flow $residual
+            if {$side > 0} {
+                set fhigh [expr {$fhigh / 2.0}]
+            }
+            set side 1
         } else {
             set high $middle
-        }
-        if {$high - $low < 1e-6} {
-            break
+            set fhigh $residual
+            if {$side < 0} {
+                set flow [expr {$flow / 2.0}]
+            }
+            set side -1
         }
     }
     return $point
@@ -176,6 +236,9 @@ proc ketch::core::check {option value unit kind} {
         number - positive - nonnegative {
             if {![ketch::table::isnumber $value]} {
                 error "$what must be a number$named, not '$value'"
+            }
+            if {!($value > -Inf && $value < Inf)} {
+                error "$what must be a finite number$named, not $value"
             }
             if {$kind eq "positive" && $value <= 0} {
                 error "$what must be above zero, not $value$suffix"
@@ -288,15 +351,14 @@ proc ketch::core::levels {o} {
     return $levels
 }
 
-# the summed current of what is sized, against -ibudget
-proc ketch::core::budget {o figures} {
-    set i1 [dict get $o -i1]
-    set iref [dict get $figures iref]
-    set total [expr {$i1 + $iref}]
+# the predicted supply current at tt and the typical supply, against -ibudget
+proc ketch::core::budget {o idd} {
+    set vdd [format %g [dict get $o -vdd]]
+    set total [dict get $idd tt $vdd]
     set limit [dict get $o -ibudget]
     if {$total > $limit} {
-        error [format "ketch::lna core: the sized current %.4g mA (stage 1 %.4g mA, mirror reference %.4g mA) is over the budget of %.4g mA (-ibudget)" \
-            [expr {$total * 1e3}] [expr {$i1 * 1e3}] [expr {$iref * 1e3}] [expr {$limit * 1e3}]]
+        error [format "ketch::lna core: the predicted supply current %.4g mA at tt and %s V is over the budget of %.4g mA (-ibudget)" \
+            [expr {$total * 1e3}] $vdd [expr {$limit * 1e3}]]
     }
     return $total
 }
@@ -310,7 +372,18 @@ proc ketch::core::frequencies {band} {
     list $low $high
 }
 
+# a refusal leaves the database as it was, the bias block's entries included
 proc ketch::core::size {args} {
+    set before [ketch::db all]
+    try {
+        sizing {*}$args
+    } on error {message options} {
+        set ::ketch::db $before
+        return -options $options $message
+    }
+}
+
+proc ketch::core::sizing {args} {
     set o [options $args]
     against $o
     dict with o {}
@@ -340,8 +413,8 @@ proc ketch::core::size {args} {
     dict set best ng2r 2
     dict set best ratio [expr {[dict get $best ng2] / [dict get $best ng2r]}]
     dict set best iref [reference $o $best]
-    dict set best idd [budget $o $best]
     dict set best gain_target_db ${-gain}
+    dict set best gain_margin_db ${-gain_margin}
     if {[dict get $best reuse]} {
         dict set best cc_side [cmim_side [dict get $best cc] ${-cap_typical}]
         dict set best rb_length [rppd_length ${-rb} ${-rb_width} ${-res_typical} ${-temp}]
@@ -350,17 +423,18 @@ proc ketch::core::size {args} {
     # the bias block, then the later stages around stage 1
     # the sinks see the core's own reference diodes
     set headers [later $o $best]
-    set bias [ketch::bias::size -ipb [dict get $best iref] -iph ${-iph} \
+    set bias [dict get [ketch::bias::size -ipb [dict get $best iref] -iph ${-iph} \
         -pb_load [list [expr {[dict get $best ng2r] * ${-wf}}] [dict get $best l2]] \
-        -ph_load [list [expr {[dict get $headers ngh] * ${-wf}}] ${-lh}]]
-    set scale [scales $o [dict get $bias predict]]
-    set sizes [whole $o $best $scale]
-    set forecast [forecast $o $best $sizes $scale]
+        -ph_load [list [expr {[dict get $headers ngh] * ${-wf}}] ${-lh}]] predict]
+    set sizes [whole $o $best $bias]
+    set forecast [forecast $o $best $sizes $bias]
     saturation $o $forecast
-    set idd [currents $o $best $sizes $scale]
+    set idd [currents $o $best $sizes $bias]
+    dict set best idd [budget $o $idd]
 
     ketch::db set core options $o
-    ketch::db set core predict [dict merge $best [dict create whole $sizes forecast $forecast idd_corners $idd]]
+    ketch::db set core predict [dict merge $best [dict create whole $sizes forecast $forecast \
+        figures [figures $o $forecast] idd_corners $idd]]
     ketch::db set cells lna_stage1 [cell $o $best]
     ketch::db set cells lna_core [corecell $o $best $sizes]
     ketch::db set cells lna_cfbank [cfcell $o]
@@ -440,6 +514,7 @@ proc ketch::core::candidates {o type levels} {
                 dict set entry $corner [dict create vdd $vdd vds $vds vgs [dict get $point vgs] gmid $figure \
                     gm [expr {$figure * ${-i1}}] gds [expr {[dict get $point gds_w] * $w}] \
                     cgg [expr {[dict get $point cgg_w] * $w}] cgd [expr {[dict get $point cgd_w] * $w}] \
+                    sid [expr {[dict get $point sid_w] * $w}] sfl [expr {[dict get $point sfl_w] * $w}] \
                     ft [dict get $point ft] margin [expr {$vds - [vdsat $figure]}]]
             }
             if {$entry ne ""} {
@@ -488,11 +563,12 @@ proc ketch::core::combine {o rf reuse m1 m2} {
         set cin [expr {[cin [dict get $p1 cgg] [dict get $p1 cgd] ${-a1} ${-cpad} ${-cwire} ${-cf_max}] + $share * $cg2}]
         set nf {}
         foreach freq [frequencies ${-band}] {
-            lappend nf $freq [db2 [noise_factor ${-rs} $rf ${-gamma} $signal [expr {$gm1 + $gm2}] $cin $freq $rb]]
+            lappend nf $freq [db2 [noise_factor ${-rs} $rf 1.0 $signal [equivalent [list $p1 $p2] $freq] $cin $freq $rb]]
         }
         dict set figures $corner [dict create vdd $vdd vn1 [dict get $p1 vds] vgs1 [dict get $p1 vgs] vgs2 [dict get $p2 vgs] \
             gmid1 [dict get $p1 gmid] gmid2 [dict get $p2 gmid] gm1 $gm1 gm2 $gm2 gm_signal $signal ft1 [dict get $p1 ft] \
             gain_unloaded $unloaded share $share \
+            sid1 [dict get $p1 sid] sfl1 [dict get $p1 sfl] sid2 [dict get $p2 sid] sfl2 [dict get $p2 sfl] \
             cgg1 [dict get $p1 cgg] cin $cin margin_m1 [dict get $p1 margin] margin_m2 [dict get $p2 margin] nf_db $nf]
 
         if {[dict get $figures fault] ne ""} {
@@ -589,9 +665,10 @@ proc ketch::core::report {figures} {
     ketch::say [format "%-30s %12.4g  um, L %g, %d fingers" "M1 width" [dict get $figures w1] [dict get $figures l1] [dict get $figures ng1]]
     ketch::say [format "%-30s %12.4g  um, L %g, %d fingers" "M2 width" [dict get $figures w2] [dict get $figures l2] [dict get $figures ng2]]
     ketch::say [format "%-30s %12.4g  mA" "mirror reference" [expr {[dict get $figures iref] * 1e3}]]
-    ketch::say [format "%-30s %12.4g  mA, budget %.4g mA" "current of what is sized" \
+    ketch::say [format "%-30s %12.4g  mA at tt, budget %.4g mA" "supply current" \
         [expr {[dict get $figures idd] * 1e3}] [expr {[dict get $o -ibudget] * 1e3}]]
-    ketch::say [format "%-30s %12.4g  dB, for M5 in the whole core" "gain target" [dict get $figures gain_target_db]]
+    ketch::say [format "%-30s %12.4g  dB, %g dB above it at ss (-gain_margin), for M5 in the whole core" "gain target" \
+        [dict get $figures gain_target_db] [dict get $figures gain_margin_db]]
     if {[dict get $figures reuse]} {
         ketch::say [format "%-30s %12.4g  pF" "coupling capacitor" [expr {[dict get $figures cc] * 1e12}]]
     } else {
@@ -609,7 +686,6 @@ namespace eval ketch::core {
         -i5          0.7e-3        A    positive     "current of M5 at tt, a replica of M4"
         -gmid_out    8             1/V  positive     "gm/ID of M4 and M5"
         -a2          1.6           V/V  positive     "stage-2 gain, gm of M3 times R2"
-        -rin_low     0.75          -    positive     "input resistance at the lower edge over Rs"
         -iph         0.1e-3        A    positive     "header reference current at tt"
         -lh          0.26          um   positive     "header length"
         -gmid_h      14            1/V  positive     "gm/ID of the headers"
@@ -623,8 +699,8 @@ namespace eval ketch::core {
         -cf_switch   2.0           um   positive     "switch width per CF unit"
         -cload       200e-15       F    positive     "load at OUT"
         -gain_margin 5             dB   nonnegative  "least predicted gain at ss above -gain, which sets R5"
-        -idd_max     8.7e-3        A    positive     "bound on the supply current at every corner, hot included"
-        -s11_max     -11           dB   number       "bound on the predicted S11 over the band at tt and ss, every CF code"
+        -idd_max     8.7e-3        A    positive     "bound on the supply current at 1.2 V at every corner, hot included"
+        -s11_max     -11           dB   number       "bound on the predicted S11 over the band at tt, ss and ff, every CF code"
         -cdb_n       0.185e-15     F/um nonnegative  "nmos drain junction per um of width, PSP at VDS 0.6 V on 2 um fingers"
         -cdb_p       0.162e-15     F/um nonnegative  "pmos drain junction per um of width, PSP at VSD 0.6 V on 2 um fingers"
     }
@@ -644,19 +720,38 @@ proc ketch::core::cmim_value {side corner} {
     dict get [ketch::table cmim $corner -w $side -l $side] c
 }
 
-# small-signal figures of a device of width w at a table point
+# small-signal figures of a device of width w at a table point, with the model's own drain noise,
+# transcapacitance and gate resistance
 proc ketch::core::device {point width} {
     dict create width $width id [expr {[dict get $point id_w] * $width}] vgs [dict get $point vgs] gmid [dict get $point gmid] \
         gm [expr {[dict get $point gmid] * [dict get $point id_w] * $width}] gds [expr {[dict get $point gds_w] * $width}] \
-        cgg [expr {[dict get $point cgg_w] * $width}] cgd [expr {[dict get $point cgd_w] * $width}]
+        cgg [expr {[dict get $point cgg_w] * $width}] cgd [expr {[dict get $point cgd_w] * $width}] \
+        cdg [expr {[dict get $point cdg_w] * $width}] sid [expr {[dict get $point sid_w] * $width}] \
+        sfl [expr {[dict get $point sfl_w] * $width}] rg [expr {[dict get $point rgw] / $width}]
 }
 
-# the corners that the predictions are made at, with their passive corners
+# the corners of the specification with their MOS tables and passive corners; hot reads mos_ff swept at 85 C
 proc ketch::core::corners {o} {
     dict with o {}
     dict create \
-        ${-typical} [dict create vdd ${-vdd} temp ${-temp} res ${-res_typical} cap ${-cap_typical}] \
-        ${-slow} [dict create vdd ${-vdd_slow} temp 85 res res_wcs cap cap_wcs]
+        tt [dict create mos ${-typical} vdd ${-vdd} temp ${-temp} res ${-res_typical} cap ${-cap_typical}] \
+        ss [dict create mos ${-slow} vdd ${-vdd_slow} temp 85 res res_wcs cap cap_wcs] \
+        ff [dict create mos ${-fast} vdd ${-vdd_fast} temp -40 res res_bcs cap cap_bcs] \
+        hot [dict create mos ${-fast}.85 vdd 1.14 temp 85 res res_bcs cap cap_bcs]
+}
+
+# the corners that the gain, noise and match are predicted at
+proc ketch::core::predicted {} {
+    return {tt ss ff}
+}
+
+# what the bias block delivers at a corner and supply
+proc ketch::core::delivered {bias corner vdd} {
+    set key [format %g $vdd]
+    if {![dict exists $bias $corner $key]} {
+        error "ketch::lna core: the bias block gives no prediction at $corner and $key V"
+    }
+    dict get $bias $corner $key
 }
 
 # headers, reference diode and stage-2 and -3 devices at tt; R3 and R5 come later from the loop
@@ -691,18 +786,21 @@ proc ketch::core::later {o stage1} {
         r2 $r2 r2_length [rppd_length $r2 ${-r2_width} ${-res_typical} ${-temp}]
 }
 
-# operating point of every device at one corner; k scales the header reference
-proc ketch::core::operate {o stage1 sizes corner k} {
+# operating point of every device at a corner and supply, each stage at the current that its mirror
+# delivers from the bias block's prediction there
+proc ketch::core::operate {o stage1 sizes bias corner {vdd {}}} {
     dict with o {}
     set wf ${-wf}
     set c [dict get [corners $o] $corner]
-    set vdd [dict get $c vdd]
+    set mos [dict get $c mos]
     set res [dict get $c res]
     set temp [dict get $c temp]
-    set s1 [dict get $stage1 $corner]
-    set vin [dict get $s1 vgs1]
-    set vn1 [dict get $s1 vn1]
-    set op [dict create vdd $vdd vin $vin n1 $vn1 temp $temp]
+    if {$vdd eq ""} {
+        set vdd [dict get $c vdd]
+    }
+    set supplied [delivered $bias $corner $vdd]
+    set op [dict create corner $corner mos $mos vdd $vdd temp $temp \
+        ipb [dict get $supplied ipb] iph [dict get $supplied iph] own [dict get $supplied own]]
 
     set resistors [list R2 [dict get $sizes r2_length] ${-r2_width} R3 [dict get $sizes r3_length] ${-r3_width} \
         R5 [dict get $sizes r5_length] ${-r5_width} RF [dict get $stage1 rf_length] ${-rf_width}]
@@ -714,66 +812,86 @@ proc ketch::core::operate {o stage1 sizes corner k} {
         dict set op $name [rppd_value $length $width $res $temp]
     }
 
-    # stage 1 as sized
-    foreach {name device width length vds current} [list \
-            M1 ${-nmos} [dict get $stage1 w1] [dict get $stage1 l1] $vn1 ${-i1} \
-            M2 ${-pmos} [dict get $stage1 w2] [dict get $stage1 l2] [expr {$vdd - $vn1}] ${-i1}] {
-        set point [at $device $corner $length $vds id_w [expr {$current / $width}]]
-        dict set op $name [dict merge [device $point $width] [dict create vds $vds]]
+    # the two reference diodes at what the bias block sinks
+    set l2 [dict get $stage1 l2]
+    foreach {name length width current} [list \
+            M2R $l2 [expr {[dict get $stage1 ng2r] * $wf}] [dict get $supplied ipb] \
+            PHR ${-lh} [expr {[dict get $sizes ngh] * $wf}] [dict get $supplied iph]] {
+        set point [ketch::bias::diode ${-pmos} $mos $length $current $width]
+        dict set op $name [dict merge [device $point $width] [dict create vds [dict get $point vgs]]]
     }
-    set w2r [expr {[dict get $stage1 ng2r] * $wf}]
-    set vsg [dict get $op M2 vgs]
-    dict set op M2R [dict merge [device [at ${-pmos} $corner [dict get $stage1 l2] $vsg vgs $vsg] $w2r] [dict create vds $vsg]]
+    set vb [dict get $op M2R vgs]
+    set vh [dict get $op PHR vgs]
 
-    # stage 3, whose drain is the input level
-    set w4 [expr {[dict get $sizes ng4] * $wf}]
-    set i3 [expr {${-i3} * $k}]
-    dict set op M4 [dict merge [device [at ${-nmos} $corner 0.13 $vin id_w [expr {$i3 / $w4}]] $w4] [dict create vds $vin]]
-    set n2 [dict get $op M4 vgs]
-    dict set op n2 $n2
-
-    # stage 2, whose drain is n2
+    # the loop's levels, settled together: each mirror's output follows its drain, and each drain
+    # is the gate of the next stage or sits on a load resistor
+    set w1 [dict get $stage1 w1]
+    set w2 [dict get $stage1 w2]
     set w3 [expr {[dict get $sizes ng3] * $wf}]
-    set i2 [expr {${-i2} * $k}]
-    dict set op M3 [dict merge [device [at ${-nmos} $corner 0.13 $n2 id_w [expr {$i2 / $w3}]] $w3] [dict create vds $n2]]
-
-    # M5 at the VGS of M4, its drain below R5
-    set w5 [expr {[dict get $sizes ng5] * $wf}]
-    set vout [expr {$vdd - 0.8 * [dict get $op M4 id] * $w5 / $w4 * [dict get $op R5]}]
-    for {set step 0} {$step < 20} {incr step} {
-        set m5 [device [at ${-nmos} $corner 0.13 [expr {max($vout, 0.05)}] vgs $n2] $w5]
-        set next [expr {$vdd - [dict get $m5 id] * [dict get $op R5]}]
-        if {abs($next - $vout) < 1e-5} {
+    set w4 [expr {[dict get $sizes ng4] * $wf}]
+    set wp3 [expr {[dict get $sizes ngp3] * $wf}]
+    set wp4 [expr {[dict get $sizes ngp4] * $wf}]
+    set typical [dict get $stage1 ${-typical}]
+    set levels [dict create vin [dict get $typical vgs1] n1 [dict get $typical vn1] n2 [dict get $typical vgs1]]
+    dict set levels h2 [expr {[dict get $levels n2] + ${-i2} * [dict get $op R2]}]
+    dict set levels h3 [expr {[dict get $levels vin] + ${-i3} * [dict get $op R3]}]
+    for {set step 0} {$step < 50} {incr step} {
+        dict with levels {
+            set i2 [expr {[dict get [at ${-pmos} $mos ${-lh} [expr {max($vdd - $h2, 0.05)}] vgs $vh] id_w] * $wp3}]
+            set i3 [expr {[dict get [at ${-pmos} $mos ${-lh} [expr {max($vdd - $h3, 0.05)}] vgs $vh] id_w] * $wp4}]
+            set next [dict create n2 [dict get [at ${-nmos} $mos 0.13 $vin id_w [expr {$i3 / $w4}]] vgs]]
+            dict set next n1 [dict get [at ${-nmos} $mos 0.13 [dict get $next n2] id_w [expr {$i2 / $w3}]] vgs]
+            set i1 [expr {[dict get [at ${-pmos} $mos $l2 [expr {$vdd - [dict get $next n1]}] vgs $vb] id_w] * $w2}]
+            dict set next vin [dict get [at ${-nmos} $mos [dict get $stage1 l1] [dict get $next n1] id_w [expr {$i1 / $w1}]] vgs]
+            dict set next h2 [expr {[dict get $next n2] + $i2 * [dict get $op R2]}]
+            dict set next h3 [expr {[dict get $next vin] + $i3 * [dict get $op R3]}]
+        }
+        set moved 0.0
+        dict for {node level} $next {
+            set moved [expr {max($moved, abs($level - [dict get $levels $node]))}]
+        }
+        set levels $next
+        if {$moved < 1e-6} {
             break
         }
-        set vout [expr {0.5 * ($vout + $next)}]
     }
-    dict set op M5 [dict merge $m5 [dict create vds $vout]]
-    dict set op out $vout
-
-    # headers and their reference
-    set ngh [dict get $sizes ngh]
-    set wh [expr {$ngh * $wf}]
-    set iph [expr {${-iph} * $k}]
-    set vsg 0.6
-    for {set step 0} {$step < 20} {incr step} {
-        set point [at ${-pmos} $corner ${-lh} $vsg id_w [expr {$iph / $wh}]]
-        if {abs([dict get $point vgs] - $vsg) < 1e-5} {
-            break
-        }
-        set vsg [dict get $point vgs]
+    if {$moved >= 1e-6} {
+        error "ketch::lna core: the DC levels of the core at $corner and $vdd V do not settle"
     }
-    dict set op PHR [dict merge [device $point $wh] [dict create vds $vsg]]
-    dict set op h2 [expr {$n2 + $i2 * [dict get $op R2]}]
-    dict set op h3 [expr {$vin + $i3 * [dict get $op R3]}]
-    foreach {name fingers node current} [list P3 [dict get $sizes ngp3] h2 $i2 P4 [dict get $sizes ngp4] h3 $i3] {
-        set width [expr {$fingers * $wf}]
+    dict with levels {}
+    dict set op vin $vin
+    dict set op n1 $n1
+    dict set op n2 $n2
+    dict set op h2 $h2
+    dict set op h3 $h3
+    foreach {name device length vds width current} [list \
+            M1 ${-nmos} [dict get $stage1 l1] $n1 $w1 $i1 \
+            M3 ${-nmos} 0.13 $n2 $w3 $i2 \
+            M4 ${-nmos} 0.13 $vin $w4 $i3] {
+        dict set op $name [dict merge [device [at $device $mos $length $vds id_w [expr {$current / $width}]] $width] [dict create vds $vds]]
+    }
+    dict set op M2 [dict merge [device [at ${-pmos} $mos $l2 [expr {$vdd - $n1}] vgs $vb] $w2] [dict create vds [expr {$vdd - $n1}]]]
+    foreach {name node width} [list P3 h2 $wp3 P4 h3 $wp4] {
         set vsd [expr {$vdd - [dict get $op $node]}]
         if {$vsd < 0.05} {
             error [format "ketch::lna core: header %s has %.0f mV across it at %s (%s at %.3f V)" $name [expr {$vsd * 1e3}] $corner $node [dict get $op $node]]
         }
-        dict set op $name [dict merge [device [at ${-pmos} $corner ${-lh} $vsd id_w [expr {$current / $width}]] $width] [dict create vds $vsd]]
+        dict set op $name [dict merge [device [at ${-pmos} $mos ${-lh} $vsd vgs $vh] $width] [dict create vds $vsd]]
     }
+
+    # M5 at the VGS of M4, its drain below R5
+    set w5 [expr {[dict get $sizes ng5] * $wf}]
+    set vout [expr {$vdd - $i3 * $w5 / $w4 * [dict get $op R5]}]
+    for {set step 0} {$step < 20} {incr step} {
+        set m5 [device [at ${-nmos} $mos 0.13 [expr {max($vout, 0.05)}] vgs $n2] $w5]
+        set next [expr {$vdd - [dict get $m5 id] * [dict get $op R5]}]
+        if {abs($next - $vout) < 1e-6} {
+            break
+        }
+        set vout $next
+    }
+    dict set op M5 [dict merge $m5 [dict create vds $vout]]
+    dict set op out $vout
     return $op
 }
 
@@ -781,23 +899,26 @@ proc ketch::core::operate {o stage1 sizes corner k} {
 proc ketch::core::network {o sizes op code} {
     dict with o {}
     set kelvin [expr {273.15 + [dict get $op temp]}]
-    set kt [expr {1.380649e-23 * $kelvin}]
     set elements {}
     set reuse [dict exists $op CC]
     set g2 [expr {$reuse ? "g2" : "pb"}]
     set mos [list M1 n1 in 0   M2 n1 $g2 0   M2R pb pb 0   M3 n2 n1 0   M4 n3 n2 0   M5 out n2 0]
     foreach {name drain gate source} $mos {
         set d [dict get $op $name]
-        lappend elements {*}[ketch::linear::mos $name $drain $gate $source [dict get $d gm] [dict get $d gds] \
-            [dict get $d cgg] [dict get $d cgd] ${-gamma} $kelvin]
+        set figures [dict filter $d key gm gds cgg cgd cdg sid sfl rg]
+        dict set figures t $kelvin
+        lappend elements {*}[ketch::linear::transistor $name $drain $gate $source $figures]
         set junction [expr {[string match M2* $name] ? ${-cdb_p} : ${-cdb_n}}]
         lappend elements [list c $name.db $drain 0 [expr {$junction * [dict get $d width]}]]
     }
+
+    # headers with their gates on ph, which the reference diode holds
     foreach {name node} {P3 h2 P4 h3} {
         set d [dict get $op $name]
         lappend elements [list g $name.ds $node 0 [dict get $d gds]] \
             [list c $name.gd $node 0 [dict get $d cgd]] \
-            [list noise $name.ch $node 0 [expr {4.0 * $kt * ${-gamma} * [dict get $d gm]}]]
+            [list noise $name.id $node 0 [dict get $d sid]] \
+            [list flicker $name.fl $node 0 [dict get $d sfl]]
     }
     set resistors {RF in n3 R2 h2 n2 R3 h3 n3 R5 out 0}
     if {$reuse} {
@@ -854,27 +975,48 @@ proc ketch::core::decap {o resistance} {
     dict create c [expr {$fingers * $perarea * ${-wf} * ${-decap_l}}] ng $fingers
 }
 
-# a value between low and high where figure crosses target, figure rising with the value
+# a value between low and high where figure crosses target, found by false position on the log of
+# the value with the Illinois rule, so that a smooth figure takes a handful of evaluations
 proc ketch::core::solve {script low high target what} {
     set flow [uplevel 1 [list apply [list value $script] $low]]
     set fhigh [uplevel 1 [list apply [list value $script] $high]]
     if {($flow - $target) * ($fhigh - $target) > 0} {
         error [format "ketch::lna core: %s cannot be met between %.4g and %.4g (%.4g to %.4g against %.4g)" $what $low $high $flow $fhigh $target]
     }
-    for {set step 0} {$step < 40} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        set fmiddle [uplevel 1 [list apply [list value $script] $middle]]
-        if {($fmiddle - $target) * ($flow - $target) > 0} {
-            set low $middle
-            set flow $fmiddle
-        } else {
-            set high $middle
-        }
-        if {$high / $low < 1.0001} {
+    set rlow [expr {$flow - $target}]
+    set rhigh [expr {$fhigh - $target}]
+    if {$rlow == 0} {
+        return $low
+    }
+    if {$rhigh == 0} {
+        return $high
+    }
+    set side 0
+    set middle $low
+    for {set step 0} {$step < 60} {incr step} {
+        set t [expr {$rlow / ($rlow - $rhigh)}]
+        set middle [expr {exp(log($low) + $t * (log($high) - log($low)))}]
+        set residual [expr {[uplevel 1 [list apply [list value $script] $middle]] - $target}]
+        if {abs($residual) <= 1e-7 * max(1.0, abs($target)) || $high / $low < 1.000001} {
             break
         }
+        if {$residual * $rlow > 0} {
+            set low $middle
+            set rlow $residual
+            if {$side > 0} {
+                set rhigh [expr {$rhigh / 2.0}]
+            }
+            set side 1
+        } else {
+            set high $middle
+            set rhigh $residual
+            if {$side < 0} {
+                set rlow [expr {$rlow / 2.0}]
+            }
+            set side -1
+        }
     }
-    expr {sqrt($low * $high)}
+    return $middle
 }
 
 # the least rppd of a width that rppd_length draws
@@ -898,56 +1040,79 @@ proc ketch::core::resize {o sizes r3 r5} {
 }
 
 # input impedance, S11, gain and noise at one corner, for the searches
-proc ketch::core::predict {o stage1 sizes corner k code frequencies {op {}}} {
+proc ketch::core::predict {o stage1 sizes bias corner code frequencies {op {}}} {
     if {$op eq ""} {
-        set op [operate $o $stage1 $sizes $corner $k]
+        set op [operate $o $stage1 $sizes $bias $corner]
     }
     respond $o [network $o $sizes $op $code] $frequencies
 }
 
-# stages 2 and 3, M5 and the CF code around a sized stage 1; scale holds the header reference at each corner over tt
-proc ketch::core::whole {o stage1 scale} {
+# the least gain over the band at ss for an R5
+proc ketch::core::slowgain {o stage1 sizes bias r5 code frequencies} {
+    set sizes [resize $o $sizes [dict get $sizes r3] $r5]
+    worst [predict $o $stage1 $sizes $bias ss $code $frequencies] gain_db min
+}
+
+# stages 2 and 3, M5 and the CF code around a sized stage 1, at the currents the bias block delivers
+proc ketch::core::whole {o stage1 bias} {
     dict with o {}
     set typical ${-typical}
-    set slow ${-slow}
     set low [lindex ${-band} 0]
     set frequencies [frequencies ${-band}]
     set middle [expr {2 ** (${-cf_bits} - 1)}]
     set sizes [later $o $stage1]
     set sizes [resize $o $sizes 200.0 150.0]
 
-    # R3 sets the loop gain, so the input resistance at the lower edge; both resistors
-    # stop where their header or M5 would have 0.3 V left at tt
+    # R3 sets the loop gain, so the input resistance at the lower edge, which is least at ff and greatest
+    # at ss; it is placed where the two lie equally far from Rs. Both resistors stop where their header
+    # or M5 would have 0.3 V left at tt
     set r3max [expr {(${-vdd} - [dict get $stage1 $typical vgs1] - 0.3) / ${-i3}}]
     set r5max [expr {(${-vdd} - 0.3) / ${-i5}}]
-    set target [expr {${-rin_low} * ${-rs}}]
     set r3 [solve {
-        upvar o o stage1 stage1 sizes sizes typical typical middle middle low low
+        upvar o o stage1 stage1 sizes sizes bias bias middle middle low low
         set sizes [ketch::core::resize $o $sizes $value [dict get $sizes r5]]
-        set zin [dict get [ketch::core::predict $o $stage1 $sizes $typical 1.0 $middle $low] $low zin]
-        expr {-[lindex $zin 0]}
-    } [shortest ${-r3_width} ${-res_typical} ${-temp}] $r3max [expr {-$target}] "input resistance [format %.4g $target] ohm at [format %g $low] Hz"]
+        set sum 0.0
+        foreach corner {ss ff} {
+            set zin [dict get [ketch::core::predict $o $stage1 $sizes $bias $corner $middle $low] $low zin]
+            set sum [expr {$sum + [lindex $zin 0]}]
+        }
+        return $sum
+    } [shortest ${-r3_width} ${-res_typical} ${-temp}] $r3max [expr {2.0 * ${-rs}}] \
+        "R3: input resistance at [format %g $low] Hz summed over ss and ff (ohm) of [format %g [expr {2.0 * ${-rs}}]]"]
     set sizes [resize $o $sizes $r3 [dict get $sizes r5]]
 
-    # R5 sets the gain to OUT, least at ss
-    set k [dict get $scale $slow ph]
-    set r5 [solve {
-        upvar o o stage1 stage1 sizes sizes slow slow k k middle middle frequencies frequencies
-        set sizes [ketch::core::resize $o $sizes [dict get $sizes r3] $value]
-        ketch::core::worst [ketch::core::predict $o $stage1 $sizes $slow $k $middle $frequencies] gain_db min
-    } [shortest ${-r5_width} ${-res_typical} ${-temp}] $r5max [expr {${-gain} + ${-gain_margin}}] "least gain [expr {${-gain} + ${-gain_margin}}] dB at $slow"]
+    # R5 sets the gain to OUT, least at ss; a target that the shortest R5 already passes takes that one
+    set target [expr {${-gain} + ${-gain_margin}}]
+    set r5min [shortest ${-r5_width} ${-res_typical} ${-temp}]
+    set floor [slowgain $o $stage1 $sizes $bias $r5min $middle $frequencies]
+    dict set sizes r5_shortest [expr {$floor >= $target}]
+    if {$floor >= $target} {
+        set r5 $r5min
+        ketch::say [format "R5 is the shortest that is drawn, %.4g ohm, whose least gain at ss of %.2f dB is already above -gain %g dB with -gain_margin %g dB" \
+            $r5 $floor ${-gain} ${-gain_margin}]
+    } else {
+        set ceiling [slowgain $o $stage1 $sizes $bias $r5max $middle $frequencies]
+        if {$ceiling < $target} {
+            error [format "ketch::lna core: -gain %g dB with -gain_margin %g dB asks for %.2f dB at ss, and the longest R5 (%.4g ohm, which leaves M5 0.3 V at tt) gives %.2f dB" \
+                ${-gain} ${-gain_margin} $target $r5max $ceiling]
+        }
+        set r5 [solve {
+            upvar o o stage1 stage1 sizes sizes bias bias middle middle frequencies frequencies
+            ketch::core::slowgain $o $stage1 $sizes $bias $value $middle $frequencies
+        } $r5min $r5max $target "R5: least gain at ss (dB) of $target"]
+    }
     set sizes [resize $o $sizes [dict get $sizes r3] $r5]
 
-    # CF code with the least worst S11 over the band at tt and ss
+    # CF code with the least worst S11 over the band at tt, ss and ff
     set ops {}
-    foreach corner [list $typical $slow] {
-        dict set ops $corner [operate $o $stage1 $sizes $corner [dict get $scale $corner ph]]
+    foreach corner [predicted] {
+        dict set ops $corner [operate $o $stage1 $sizes $bias $corner]
     }
     set codes {}
     for {set code 0} {$code < 2 ** ${-cf_bits}} {incr code} {
         set worst -Inf
-        foreach corner [list $typical $slow] {
-            set s11 [worst [predict $o $stage1 $sizes $corner {} $code $frequencies [dict get $ops $corner]] s11_db max]
+        foreach corner [predicted] {
+            set s11 [worst [predict $o $stage1 $sizes $bias $corner $code $frequencies [dict get $ops $corner]] s11_db max]
             set worst [expr {max($worst, $s11)}]
         }
         lappend codes [list $code $worst]
@@ -1047,21 +1212,20 @@ proc ketch::core::forward {network freq} {
     expr {hypot($ar, $ai) / hypot($br, $bi)}
 }
 
-# predicted figures at tt and ss, margins of every device, supply current at every corner
-proc ketch::core::forecast {o stage1 sizes scale} {
+# predicted figures at tt, ss and ff, keyed by the MOS corner, with the margins of every device
+proc ketch::core::forecast {o stage1 sizes bias} {
     dict with o {}
     set frequencies [frequencies ${-band}]
     set low [lindex ${-band} 0]
     set code [dict get $sizes cf_code]
     set result {}
-    foreach corner [list ${-typical} ${-slow}] {
-        set k [dict get $scale $corner ph]
-        set op [operate $o $stage1 $sizes $corner $k]
+    foreach corner [predicted] {
+        set op [operate $o $stage1 $sizes $bias $corner]
         set network [network $o $sizes $op $code]
         set figures [respond $o $network $frequencies]
         set entry [dict create op $op]
         foreach {freq point} $figures {
-            foreach key {gain_db nf_db s11_db} {
+            foreach key {gain_db nf_db s11_db zin gain} {
                 dict set entry $key $freq [dict get $point $key]
             }
             dict set entry later_db $freq [later_noise $point]
@@ -1074,18 +1238,86 @@ proc ketch::core::forecast {o stage1 sizes scale} {
             dict set margins $device [expr {[dict get $d vds] - [vdsat [dict get $d gmid]]}]
         }
         dict set entry margins $margins
-        dict set result $corner $entry
+        dict set result [dict get $op mos] $entry
     }
     return $result
 }
 
-# supply current at a corner from the two references and the bias block's own
-proc ketch::core::supply {o stage1 sizes scale corner} {
-    dict with o {}
-    set s [dict get $scale $corner]
-    set stage [expr {(${-i1} + [dict get $stage1 iref]) * [dict get $s pb]}]
-    set later [expr {(${-i2} + ${-i3} + ${-iph} + ${-i3} * [dict get $sizes ng5] / double([dict get $sizes ng4])) * [dict get $s ph]}]
-    expr {$stage + $later + [dict get $s own]}
+# the predictions that verify reads, as MOS corner, then frequency in Hz written by format %g
+proc ketch::core::figures {o forecast} {
+    set result {}
+    dict for {corner entry} $forecast {
+        foreach freq [frequencies [dict get $o -band]] {
+            set point {}
+            foreach key {zin gain s11_db nf_db} {
+                dict set point $key [dict get $entry $key $freq]
+            }
+            dict set result $corner [format %g $freq] $point
+        }
+    }
+    return $result
+}
+
+# supply current of one operating point: both references, every stage and the bias block's own
+proc ketch::core::supply {op} {
+    set total [dict get $op own]
+    foreach key {ipb iph} {
+        set total [expr {$total + [dict get $op $key]}]
+    }
+    foreach device {M2 P3 P4 M5} {
+        set total [expr {$total + [dict get $op $device id]}]
+    }
+    return $total
+}
+
+# supply current at every corner at the typical supply and at the corner's own; the bound holds at the
+# typical supply, and the corner that draws the most there is named
+proc ketch::core::currents {o stage1 sizes bias} {
+    set typical [format %g [dict get $o -vdd]]
+    set idd {}
+    set worst ""
+    dict for {corner c} [corners $o] {
+        foreach vdd [lsort -unique -real [list [dict get $o -vdd] [dict get $c vdd]]] {
+            dict set idd $corner [format %g $vdd] [supply [operate $o $stage1 $sizes $bias $corner $vdd]]
+        }
+        set current [dict get $idd $corner $typical]
+        if {$worst eq "" || $current > $most} {
+            set worst $corner
+            set most $current
+        }
+    }
+    if {$most > [dict get $o -idd_max]} {
+        error [format "ketch::lna core: supply current %.3f mA at %s and %s V is over %.3f mA (-idd_max)" \
+            [expr {$most * 1e3}] $worst $typical [expr {[dict get $o -idd_max] * 1e3}]]
+    }
+    return $idd
+}
+
+# a predicted figure against its simulated value: the error as a ratio less one, or in ohm for the
+# input reactance, which crosses zero in the band, with the bound and the verdict
+proc ketch::core::judge {figure predicted simulated} {
+    variable bounds
+    if {![dict exists $bounds $figure]} {
+        error "ketch::core::judge: no bound for $figure (known: [join [dict keys $bounds] {, }])"
+    }
+    foreach value [list $predicted $simulated] {
+        if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+            error "ketch::core::judge: $figure '$value' is not a finite number"
+        }
+    }
+    if {$figure eq "zim"} {
+        set error [expr {$predicted - $simulated}]
+        set kind ohm
+        set bound [dict get $bounds $figure]
+    } else {
+        if {$simulated == 0} {
+            error "ketch::core::judge: simulated $figure is zero"
+        }
+        set error [expr {double($predicted) / $simulated - 1.0}]
+        set kind ratio
+        set bound [dict get $bounds $figure]
+    }
+    list $error $kind $bound [expr {abs($error) <= $bound ? "ok" : "miss"}]
 }
 
 # the device with the least margin at ss is named
@@ -1105,69 +1337,34 @@ proc ketch::core::saturation {o forecast} {
 }
 
 proc ketch::core::wholereport {o sizes forecast idd} {
-    set typical [dict get $o -typical]
-    set slow [dict get $o -slow]
-    ketch::say [format "%-30s %12s %12s" "whole core" $typical $slow]
+    set corners [dict keys $forecast]
+    ketch::say [format "%-30s[string repeat { %12s} [llength $corners]]" "whole core" {*}$corners]
     foreach {label key} {gain gain_db "noise figure" nf_db "noise of the later stages" later_db S11 s11_db} {
         foreach freq [frequencies [dict get $o -band]] {
-            ketch::say [format "%-30s %12.2f %12.2f  dB" "$label at [format %g [expr {$freq / 1e9}]] GHz" \
-                [dict get $forecast $typical $key $freq] [dict get $forecast $slow $key $freq]]
+            set values [lmap corner $corners {dict get $forecast $corner $key $freq}]
+            ketch::say [format "%-30s[string repeat { %12.2f} [llength $corners]]  dB" \
+                "$label at [format %g [expr {$freq / 1e9}]] GHz" {*}$values]
         }
     }
-    ketch::say [format "%-30s %12.1f %12.1f  ohm" "input resistance" [dict get $forecast $typical rin] [dict get $forecast $slow rin]]
-    ketch::say [format "%-30s %12.3g %12.3g  GHz" "loop bandwidth" \
-        [expr {[dict get $forecast $typical bandwidth] / 1e9}] [expr {[dict get $forecast $slow bandwidth] / 1e9}]]
-    foreach device [dict keys [dict get $forecast $typical margins]] {
-        ketch::say [format "%-30s %12.0f %12.0f  mV" "saturation margin of $device" \
-            [expr {[dict get $forecast $typical margins $device] * 1e3}] [expr {[dict get $forecast $slow margins $device] * 1e3}]]
+    set values [lmap corner $corners {dict get $forecast $corner rin}]
+    ketch::say [format "%-30s[string repeat { %12.1f} [llength $corners]]  ohm" "input resistance" {*}$values]
+    set values [lmap corner $corners {expr {[dict get $forecast $corner bandwidth] / 1e9}}]
+    ketch::say [format "%-30s[string repeat { %12.3g} [llength $corners]]  GHz" "loop bandwidth" {*}$values]
+    foreach device [dict keys [dict get $forecast [lindex $corners 0] margins]] {
+        set values [lmap corner $corners {expr {[dict get $forecast $corner margins $device] * 1e3}}]
+        ketch::say [format "%-30s[string repeat { %12.0f} [llength $corners]]  mV" "saturation margin of $device" {*}$values]
     }
-    dict for {corner current} $idd {
-        ketch::say [format "%-30s %12.3f  mA" "supply current at $corner" [expr {$current * 1e3}]]
+    foreach {label device} {"stage-1 current" M2 "stage-2 current" P3 "stage-3 current" P4 "current of M5" M5} {
+        set values [lmap corner $corners {expr {[dict get $forecast $corner op $device id] * 1e3}}]
+        ketch::say [format "%-30s[string repeat { %12.4f} [llength $corners]]  mA" $label {*}$values]
+    }
+    dict for {corner supplies} $idd {
+        dict for {vdd current} $supplies {
+            ketch::say [format "%-30s %12.3f  mA" "supply current at $corner, $vdd V" [expr {$current * 1e3}]]
+        }
     }
     foreach {label key unit scale} {R2 r2 ohm 1 R3 r3 ohm 1 R5 r5 ohm 1 "decoupling of h2" c2 pF 1e12 "decoupling of h3" c3 pF 1e12} {
         ketch::say [format "%-30s %12.4g  %s" $label [expr {[dict get $sizes $key] * $scale}] $unit]
     }
     ketch::say [format "%-30s %12d  of [expr {2 ** [dict get $o -cf_bits] - 1}]" "CF code with the notch off" [dict get $sizes cf_code]]
-}
-
-# each reference at each corner over its typical value, and the bias block's own current;
-# the core's predictions take a corner's own supply, the supply current row 1.2 V
-proc ketch::core::scales {o bias} {
-    set names [dict create tt tt ss ss ff ff hot hot [dict get $o -typical] tt [dict get $o -slow] ss]
-    set supplies [dict create tt [dict get $o -vdd] ss [dict get $o -vdd_slow] ff 1.26 hot 1.14]
-    set typical [dict get $bias tt [format %g [dict get $o -vdd]]]
-    set scale {}
-    dict for {name corner} $names {
-        if {$name eq $corner} {
-            set supply [dict get $o -vdd]
-        } else {
-            set supply [dict get $supplies $corner]
-        }
-        set key [format %g $supply]
-        if {![dict exists $bias $corner $key]} {
-            error "ketch::lna core: the bias block gives no prediction at $corner and $key V"
-        }
-        set figures [dict get $bias $corner $key]
-        dict set scale $name [dict create pb [expr {[dict get $figures ipb] / [dict get $typical ipb]}] \
-            ph [expr {[dict get $figures iph] / [dict get $typical iph]}] own [dict get $figures own]]
-    }
-    return $scale
-}
-
-# supply current at every corner of the specification at 1.2 V, against the bound of the plan
-# the corner that draws the most is the one named
-proc ketch::core::currents {o stage1 sizes scale} {
-    set idd {}
-    set worst tt
-    foreach corner {tt ss ff hot} {
-        dict set idd $corner [supply $o $stage1 $sizes $scale $corner]
-        if {[dict get $idd $corner] > [dict get $idd $worst]} {
-            set worst $corner
-        }
-    }
-    if {[dict get $idd $worst] > [dict get $o -idd_max]} {
-        error [format "ketch::lna core: supply current %.3f mA at %s is over %.3f mA (-idd_max)" \
-            [expr {[dict get $idd $worst] * 1e3}] $worst [expr {[dict get $o -idd_max] * 1e3}]]
-    }
-    return $idd
 }
