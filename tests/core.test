@@ -191,13 +191,13 @@ test core-levels-1 {the supply must leave M2 a VDS inside the table, just past a
     set low [expr {$level + 0.0499}]
     set high [expr {$level + 0.0501}]
     list [catch {ketch::core::levels [ketch::core::options [list -vdd $low]]} message] \
-        [string match "ketch::lna core: -vdd * V puts M2's VDS at 0.050 V at mos_tt (n1 sits at * V), outside the sg13_lv_pmos table (0.05 to 1.2 V)" $message] \
+        [string match "ketch::lna core: -vdd * V puts M2's VDS at 0.050 V at mos_tt (n1 sits at * V), outside the sg13_lv_pmos table (0.05 to 1.26 V)" $message] \
         [catch {ketch::core::levels [ketch::core::options [list -vdd $high]]}]
 } -result {1 1 0}
 
 test core-levels-2 {a supply too high for the table is named with the slow option} -body {
     ketch::core::levels [ketch::core::options {-vdd_slow 1.9}]
-} -returnCodes error -match glob -result {ketch::lna core: -vdd_slow 1.9 V puts M2's VDS at * V at mos_ss (n1 sits at * V), outside the sg13_lv_pmos table (0.05 to 1.2 V)}
+} -returnCodes error -match glob -result {ketch::lna core: -vdd_slow 1.9 V puts M2's VDS at * V at mos_ss (n1 sits at * V), outside the sg13_lv_pmos table (0.05 to 1.26 V)}
 
 test core-options-2 {an unknown part is refused} -body {
     ketch::lna shell
@@ -471,8 +471,8 @@ test core-op-1 {M1's current, gm and gate capacitance at the predicted bias} -bo
 
 
 # M2 of 44 fingers over M2R's 2 is 22, and 4 mA / 22 = 0.18182 mA. M2R's drain sits at M2's VGS of
-# 0.7833 V where M2's sits at 1.2 - 0.6026 = 0.5974 V, and M2's gds / ID at its own point (0.4322 /V
-# in the table) raises the reference by 0.4322 x 0.1859 = 8.03% to 0.19643 mA to first order
+# 0.7833 V where M2's sits at 1.2 - 0.6026 = 0.5974 V, and M2's gds / ID at its own point (0.4297 /V
+# in the table) raises the reference by 0.4297 x 0.1859 = 7.99% to 0.19635 mA to first order
 test core-sized-mirror {the mirror ratio and reference current against the sized cell} -body {
     lassign [sized] figures devices
     set point [dict get $figures mos_tt]
@@ -483,7 +483,7 @@ test core-sized-mirror {the mirror ratio and reference current against the sized
     list [dict get $figures ratio] $ratio [expr {[dict get $devices M2 w] / [dict get $devices M2R w]}] \
         [expr {[dict get $devices M2 l] == [dict get $devices M2R l]}] [format %.4f $step] \
         [near [dict get $figures iref] [expr {4e-3 / $ratio * (1.0 + $step)}] 0.01]
-} -result {22 22 22.0 1 0.0803 1}
+} -result {22 22 22.0 1 0.0799 1}
 
 # the drawn lengths read back through the table's own R within half a 0.01 um step
 test core-sized-resistors {RF and RB lengths in the sized cell against hand figures} -body {

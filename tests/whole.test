@@ -88,14 +88,14 @@ test whole-margin-1 {headers at a low gm/ID leave P3 and P4 short at ss, and P4,
     set margins [dict get $run forecast mos_ss margins]
     list [expr {[dict get $margins P4] < [dict get $margins P3]}] [expr {[dict get $margins P3] < 0.05}] \
         [catch {ketch::core::saturation [dict get $run o] [dict get $run forecast]} message] $message
-} -result {1 1 1 {ketch::lna core: P4 saturation margin -79 mV at mos_ss is under 50 mV}}
+} -result {1 1 1 {ketch::lna core: P4 saturation margin 27 mV at mos_ss is under 50 mV}}
 
-test whole-margin-5 {a larger R2 as well puts P3 below P4, and P3 is named} -body {
+test whole-margin-5 {a larger R2 as well puts P3 below P4 and alone short, and P3 is named} -body {
     set run [rewhole -gmid_h 6 -a2 3 -s11_max 0]
     set margins [dict get $run forecast mos_ss margins]
     list [expr {[dict get $margins P3] < [dict get $margins P4]}] [expr {[dict get $margins P4] < 0.05}] \
         [catch {ketch::core::saturation [dict get $run o] [dict get $run forecast]} message] $message
-} -result {1 1 1 {ketch::lna core: P3 saturation margin -264 mV at mos_ss is under 50 mV}}
+} -result {1 0 1 {ketch::lna core: P3 saturation margin -98 mV at mos_ss is under 50 mV}}
 
 test whole-margin-2 {a bound just above the least margin at ss names its device, M2, and one just below passes} -body {
     set o [design core options]
@@ -107,7 +107,7 @@ test whole-margin-2 {a bound just above the least margin at ss names its device,
         lappend result [catch {ketch::core::saturation $o $forecast} message] $message
     }
     set result
-} -match glob -result {1 0 {} 1 {ketch::lna core: M2 saturation margin 70 mV at mos_ss is under 70 mV}}
+} -match glob -result {1 0 {} 1 {ketch::lna core: M2 saturation margin 129 mV at mos_ss is under 129 mV}}
 
 # margins of the sized core with two of them replaced
 proc margins {corner changes} {
@@ -177,10 +177,12 @@ test whole-idd-4 {with two corners over the bound, the one that draws more is na
     set o [design core options]
     set stage1 [design core predict]
     set sizes [design core predict whole]
-    dict set o -idd_max [lindex [greatest [design core predict idd_corners]] 1]
+    set idd [design core predict idd_corners]
+    set most [lindex [greatest $idd] 1]
+    dict set o -idd_max $most
     set result {}
-    foreach {slow fast} {3.0e-3 3.1e-3 3.1e-3 3.0e-3} {
-        set bias [raised [raised [bias] ss $slow] ff $fast]
+    foreach {slow fast} {1.0e-3 1.1e-3 1.1e-3 1.0e-3} {
+        set bias [raised [raised [bias] ss [expr {$most - [dict get $idd ss 1.2] + $slow}]] ff [expr {$most - [dict get $idd ff 1.2] + $fast}]]
         catch {ketch::core::currents $o $stage1 $sizes $bias} message
         lappend result [lindex $message 7]
     }
@@ -341,6 +343,69 @@ test whole-later-1 {the later-stage noise of a made-up point with one share of e
         P3.id 0.02 P3.fl 0.005 P4.id 0.02 P4.fl 0.005 R2.n 0.01 R3.n 0.01 R5.n 0.02]]
     near [ketch::core::later_noise $made] 0.579919 1e-5
 } -result 1
+
+# the elements of the sized network at ss with CF code 3, by name
+proc elements {} {
+    set o [design core options]
+    set op [ketch::core::operate $o [design core predict] [design core predict whole] [bias] ss]
+    set result {}
+    foreach element [ketch::core::network $o [design core predict whole] $op 3] {
+        dict set result [lindex $element 1] $element
+    }
+    list $op $result
+}
+
+# each device's drain noise and flicker between its own drain and source, its drain junction from
+# the drain, its gate resistance from the net that drives it, with the table's figures at its own point
+test whole-network-1 {each device's noise, flicker, junction and gate resistance on its own nodes} -body {
+    lassign [elements] op elements
+    set o [design core options]
+    set wrong {}
+    foreach {name drain gate source junction} [list M1 n1 in 0 [dict get $o -cdb_n] M2 n1 g2 0 [dict get $o -cdb_p] \
+            M2R pb pb 0 [dict get $o -cdb_p] M3 n2 n1 0 [dict get $o -cdb_n] M4 n3 n2 0 [dict get $o -cdb_n] M5 out n2 0 [dict get $o -cdb_n]] {
+        set d [dict get $op $name]
+        set gi [string map {. _} $name]_gate
+        foreach {element expected} [list \
+                $name.id [list noise $name.id $drain $source [dict get $d sid]] \
+                $name.flicker [list flicker $name.flicker $drain $source [dict get $d sfl]] \
+                $name.db [list c $name.db $drain 0 [expr {$junction * [dict get $d width]}]] \
+                $name.rg [list g $name.rg $gate $gi [expr {1.0 / [dict get $d rg]}]] \
+                $name.gm [list gm $name.gm $drain $source $gi $source [dict get $d gm]] \
+                $name.cm [list cm $name.cm $drain $source $gi $source [expr {[dict get $d cgd] - [dict get $d cdg]}]]] {
+            if {![dict exists $elements $element]} {
+                lappend wrong "$element missing"
+                continue
+            }
+            set have [dict get $elements $element]
+            if {[lrange $have 0 end-1] ne [lrange $expected 0 end-1] || ![near [lindex $have end] [lindex $expected end] 1e-12]} {
+                lappend wrong "$element is '$have', not '$expected'"
+            }
+        }
+    }
+    foreach {name node} {P3 h2 P4 h3} {
+        set d [dict get $op $name]
+        foreach {element expected} [list $name.id [list noise $name.id $node 0 [dict get $d sid]] \
+                $name.fl [list flicker $name.fl $node 0 [dict get $d sfl]]] {
+            if {![dict exists $elements $element] || [dict get $elements $element] ne $expected} {
+                lappend wrong "$element"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# the figures of one device against the table at its operating point, by hand: M3 at ss
+test whole-network-2 {M3's drain noise, flicker, transcapacitance and gate resistance from the table at its own point} -body {
+    lassign [elements] op elements
+    set m3 [dict get $op M3]
+    set width [dict get $m3 width]
+    set point [ketch::table lookup sg13_lv_nmos mos_ss -L 0.13 -vds [dict get $m3 vds] -gmid [dict get $m3 gmid]]
+    list [near [dict get $m3 sid] [expr {[dict get $point sid_w] * $width}] 1e-9] \
+        [near [dict get $m3 sfl] [expr {[dict get $point sfl_w] * $width}] 1e-9] \
+        [near [dict get $m3 cdg] [expr {[dict get $point cdg_w] * $width}] 1e-9] \
+        [near [dict get $m3 rg] [expr {[dict get $point rgw] / $width}] 1e-9] \
+        [expr {$width == 28.0}]
+} -result {1 1 1 1 1}
 
 test whole-worst-1 {worst picks the least and the greatest over frequencies, unequal values in both orders} -body {
     set rising {3e8 {s11_db -20} 1e9 {s11_db -15} 3e9 {s11_db -12}}

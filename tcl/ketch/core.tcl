@@ -210,6 +210,21 @@ proc ketch::core::search {device corner length vds figure target} {
     return $point
 }
 
+# a diode-connected device at a current, its VDS settled on its own VGS from a fixed start, so that
+# the same arguments always give the same point
+proc ketch::core::diode {device corner length current width} {
+    set vds 0.7
+    for {set step 0} {$step < 40} {incr step} {
+        set point [at $device $corner $length $vds id_w [expr {double($current) / $width}]]
+        set vgs [dict get $point vgs]
+        if {abs($vgs - $vds) < 1e-7} {
+            return $point
+        }
+        set vds $vgs
+    }
+    error "ketch::lna core: the $device diode at $corner does not settle on its own VGS"
+}
+
 proc ketch::core::fingers {width wf} {
     set units [expr {int(ceil($width / (2.0 * $wf) - 1e-9))}]
     expr {max(2, 2 * $units)}
@@ -817,7 +832,7 @@ proc ketch::core::operate {o stage1 sizes bias corner {vdd {}}} {
     foreach {name length width current} [list \
             M2R $l2 [expr {[dict get $stage1 ng2r] * $wf}] [dict get $supplied ipb] \
             PHR ${-lh} [expr {[dict get $sizes ngh] * $wf}] [dict get $supplied iph]] {
-        set point [ketch::bias::diode ${-pmos} $mos $length $current $width]
+        set point [diode ${-pmos} $mos $length $current $width]
         dict set op $name [dict merge [device $point $width] [dict create vds [dict get $point vgs]]]
     }
     set vb [dict get $op M2R vgs]
