@@ -100,7 +100,7 @@ proc agree {bounds} {
 # sizing against ngspice
 
 # the sinks drawn in fingers narrower than the tables' 2 um carry up to 3.4% less per um,
-# which puts iph 1.1 to 1.4% under its prediction
+# which puts iph up to 1.4% under its prediction
 test bias-sim-1 {the cell with its shunts against the prediction at every corner and supply: ipb and iph within 1.5%, own within 3%} -body {
     agree {ipb ipb 0.015 iph iph 0.015 own own 0.03}
 } -result {}
@@ -126,7 +126,8 @@ test bias-sim-5 {the cell starts from a 1 us supply ramp at tt} -body {
         [within "output at 5 us over its operating point" [expr {[dict get $run total_end] / [dict get $run total_op]}] 0.99 1.01]
 } -result {}
 
-# a prediction without the shunts would stand this far from the cell that has them
+# the shunts' share of each output is several times the bound of bias-sim-1, so a prediction
+# that left them out would fail there
 test bias-sim-6 {without MK1 to MK4 the cell delivers 5 to 15% more than the prediction at tt} -body {
     set run [simulated bare-op-tt-1.2]
     set result {}
@@ -137,7 +138,7 @@ test bias-sim-6 {without MK1 to MK4 the cell delivers 5 to 15% more than the pre
 } -result {}
 
 # PSP's vdss of the sinks, which sit at gm/ID 12 to 23, lies 2 to 21% above the square law's
-# 2 / (gm/ID) and 4 to 12% under the 2 / (n gm/ID) + 2 UT of the prediction
+# 2 / (gm/ID) and 5 to 12% under the 2 / (n gm/ID) + 2 UT of the prediction
 test bias-margin-1 {the predicted margins of pb and ph lie under the simulated ones at every corner and supply, vdss at 0.85 to 1 of the predicted vdsat} -body {
     set result {}
     foreach {corner supply} [supplies] {

@@ -859,6 +859,7 @@ foreach {name kind pattern} {
     missingrow  shunt    {*/missingrow/shunt.mos_tt.tsv line 14: vds 0.9 where 0.6 was expected (a row is missing or out of order)}
     truncated   shunt    {*/truncated/shunt.mos_tt.tsv line 15: vgs = 1.2 ends at vds = 0.9, short of 1.2 (truncated)}
     shortblock  shunt    {*/shortblock/shunt.mos_tt.tsv line 11: vgs = 0.6 ends at vds = 0.3, short of 0.6 (truncated)}
+    blockorder  shunt    {*/blockorder/shunt.mos_tt.tsv line 14: vgs 0.6 does not follow 1.2 in rising order}
     headeronly  shunt    {*/headeronly/shunt.mos_tt.tsv: header without rows (truncated)}
     empty       shunt    {*/empty/shunt.mos_tt.tsv: empty}
     cutline     shunt    {*/cutline/shunt.mos_tt.tsv: last line is cut off (no newline at the end)}

@@ -89,14 +89,14 @@ test whole-margin-1 {headers at a low gm/ID leave P3 and P4 short at ss, and P4,
     set margins [dict get $run forecast mos_ss margins]
     list [expr {[dict get $margins P4] < [dict get $margins P3]}] [expr {[dict get $margins P3] < 0.05}] \
         [catch {ketch::core::saturation [dict get $run o] [dict get $run forecast]} message] $message
-} -result {1 1 1 {ketch::lna core: P4 saturation margin -79 mV at mos_ss is under 50 mV}}
+} -result {1 1 1 {ketch::lna core: P4 saturation margin -69 mV at mos_ss is under 50 mV}}
 
 test whole-margin-5 {a larger R2 as well puts P3 below P4, and P3 is named} -body {
     set run [rewhole -gmid_h 6 -a2 3 -s11_max 0]
     set margins [dict get $run forecast mos_ss margins]
     list [expr {[dict get $margins P3] < [dict get $margins P4]}] [expr {[dict get $margins P4] < 0.05}] \
         [catch {ketch::core::saturation [dict get $run o] [dict get $run forecast]} message] $message
-} -result {1 1 1 {ketch::lna core: P3 saturation margin -264 mV at mos_ss is under 50 mV}}
+} -result {1 1 1 {ketch::lna core: P3 saturation margin -229 mV at mos_ss is under 50 mV}}
 
 test whole-margin-2 {a bound just above the least margin at ss names its device, M2, and one just below passes} -body {
     set o [design core options]
@@ -133,25 +133,27 @@ test whole-margin-4 {a margin short at tt alone is not refused, because the boun
     ketch::core::saturation [design core options] [margins mos_tt {P3 0.01 M3 0.02}]
 } -result {}
 
-test whole-idd-1 {the supply current bound just under and just over the greatest corner, ff} -body {
+test whole-idd-1 {the supply current bound just under and just over the greatest corner, hot} -body {
     set o [design core options]
     set stage1 [design core predict]
     set sizes [design core predict whole]
     set idd [design core predict idd_corners]
     set greatest [tcl::mathfunc::max {*}[dict values $idd]]
-    set result [list [expr {[dict get $idd ff] == $greatest}]]
+    set result [list [expr {[dict get $idd hot] == $greatest}]]
     dict set o -idd_max [expr {$greatest * 1.0001}]
     lappend result [dict keys [ketch::core::currents $o $stage1 $sizes [scale]]]
     dict set o -idd_max [expr {$greatest * 0.9999}]
     lappend result [catch {ketch::core::currents $o $stage1 $sizes [scale]} message] $message
-} -match glob -result {1 {tt ss ff hot} 1 {ketch::lna core: supply current 6.607 mA at ff is over 6.60* mA (-idd_max)}}
+} -match glob -result {1 {tt ss ff hot} 1 {ketch::lna core: supply current 6.748 mA at hot is over 6.74* mA (-idd_max)}}
 
+# hot draws the most through stage 1 alone, its later stages held at their typical current
 test whole-idd-2 {a hot corner that draws the most is refused at hot} -body {
     set o [design core options]
     set stage1 [design core predict]
     set sizes [design core predict whole]
     set scale [scale]
     dict set scale hot pb 1.2
+    dict set scale hot ph 1.0
     set hot [ketch::core::supply $o $stage1 $sizes $scale hot]
     set others [lmap corner {tt ss ff} {ketch::core::supply $o $stage1 $sizes $scale $corner}]
     dict set o -idd_max [expr {$hot * 0.9999}]

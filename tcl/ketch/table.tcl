@@ -1287,15 +1287,14 @@ proc ketch::table::parsesweep {file kind corner temp} {
 
     # blocks of one gate voltage (one block where the kind has none), each swept from 0 in steps up to its end
     set block [dict get $sweeps $kind block]
+    set swept [dict get $sweeps $kind swept]
     if {$block eq ""} {
-        set swept [dict get $sweeps $kind swept]
         if {![dict exists $meta $swept] || [llength [dict get $meta $swept]] != 3
                 || ![isnumber [lindex [dict get $meta $swept] 1]]} {
             error "$file: no '# $swept: start stop step' line"
         }
         set stop [lindex [dict get $meta $swept] 1]
     }
-    set swept [dict get $sweeps $kind swept]
     set keys {}
     set blocks [dict create]
     set key ""
@@ -1307,7 +1306,7 @@ proc ketch::table::parsesweep {file kind corner temp} {
         set x [lindex $values [expr {$block eq "" ? 0 : 1}]]
         if {$key eq "" || $next != $key} {
             if {$key ne ""} {
-                sweepend $file $lineno $block $key $swept $last [expr {$block eq "" ? $stop : $key}] $step
+                sweepend $file $lineno $block $key $swept $last [expr {$block eq "" ? $stop : $key}]
                 if {$next <= $key} {
                     error "$file line $lineno: $block $next does not follow $key in rising order"
                 }
@@ -1324,11 +1323,11 @@ proc ketch::table::parsesweep {file kind corner temp} {
         set last $x
         incr k
     }
-    sweepend $file $lineno $block $key $swept $last [expr {$block eq "" ? $stop : $key}] $step
+    sweepend $file $lineno $block $key $swept $last [expr {$block eq "" ? $stop : $key}]
     dict create kind $kind corner $corner file $file meta $meta columns $names keys $keys blocks $blocks
 }
 
-proc ketch::table::sweepend {file lineno block key swept last stop step} {
+proc ketch::table::sweepend {file lineno block key swept last stop} {
     if {abs($last - $stop) > 1e-6} {
         set what [expr {$block eq "" ? "the sweep" : "$block = $key"}]
         error "$file line $lineno: $what ends at $swept = $last, short of [rounded $stop] (truncated)"

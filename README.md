@@ -41,9 +41,11 @@ A gm/ID table swept at its corner's own temperature in the specification (27 C a
 
 `ketch::table lookup` and `ketch::table load` take CORNER.TEMP in place of the corner (`mos_ff.85`), while `mos_ff` alone keeps meaning -40 C. A CORNER.TEMP at the corner's own temperature (`mos_ff.-40`) reads the plain table. A temperature part that is not a number, a table that is missing and a temperature line that disagrees with the name are refused, and the message names the table. The rppd and cap_cmim tables hold -40, 27 and 85 C in one file for each corner, so their names carry no temperature.
 
+The leakage shunts MK1 to MK4 and the start-up chain MS1 to MS4 of lna_bias (0.15 by 10 um) lie outside the gm/ID tables, and so does the body effect of its follower MN4, whose source sits at v(y). `ketch::table build -shunts` writes shunt.CORNER.tsv, which holds the drain current of the nmos shunt, of the pmos shunt and of the four chain devices in series, with the gate at 1.14, 1.2 and 1.26 V and VDS from 0 to that supply in 10 mV steps. `ketch::table build -follower` writes follower.CORNER.tsv, which holds MN4's VGS at its design current and 0.2 V of VDS with the source from 0 to 0.6 V above the body, and the rise of that VGS over its value at 0 V (shift). Both are built for the four MOS tables that the bias block reads (mos_tt, mos_ss, mos_ff and mos_ff.85) and are named as the gm/ID tables are. Their comment lines give the drawn size, and `ketch::bias::size` refuses a table drawn at another size than the cell's. `ketch::table shunt CORNER -vgs V -vds V` and `ketch::table follower CORNER -vsb V` interpolate linearly between rows and blocks and refuse a point outside the table.
+
 | path | holds |
 |---|---|
-| build/tables/ | the rebuilt gm/ID and passive tables |
+| build/tables/ | the rebuilt gm/ID, passive, shunt and follower tables |
 | build/design/lna.dict | the design database, a Tcl dict saved after each command |
 | build/xschem/ | schematics, symbols and netlists (CELL.sch, CELL.sym, CELL.spice) |
 | build/xschem/bench_NAME.sch | the testbench schematic of each bench in the database |
@@ -55,7 +57,7 @@ A gm/ID table swept at its corner's own temperature in the specification (27 C a
 
 ## State
 
-Built so far: the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff with nine L columns from 0.13 to 0.52 um, and at mos_ff and 85 C for the hot corner, the rppd and cap_cmim tables, and the whole core sized by `ketch::lna core`: stage 1 with RF, stages 2 and 3, M5, the bias block lna_bias and the CF bank lna_cfbank, with predictions of gain, noise figure, S11, supply current and margins from a small-signal network of the core (`ketch::linear`). `ketch::emit` writes lna_stage1, lna_core, lna_bias, lna_cfbank and lna_top (without A1) as schematics, and the op, ac, sp, noise, startup and tran benches as xschem testbenches netlisted into benches/. The rows idd, gain, s11 with the notch off, nf, startup and the project's stability_mu are met on the schematic at every corner they name. lna_stage1 is the only cell drawn, and is extracted with wire resistance. What is not met or not built stands in signoff/pending with its reason. Core results in doc/ give the rows, the predictions against simulation and the stage-1 wiring, and Stage-1 noise in an ideal loop sets the stage-1 noise model against the sized stage in the loop that the model assumes (`tclsh design/noise_study.tcl`).
+Built so far: the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff with nine L columns from 0.13 to 0.52 um, and at mos_ff and 85 C for the hot corner, the rppd and cap_cmim tables, the shunt and follower tables of lna_bias, and the whole core sized by `ketch::lna core`: stage 1 with RF, stages 2 and 3, M5, the bias block lna_bias and the CF bank lna_cfbank, with predictions of gain, noise figure, S11, supply current and margins from a small-signal network of the core (`ketch::linear`). `ketch::emit` writes lna_stage1, lna_core, lna_bias, lna_cfbank and lna_top (without A1) as schematics, and the op, ac, sp, noise, startup and tran benches as xschem testbenches netlisted into benches/. The rows idd, gain, s11 with the notch off, nf, startup and the project's stability_mu are met on the schematic at every corner they name. lna_stage1 is the only cell drawn, and is extracted with wire resistance. What is not met or not built stands in signoff/pending with its reason. Core results in doc/ give the rows, the predictions against simulation and the stage-1 wiring, and Stage-1 noise in an ideal loop sets the stage-1 noise model against the sized stage in the loop that the model assumes (`tclsh design/noise_study.tcl`).
 
 ## Tools
 
