@@ -782,7 +782,32 @@ proc ketch::table::parsemos {file meta rows} {
     }
     dict create kind mos device [dict get $meta device] corner [dict get $meta corner] \
         file $file meta $meta lengths [lsort -real $lengths] drains [lsort -real $drains] \
-        blocks $blocks
+        blocks $blocks branches [branches $blocks]
+}
+
+# each block's gm/ID from its peak to the end of the sweep, with the peak's row and whether the
+# branch never rises, so that a lookup can search it by halving
+proc ketch::table::branches {blocks} {
+    set result {}
+    dict for {key block} $blocks {
+        set gmids [lmap row $block {lindex $row 4}]
+        set peak 0
+        for {set i 1} {$i < [llength $gmids]} {incr i} {
+            if {[lindex $gmids $i] > [lindex $gmids $peak]} {
+                set peak $i
+            }
+        }
+        set branch [lrange $gmids $peak end]
+        set falling 1
+        for {set i 1} {$i < [llength $branch]} {incr i} {
+            if {[lindex $branch $i] > [lindex $branch $i-1]} {
+                set falling 0
+                break
+            }
+        }
+        dict set result $key [list $peak $falling $branch]
+    }
+    return $result
 }
 
 # lookup
@@ -810,17 +835,12 @@ proc ketch::table::bracket {values x what unit device corner} {
     error "$device $corner: $what = $x $unit falls in no interval of the table"
 }
 
-# VGS on the branch from the gm/ID peak up to the end of the sweep
-proc ketch::table::invert {block gmid device corner length vds} {
-    set index 4
-    set peak 0
-    for {set i 1} {$i < [llength $block]} {incr i} {
-        if {[lindex $block $i $index] > [lindex $block $peak $index]} {
-            set peak $i
-        }
-    }
-    set most [lindex $block $peak $index]
-    set least [lindex $block end $index]
+# VGS on the branch from the gm/ID peak up to the end of the sweep; the first interval that holds
+# gmid is taken, found by halving where the branch never rises
+proc ketch::table::invert {block branch gmid device corner length vds} {
+    lassign $branch peak falling gmids
+    set most [lindex $gmids 0]
+    set least [lindex $gmids end]
     set where "L = $length um, VDS = $vds V"
     if {$gmid > $most} {
         error "$device $corner: gm/ID = $gmid is above the weak-inversion maximum ($most at VGS = [lindex $block $peak 2] V, $where)"
@@ -828,19 +848,40 @@ proc ketch::table::invert {block gmid device corner length vds} {
     if {$gmid < $least} {
         error "$device $corner: gm/ID = $gmid is below the least in the table ($least at VGS = [lindex $block end 2] V, $where)"
     }
-    for {set i $peak} {$i < [llength $block] - 1} {incr i} {
-        set a [lindex $block $i $index]
-        set b [lindex $block $i+1 $index]
-        if {$gmid <= $a && $gmid >= $b} {
-            set t [expr {$a == $b ? 0.0 : ($a - $gmid) / double($a - $b)}]
-            set row {}
-            foreach x [lindex $block $i] y [lindex $block $i+1] {
-                lappend row [expr {$x + $t * ($y - $x)}]
+    set last [expr {[llength $gmids] - 2}]
+    set found -1
+    if {$falling && $last >= 0} {
+        set low 0
+        set high [expr {$last + 1}]
+        while {$low < $high} {
+            set middle [expr {($low + $high) / 2}]
+            if {[lindex $gmids $middle] <= $gmid} {
+                set high $middle
+            } else {
+                set low [expr {$middle + 1}]
             }
-            return $row
+        }
+        set found [expr {max($low - 1, 0)}]
+    } else {
+        for {set i 0} {$i <= $last} {incr i} {
+            if {$gmid <= [lindex $gmids $i] && $gmid >= [lindex $gmids $i+1]} {
+                set found $i
+                break
+            }
         }
     }
-    error "$device $corner: gm/ID = $gmid not found on the falling branch ($where)"
+    if {$found < 0 || $found > $last} {
+        error "$device $corner: gm/ID = $gmid not found on the falling branch ($where)"
+    }
+    set a [lindex $gmids $found]
+    set b [lindex $gmids $found+1]
+    set t [expr {$a == $b ? 0.0 : ($a - $gmid) / double($a - $b)}]
+    set row {}
+    set i [expr {$peak + $found}]
+    foreach x [lindex $block $i] y [lindex $block $i+1] {
+        lappend row [expr {$x + $t * ($y - $x)}]
+    }
+    return $row
 }
 
 # between L columns VGS is linear in log L, and the other figures follow a power of L
@@ -895,8 +936,8 @@ proc ketch::table::lookup {device corner args} {
         }
         foreach pickV [bracket [dict get $table drains] $vds VDS V $device $corner] {
             lassign $pickV columnV weight
-            set block [dict get $table blocks [list $columnL $columnV]]
-            set row [invert $block $gmid $device $corner $columnL $columnV]
+            set key [list $columnL $columnV]
+            set row [invert [dict get $table blocks $key] [dict get $table branches $key] $gmid $device $corner $columnL $columnV]
             set next {}
             foreach total $sum value $row {
                 lappend next [expr {$total + $weight * $value}]
