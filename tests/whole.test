@@ -221,6 +221,21 @@ test whole-iph-2 {a stage-3 current of 0.45 mA on a 0.1 mA reference is refused}
     ketch::core::later [dict replace [design core options] -i3 0.45e-3] [design core predict]
 } -returnCodes error -result {ketch::lna core: stage currents 0.6 and 0.45 mA are not whole multiples of the header reference 0.1 mA (-iph)}
 
+# R3 is found with the middle CF code, so the two resistances are read there; the drawn R3 is rounded
+# to 0.01 um, about 0.6% of its value, which is what the 5% allows
+test whole-r3-1 {R3 puts the input resistance at the lower edge as far below Rs at ff as above it at ss} -body {
+    set o [design core options]
+    set stage1 [design core predict]
+    set sizes [design core predict whole]
+    set rin {}
+    foreach corner {ss ff} {
+        set zin [dict get [ketch::core::predict $o $stage1 $sizes [bias] $corner 4 300e6] 300e6 zin]
+        lappend rin [lindex $zin 0]
+    }
+    lassign $rin slow fast
+    list [expr {$slow > 50.0}] [expr {$fast < 50.0}] [near [expr {$slow - 50.0}] [expr {50.0 - $fast}] 0.05]
+} -result {1 1 1}
+
 # the greatest gain at ss that R5 can give, read from the refusal of an unreachable one
 test whole-gain-1 {a gain margin past what the longest R5 gives is refused and the figure named, one just under it passes} -body {
     catch {rewhole -gain_margin 40} message
@@ -399,11 +414,11 @@ test whole-network-2 {M3's drain noise, flicker, transcapacitance and gate resis
     lassign [elements] op elements
     set m3 [dict get $op M3]
     set width [dict get $m3 width]
-    set point [ketch::table lookup sg13_lv_nmos mos_ss -L 0.13 -vds [dict get $m3 vds] -gmid [dict get $m3 gmid]]
-    list [near [dict get $m3 sid] [expr {[dict get $point sid_w] * $width}] 1e-9] \
-        [near [dict get $m3 sfl] [expr {[dict get $point sfl_w] * $width}] 1e-9] \
-        [near [dict get $m3 cdg] [expr {[dict get $point cdg_w] * $width}] 1e-9] \
-        [near [dict get $m3 rg] [expr {[dict get $point rgw] / $width}] 1e-9] \
+    set looked [ketch::table lookup sg13_lv_nmos mos_ss -L 0.13 -vds [dict get $m3 vds] -gmid [dict get $m3 gmid]]
+    list [near [dict get $m3 sid] [expr {[dict get $looked sid_w] * $width}] 1e-9] \
+        [near [dict get $m3 sfl] [expr {[dict get $looked sfl_w] * $width}] 1e-9] \
+        [near [dict get $m3 cdg] [expr {[dict get $looked cdg_w] * $width}] 1e-9] \
+        [near [dict get $m3 rg] [expr {[dict get $looked rgw] / $width}] 1e-9] \
         [expr {$width == 28.0}]
 } -result {1 1 1 1 1}
 
@@ -573,7 +588,9 @@ test whole-topcell-2 {the database's lna_top and lna_cfbank are the ones the hel
 
 # the stored predictions against ngspice at tt, ss and ff and 0.3, 1 and 3 GHz, by design/predictions.tcl
 # on this test's build; each listed miss is a figure outside its bound, with its cause
-set listed {}
+set listed {
+    {ff 3e+09 s11} "the match at ff and 3 GHz lies within 1 ohm of Rs, so |S11| near 0.01 is the difference of two nearly equal impedances and a few tenths of an ohm in Zin move it by 20%"
+}
 
 proc compared {} {
     if {![info exists ::compared]} {
