@@ -39,7 +39,7 @@ First review
      - A constant-gm bias rises 1.3 to 1.4 times from tt to mos_ff with res_bcs at 85 C, which takes a 7.8 mA design to 10.3 to 11 mA.
      - high
      - The hot corner is locked for the idd and startup rows, the tt budget is 7.5 mA and the bias mixes rising and falling currents.
-     - The idd row at all four corners on the schematic of lna_top (greatest 6.53 mA at hot, 1.155 times tt; Core results, Rows), tests/bias.test (bias-corner-1 simulates the block's output at ss, ff and hot within 1.2 times tt, bias-limits-1 to 7 the sizing's spread bound), tests/whole.test (whole-idd-1 to 4, the sizing's bound on the supply current at every corner). Not built yet: the row after extraction.
+     - The idd row at all four corners on the schematic of lna_top (greatest 7.13 mA at hot, 1.17 times tt; Core results, Rows), tests/bias.test (bias-corner-1 simulates the block's output at ss, ff and hot within 1.2 times tt, bias-limits-1 to 7 the sizing's spread bound), tests/whole.test (whole-idd-1 to 4, the sizing's bound on the supply current at every corner). Not built yet: the row after extraction.
    * - R6
      - Doubling RF cannot fail the gain row, and a larger RF raises the loop gain so that S11 may pass at mid-band.
      - high
@@ -64,7 +64,7 @@ First review
      - 5.4 pF of MIM decoupling on a stage-1 header dropped gm at 0.3 GHz from 90 to 48 mS and gain from 15 to 9.6 dB.
      - high
      - Stage 1 has no header, and the remaining headers use thin-oxide MOS capacitors with MIM above.
-     - The gain and nf rows over 0.3 to 3 GHz on the schematic (least gain 19.4 dB and greatest NF 3.83 dB, both at ss; Core results, Rows), with h2 and h3 held by thin-oxide nmos capacitors of 10.1 and 8.1 pF sized for an admittance five times that of R2 and R3 at 0.3 GHz, tests/whole.test (whole-decap-1 to 3). Not built yet: the rows after extraction.
+     - The gain and nf rows over 0.3 to 3 GHz on the schematic (least gain 20.1 dB and greatest NF 3.74 dB, both at ss; Core results, Rows), with h2 and h3 held by thin-oxide nmos capacitors of 10.1 and 11.4 pF sized for an admittance five times that of R2 and R3 at 0.3 GHz, tests/whole.test (whole-decap-1 to 3). Not built yet: the rows after extraction.
    * - R11
      - 40 samples at 3 f1 with 32 codes took 24 minutes on two cores, and the whole CI run about 81.
      - high
@@ -164,7 +164,7 @@ The third round followed the first landing of stage 1. It drew on an independent
      - At 7.5 mA and 1.2 times that at hot the budget sat exactly at 9 mA without the stage at X (about 0.4 mA at tt and 0.5 mA at hot), which put hot near 9.5 mA.
      - high
      - The budget holds the stage at X and totals 7.0 mA at tt. The sizing re-derives it from the devices and fails above 8.7 mA at any corner.
-     - ``ketch::lna core`` prints the supply current at tt, ss, ff and hot from the bias block's prediction of each reference and fails above -idd_max (8.7 mA), naming the corner that draws the most (tests/whole.test, whole-idd-1 to 4). The idd row at hot on the schematic gives 6.53 mA without A1. Not built yet: A1's share of the table.
+     - ``ketch::lna core`` prints the supply current at tt, ss, ff and hot, at 1.2 V and at each corner's own supply, summed from the operating point that the bias block's delivered currents set, and fails above -idd_max (8.7 mA) at 1.2 V, naming the corner that draws the most (tests/whole.test, whole-idd-1 to 5). The idd row at hot on the schematic gives 7.13 mA without A1, against 7.16 mA predicted. Not built yet: A1's share of the table.
    * - T8
      - An ideal DC block starts uncharged and holds the input near 0 V for milliseconds through about 600 ohm, so a correct design printed settled = 0. A constant-gm branch stuck at zero draws under 5% of the total and passed the supply-current test.
      - medium
@@ -179,4 +179,27 @@ The third round followed the first landing of stage 1. It drew on an independent
      - A simulated core on the landed stage 1 with mirrored currents met S11, gain, current and mu at tt, ss and ff but reached NF of 4.77 dB at tt and 6.12 dB at ss (3 GHz). Its current sources had about the gm of the devices they loaded, and a resistor that halved the stage-1 gain doubled the weight of stage 2's noise.
      - high
      - The sizing predicts every stage's noise at ss and 3 GHz, current sources included, holds the later stages under 0.5 dB together, keeps stage-1 gain high and raises stage-1 current first.
-     - In part: the sizing predicts every stage's noise from the network and prints what stages 2 and 3 and the output stage add. The nf row is met on the schematic (3.83 dB at ss), but the later stages take 1.15 dB of the predicted 4.01 dB at ss and 3 GHz, over the 0.5 dB of the fix. Four trial sizings that gave stage 2 more current or gain took NF at ss down by 0.2 to 0.3 dB and S11 at ss to -10.0 to -10.6 dB (Core results, Design choices), and stage-1 current was raised to 4 mA instead. Open in ketch:core (signoff/pending), with the nf row after extraction and verify's NF at ss and 3 GHz.
+     - In part: the sizing predicts every stage's noise from the network and prints what stages 2 and 3 and the output stage add. The nf row is met on the schematic (3.74 dB at ss), but the later stages take 0.88 dB of the predicted 3.79 dB at ss and 3 GHz, over the 0.5 dB of the fix. Four trial sizings that gave stage 2 more current or gain took NF at ss down by 0.2 to 0.3 dB and S11 at ss to -10.0 to -10.6 dB (Core results, Design choices), and stage-1 current was raised to 4 mA instead. Open in ketch:core (signoff/pending), with the nf row after extraction and verify's NF at ss and 3 GHz.
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U3
+     - The sizing predicted and guarded S11 at tt and ss while the first whole core's worst S11 was -11.9 dB at ff and 0.3 GHz, where the loop gain is highest. With the predictions at the delivered currents, R3 at its tt target of 0.75 Rs would have taken ff near -10.3 dB.
+     - medium
+     - S11, Rin and gain are predicted at tt, ss and ff, every CF code is guarded by -s11_max at all three, and R3 is placed so that the predicted Rin at 0.3 GHz lies as far above Rs at ss as below it at ff (65.0 and 34.9 ohm). On the schematic the worst S11 is -11.98 dB at ss and 3 GHz, and -13.50 dB at ff.
+     - tests/whole.test: whole-r3-1 (the two resistances about Rs), whole-cf-6 (a code poor at ff alone loses the pick), whole-s11-1 and 2 (the bound names the worst code), whole-match-1 and 2 (Rin and S11 at ff against ngspice within 10% and 15%); the s11 row at ff on the schematic (Core results, Rows). Not built yet: the row after extraction.
+   * - U6
+     - The predictions took every stage at its nominal current and stage 1 at 4 mA at every corner, while the bias block delivered 8 to 9% less and stage 1 carried 3.05 mA at ss. One gamma of 1.3 over-counted the nmos and under-counted M2, flicker noise was missing, and the network had no transcapacitance or gate resistance. Gain came out 10% high, Re Zin 10% low and \|S11\| at 3 GHz 0.62 of the simulated figure at tt.
+     - medium
+     - The bias block's prediction carries its leakage shunts and start-up chain from tables of their own, and the core's operating point at each corner takes the currents it delivers, with stage 1 following the M2R mirror. The tables hold PSP's sid, sfl, cdg with overlap and rg, VDS in 0.1 V steps up to 1.26 V, and the network takes each device's own figures. At tt, ss and ff and 0.3, 1 and 3 GHz, 47 of 48 predicted figures lie within their bounds of the simulated ones (Core results, Predictions against the schematic).
+     - tests/whole.test: whole-match-1 and 2 (``tclsh design/predictions.tcl`` on the test's build, with one listed miss), whole-network-1 and 2 (each element on its own nodes with the table's figures), whole-idd-1 to 5; tests/bias.test (the bias prediction with its shunts against the op decks at every corner and supply); tests/linear.test (linear-device-1 and 2, one sg13_lv_nmos against ngspice ac and noise); tests/table.test (the new columns against operating points, an AC run and a noise run).

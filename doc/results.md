@@ -12,61 +12,62 @@ The core is three inverting stages in one loop closed by RF, with M5 driving OUT
 | lna_core | M3 | sg13_lv_nmos | 28 / 0.13, 14 | n2, n1, vss | 0.6 mA, gm/ID 10 |
 | lna_core | M4, M5 | sg13_lv_nmos | 12 / 0.13, 6 and 20 / 0.13, 10 | n3 and out, n2, vss | 0.4 mA, gm/ID 8 |
 | lna_core | PHR, P3, P4 | sg13_lv_pmos | 56, 336 and 224 / 0.26, 28, 168 and 112 | ph, h2 and h3 | 0.1, 0.6 and 0.4 mA, gm/ID 14 |
-| lna_core | R2, R3, R5 | rppd | 1 x 0.76, 2 x 2.31, 4 x 3.67 | h2 to n2, h3 to n3, vdd to out | 266, 333 and 256 ohm |
-| lna_core | C2, C3 | sg13_lv_nmos, gate on h2 and h3 | 220 and 176 / 4, 110 and 88 | to vss | 10.1 and 8.1 pF |
+| lna_core | R2, R3, R5 | rppd | 1 x 0.76, 2 x 1.55, 4 x 3.70 | h2 to n2, h3 to n3, vdd to out | 266, 236 and 258 ohm |
+| lna_core | C2, C3 | sg13_lv_nmos, gate on h2 and h3 | 220 and 248 / 4, 110 and 124 | to vss | 10.1 and 11.4 pF |
 | lna_cfbank | C0_0 to C2_3, S0 to S2 | cap_cmim, sg13_lv_nmos | 2.26 x 2.26 units, 1, 2 and 4 of them; switches 2, 4 and 8 / 0.13 | in to vss | 8 fF a unit, code 0 with the notch off |
-| lna_bias | beta multiplier, VGS/R cell, sinks, start-up | sg13_lv_nmos, sg13_lv_pmos, rppd | L 0.5 but the start-up pull-down | pb, ph | 0.195 and 0.1 mA out, 0.10 mA own |
+| lna_bias | beta multiplier, VGS/R cell, sinks, start-up | sg13_lv_nmos, sg13_lv_pmos, rppd | L 0.5 but the start-up pull-down | pb, ph | 0.195 and 0.100 mA out, 0.10 mA own |
 
-Stage 1 takes 4 mA, 1 mA more than the first sizing, because raising it improved noise and S11 at once (below). The level of n1 is the VGS of M3 at gm/ID 10, where M3 loads n1 with 35 fF against 55 fF at gm/ID 12. R3 is found by the sizing so that the predicted input resistance at 0.3 GHz and tt is 0.75 Rs, and R5 so that the least predicted gain at ss is 20 dB.
+Stage 1 takes 4 mA at tt, 1 mA more than the first sizing, because raising it improved noise and S11 at once (below). Every stage carries what its mirror delivers at each corner, so stage 1 takes 3.28 mA at ss and 4.67 mA at ff. The level of n1 is the VGS of M3 at gm/ID 10, where M3 loads n1 with 35 fF against 55 fF at gm/ID 12. R3 is found by the sizing so that the predicted input resistance at 0.3 GHz lies as far above Rs at ss (65.0 ohm) as below it at ff (34.9 ohm), and R5 so that the least predicted gain at ss is 20 dB, the gain target of 15 dB with the 5 dB of -gain_margin.
 
 ### Rows
 
-`signoff run signoff/lna.toml` at commit b76cd48, after `make build`, simulated each row on the schematic of lna_top at its corners. Its spec/values.csv gives:
+`signoff run signoff/lna.toml` at commit a4629d6, after `make build`, simulated each row on the schematic of lna_top at its corners. Its spec/values.csv gives:
 
 | row | limit | tt | ss | ff | hot | aim |
 |---|---|---|---|---|---|---|
-| idd (mA at 1.2 V, greatest over the eight CF codes) | at most 9 | 5.652 | 5.150 | 6.121 | 6.526 | hot below 8.5, met |
-| gain (dB, least over 0.3 to 3 GHz) | at least 14 | 22.17 | 19.38 | 24.54 | | above 16, met |
-| s11 (dB, greatest over 0.3 to 3 GHz, notch off) | at most -10 | -16.05 | -12.84 | -11.90 | | below -12, missed at ff by 0.10 dB |
-| nf (dB, greatest over 0.3 to 3 GHz) | at most 4.5 | 2.983 | 3.829 | 2.340 | | below 3.5 at ss, missed by 0.33 dB |
+| idd (mA at 1.2 V, greatest over the eight CF codes) | at most 9 | 6.081 | 5.536 | 6.584 | 7.128 | hot below 8.5, met |
+| gain (dB, least over 0.3 to 3 GHz) | at least 14 | 23.00 | 20.10 | 25.40 | | above 16, met |
+| s11 (dB, greatest over 0.3 to 3 GHz, notch off) | at most -10 | -17.14 | -11.98 | -13.50 | | below -12, missed at ss by 0.02 dB |
+| nf (dB, greatest over 0.3 to 3 GHz) | at most 4.5 | 2.923 | 3.738 | 2.288 | | below 3.5 at ss, missed by 0.24 dB |
 | startup (settled) | 1 | 1 | 1 | 1 | 1 | |
-| stability_mu (least mu to 20 GHz, eight CF codes) | at least 1 | 1.184 | 1.166 | 1.203 | 1.200 | |
-| iip3, stretch (dBm) | above -15 | -28.86 | -28.67 | -28.76 | | missed |
+| stability_mu (least mu to 20 GHz, eight CF codes) | at least 1 | 1.184 | 1.166 | 1.204 | 1.200 | |
+| iip3, stretch (dBm) | above -15 | -28.34 | -28.74 | -28.27 | | missed |
 
-The same figures come from `signoff sim signoff/lna.toml BENCH --schematic` for op, ac, sp and startup. For noise that command stops with "the deck of bench noise never uses {f1}", because the stretch row nf_penalty sets f1 on the noise bench, so the nf figures are those of the whole run. The highest supply current is 1.155 times the tt figure, inside the 1.2 of the bias requirement.
+For noise, `signoff sim signoff/lna.toml noise --schematic` stops with "the deck of bench noise never uses {f1}", because the stretch row nf_penalty sets f1 on the noise bench, so the nf figures are those of the whole run. The highest supply current is 1.17 times the tt figure, inside the 1.2 of the bias requirement.
+
+Against the rows of the previous sizing (commit b76cd48), R3 moved from 333 to 236 ohm when it was placed between ss and ff rather than at 0.75 Rs at tt. The worst S11 moved from -11.90 dB at ff and 0.3 GHz to -11.98 dB at ss and 3 GHz, and the least gain and greatest NF at ss improved by 0.7 dB and 0.09 dB. The supply current rose by 0.4 to 0.6 mA, because the bias block is now sized to deliver its nominal currents with its leakage shunts in the prediction.
 
 ### Predictions against the schematic
 
-The sizing prints its predictions from a small-signal network of the core (every device's gm, gds, cgg and cgd from the tables at its own operating point at tt and ss, a drain junction of 0.185 fF/um on nmos and 0.162 fF/um on pmos, channel noise with gamma 1.3, the resistors' own noise), solved by `ketch::linear`. Set against the rows above:
+The sizing predicts gain, noise figure, input impedance and S11 from a small-signal network of the whole core solved by `ketch::linear`, at tt, ss and ff and at 0.3, 1 and 3 GHz. Each device sits at the current that its mirror delivers from the bias block's own prediction at that corner, and takes gm, gds, cgg, cgd, the transcapacitance cdg - cgd, the thermal and flicker drain noise and the gate resistance from the tables at its own operating point. The drain junctions are 0.185 fF/um on nmos and 0.162 fF/um on pmos, and every resistor carries its own noise. The database keeps each point under core predict figures CORNER FREQUENCY (zin and gain as complex numbers, s11_db and nf_db), and the supply current under core predict idd_corners CORNER SUPPLY, at 1.2 V and at the corner's own supply.
 
-| figure | predicted tt | simulated tt | predicted ss | simulated ss |
-|---|---|---|---|---|
-| least gain over the band, dB | 22.99 | 22.17 | 19.99 | 19.38 |
-| greatest NF over the band, dB | 3.17 | 2.98 | 4.01 | 3.83 |
-| greatest S11 over the band, dB | -14.23 (0.3 GHz) | -16.05 | -13.77 (3 GHz) | -12.84 |
-| supply current at 1.2 V, mA | 6.065 | 5.652 | 5.612 | 5.150 |
+`make` followed by `tclsh design/predictions.tcl` runs tests/cases/whole/points.sp on the emitted lna_top at each corner with the notch-off CF code and sets every stored figure against ngspice. The bounds are 10% on Re Zin, |gain|, F - 1 and the supply current, 15% on |S11| and 2 ohm on Im Zin. tests/whole.test (whole-match-1 and 2) runs the same script on its own build and fails on any miss that is not listed. At commit a4629d6 it gave, predicted against simulated:
 
-tests/whole.test sets the same predictions against ngspice at single points at tt, on its own deck around the emitted netlist of lna_top (tests/cases/whole/point.sp), and bounds each within a factor of 2 and, where the model allows, within 30%:
+| corner | GHz | Re Zin, ohm | Im Zin, ohm | \|gain\|, V/V | F - 1 | \|S11\| |
+|---|---|---|---|---|---|---|
+| tt | 0.3 | 46.78 / 47.23 | 14.18 / 13.36 | 26.92 / 26.86 | 0.926 / 0.960 | 0.1487 / 0.1390 |
+| tt | 1 | 52.33 / 52.29 | 5.82 / 5.69 | 24.19 / 24.23 | 0.816 / 0.814 | 0.0612 / 0.0598 |
+| tt | 3 | 61.75 / 62.38 | -8.51 / -7.17 | 13.85 / 14.12 | 0.925 / 0.907 | 0.1295 / 0.1270 |
+| ss | 0.3 | 64.99 / 65.02 | 16.68 / 16.60 | 21.03 / 21.09 | 1.293 / 1.313 | 0.1930 / 0.1926 |
+| ss | 1 | 71.09 / 71.18 | 2.52 / 3.36 | 18.67 / 18.72 | 1.183 / 1.177 | 0.1754 / 0.1769 |
+| ss | 3 | 71.75 / 74.54 | -21.57 / -20.14 | 10.00 / 10.12 | 1.395 / 1.365 | 0.2477 / 0.2517 |
+| ff | 0.3 | 34.91 / 35.33 | 12.06 / 10.75 | 32.92 / 32.99 | 0.648 / 0.694 | 0.2253 / 0.2115 |
+| ff | 1 | 39.60 / 39.27 | 6.62 / 6.05 | 29.85 / 30.11 | 0.544 / 0.543 | 0.1372 / 0.1377 |
+| ff | 3 | 51.21 / 50.32 | 0.11 / 0.95 | 18.06 / 18.61 | 0.600 / 0.587 | 0.0120 / 0.0100 |
 
-| figure at tt | predicted | ngspice | ratio | bound |
-|---|---|---|---|---|
-| gain at 1 GHz, V/V | 24.51 | 22.29 | 1.10 | 30% |
-| noise factor at 1 GHz, F - 1 | 0.918 | 0.843 | 1.09 | 30% |
-| \|S11\| at 3 GHz | 0.0646 | 0.105 | 0.62 | factor of 2 |
-| input resistance at 0.3 GHz, ohm | 37.4 | 41.8 | 0.89 | 30% |
-| supply current, mA | 6.065 | 5.652 | 1.07 | 20% |
+The supply current is predicted at 6.125, 5.108 and 7.028 mA at tt, ss and ff on the corner's own supply, against 6.081, 5.068 and 6.990 mA simulated. Of the 48 figures, |S11| at ff and 3 GHz is the one outside its bound (20% high), and it stands in tests/whole.test as a listed miss. The match there lies within 1 ohm of Rs, so |S11| near 0.01 (-40 dB) is the difference of two nearly equal impedances, and the 0.9 ohm of error in Re Zin moves it by a fifth. Every other figure lies within 7%, and Im Zin within 1.4 ohm.
 
-The reflection at 3 GHz is the weakest figure of the model. It is the small difference of two nearly equal impedances, so a few percent in the input impedance move it far, and the model has no gate resistance and no non-quasi-static delay of the devices. Which of these makes the difference was not run apart.
+The previous predictions, at the nominal currents with one gamma of 1.3 and without transcapacitance or gate resistance, ran 10% high in gain and 10% low in Re Zin at tt, and put |S11| at 3 GHz at 0.62 of the simulated figure. Three changes brought them in. The bias block delivered 8 to 10% less than its prediction, because its leakage shunts took about a microampere each from the 9 uA beta multiplier, and the prediction now carries them from tables of their own. M2's output conductance at ss was read 17% high between the VDS columns 0.3 and 0.6 V, close to saturation, and the tables now hold VDS in 0.1 V steps from 0.3 to 0.9 V and at 1.26 V, the supply at ff. The noise, transcapacitance and gate resistance come from the model. At gm/ID 12, L 0.13 um, VDS 0.6 V and tt, the committed tables give sid / (4 k T gm) of 0.83 for the nmos and 1.34 for the pmos, against the 1.3 of the earlier noise model, and M1's 84 um carry 1.19 ohm of gate resistance.
 
-The prediction of the supply current runs 7 to 9% high at tt, ss and ff because the bias block's sinks deliver about 8% less than its table prediction (its leakage shunts are not in the prediction), and 2% low at hot. The noise prediction runs high by about 0.2 dB, which is the gamma of 1.3 against the 0.67 that PSP gives for M1 (Stage-1 noise in an ideal loop, Results).
+tests/whole.test also keeps its earlier single-point checks at tt (whole-sim-1 to 5) within a factor of 2 and 30%.
 
 ### Design choices and what they cost
 
-The loop gain moves with the corner. At tt the input resistance at 0.3 GHz comes out near 37 ohm, at ff lower and at ss near 57 ohm predicted, while at 3 GHz the loop's poles raise the resistance at every corner. The worst S11 is therefore at 0.3 GHz at ff and at 3 GHz at ss, and R3 is set between them. A mirror from the beta multiplier alone for the headers (`-share_ph 1`) was tried in the sizing and gave the same input resistance at ss (57.7 against 56.8 ohm predicted), because the rppd at ss and 85 C offsets the rise of the current, so the headers take the flat mix of the bias block.
+The loop gain moves with the corner. The input resistance at 0.3 GHz is predicted at 46.8, 65.0 and 34.9 ohm at tt, ss and ff, while at 3 GHz the loop's poles raise the resistance at every corner. The worst S11 is therefore at 0.3 GHz at ff and at 3 GHz at ss, and R3 is set between them, where the resistance at 0.3 GHz lies as far above Rs at ss as below it at ff. A mirror from the beta multiplier alone for the headers (`-share_ph 1`) was tried in the sizing and gave the same input resistance at ss (57.7 against 56.8 ohm predicted), because the rppd at ss and 85 C offsets the rise of the current, so the headers take the flat mix of the bias block.
 
-The noise figure at ss and 3 GHz is set by stage 1. In the network at ss and 3 GHz, M1 and M2 give 1.0 of F - 1, stage 2 (M3 and R2) 0.35 and the output stage (M5 and R5) 0.23 in the first sizing at 3 mA. Trial sizings with more current in stage 2 (0.8 mA) or a higher stage-2 gain (-a2 2.2 to 2.4), each emitted and run through the op, ac, sp and noise benches with `ketch::bench::run` at tt, ss and ff from a script that is not kept, took NF at ss down by 0.2 to 0.3 dB, but loaded n1 and n2 and took S11 at ss to -10.0 to -10.6 dB. Stage 1 at 4 mA improved both (NF at ss 3.83 dB, S11 at ss -12.84 dB), which is what the design takes. The remaining aims (NF 3.5 dB at ss, S11 -12 dB at ff) would need more stage-1 gm at the same input capacitance, which is the stage-1 noise work left in the ketch:core pending row.
+The noise figure at ss and 3 GHz is set by stage 1. In the network at ss and 3 GHz, M1 and M2 give 1.0 of F - 1, stage 2 (M3 and R2) 0.35 and the output stage (M5 and R5) 0.23 in the first sizing at 3 mA. Trial sizings with more current in stage 2 (0.8 mA) or a higher stage-2 gain (-a2 2.2 to 2.4), each emitted and run through the op, ac, sp and noise benches with `ketch::bench::run` at tt, ss and ff from a script that is not kept, took NF at ss down by 0.2 to 0.3 dB, but loaded n1 and n2 and took S11 at ss to -10.0 to -10.6 dB. Stage 1 at 4 mA improved both (NF at ss 3.83 dB, S11 at ss -12.84 dB at the time), which is what the design takes. With the present R3 the later stages add 0.88 dB to the predicted NF at ss and 3 GHz. The remaining aims (NF 3.5 dB at ss, S11 -12 dB at ss) would need more stage-1 gm at the same input capacitance, which is the stage-1 noise work left in the ketch:core pending row.
 
-The two-tone IIP3 of -28.9 dBm follows from a gain of 22 to 28 dB at 1 GHz into an output that swings about vdd - 0.26 V. It is a stretch row and was not designed for.
+The two-tone IIP3 of -28.3 to -28.7 dBm follows from a gain of 23 to 30 dB at 1 GHz into an output that swings about vdd - 0.26 V. It is a stretch row and was not designed for.
 
 The coupling capacitor of current reuse would be 1.8 pF at a ratio of 8 to M2's gate load, which needs a 34.7 um plate, over the kit's 30 um limit of cap_cmim (Magic's generator refuses it). The sizing holds CC to the largest plate, 1.355 pF, and M2 keeps 0.86 of its gm as signal.
 
