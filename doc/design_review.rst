@@ -134,7 +134,7 @@ The third round followed the first landing of stage 1. It drew on an independent
      - Stage 1 with n1 unloaded has a gain of 13.7 at 0.3 GHz, so its open-loop input capacitance is 1.12 pF against the 0.43 pF predicted for the devices with a Miller factor of 3. S11 passed at tt only because the loop's phase lag cancels much of it.
      - high
      - The sizing predicts the input admittance from A(jw) with the poles at n1, N2 and N3 and the real stage gains, and limits the predicted S11 (under -11 dB at 0.3, 1 and 3 GHz, tt and ss, every CF code) instead of a capacitance.
-     - In part: the sizing predicts S11, gain, NF and Rin from a small-signal network of the whole core (``ketch::core::network`` solved by ``ketch::linear``) and refuses a predicted S11 over -11 dB at any CF code. tests/whole.test compares it with ngspice on the emitted schematic at tt (whole-sim-1 to 5: gain, noise factor and Rin within 30%, \|S11\| at 3 GHz within a factor of 2, the model reading 0.065 against 0.105), and tests/linear.test the solver with ngspice on a three-stage loop. Open: stage 1 is still picked by the fixed input-capacitance budget with a Miller factor of 3 (ketch:core in signoff/pending), and verify's Rin and S11 at 3 GHz (ketch:verify).
+     - In part: the sizing predicts S11, gain, NF and Rin from a small-signal network of the whole core (``ketch::core::network`` solved by ``ketch::linear``) and refuses a predicted S11 over -11 dB at any CF code. tests/whole.test compares it with ngspice on the emitted schematic at tt (whole-sim-1 to 5: gain and noise factor within 30%, Rin within 15%, \|S11\| at 3 GHz within a factor of 2, the model reading 0.064 against 0.084), and tests/linear.test the solver with ngspice on a three-stage loop. Open: stage 1 is still picked by the fixed input-capacitance budget with a Miller factor of 3 (ketch:core in signoff/pending), and verify's Rin and S11 at 3 GHz (ketch:verify).
    * - T2
      - PMOS diode loads tied to the input level drew 0.17 and 0.21 mA in stage 3 and M5 at ss and 2.37 and 2.96 mA at ff. At ss the simulated core gave S11 of -6.3 dB, gain of 11.0 dB and NF of 4.6 dB, and at ff 9.02 mA for the core alone.
      - high

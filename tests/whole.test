@@ -483,11 +483,11 @@ test whole-sim-3 {|S11| at 3 GHz within a factor of 2 of ngspice} -body {
     factor "|S11| at 3 GHz" [dict get [point] s11_3g] [dict get [predicted] reflection] 2
 } -result {}
 
-test whole-sim-4 {input resistance at 0.3 GHz within a factor of 2 and within 30% of ngspice} -body {
+test whole-sim-4 {input resistance at 0.3 GHz within a factor of 2 and within 15% of ngspice} -body {
     set measured [dict get [point] rin_300m]
     set predicted [dict get [predicted] rin]
     concat [factor "input resistance at 0.3 GHz" $measured $predicted 2] \
-        [factor "input resistance at 0.3 GHz" $measured $predicted 1.3]
+        [factor "input resistance at 0.3 GHz" $measured $predicted 1.15]
 } -result {}
 
 test whole-sim-5 {supply current at tt and 1.2 V within a factor of 2 and within 20% of ngspice} -body {

@@ -46,19 +46,19 @@ The sizing prints its predictions from a small-signal network of the core (every
 | greatest S11 over the band, dB | -14.23 (0.3 GHz) | -16.05 | -13.77 (3 GHz) | -12.84 |
 | supply current at 1.2 V, mA | 6.065 | 5.652 | 5.612 | 5.150 |
 
-tests/whole.test sets the same predictions against ngspice at single points at tt, on its own deck around the emitted netlist of lna_top (tests/cases/whole/point.sp), and bounds each within a factor of 2 and, where the model allows, within 30%:
+tests/whole.test sets the same predictions against ngspice at single points at tt, on its own deck around the emitted netlist of lna_top (tests/cases/whole/point.sp), and bounds each within a factor of 2 and, where the model allows, within the bound in the last column. The figures below are those of the design once the bias block's prediction carries its leakage shunts (Bias block):
 
 | figure at tt | predicted | ngspice | ratio | bound |
 |---|---|---|---|---|
-| gain at 1 GHz, V/V | 24.51 | 22.29 | 1.10 | 30% |
-| noise factor at 1 GHz, F - 1 | 0.918 | 0.843 | 1.09 | 30% |
-| \|S11\| at 3 GHz | 0.0646 | 0.105 | 0.62 | factor of 2 |
-| input resistance at 0.3 GHz, ohm | 37.4 | 41.8 | 0.89 | 30% |
-| supply current, mA | 6.065 | 5.652 | 1.07 | 20% |
+| gain at 1 GHz, V/V | 25.98 | 25.39 | 1.02 | 30% |
+| noise factor at 1 GHz, F - 1 | 0.916 | 0.816 | 1.12 | 30% |
+| \|S11\| at 3 GHz | 0.0644 | 0.0837 | 0.77 | factor of 2 |
+| input resistance at 0.3 GHz, ohm | 37.4 | 38.7 | 0.97 | 15% |
+| supply current, mA | 6.062 | 6.076 | 1.00 | 20% |
 
 The reflection at 3 GHz is the weakest figure of the model. It is the small difference of two nearly equal impedances, so a few percent in the input impedance move it far, and the model has no gate resistance and no non-quasi-static delay of the devices. Which of these makes the difference was not run apart.
 
-The prediction of the supply current runs 7 to 9% high at tt, ss and ff because the bias block's sinks deliver about 8% less than its table prediction (its leakage shunts are not in the prediction), and 2% low at hot. The noise prediction runs high by about 0.2 dB, which is the gamma of 1.3 against the 0.67 that PSP gives for M1 (Stage-1 noise in an ideal loop, Results).
+At commit b76cd48 the prediction of the supply current ran 7 to 9% high at tt, ss and ff, because the bias block's sinks delivered about 8% less than its table prediction, which then left out the leakage shunts, and 2% low at hot. The noise prediction runs high by about 0.2 dB, which is the gamma of 1.3 against the 0.67 that PSP gives for M1 (Stage-1 noise in an ideal loop, Results).
 
 ### Design choices and what they cost
 
@@ -69,6 +69,24 @@ The noise figure at ss and 3 GHz is set by stage 1. In the network at ss and 3 G
 The two-tone IIP3 of -28.9 dBm follows from a gain of 22 to 28 dB at 1 GHz into an output that swings about vdd - 0.26 V. It is a stretch row and was not designed for.
 
 The coupling capacitor of current reuse would be 1.8 pF at a ratio of 8 to M2's gate load, which needs a 34.7 um plate, over the kit's 30 um limit of cap_cmim (Magic's generator refuses it). The sizing holds CC to the largest plate, 1.355 pF, and M2 keeps 0.86 of its gm as signal.
+
+## Bias block
+
+`ketch::bias::size` solves lna_bias from the gm/ID tables with each leakage shunt in the node it holds (MK1 at pd, MK2 at x, MK3 at pa, MK4 at z), MP4 and MN4 at their own drain levels, MN4's rise of VGS with its source at v(y) from the follower tables, and the start-up chain in the block's own current. The op decks of `ketch::bias::benches` give, for the cell sized with its defaults (ipb 0.1968 mA, iph 0.1 mA), simulated over predicted in mA:
+
+| corner, supply | ipb | iph | own | iptat | ictat |
+|---|---|---|---|---|---|
+| tt, 1.2 V | 0.1970 / 0.1968 | 0.0989 / 0.1000 | 0.1007 / 0.1007 | 0.00898 / 0.00900 | 0.0280 / 0.0280 |
+| ss, 1.14 V | 0.1682 / 0.1692 | 0.0840 / 0.0852 | 0.0896 / 0.0897 | 0.00917 / 0.00923 | 0.0254 / 0.0254 |
+| ss, 1.2 V | 0.1811 / 0.1815 | 0.0906 / 0.0917 | 0.0958 / 0.0958 | 0.00939 / 0.00943 | 0.0264 / 0.0264 |
+| ff, 1.2 V | 0.2110 / 0.2101 | 0.1078 / 0.1082 | 0.1035 / 0.1033 | 0.00767 / 0.00768 | 0.0299 / 0.0299 |
+| ff, 1.26 V | 0.2205 / 0.2196 | 0.1129 / 0.1130 | 0.1046 / 0.1043 | 0.00788 / 0.00790 | 0.0299 / 0.0299 |
+| hot, 1.14 V | 0.2129 / 0.2122 | 0.1042 / 0.1047 | 0.1022 / 0.1021 | 0.01326 / 0.01330 | 0.0248 / 0.0247 |
+| hot, 1.2 V | 0.2220 / 0.2214 | 0.1091 / 0.1098 | 0.1035 / 0.1034 | 0.01356 / 0.01357 | 0.0248 / 0.0248 |
+
+At ss and 1.14 V MP4 runs below its vdss (0.17 V of VDS against 0.28 V) and MN4 at 0.07 V, so MN3 carries a quarter less than MP3 and the level of x, which MN4's body effect raises by about 50 mV, sets the current. A prediction that takes MN3 at the cell's current put ictat 9% high there. The sinks MH1 and MH2 are drawn in fingers of 1.65 and 1.95 um, narrower than the tables' 2 um, and carry up to 3.4% less per um, which leaves iph up to 1.4% under its prediction. tests/bias.test bounds ipb and iph within 1.5% and own within 3% at every corner and supply (bias-sim-1).
+
+The saturation margins of the sinks are predicted with 2 / (n gm/ID) + 2 UT, the EKV saturation voltage written with gm/ID, where n comes from the weak-inversion peak of gm/ID in the table. The sinks sit at gm/ID 12 to 23, where PSP's vdss lies 4 to 21% above the square law's 2 / (gm/ID) and 5 to 12% under the prediction, so every predicted margin lies under the simulated one (bias-margin-1).
 
 ## Stage 1
 
