@@ -6,10 +6,11 @@ Each figure below is wall time from one run on this project's development machin
 
 | part | command | cores | seconds |
 |---|---|---|---|
-| whole build from an empty build folder | `make build` | 2 | 29.0 |
-| tables, nmos and pmos with nine L columns at three corners and at mos_ff and 85 C, rppd and cap_cmim | `make tables` | 2 | 12.9 |
-| whole-core sizing with the bias block, schematics, netlists and six bench decks | `make size` | 2 | 15.9 |
-| stage-1 layout in Magic | `make layout` (sizing included) | 2 | 16.6 |
+| whole build from an empty build folder | `make build` | 2 | 44.4 |
+| tables, nmos and pmos with nine L columns and twelve VDS columns at three corners and at mos_ff and 85 C, rppd, cap_cmim, shunt and follower | `make tables` | 2 | 35.0 |
+| whole-core sizing with the bias block and the predictions at tt, ss and ff, schematics, netlists and six bench decks | `make size` | 2 | 15.7 |
+| stage-1 layout in Magic | `make layout` (sizing included) | 2 | 20.5 |
+| stored predictions against ngspice on lna_top at tt, ss and ff, after `make build` | `tclsh design/predictions.tcl` | 2 | 1.9 |
 | tests, summed from the per-file times that `make test` prints in `bash .ci/run` | `make test` | 2 | 1333.2 |
 | of which the fresh mos_ss tables of both devices and their comparisons | `tclsh tests/table.test -match 'table-fresh-*'` | 2 | 1.2 to 1.3 |
 | of which the planted table faults, each on a copy with fresh tables | `tclsh tests/planted.test -match 'planted-table-*'` | 2 | 10.2 to 10.7 |
