@@ -77,7 +77,7 @@ The leakage shunts MK1 to MK4 and the start-up chain MS1 to MS4 of lna_bias (0.1
 
 ## State
 
-Built so far: the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff with nine L columns from 0.13 to 0.52 um and VDS in 0.1 V steps from 0.3 to 0.9 V with 0.05, 0.1, 0.2, 1.2 and 1.26 V, and at mos_ff and 85 C for the hot corner, the rppd and cap_cmim tables, the shunt and follower tables of lna_bias, and the whole core sized by `ketch::lna core`: stage 1 with RF, stages 2 and 3, M5, the bias block lna_bias and the CF bank lna_cfbank, with predictions of gain, noise figure, input impedance, S11, supply current and margins at tt, ss and ff from a small-signal network of the core (`ketch::linear`), each device at the current that the bias block delivers there and with the model's own noise, transcapacitance and gate resistance from the tables. `tclsh design/predictions.tcl` sets the stored predictions against ngspice on the emitted lna_top after `make`. `ketch::emit` writes lna_stage1, lna_core, lna_bias, lna_cfbank and lna_top (without A1) as schematics, and the op, ac, sp, noise, startup and tran benches as xschem testbenches netlisted into benches/. The rows idd, gain, s11 with the notch off, nf, startup and the project's stability_mu are met on the schematic at every corner they name. lna_stage1 is the only cell drawn, and is extracted with wire resistance. What is not met or not built stands in signoff/pending with its reason. Core results in doc/ give the rows, the predictions against simulation and the stage-1 wiring, and Stage-1 noise in an ideal loop sets the stage-1 noise model against the sized stage in the loop that the model assumes (`tclsh design/noise_study.tcl`).
+Built so far: the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff with nine L columns from 0.13 to 0.52 um and VDS in 0.1 V steps from 0.3 to 0.9 V with 0.05, 0.1, 0.2, 1.2 and 1.26 V, and at mos_ff and 85 C for the hot corner, the rppd and cap_cmim tables, the shunt and follower tables of lna_bias, and the whole core sized by `ketch::lna core`: stage 1 with RF, stages 2 and 3, M5, the bias block lna_bias and the CF bank lna_cfbank, with predictions of gain, noise figure, input impedance, S11, supply current and margins at tt, ss and ff from a small-signal network of the core (`ketch::linear`), each device at the current that the bias block delivers there and with the model's own noise, transcapacitance and gate resistance from the tables. `tclsh design/predictions.tcl` sets the stored predictions against ngspice on the emitted lna_top after `make`. `ketch::emit` writes lna_stage1, lna_core, lna_bias, lna_cfbank and lna_top (without A1) as schematics, and the op, ac, sp, noise, startup and tran benches as xschem testbenches netlisted into benches/. The rows idd, gain, s11 with the notch off, nf, startup and the project's stability_mu are met on the schematic, with the benches' 200 fF on OUT, at every corner they name. lna_stage1 is the only cell drawn, and is extracted with wire resistance. What is not met or not built stands in signoff/pending with its reason. Core results in doc/ give the rows, the predictions against simulation and the stage-1 wiring, and Stage-1 noise in an ideal loop sets the stage-1 noise model against the sized stage in the loop that the model assumes (`tclsh design/noise_study.tcl`).
 
 ## Tools
 

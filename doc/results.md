@@ -21,7 +21,7 @@ Stage 1 takes 4 mA at tt, 1 mA more than the first sizing, because raising it im
 
 ### Rows
 
-`signoff run signoff/lna.toml` at commit a4629d6, after `make build`, simulated each row on the schematic of lna_top at its corners. Its spec/values.csv gives:
+`signoff run signoff/lna.toml` at commit a4629d6, after `make build`, simulated each row on the schematic of lna_top at its corners, with 200 fF on OUT and the 50 ohm source through an ideal DC block, as in every bench. The rows hold with that load. A heavier load lowers the gain at 3 GHz, because R5 and the load make a pole in the band (by hand, 258 ohm and 200 fF alone put it at 3.1 GHz). Its spec/values.csv gives:
 
 | row | limit | tt | ss | ff | hot | aim |
 |---|---|---|---|---|---|---|
@@ -30,8 +30,8 @@ Stage 1 takes 4 mA at tt, 1 mA more than the first sizing, because raising it im
 | s11 (dB, greatest over 0.3 to 3 GHz, notch off) | at most -10 | -17.14 | -11.98 | -13.50 | | below -12, missed at ss by 0.02 dB |
 | nf (dB, greatest over 0.3 to 3 GHz) | at most 4.5 | 2.923 | 3.738 | 2.288 | | below 3.5 at ss, missed by 0.24 dB |
 | startup (settled) | 1 | 1 | 1 | 1 | 1 | |
-| stability_mu (least mu to 20 GHz, eight CF codes) | at least 1 | 1.184 | 1.166 | 1.204 | 1.200 | |
-| iip3, stretch (dBm) | above -15 | -28.34 | -28.74 | -28.27 | | missed |
+| stability_mu (least mu to 20 GHz, eight CF codes, with the 200 fF load inside the two-port) | at least 1 | 1.184 | 1.166 | 1.204 | 1.200 | |
+| iip3, stretch (dBm, read at -30 dBm a tone, in compression) | above -15 | -28.34 | -28.74 | -28.27 | | missed |
 
 For noise, `signoff sim signoff/lna.toml noise --schematic` stops with "the deck of bench noise never uses {f1}", because the stretch row nf_penalty sets f1 on the noise bench, so the nf figures are those of the whole run. The highest supply current is 1.17 times the tt figure, inside the 1.2 of the bias requirement.
 
@@ -67,7 +67,7 @@ The loop gain moves with the corner. The input resistance at 0.3 GHz is predicte
 
 The noise figure at ss and 3 GHz is set by stage 1. In the network at ss and 3 GHz, M1 and M2 give 1.0 of F - 1, stage 2 (M3 and R2) 0.35 and the output stage (M5 and R5) 0.23 in the first sizing at 3 mA. Trial sizings with more current in stage 2 (0.8 mA) or a higher stage-2 gain (-a2 2.2 to 2.4), each emitted and run through the op, ac, sp and noise benches with `ketch::bench::run` at tt, ss and ff from a script that is not kept, took NF at ss down by 0.2 to 0.3 dB, but loaded n1 and n2 and took S11 at ss to -10.0 to -10.6 dB. Stage 1 at 4 mA improved both (NF at ss 3.83 dB, S11 at ss -12.84 dB at the time), which is what the design takes. With the present R3 the later stages add 0.88 dB to the predicted NF at ss and 3 GHz. The remaining aims (NF 3.5 dB at ss, S11 -12 dB at ss) would need more stage-1 gm at the same input capacitance, which is the stage-1 noise work left in the ketch:core pending row.
 
-The two-tone IIP3 of -28.3 to -28.7 dBm follows from a gain of 23 to 30 dB at 1 GHz into an output that swings about vdd - 0.26 V. It is a stretch row and was not designed for.
+The tran bench reads the two-tone figure at one level, -30 dBm available a tone at 1.0 and 1.01 GHz, as Pin + 10 log(fundamental / IM3) on the worse of its two sides. At that level the output is already compressed, so the -28.3 to -28.7 dBm of the Rows table are not the small-signal intercept, which the project has not measured. It is a stretch row, was not designed for, and stays listed as missed.
 
 The coupling capacitor of current reuse would be 1.8 pF at a ratio of 8 to M2's gate load, which needs a 34.7 um plate, over the kit's 30 um limit of cap_cmim (Magic's generator refuses it). The sizing holds CC to the largest plate, 1.355 pF, and M2 keeps 0.86 of its gm as signal.
 
